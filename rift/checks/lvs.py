@@ -1,0 +1,180 @@
+"""Layout-versus-schematic: Magic extraction, then netgen comparison.
+
+netgen exits 0 whatever it finds, and it silently reorders permuted ports, so
+the verdict is read from its report and the port order of both netlists is
+compared separately.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from rift.checks.magic_drc import tcl_path
+from rift.checks.pdk import CheckError, pdk_name, require_file, run, tech_file
+
+MARK = "RIFT_LVS"
+MATCH = "Final result: Circuits match uniquely."
+# Each of these, anywhere in the report, means the cell does not match even
+# when the final line says it does (property errors, a pin only on one side).
+FAILURE_TEXTS = ("Property errors were found", "failed pin matching", "do not match",
+                 "(no matching pin)", "no pin, node is", "**Mismatch**")
+# netgen's detail of a property error, e.g. " w circuit1: 0.65   circuit2: 0.5   (delta=26.1%, ...)".
+PROPERTY_DETAIL = re.compile(r"circuit1: .* circuit2: ")
+
+
+@dataclass
+class LvsResult:
+    passed: bool
+    reasons: list[str] = field(default_factory=list)
+    report: Path | None = None
+
+
+def spice_lines(path: Path) -> list[str]:
+    """Logical SPICE lines: comments dropped, '+' continuations joined."""
+    logical: list[str] = []
+    for raw in path.read_text(errors="replace").splitlines():
+        # ngspice inline comments start with '$' or ';' after whitespace.
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and logical:
+            logical[-1] += " " + line.lstrip()[1:]
+        else:
+            logical.append(line.strip())
+    return logical
+
+
+def subckt_ports(spice_path, cell: str) -> list[str]:
+    path = require_file(spice_path, "SPICE netlist")
+    for line in spice_lines(path):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            return ports
+    raise CheckError(f"{path}: no .subckt {cell}")
+
+
+def extract_script(gds: Path, cell: str, schematic: Path, extract_dir: Path, out: Path,
+                   short_resistor: bool) -> str:
+    short = "ext2spice short resistor\n" if short_resistor else ""
+    return f"""\
+gds read {tcl_path(gds)}
+if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
+    puts "{MARK} NOCELL"
+    quit -noprompt
+}}
+load {{{cell}}}
+readspice {tcl_path(schematic)}
+select top cell
+extract path {tcl_path(extract_dir)}
+extract all
+ext2spice lvs
+ext2spice cthresh infinite
+{short}ext2spice -p {tcl_path(extract_dir)} -o {tcl_path(out)}
+puts "{MARK} DONE"
+quit -noprompt
+"""
+
+
+def extract_lvs(gds_path, cell: str, schematic_spice, workdir,
+                short_resistor: bool = False) -> Path:
+    """Extract an LVS netlist of cell into workdir/<cell>.spice with the schematic's port order.
+
+    short_resistor: keep both names of nets shorted through taps (VPWR-VPB,
+    VGND-VNB) as zero-ohm resistors; the schematic must carry the same resistors.
+    """
+    gds = require_file(gds_path, "GDS file")
+    schematic = require_file(schematic_spice, "schematic")
+    subckt_ports(schematic, cell)  # readspice of a file without the cell would change nothing
+    rcfile = tech_file("libs.tech/magic/{pdk}.magicrc")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    final = workdir / f"{cell}.spice"
+    final.unlink(missing_ok=True)
+    # A fresh extract dir per run: a stale .ext from another layout was once read silently.
+    with tempfile.TemporaryDirectory(prefix=f"extract-{cell}-", dir=workdir) as tmp:
+        extract_dir = Path(tmp)
+        out = extract_dir / f"{cell}.spice"
+        script = workdir / f"{cell}.extract.tcl"
+        script.write_text(extract_script(gds, cell, schematic, extract_dir, out, short_resistor))
+        proc = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                   cwd=workdir, timeout=1800, log=workdir / f"{cell}.extract.log")
+        marks = [ln for ln in proc.stdout.splitlines() if ln.startswith(MARK + " ")]
+        if f"{MARK} NOCELL" in marks:
+            raise CheckError(f"{gds}: cell {cell} not found in the GDS")
+        if f"{MARK} DONE" not in marks or not out.is_file():
+            raise CheckError(f"{proc.log}: Magic extraction of {cell} did not finish")
+        subckt_ports(out, cell)
+        shutil.move(out, final)
+    return final
+
+
+def read_verdict(report: Path) -> list[str]:
+    """Report lines that make the comparison fail; empty means a strict pass."""
+    if not report.is_file():
+        raise CheckError(f"{report}: netgen report missing")
+    lines = report.read_text(errors="replace").splitlines()
+    reasons = [ln.rstrip() for ln in lines
+               if any(t in ln for t in FAILURE_TEXTS) or PROPERTY_DETAIL.search(ln)]
+    if not any(ln.strip() == MATCH for ln in lines):
+        finals = [ln.rstrip() for ln in lines if ln.startswith("Final result")]
+        reasons = (finals or [f"{report}: no 'Final result' line"]) + reasons
+    return list(dict.fromkeys(reasons))
+
+
+def netgen_lvs(layout_spice, schematic_spice, cell: str, workdir, setup=None,
+               check_port_order: bool = True) -> LvsResult:
+    layout = require_file(layout_spice, "layout netlist").resolve()
+    schematic = require_file(schematic_spice, "schematic").resolve()
+    setup = require_file(setup, "netgen setup") if setup else tech_file("libs.tech/netgen/{pdk}_setup.tcl")
+    layout_ports = subckt_ports(layout, cell)
+    schematic_ports = subckt_ports(schematic, cell)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = workdir / f"{cell}.lvs.out"
+    report.unlink(missing_ok=True)
+    proc = run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {cell}",
+                str(setup), str(report)], cwd=workdir, timeout=1800,
+               log=workdir / f"{cell}.netgen.log")
+    if not report.is_file():
+        raise CheckError(f"{proc.log}: netgen wrote no report for {cell}")
+    reasons = read_verdict(report)
+    if check_port_order and layout_ports != schematic_ports:
+        reasons.append(f"port order differs: layout {' '.join(layout_ports)}"
+                       f" / schematic {' '.join(schematic_ports)}")
+    return LvsResult(passed=not reasons, reasons=reasons, report=report)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=f"Extract and compare one {pdk_name()} cell.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("schematic")
+    parser.add_argument("--workdir", default="build/lvs")
+    parser.add_argument("--short-resistor", action="store_true",
+                        help="keep tap-shorted nets as zero-ohm resistors")
+    parser.add_argument("--setup", help="netgen setup file (default: the kit's)")
+    args = parser.parse_args(argv)
+    try:
+        layout = extract_lvs(args.gds, args.cell, args.schematic, args.workdir, args.short_resistor)
+        result = netgen_lvs(layout, args.schematic, args.cell, args.workdir, args.setup)
+    except CheckError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    for reason in result.reasons:
+        print(f"  {reason}")
+    print(f"{args.cell}: LVS {'passed' if result.passed else 'FAILED'} ({result.report})")
+    return 0 if result.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+"""The rift12t rule table: the one place every number of the library lives.
+
+All lengths are integer nanometres (1 nm is the GDS database unit and 5 nm is
+Magic's internal unit at magscale 1 2), so no rounding error can creep in
+between the drawer, the Magic writer, the LEF writer and the checks.
+
+TECH holds the SkyWater sky130 layout rules the drawings depend on, keyed by
+the rule name of the sky130 periphery DRC manual. TEMPLATE holds the numbers
+we choose for the 12-track row. Everything else (track positions, device
+rows, tap pitch) is derived from these two in functions below, never typed
+again.
+"""
+
+MANUFACTURING_GRID = 5  # nm; Magic and the kit deck's offgrid check both use it
+
+# --- sky130 layout rules (nm, or nm^2 for areas) -------------------------
+TECH = {
+    # poly
+    "poly.1a": 150,        # min poly width (and so the gate length we draw)
+    "poly.2": 210,         # min poly spacing
+    "poly.4": 75,          # min poly (field) spacing to diff
+    "poly.7": 250,         # min diff extension beyond a gate (source/drain)
+    "poly.8": 130,         # min poly extension beyond diff (endcap)
+    # diffusion and tap
+    "difftap.1": 150,      # min diff/tap width
+    "difftap.3": 270,      # min diff/tap spacing
+    "difftap.8": 180,      # min nwell enclosure of p+ diff
+    "difftap.9": 340,      # min n+ diff spacing to nwell
+    "difftap.10": 180,     # min nwell enclosure of n+ tap
+    "difftap.11": 130,     # min p+ tap spacing to nwell
+    # nwell
+    "nwell.1": 840,        # min nwell width
+    "nwell.2a": 1270,      # min nwell spacing
+    # local interconnect contact
+    "licon.1": 170,        # licon is exactly 0.17 x 0.17
+    "licon.2": 170,        # min licon spacing
+    "licon.5a": 40,        # min diff enclosure of licon
+    "licon.5c": 60,        # min diff enclosure of licon on one of two opposite sides
+    "licon.7": 120,        # min tap enclosure of licon on one of two opposite sides
+    "licon.8": 50,         # min poly enclosure of licon
+    "licon.8a": 80,        # min poly enclosure of licon on one of two opposite sides
+    "licon.11": 55,        # min diff licon spacing to gate
+    "licon.14": 190,       # min poly licon spacing to diff
+    "licon.15": 100,       # min npc enclosure of poly licon (we draw the NPC by rule)
+    "licon.4": 90,         # min diff licon spacing to npc
+    # npc
+    "npc.1": 270,          # min npc width
+    "npc.2": 270,          # min npc spacing (merge if closer)
+    "npc.4": 90,           # min npc spacing to gate
+    # implants
+    "nsd.1": 380,          # min nsdm/psdm spacing
+    "nsd.2": 380,          # min nsdm/psdm width
+    "nsd.5a": 125,         # min implant enclosure of diff/tap
+    "nsd.10b": 70110,      # min area of an n+ or p+ tap (nm^2; psd.10b the same)
+    # li1
+    "li.1": 170,           # min li1 width
+    "li.3": 170,           # min li1 spacing
+    "li.5": 80,            # min li1 enclosure of licon on one of two adjacent sides
+    "li.6": 56100,         # min li1 area (nm^2)
+    # mcon
+    "ct.1": 170,           # mcon is exactly 0.17 x 0.17
+    "ct.2": 190,           # min mcon spacing
+    # met1
+    "m1.1": 140,           # min met1 width
+    "m1.2": 140,           # min met1 spacing
+    "m1.4": 30,            # min met1 enclosure of mcon
+    "m1.5": 60,            # min met1 enclosure of mcon on one of two adjacent sides
+    "m1.6": 83000,         # min met1 area (nm^2)
+    # latch-up: every diffusion must be within this distance of a tap licon
+    "LU.2": 15000,
+    # device models: smallest width the SPICE models of nfet_01v8 and pfet_01v8 cover
+    "nfet_01v8.w_min": 420,
+    "pfet_01v8.w_min": 420,
+}
+
+AREA_RULES = {"li.6", "m1.6", "nsd.10b"}   # nm^2, not lengths
+COUNTS = {"tracks"}               # template entries that are not lengths
+
+# --- GDS layer/datatype pairs, as the kit and Magic's GDS section read them ---
+LAYERS = {
+    "nwell": (64, 20), "nwell.pin": (64, 16), "nwell.label": (64, 5),
+    "pwell.label": (64, 59), "pwell.pin": (122, 16),
+    "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon1": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
+    "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
+    "areaid.standardc": (81, 4), "areaid.diode": (81, 23),
+}
+
+# --- the rift12t template (our choices) -----------------------------------
+TEMPLATE = {
+    "library": "rift12t",
+    "site": "rift12t_site",
+    "tracks": 12,
+    "track_pitch": 340,        # met1/li1 horizontal track pitch, as the kit tech LEF's met1
+    "track_offset": 170,       # first track centre above the row boundary
+    "site_width": 460,         # the kit's li1/met2 vertical pitch
+    "rail_width": 480,         # met1 VGND/VPWR rail, centred on the row boundary
+    "li_rail_width": 170,      # li1 rail under the met1 rail, centred on the boundary
+    "gate_length": 150,        # every transistor is drawn at minimum L
+    "contact_pitch": 340,      # licon (and rail mcon) pitch along a strap: 0.17 cut + 0.17 space
+    "ndiff_bottom": 290,       # lowest n+ diffusion edge: keeps the endcap 0.16 from the row edge
+    "pdiff_top_margin": 290,   # highest p+ diffusion edge, measured down from the row top
+    "well_edge": 2040,         # nwell and implant boundary (row middle)
+    "nwell_overhang": 190,     # nwell beyond the cell box, so a lone cell still encloses its p+
+    "gate_contact_rows": (4, 6),  # track indices holding poly contacts: one row per neighbour gate
+    "tap_margin": 1000,        # latch-up margin kept between the LU.2 reach and our tap pitch
+}
+
+
+def track_y(index):
+    """Centre y of horizontal track `index` (0 is just above the VGND rail)."""
+    return TEMPLATE["track_offset"] + index * TEMPLATE["track_pitch"]
+
+
+def row_height():
+    return TEMPLATE["tracks"] * TEMPLATE["track_pitch"]
+
+
+def edge_clearance(layer):
+    """Half the same-layer spacing: how far a shape must stay inside the cell
+    edge so that any abutting cell, in any orientation, is clean."""
+    spacing = {"diff": TECH["difftap.3"], "tap": TECH["difftap.3"],
+               "poly": TECH["poly.2"], "li1": TECH["li.3"],
+               "met1": TECH["m1.2"], "licon1": TECH["licon.2"],
+               "mcon": TECH["ct.2"], "npc": TECH["npc.2"]}[layer]
+    return _ceil_grid(spacing / 2)
+
+
+def max_wn():
+    """Widest nfet that still leaves licon.14 room to the lower poly-contact row."""
+    lowest_pc = track_y(TEMPLATE["gate_contact_rows"][0]) - TECH["licon.1"] // 2
+    return lowest_pc - TECH["licon.14"] - TEMPLATE["ndiff_bottom"]
+
+
+def max_wp():
+    highest_pc = track_y(TEMPLATE["gate_contact_rows"][1]) + TECH["licon.1"] // 2
+    return row_height() - TEMPLATE["pdiff_top_margin"] - highest_pc - TECH["licon.14"]
+
+
+def max_tap_pitch():
+    """Largest centre-to-centre distance between tap cells.
+
+    A diffusion halfway between two taps is at most pitch/2 from a tap licon
+    (the tap licon sits at the tap cell's centre), so pitch/2 must stay below
+    LU.2. We keep TEMPLATE['tap_margin'] in hand for the tap cell's own width
+    and placement rounding, and round down to whole sites.
+    """
+    reach = 2 * (TECH["LU.2"] - TEMPLATE["tap_margin"])
+    return reach - reach % TEMPLATE["site_width"]
+
+
+def _ceil_grid(value):
+    g = MANUFACTURING_GRID
+    return int(-(-value // g) * g)
+
+
+def check_template():
+    """Fail early if the template contradicts the rules it is built on."""
+    problems = []
+    if row_height() != 4080:
+        problems.append(f"row height {row_height()} nm is not 4080 nm")
+    if TEMPLATE["well_edge"] - (TEMPLATE["ndiff_bottom"] + max_wn()) < TECH["difftap.9"]:
+        problems.append("widest nfet is closer than difftap.9 to the nwell edge")
+    pdiff_low = row_height() - TEMPLATE["pdiff_top_margin"] - max_wp()
+    if pdiff_low - TEMPLATE["well_edge"] < TECH["difftap.8"]:
+        problems.append("widest pfet is not enclosed by difftap.8 inside the nwell")
+    if TEMPLATE["ndiff_bottom"] - TECH["poly.8"] < edge_clearance("poly"):
+        problems.append("nfet endcap comes closer than half poly.2 to the row edge")
+    lengths = {k: v for k, v in TECH.items() if k not in AREA_RULES}
+    lengths.update({k: v for k, v in TEMPLATE.items() if k not in COUNTS and isinstance(v, int)})
+    for name, value in lengths.items():
+        if value % MANUFACTURING_GRID:
+            problems.append(f"{name} = {value} nm is off the {MANUFACTURING_GRID} nm grid")
+    return problems
