@@ -60,7 +60,8 @@ def buf(drive):
             out_columns.append(drain)
         x = drain
     sites = sites_to_hold(x)
-    wires = [Wire("li1", "n1", ((345, MID_LOW), (345, track_y(6)), (out_gates[0] - 115, track_y(6))))]
+    wires = [Wire("li1", "n1", ((345, MID_LOW), (345, MID_HIGH))),
+             Wire("li1", "n1", ((345, track_y(6)), (out_gates[0] - 115, track_y(6))))]
     wires += [Wire("li1", "X", ((cx, MID_LOW), (cx, MID_HIGH))) for cx in out_columns]
     if len(out_columns) > 1:
         wires.append(Wire("li1", "X", ((out_columns[0], track_y(4)), (out_columns[-1], track_y(4)))))

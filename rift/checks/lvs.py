@@ -66,6 +66,10 @@ def subckt_ports(spice_path, cell: str) -> list[str]:
 def extract_script(gds: Path, cell: str, schematic: Path, extract_dir: Path, out: Path,
                    short_resistor: bool) -> str:
     short = "ext2spice short resistor\n" if short_resistor else ""
+    # Without readspice the ports keep the order of the GDS text records, which
+    # our writer emits in pin order: the extracted netlist is then a view whose
+    # order is checked, not one forced to agree with the schematic.
+    readspice = f"readspice {tcl_path(schematic)}\n" if schematic else ""
     return f"""\
 gds read {tcl_path(gds)}
 if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
@@ -73,8 +77,7 @@ if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
     quit -noprompt
 }}
 load {{{cell}}}
-readspice {tcl_path(schematic)}
-select top cell
+{readspice}select top cell
 extract path {tcl_path(extract_dir)}
 extract all
 ext2spice lvs
@@ -87,14 +90,19 @@ quit -noprompt
 
 def extract_lvs(gds_path, cell: str, schematic_spice, workdir,
                 short_resistor: bool = False) -> Path:
-    """Extract an LVS netlist of cell into workdir/<cell>.spice with the schematic's port order.
+    """Extract an LVS netlist of cell into workdir/<cell>.spice.
+
+    schematic_spice: when given, Magic's readspice imposes its port order;
+    None keeps the layout's own order (what the port-order check reads).
 
     short_resistor: keep both names of nets shorted through taps (VPWR-VPB,
     VGND-VNB) as zero-ohm resistors; the schematic must carry the same resistors.
     """
     gds = require_file(gds_path, "GDS file")
-    schematic = require_file(schematic_spice, "schematic")
-    subckt_ports(schematic, cell)  # readspice of a file without the cell would change nothing
+    schematic = None
+    if schematic_spice is not None:
+        schematic = require_file(schematic_spice, "schematic")
+        subckt_ports(schematic, cell)  # readspice of a file without the cell would change nothing
     rcfile = tech_file("libs.tech/magic/{pdk}.magicrc")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)

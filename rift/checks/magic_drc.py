@@ -1,10 +1,12 @@
 """Magic full DRC of one cell of a GDS file, subcells included.
 
-Error boxes come from Magic's error plane of the top cell (`drc find N`), which
-holds the errors of every instance propagated up in top coordinates, so their
-number equals `drc list count total`.  `drc listall why` is read as well: in
-Magic 8.3.629 it was seen to drop instances (two instances of a bad cell gave
-one box), so it only adds rule texts the error plane did not explain.
+The error tiles of the top cell (`drc find N`, N up to `drc list count total`)
+hold the errors of every instance, propagated up in top coordinates and judged
+in context.  For each tile, `drc listall why` with the box on that tile gives
+the rule texts and exact boxes.  `drc listall why` over the whole cell is not
+enough on its own: in Magic 8.3.629 it dropped one of two far-apart instances
+of a bad cell.  Its whole-cell answer is still merged in, so nothing it finds
+is lost, and a positive count with nothing listed is itself reported.
 """
 from __future__ import annotations
 

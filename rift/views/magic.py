@@ -1,0 +1,110 @@
+"""Write each cell's Magic view: a Tcl script of paint, label and port
+commands made from the same CellGeometry the GDS comes from, which Magic runs
+to save the .mag.
+
+Implants, NPC, the diode marker and areaid.standardc have no paint type of
+their own in Magic; they are written as MASKHINTS_* properties so Magic's GDS
+output carries exactly the drawn shapes (checked by the XOR check).
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+from rift.cells import SHORT_NAMES, describe, UnknownCell
+from rift.layout.geometry import build, LayoutError
+from rift.rules.table import TEMPLATE
+
+MAGIC_UNIT = 5   # nm per internal unit at magscale 1 2
+MASK_HINTS = {"nsdm": "NSDM", "psdm": "PSDM", "npc": "NPC", "areaid.standardc": "STDCELL"}
+# Paint order matters: Magic composes types, so wells and diffusion go first,
+# poly over diffusion makes the transistors, and contacts go last so li1 and
+# met1 painted afterwards cannot split them.
+PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "ndiode", "poly",
+               "li", "m1", "ndc", "pdc", "psc", "nsc", "ndiodec", "pc", "mcon"]
+MAG_LABEL_LAYER = {"li1": "locali", "met1": "metal1", "nwell": "nwell", "pwell": "pwell"}
+
+
+def um(v):
+    return f"{v / 1000:.3f}um"
+
+
+def box_cmd(box):
+    return "box values " + " ".join(um(v) for v in box)
+
+
+def cell_tcl(geo, cell, mag_path):
+    lines = [f"load {geo.name} -silent", "snap internal", "select top cell", "erase *"]
+    for mtype in PAINT_ORDER:
+        for s in geo.shapes:
+            if s.mag == mtype:
+                lines += [box_cmd(s.box), f"paint {mtype}"]
+    unknown = {s.mag for s in geo.shapes if s.mag and s.mag not in PAINT_ORDER}
+    if unknown:
+        raise LayoutError(f"{geo.name}: no paint order for Magic types {sorted(unknown)}")
+    for lab in sorted(geo.labels, key=lambda l: l.index):
+        lines += [box_cmd(lab.box),
+                  f"label {lab.net} FreeSans 0.1um 0 0 0 c {MAG_LABEL_LAYER[lab.layer]}",
+                  f"port make {lab.index}",
+                  f"port {lab.index} class {'bidirectional' if lab.direction == 'inout' else lab.direction}",
+                  f"port {lab.index} use {lab.use}"]
+    for layer, hint in MASK_HINTS.items():
+        coords = [um(v) for s in geo.on(layer) for v in s.box]
+        if coords:
+            # the dimension type makes Magic keep the rectangles through save and load
+            lines.append(f"property dimension MASKHINTS_{hint} {' '.join(coords)}")
+    w = geo.width // MAGIC_UNIT
+    h = 2 * TEMPLATE["tracks"] * TEMPLATE["track_pitch"] // (2 * MAGIC_UNIT)
+    lines += [f"property FIXED_BBOX {{0 0 {w} {h}}}",
+              f"property LEFclass {{{cell.lef_class}}}",
+              f"property LEFsite {TEMPLATE['site']}",
+              "property LEFsymmetry {X Y}",
+              f"save {mag_path}"]
+    return "\n".join(lines) + "\n"
+
+
+def magic_command(script):
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                      "libs.tech", "magic", f"{os.environ.get('PDK', 'sky130A')}.magicrc")
+    if not os.path.isfile(rc):
+        raise FileNotFoundError(f"{rc}: Magic rc file of the PDK not found (is PDK_ROOT set?)")
+    return ["magic", "-dnull", "-noconsole", "-rcfile", rc, script]
+
+
+def write_mags(names, out_dir):
+    """Write every .mag into a temporary folder first, then move them in, so a
+    failure leaves no half-written view behind."""
+    os.makedirs(out_dir, exist_ok=True)
+    with tempfile.TemporaryDirectory() as tmp:
+        script = os.path.join(tmp, "write.tcl")
+        with open(script, "w") as f:
+            for name in names:
+                cell = describe(name)
+                print(f"[mag] {cell.full_name}", flush=True)
+                f.write(cell_tcl(build(cell), cell, os.path.join(tmp, cell.full_name)))
+            f.write("quit -noprompt\n")
+        run = subprocess.run(magic_command(script), cwd=tmp, capture_output=True, text=True)
+        produced = {n: os.path.join(tmp, describe(n).full_name + ".mag") for n in names}
+        missing = [describe(n).full_name for n, p in produced.items() if not os.path.isfile(p)]
+        if run.returncode or missing:
+            tail = (run.stdout + run.stderr).strip().splitlines()[-5:]
+            raise RuntimeError(f"{script}: Magic did not write {missing or 'all views'}: {' | '.join(tail)}")
+        for path in produced.values():
+            shutil.move(path, os.path.join(out_dir, os.path.basename(path)))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Write the Magic .mag views of rift12t cells")
+    ap.add_argument("out_dir")
+    ap.add_argument("--cells", nargs="*", default=SHORT_NAMES)
+    args = ap.parse_args(argv)
+    try:
+        write_mags(args.cells, args.out_dir)
+    except (LayoutError, UnknownCell, RuntimeError, FileNotFoundError) as err:
+        sys.exit(f"{args.out_dir}: {err}")
+
+
+if __name__ == "__main__":
+    main()
