@@ -1,69 +1,0 @@
-magic
-tech sky130A
-magscale 1 2
-timestamp 1797384199
-<< checkpaint >>
-rect -1260 2114 1444 2124
-rect -1298 -852 1482 2114
-rect -1260 -1308 1444 -852
-<< nwell >>
-rect -38 408 222 854
-<< pwell >>
-rect 0 0 184 408
-<< ndiode >>
-rect 49 174 135 188
-rect 49 140 75 174
-rect 109 140 135 174
-rect 49 106 135 140
-rect 49 72 75 106
-rect 109 72 135 106
-rect 49 58 135 72
-<< ndiodec >>
-rect 75 140 109 174
-rect 75 72 109 106
-<< locali >>
-rect 0 799 29 833
-rect 63 799 121 833
-rect 155 799 184 833
-rect 75 174 109 459
-rect 75 106 109 140
-rect 75 56 109 72
-rect 0 -17 29 17
-rect 63 -17 121 17
-rect 155 -17 184 17
-<< viali >>
-rect 29 799 63 833
-rect 121 799 155 833
-rect 29 -17 63 17
-rect 121 -17 155 17
-<< metal1 >>
-rect 0 833 184 864
-rect 0 799 29 833
-rect 63 799 121 833
-rect 155 799 184 833
-rect 0 768 184 799
-rect 0 17 184 48
-rect 0 -17 29 17
-rect 63 -17 121 17
-rect 155 -17 184 17
-rect 0 -48 184 -17
-<< labels >>
-flabel locali 75 106 109 459 0 FreeSans 160 0 0 0 DIODE
-port 1 nsew signal input
-flabel metal1 0 -48 184 48 0 FreeSans 160 0 0 0 VGND
-port 2 nsew ground bidirectional
-flabel pwell 0 0 184 408 0 FreeSans 160 0 0 0 VNB
-port 3 nsew ground bidirectional
-flabel nwell 0 408 184 816 0 FreeSans 160 0 0 0 VPB
-port 4 nsew power bidirectional
-flabel metal1 0 768 184 864 0 FreeSans 160 0 0 0 VPWR
-port 5 nsew power bidirectional
-<< properties >>
-string FIXED_BBOX 0 0 184 816
-string LEFclass CORE ANTENNACELL
-string LEFsite rift12t_site
-string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 184 408
-string MASKHINTS_PSDM 0 408 184 816
-string MASKHINTS_STDCELL 0 0 184 816
-<< end >>
