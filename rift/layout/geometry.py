@@ -224,9 +224,9 @@ class _Builder:
     # -- taps, diodes, wires -------------------------------------------
     def draw_tap(self, tap):
         if tap.kind == "p":
-            y, net, layer_type, cont = track_y(1), "VGND", "psd", "psc"
+            y, net, layer_type, cont = track_y(TEMPLATE["ptap_track"]), "VGND", "psd", "psc"
         elif tap.kind == "n":
-            y, net, layer_type, cont = track_y(TEMPLATE["tracks"] - 2), "VPWR", "nsd", "nsc"
+            y, net, layer_type, cont = track_y(TEMPLATE["ntap_track"]), "VPWR", "nsd", "nsc"
         else:
             self.fail(f"tap kind {tap.kind!r} is neither p nor n")
         cut = square(tap.x, y, TECH["licon.1"])
@@ -284,7 +284,8 @@ class _Builder:
 
     def draw_implants(self):
         """nsdm below the well edge and psdm above it, both to the cell edge so
-        abutted cells merge them; a tap swaps the implant over its own band."""
+        abutted cells merge them; a tap swaps the implant over a band around
+        itself that stops short of the row edge (see TEMPLATE ptap_track)."""
         import klayout.db as kdb
         w, well = self.width, TEMPLATE["well_edge"]
         nsdm = kdb.Region(kdb.Box(0, 0, w, well))
@@ -292,12 +293,11 @@ class _Builder:
         for s in self.geo.shapes:
             if s.layer != "tap":
                 continue
+            band = kdb.Region(kdb.Box(0, s.box[1] - TECH["nsd.5a"], w, s.box[3] + TECH["nsd.5a"]))
             if s.mag == "psd":
-                band = kdb.Box(0, 0, w, s.box[3] + TECH["nsd.5a"])
-                psdm, nsdm = psdm + kdb.Region(band), nsdm - kdb.Region(band)
+                psdm, nsdm = psdm + band, nsdm - band
             else:
-                band = kdb.Box(0, s.box[1] - TECH["nsd.5a"], w, H)
-                nsdm, psdm = nsdm + kdb.Region(band), psdm - kdb.Region(band)
+                nsdm, psdm = nsdm + band, psdm - band
         for layer, region in (("nsdm", nsdm), ("psdm", psdm)):
             for poly in region.merged().each():
                 for box in _decompose(poly):

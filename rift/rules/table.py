@@ -74,7 +74,7 @@ TECH = {
 }
 
 AREA_RULES = {"li.6", "m1.6", "nsd.10b"}   # nm^2, not lengths
-COUNTS = {"tracks"}               # template entries that are not lengths
+COUNTS = {"tracks", "ptap_track", "ntap_track"}   # template entries that are not lengths
 
 # --- GDS layer/datatype pairs, as the kit and Magic's GDS section read them ---
 LAYERS = {
@@ -106,6 +106,11 @@ TEMPLATE = {
     "well_edge": 2040,         # nwell and implant boundary (row middle)
     "nwell_overhang": 190,     # nwell beyond the cell box, so a lone cell still encloses its p+
     "gate_contact_rows": (4, 6),  # track indices holding poly contacts: one row per neighbour gate
+    # Tap licon tracks: far enough from the row edge that a tap's implant band
+    # stays half nsd.1 inside it, so taps in neighbouring rows that land
+    # diagonally never meet their implants at a corner.
+    "ptap_track": 2,
+    "ntap_track": 9,
     "tap_margin": 1000,        # latch-up margin kept between the LU.2 reach and our tap pitch
 }
 
@@ -169,9 +174,20 @@ def check_template():
         problems.append("widest pfet is not enclosed by difftap.8 inside the nwell")
     if TEMPLATE["ndiff_bottom"] - TECH["poly.8"] < edge_clearance("poly"):
         problems.append("nfet endcap comes closer than half poly.2 to the row edge")
+    for tap, gap in tap_implant_gaps().items():
+        if 2 * gap < TECH["nsd.1"]:
+            problems.append(f"{tap} implant band is {gap} nm from the row edge, under nsd.1/2")
     lengths = {k: v for k, v in TECH.items() if k not in AREA_RULES}
     lengths.update({k: v for k, v in TEMPLATE.items() if k not in COUNTS and isinstance(v, int)})
     for name, value in lengths.items():
         if value % MANUFACTURING_GRID:
             problems.append(f"{name} = {value} nm is off the {MANUFACTURING_GRID} nm grid")
     return problems
+
+
+def tap_implant_gaps():
+    """Distance from each tap's implant band to its row edge (must be >= nsd.1/2)."""
+    from rift.layout.geometry import tap_enclosure
+    half_tap = TECH["licon.1"] // 2 + tap_enclosure() + TECH["nsd.5a"]
+    return {"ptap": track_y(TEMPLATE["ptap_track"]) - half_tap,
+            "ntap": row_height() - track_y(TEMPLATE["ntap_track"]) - half_tap}
