@@ -1,0 +1,52 @@
+# rift12t: a 12-track SKY130 flip-flop library. Every target runs a Python
+# module a person can run by hand with the same arguments.
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+BUILD   := build
+LIB_GDS := $(BUILD)/gds/rift12t.gds
+SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
+
+.PHONY: all venv gds mag lef verilog docs drc lvs signoff sim check report clean
+
+all: gds mag lef verilog docs
+
+# /usr/bin/python3 carries klayout.db; the venv sees it and adds pytest.
+venv: $(VENV)/.done
+$(VENV)/.done:
+	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	$(PY) -c "import klayout.db, pytest"
+	touch $@
+
+gds: venv
+	$(PY) -m rift.layout.build $(LIB_GDS)
+
+mag: venv
+	$(PY) -m rift.views.magic $(BUILD)/mag
+
+lef: venv
+	$(PY) -m rift.views.lef lef/rift12t.lef
+
+verilog: venv
+	$(PY) -m rift.views.verilog verilog
+
+docs: venv
+	$(PY) -m rift.views.template_doc docs/template.md
+
+# Sign-off runs DRC (Magic and KLayout), LVS, the port-order and label checks
+# and the Magic/GDS XOR per cell, and DRC of the abutment array.
+signoff drc lvs: all
+	$(PY) -m rift.checks.signoff --build $(BUILD)
+
+sim: all
+	$(PY) -m rift.checks.sim_support $(LIB_GDS) --workdir $(BUILD)/sim
+
+report: all
+	$(PY) -m rift.checks.signoff --build $(BUILD) --reports reports
+
+check: all
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD) .pytest_cache

@@ -1,0 +1,32 @@
+    make          # build the library: makes .venv from /usr/bin/python3 (which has klayout.db) and installs pytest
+    make check    # run every check (pytest: DRC, LVS, port order, XOR, views, faults, simulations)
+
+# rift-banks: the rift12t library for SkyWater SKY130
+
+rift12t is a 12-track (4.08 um) standard-cell row for sky130A with its own SITE
+(`rift12t_site`, 0.46 x 4.08 um) and support cells, built to carry area-lean
+flip-flop banks. Every number lives in one rule table, `rift/rules/table.py`;
+`docs/template.md` is generated from it.
+
+Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
+(`PDK=sky130A`). Python: the system `/usr/bin/python3`, whose `klayout.db`
+(0.30.x) the venv reuses; `requirements.txt` adds pytest only.
+
+## Where things are
+| folder | concern |
+|---|---|
+| `rift/rules/` | the rule table: sky130 rules by manual name, the rift12t template, derived numbers |
+| `rift/layout/` | the cell vocabulary (`describe.py`), geometry from the table (`geometry.py`), GDS writer |
+| `rift/cells/` | one file per cell family: `logic.py` (inv, buf), `support.py` (tap, fill, decap, tie, diode) |
+| `rift/views/` | view writers: Magic (.mag via Magic Tcl), LEF, Verilog, template document |
+| `rift/checks/` | DRC, LVS, port order, XOR, abutment arrays, sign-off, simulations |
+| `schematics/` | hand-written SPICE schematics, one per cell |
+| `lef/`, `verilog/` | generated views, committed and regenerated identically by `make` |
+| `reports/` | per-cell sign-off reports (`make report`) |
+| `tests/` | pytest suite; `tests/cases/` holds inputs the project writes |
+
+## Targets
+`all` (gds, mag, lef, verilog, docs), `gds`, `mag`, `lef`, `verilog`, `docs`,
+`drc`/`lvs`/`signoff` (one sign-off run: both DRC decks between taps, strict
+LVS, port order, labels, XOR, abutment array), `sim`, `report`, `check`, `clean`.
+GDS, Magic views and every extraction stay in `build/`, never in git.
