@@ -66,16 +66,22 @@ def subckt_ports(spice_path, cell: str) -> list[str]:
 def extract_script(gds: Path, cell: str, schematic: Path, extract_dir: Path, out: Path,
                    short_resistor: bool) -> str:
     short = "ext2spice short resistor\n" if short_resistor else ""
-    # Without readspice the ports keep the order of the GDS text records, which
-    # our writer emits in pin order: the extracted netlist is then a view whose
-    # order is checked, not one forced to agree with the schematic.
+    # Without readspice the port order is the layout's own: from a GDS it is
+    # the order of the text records; from a folder of Magic views (the caller
+    # has checked the .mag exists) it is the views' port indices. The
+    # extracted netlist is then a view whose order is checked, not one forced
+    # to agree with the schematic.
     readspice = f"readspice {tcl_path(schematic)}\n" if schematic else ""
-    return f"""\
-gds read {tcl_path(gds)}
+    if gds.is_dir():
+        source = f"addpath {tcl_path(gds)}"
+    else:
+        source = f"""gds read {tcl_path(gds)}
 if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
     puts "{MARK} NOCELL"
     quit -noprompt
-}}
+}}"""
+    return f"""\
+{source}
 load {{{cell}}}
 {readspice}select top cell
 extract path {tcl_path(extract_dir)}
@@ -98,7 +104,11 @@ def extract_lvs(gds_path, cell: str, schematic_spice, workdir,
     short_resistor: keep both names of nets shorted through taps (VPWR-VPB,
     VGND-VNB) as zero-ohm resistors; the schematic must carry the same resistors.
     """
-    gds = require_file(gds_path, "GDS file")
+    if Path(gds_path).is_dir():
+        gds = Path(gds_path).resolve()
+        require_file(gds / f"{cell}.mag", "Magic view")
+    else:
+        gds = require_file(gds_path, "GDS file")
     schematic = None
     if schematic_spice is not None:
         schematic = require_file(schematic_spice, "schematic")

@@ -55,14 +55,16 @@ def has_devices(spice, cell):
     return False
 
 
-def check_lvs(gds, cell, work):
+def check_lvs(mag_dir, cell, work):
     """Strict netgen LVS; a cell with no devices (fill) is compared by its
     port list and by having no devices in the extraction, since netgen
     declines to compare empty circuits."""
     name = cell.full_name
     schematic = ROOT / "schematics" / f"{name}.spice"
     short = bool(cell.taps)   # taps tie VPWR-VPB and VGND-VNB: keep both names
-    extracted = extract_lvs(gds, name, work, None, short_resistor=short)
+    # Extracted from the Magic view, whose port indices give the layout's pin
+    # order; the XOR check proves it is the same layout as the GDS.
+    extracted = extract_lvs(mag_dir, name, None, work, short_resistor=short)
     if not has_devices(schematic, name):
         problems = []
         if has_devices(extracted, name):
@@ -85,7 +87,7 @@ def sign_off_cell(short, gds, build, mag_dir):
     top = f"between_taps__{short}"
     res.magic_drc = [f"{v.cell}: Magic {v.rule} at {v.box}" for v in magic_drc(gds, top, work)]
     res.klayout_drc = [f"{v.cell}: KLayout {v.rule} at {v.box}" for v in klayout_drc(gds, top, work)]
-    extracted, res.lvs, res.lvs_mode = check_lvs(gds, cell, work)
+    extracted, res.lvs, res.lvs_mode = check_lvs(mag_dir, cell, work)
     views = view_orders(name, ROOT / "schematics" / f"{name}.spice", ROOT / "lef" / "rift12t.lef",
                         ROOT / "verilog" / f"{name}.v", Path(mag_dir) / f"{name}.mag", extracted)
     res.ports = compare(name, cell.pin_order(), views)

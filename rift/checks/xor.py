@@ -16,6 +16,9 @@ DRAWN = ["nwell", "diff", "tap", "poly", "licon1", "npc", "nsdm", "psdm",
          "li1", "mcon", "met1", "areaid.standardc", "areaid.diode"]
 
 
+LABELS = [name for name in LAYERS if name.endswith(".label")]
+
+
 def magic_to_gds(mag_dir, cells, workdir):
     """Stream each .mag to its own GDS (Magic writes only the loaded cell's tree)."""
     script = Path(workdir) / "mag2gds.tcl"
@@ -53,7 +56,17 @@ def xor_cells(reference_gds, magic_gds_by_cell, cells):
             for poly in (a ^ b).merged().each():
                 box = poly.bbox().to_dtype(ref.dbu)
                 diffs.append((cell, layer, (box.left, box.bottom, box.right, box.top)))
+        for layer in LABELS:
+            ln, dt = LAYERS[layer]
+            texts_ref, texts_mag = _texts(ref, rc, ln, dt), _texts(mag, mc, ln, dt)
+            for text in sorted(texts_ref ^ texts_mag):
+                where = "GDS only" if text in texts_ref else "Magic only"
+                diffs.append((cell, f"{layer} text '{text}' ({where})", (0, 0, 0, 0)))
     return diffs
+
+
+def _texts(layout, cell, ln, dt):
+    return {s.text_string for s in cell.shapes(layout.layer(ln, dt)).each() if s.is_text()}
 
 
 def main(argv=None):

@@ -1,0 +1,63 @@
+"""Make damaged copies of good views in a temporary folder (never the sources)."""
+import re
+import shutil
+
+import klayout.db as kdb
+
+from rift.rules.table import LAYERS
+
+
+def relabel_gds(src, dst, cell, remove=(), add=None):
+    """Copy `src` to `dst` with the texts named in `remove` (and their pin
+    shapes) taken out of `cell` and, optionally, one text added."""
+    layout = kdb.Layout()
+    layout.read(str(src))
+    top = layout.cell(cell)
+    for name, (ln, dt) in LAYERS.items():
+        if not name.endswith(".label"):
+            continue
+        shapes = top.shapes(layout.layer(ln, dt))
+        doomed = [s for s in shapes.each() if s.is_text() and s.text_string in remove]
+        for s in doomed:
+            pin_ln, pin_dt = LAYERS[name.replace(".label", ".pin")]
+            pins = top.shapes(layout.layer(pin_ln, pin_dt))
+            for p in [p for p in pins.each() if p.bbox().contains(s.text_pos)]:
+                pins.erase(p)
+            shapes.erase(s)
+    if add:
+        ln, dt = LAYERS[add["layer"]]
+        pos = kdb.DPoint(add["x"], add["y"]).to_itype(layout.dbu)
+        top.shapes(layout.layer(ln, dt)).insert(kdb.Text(add["text"], kdb.Trans(pos)))
+    layout.write(str(dst))
+
+
+def swap_in_text(text, a, b):
+    """Swap two whole-word pin names in a port list line."""
+    return re.sub(rf"\b({re.escape(a)}|{re.escape(b)})\b", lambda m: b if m.group(1) == a else a, text)
+
+
+def permute_view(view, paths, cell, a, b, tmp):
+    """Copy the named view with pins a and b exchanged in its port order only."""
+    src = paths[view]
+    dst = tmp / src.name
+    text = src.read_text()
+    if view == "schematic":
+        text = re.sub(rf"^(\.subckt {cell} .*)$", lambda m: swap_in_text(m.group(1), a, b), text, flags=re.M)
+    elif view == "Verilog":
+        text = re.sub(rf"(module\s+{cell}\s*\()(.*?)(\);)",
+                      lambda m: m.group(1) + swap_in_text(m.group(2), a, b) + m.group(3), text, flags=re.S)
+    elif view == "LEF":
+        macro = re.search(rf"^MACRO {cell}\n.*?^END {cell}\n", text, re.M | re.S)
+        body = macro.group(0)
+        blocks = {p: re.search(rf"^  PIN {p}\n.*?^  END {p}\n", body, re.M | re.S).group(0) for p in (a, b)}
+        body = body.replace(blocks[a], "\0A").replace(blocks[b], blocks[a]).replace("\0A", blocks[b])
+        text = text[:macro.start()] + body + text[macro.end():]
+    elif view == "Magic":
+        index = {p: re.search(rf"^flabel .* {p}\nport (\d+) ", text, re.M).group(1) for p in (a, b)}
+        text = re.sub(rf"^(flabel .* ({a}|{b})\nport )(\d+) ",
+                      lambda m: m.group(1) + index[b if m.group(2) == a else a] + " ", text, flags=re.M)
+    else:
+        raise ValueError(view)
+    dst.write_text(text)
+    shutil.copymode(src, dst)
+    return dst
