@@ -219,6 +219,8 @@ def echo(*names: str) -> str:
 
 
 def fmt(value: float, unit: str) -> str:
+    if value == 0:
+        return f"0 {unit}"
     for scale, prefix in ((1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
         if abs(value) >= scale:
             return f"{value / scale:.4g} {prefix}{unit}"
