@@ -1,0 +1,10 @@
+# rift12t__fill_2
+
+- size: 2 sites
+- pin order (every view): VGND VNB VPB VPWR
+- Magic DRC drc(full), between taps: 0 errors
+- KLayout sky130A_mr.drc feol/beol/offgrid, between taps: 0 errors
+- LVS (no devices: ports and empty extraction compared): pass
+- port order across schematic, extracted, Magic, LEF, Verilog: one order
+- labels: pins only
+- Magic view vs GDS XOR: 0 differences
