@@ -266,31 +266,25 @@ MACRO rift12t__tie_1
   CLASS CORE ;
   FOREIGN rift12t__tie_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 4.080 ;
+  SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE rift12t_site ;
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    ANTENNADIFFAREA 0.126000 ;
+    ANTENNADIFFAREA 0.645000 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 1.695 1.005 3.745 ;
-        RECT 0.715 1.365 0.885 1.695 ;
-        RECT 0.885 1.445 1.005 1.695 ;
+        RECT 1.410 1.445 1.580 3.795 ;
     END
   END HI
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    ANTENNADIFFAREA 0.126000 ;
+    ANTENNADIFFAREA 0.419250 ;
     PORT
       LAYER li1 ;
-        RECT 0.495 2.295 0.665 2.375 ;
-        RECT 0.375 2.045 0.665 2.295 ;
-        RECT 0.375 0.335 0.545 2.045 ;
+        RECT 0.260 0.280 0.430 2.295 ;
     END
   END LO
   PIN VGND
@@ -299,7 +293,7 @@ MACRO rift12t__tie_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -307,7 +301,7 @@ MACRO rift12t__tie_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 2.040 ;
+        RECT 0.000 0.000 1.840 2.040 ;
     END
   END VNB
   PIN VPB
@@ -315,7 +309,7 @@ MACRO rift12t__tie_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.040 1.570 4.270 ;
+        RECT -0.190 2.040 2.030 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -324,15 +318,17 @@ MACRO rift12t__tie_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 1.380 4.320 ;
+        RECT 0.000 3.840 1.840 4.320 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.375 3.415 0.545 3.995 ;
-        RECT 0.835 0.085 1.005 0.665 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 3.995 1.840 4.165 ;
+        RECT 0.260 2.785 0.430 3.995 ;
+        RECT 0.615 1.365 0.785 3.995 ;
+        RECT 1.055 0.085 1.225 2.375 ;
+        RECT 1.410 0.085 1.580 0.950 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
   END
 END rift12t__tie_1
 

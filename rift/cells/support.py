@@ -4,6 +4,7 @@ from rift.layout.geometry import strip_mid
 from rift.rules.table import track_y, row_height
 
 H = row_height()
+WN, WP = 650, 1000   # the row's standard device widths, as in logic.py
 
 
 def tap():
@@ -35,15 +36,21 @@ def decap(sites):
 
 
 def tie():
-    """HI and LO through devices, never a bare rail: the pfet (gate LO) pulls
-    HI up and the nfet (gate HI) pulls LO down, a loop with one stable state."""
-    n = Strip("n", 420, (("LO", 460), ("gate", "HI", 690), ("VGND", 920)))
-    p = Strip("p", 420, (("VPWR", 460), ("gate", "LO", 690), ("HI", 920)))
-    return Cell("tie_1", 3, (("HI", "output"), ("LO", "output")), "HI = 1, LO = 0",
+    """HI and LO through devices, never a bare rail. Each device's gate is
+    strapped to the opposite rail (the pfet's to VGND, the nfet's to VPWR), so
+    the cell has one state only: a cross-coupled tie was measured to hold the
+    wrong state under a DC load on its outputs."""
+    left, mid, right = 345, 920, 1495
+    n = Strip("n", WN, (("LO", left), ("gate", "VPWR", mid), ("VGND", right)))
+    p = Strip("p", WP, (("VPWR", left), ("gate", "VGND", mid), ("HI", right)))
+    up, down = mid - 220, mid + 220
+    return Cell("tie_1", 4, (("HI", "output"), ("LO", "output")), "HI = 1, LO = 0",
                 strips=(n, p),
-                gate_contacts=(GateContact("HI", 800, 0, (690,)), GateContact("LO", 580, 1, (690,))),
-                wires=(Wire("li1", "HI", ((920, strip_mid("p", 420)), (920, track_y(4)), (800, track_y(4)))),
-                       Wire("li1", "LO", ((460, strip_mid("n", 420)), (460, track_y(6)), (580, track_y(6))))),
+                gate_contacts=(GateContact("VPWR", up, 0, (mid,)), GateContact("VGND", down, 1, (mid,))),
+                wires=(Wire("li1", "VPWR", ((up, track_y(4)), (up, H))),
+                       Wire("li1", "VGND", ((down, track_y(6)), (down, 0))),
+                       Wire("li1", "LO", ((left, strip_mid("n", WN)), (left, track_y(6)))),
+                       Wire("li1", "HI", ((right, strip_mid("p", WP)), (right, track_y(4))))),
                 verilog="assign HI = 1'b1;\n  assign LO = 1'b0;")
 
 

@@ -149,7 +149,7 @@ From the sky130 periphery rules; the meaning is the rule table's own comment.
 | rift12t__fill_2 | 2 | 0.920 | 3.7536 | filler (rails, wells and implants only) |
 | rift12t__decap_4 | 4 | 1.840 | 7.5072 | decoupling capacitance |
 | rift12t__decap_8 | 8 | 3.680 | 15.0144 | decoupling capacitance |
-| rift12t__tie_1 | 3 | 1.380 | 5.6304 | HI = 1, LO = 0 |
+| rift12t__tie_1 | 4 | 1.840 | 7.5072 | HI = 1, LO = 0 |
 | rift12t__diode_2 | 2 | 0.920 | 3.7536 | antenna diode |
 | rift12t__inv_1 | 3 | 1.380 | 5.6304 | Y = !A |
 | rift12t__inv_2 | 4 | 1.840 | 7.5072 | Y = !A |

@@ -1,6 +1,6 @@
 # rift12t__tie_1
 
-- size: 3 sites
+- size: 4 sites
 - pin order (every view): HI LO VGND VNB VPB VPWR
 - Magic DRC drc(full), between taps: 0 errors
 - KLayout sky130A_mr.drc feol/beol/offgrid, between taps: 0 errors
