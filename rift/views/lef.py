@@ -10,15 +10,14 @@ router sees exactly what the GDS holds. Antenna areas are measured on the
 drawing (see gate_area and diff_area), never typed in.
 """
 import argparse
-import os
 import sys
-import tempfile
 
 import klayout.db as kdb
 
 from rift.cells import SHORT_NAMES, describe, UnknownCell
 from rift.layout.geometry import build, LayoutError
 from rift.rules.table import TEMPLATE, row_height
+from rift.views.files import write_atomic
 
 POWER_PINS = {"VPWR": ("met1", "POWER"), "VGND": ("met1", "GROUND"),
               "VPB": ("nwell", "POWER"), "VNB": ("pwell", "GROUND")}
@@ -147,17 +146,6 @@ def lef_text(cells):
     return "\n".join(parts)
 
 
-def write_atomic(text, path):
-    directory = os.path.dirname(os.path.abspath(path))
-    os.makedirs(directory, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(suffix=".tmp", dir=directory)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        os.unlink(tmp)
-        raise
 
 
 def main(argv=None):

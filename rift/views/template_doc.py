@@ -8,10 +8,8 @@ disagree with the library.
 """
 import argparse
 import io
-import os
 import re
 import sys
-import tempfile
 import tokenize
 
 from rift.cells import all_cells, UnknownCell
@@ -20,6 +18,7 @@ from rift.layout.geometry import build, strip_rows, LayoutError
 from rift.rules import table
 from rift.rules.table import (TECH, TEMPLATE, LAYERS, AREA_RULES, MANUFACTURING_GRID,
                               row_height, track_y, edge_clearance, max_wn, max_wp, max_tap_pitch)
+from rift.views.files import write_atomic
 
 
 def um(nm):
@@ -190,17 +189,6 @@ def document():
     return "\n".join(out) + "\n"
 
 
-def write_atomic(text, path):
-    directory = os.path.dirname(os.path.abspath(path))
-    os.makedirs(directory, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(suffix=".tmp", dir=directory)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        os.unlink(tmp)
-        raise
 
 
 def main(argv=None):
