@@ -7,7 +7,10 @@ why some columns are 115 nm off that grid.
 """
 from rift.layout.describe import Cell, Strip, GateContact, Wire
 from rift.layout.geometry import strip_mid
+
 from rift.rules.table import track_y, TECH, TEMPLATE, edge_clearance
+
+PAD_TRACKS = TEMPLATE["gate_contact_rows"]   # the two poly-contact tracks of full-width cells
 
 def sites_to_hold(last_contact_x):
     """Fewest sites whose right edge keeps the last diffusion column clean."""
@@ -34,7 +37,7 @@ def inv(drive):
         raise ValueError(f"inv has no drive {drive}")
     return Cell(f"inv_{drive}", sites, (("A", "input"), ("Y", "output")), "Y = !A",
                 strips=(n, p),
-                gate_contacts=(GateContact("A", 580, 0, gates),),
+                gate_contacts=(GateContact("A", 580, PAD_TRACKS[0], gates),),
                 wires=(Wire("li1", "Y", ((920, MID_LOW), (920, MID_HIGH))),),
                 verilog="assign Y = ~A;")
 
@@ -67,8 +70,8 @@ def buf(drive):
         wires.append(Wire("li1", "X", ((out_columns[0], track_y(4)), (out_columns[-1], track_y(4)))))
     return Cell(f"buf_{drive}", sites, (("A", "input"), ("X", "output")), "X = A",
                 strips=(Strip("n", wn, tuple(n_items)), Strip("p", wp, tuple(p_items))),
-                gate_contacts=(GateContact("A", 690, 0, (690,)),
-                               GateContact("n1", out_gates[0] - 115, 1, tuple(out_gates))),
+                gate_contacts=(GateContact("A", 690, PAD_TRACKS[0], (690,)),
+                               GateContact("n1", out_gates[0] - 115, PAD_TRACKS[1], tuple(out_gates))),
                 wires=tuple(wires),
                 verilog="assign X = A;")
 

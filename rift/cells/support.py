@@ -1,7 +1,9 @@
 """Row support cells: tap, fill, decap, tie and antenna diode."""
 from rift.layout.describe import Cell, Strip, GateContact, Wire, Tap, Diode
 from rift.layout.geometry import strip_mid
-from rift.rules.table import track_y, row_height
+from rift.rules.table import track_y, row_height, TEMPLATE
+
+PAD_TRACKS = TEMPLATE["gate_contact_rows"]   # the two poly-contact tracks of full-width cells
 
 H = row_height()
 WN, WP = 650, 1000   # the row's standard device widths, as in logic.py
@@ -29,7 +31,7 @@ def decap(sites):
     up, down = mid - 220, mid + 220
     return Cell(f"decap_{sites}", sites, (), "decoupling capacitance",
                 strips=(n, p),
-                gate_contacts=(GateContact("VPWR", up, 0, (mid,)), GateContact("VGND", down, 1, (mid,))),
+                gate_contacts=(GateContact("VPWR", up, PAD_TRACKS[0], (mid,)), GateContact("VGND", down, PAD_TRACKS[1], (mid,))),
                 wires=(Wire("li1", "VPWR", ((up, track_y(4)), (up, H))),
                        Wire("li1", "VGND", ((down, track_y(6)), (down, 0)))),
                 lef_class="CORE SPACER")
@@ -46,7 +48,7 @@ def tie():
     up, down = mid - 220, mid + 220
     return Cell("tie_1", 4, (("HI", "output"), ("LO", "output")), "HI = 1, LO = 0",
                 strips=(n, p),
-                gate_contacts=(GateContact("VPWR", up, 0, (mid,)), GateContact("VGND", down, 1, (mid,))),
+                gate_contacts=(GateContact("VPWR", up, PAD_TRACKS[0], (mid,)), GateContact("VGND", down, PAD_TRACKS[1], (mid,))),
                 wires=(Wire("li1", "VPWR", ((up, track_y(4)), (up, H))),
                        Wire("li1", "VGND", ((down, track_y(6)), (down, 0))),
                        Wire("li1", "LO", ((left, strip_mid("n", WN)), (left, track_y(6)))),

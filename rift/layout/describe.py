@@ -33,11 +33,13 @@ class Strip:
 
 @dataclass(frozen=True)
 class GateContact:
-    """A poly contact pad for gate net `net` on gate-contact row `row` (0 or 1),
-    centred at x, tied by a poly bar to the gate column(s) at gate_xs."""
+    """A poly contact pad for gate net `net` centred at x on horizontal track
+    `track`, tied by a poly bar to the gate column(s) at gate_xs. Row cells use
+    the template's two gate-contact tracks; narrow-device cells (flops) may use
+    any track that keeps licon.14 to the diffusion, which the drawer checks."""
     net: str
     x: int
-    row: int
+    track: int
     gate_xs: tuple
 
 
@@ -52,7 +54,8 @@ class Wire:
 
 @dataclass(frozen=True)
 class Via:
-    """An mcon (li1 to met1) at x, y with its met1 landing."""
+    """An mcon (li1 to met1) at x, y with its met1 landing, stretched along x
+    to sit on a horizontal met1 track."""
     net: str
     x: int
     y: int

@@ -178,8 +178,14 @@ class _Builder:
                 self.fail(f"poly.2: gate pitch {gb - ga} nm < {series_gate_pitch} nm at x={ga}")
 
     def draw_gate_contact(self, gc):
-        y = track_y(TEMPLATE["gate_contact_rows"][gc.row])
+        y = track_y(gc.track)
         cut = square(gc.x, y, TECH["licon.1"])
+        for strip in self.cell.strips:
+            sy0, sy1 = strip_rows(strip)
+            gap = max(sy0 - cut[3], cut[1] - sy1)
+            if gap < TECH["licon.14"]:
+                self.fail(f"licon.14: {gc.net} poly contact on track {gc.track} is {gap} nm from "
+                          f"the {strip.kind} diffusion (needs {TECH['licon.14']})")
         self.add("licon1", cut, gc.net, "pc")
         pad = grow(cut, TECH["licon.8"], TECH["licon.8a"])
         self.add("poly", pad, gc.net, "poly")
@@ -215,7 +221,7 @@ class _Builder:
         for s in self.geo.shapes:
             if s.layer == "licon1" and s.mag == "pc":
                 region.insert(kdb.Box(*grow(s.box, TECH["licon.15"])))
-        half = TECH["npc.2"] // 2 + 5
+        half = TECH["npc.2"] // 2 - 1   # closes gaps under npc.2, leaves a legal npc.2 gap open
         region = region.sized(half).sized(-half).merged()
         for poly in region.each():
             for box in _decompose(poly):
@@ -262,7 +268,7 @@ class _Builder:
     def draw_via(self, via):
         cut = square(via.x, via.y, TECH["ct.1"])
         self.add("li1", cut, via.net, "li")
-        self.add("met1", grow(cut, TECH["m1.4"], TECH["m1.5"]), via.net, "m1")
+        self.add("met1", grow(cut, TECH["m1.5"], TECH["m1.4"]), via.net, "m1")
         self.add("mcon", cut, via.net, "mcon")
 
     # -- template: rails, wells, implants, boundary ---------------------
