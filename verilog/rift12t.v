@@ -371,3 +371,293 @@ endmodule
 
 `default_nettype wire
 `endif  // RIFT12T__BUF_4_V
+
+// rift12t__dff_1: positive-edge D flip-flop
+`ifndef RIFT12T__DFF_1_V
+`define RIFT12T__DFF_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module rift12t__dff_1 (
+      CLK
+    , D
+    , Q
+`ifdef USE_POWER_PINS
+    , VGND
+    , VNB
+    , VPB
+    , VPWR
+`endif
+);
+    input wire CLK;
+    input wire D;
+    output wire Q;
+`ifdef USE_POWER_PINS
+    inout wire VGND;
+    inout wire VNB;
+    inout wire VPB;
+    inout wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+endmodule
+
+`default_nettype wire
+`endif  // RIFT12T__DFF_1_V
+
+// rift12t__dff2_1: 2-bit bank: positive-edge D flip-flops, one clock driver
+`ifndef RIFT12T__DFF2_1_V
+`define RIFT12T__DFF2_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module rift12t__dff2_1 (
+      CLK
+    , D0
+    , D1
+    , Q0
+    , Q1
+`ifdef USE_POWER_PINS
+    , VGND
+    , VNB
+    , VPB
+    , VPWR
+`endif
+);
+    input wire CLK;
+    input wire D0;
+    input wire D1;
+    output wire Q0;
+    output wire Q1;
+`ifdef USE_POWER_PINS
+    inout wire VGND;
+    inout wire VNB;
+    inout wire VPB;
+    inout wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    reg [1:0] q;
+    always @(posedge CLK) q <= {D1, D0};
+    assign {Q1, Q0} = q;
+endmodule
+
+`default_nettype wire
+`endif  // RIFT12T__DFF2_1_V
+
+// rift12t__dff4_1: 4-bit bank: positive-edge D flip-flops, one clock driver
+`ifndef RIFT12T__DFF4_1_V
+`define RIFT12T__DFF4_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module rift12t__dff4_1 (
+      CLK
+    , D0
+    , D1
+    , D2
+    , D3
+    , Q0
+    , Q1
+    , Q2
+    , Q3
+`ifdef USE_POWER_PINS
+    , VGND
+    , VNB
+    , VPB
+    , VPWR
+`endif
+);
+    input wire CLK;
+    input wire D0;
+    input wire D1;
+    input wire D2;
+    input wire D3;
+    output wire Q0;
+    output wire Q1;
+    output wire Q2;
+    output wire Q3;
+`ifdef USE_POWER_PINS
+    inout wire VGND;
+    inout wire VNB;
+    inout wire VPB;
+    inout wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    reg [3:0] q;
+    always @(posedge CLK) q <= {D3, D2, D1, D0};
+    assign {Q3, Q2, Q1, Q0} = q;
+endmodule
+
+`default_nettype wire
+`endif  // RIFT12T__DFF4_1_V
+
+// rift12t__dffr_1: positive-edge D flip-flop with active-low asynchronous reset
+`ifndef RIFT12T__DFFR_1_V
+`define RIFT12T__DFFR_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module rift12t__dffr_1 (
+      CLK
+    , D
+    , Q
+    , RESET_B
+`ifdef USE_POWER_PINS
+    , VGND
+    , VNB
+    , VPB
+    , VPWR
+`endif
+);
+    input wire CLK;
+    input wire D;
+    output wire Q;
+    input wire RESET_B;
+`ifdef USE_POWER_PINS
+    inout wire VGND;
+    inout wire VNB;
+    inout wire VPB;
+    inout wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    reg q;
+    always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) q <= 1'b0;
+    else q <= D;
+    assign Q = q;
+endmodule
+
+`default_nettype wire
+`endif  // RIFT12T__DFFR_1_V
+
+// rift12t__dffr2_1: 2-bit bank: positive-edge D flip-flop with active-low asynchronous resets, one clock driver
+`ifndef RIFT12T__DFFR2_1_V
+`define RIFT12T__DFFR2_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module rift12t__dffr2_1 (
+      CLK
+    , D0
+    , D1
+    , Q0
+    , Q1
+    , RESET_B
+`ifdef USE_POWER_PINS
+    , VGND
+    , VNB
+    , VPB
+    , VPWR
+`endif
+);
+    input wire CLK;
+    input wire D0;
+    input wire D1;
+    output wire Q0;
+    output wire Q1;
+    input wire RESET_B;
+`ifdef USE_POWER_PINS
+    inout wire VGND;
+    inout wire VNB;
+    inout wire VPB;
+    inout wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    reg [1:0] q;
+    always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) q <= 2'b0;
+    else q <= {D1, D0};
+    assign {Q1, Q0} = q;
+endmodule
+
+`default_nettype wire
+`endif  // RIFT12T__DFFR2_1_V
+
+// rift12t__dffr4_1: 4-bit bank: positive-edge D flip-flop with active-low asynchronous resets, one clock driver
+`ifndef RIFT12T__DFFR4_1_V
+`define RIFT12T__DFFR4_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module rift12t__dffr4_1 (
+      CLK
+    , D0
+    , D1
+    , D2
+    , D3
+    , Q0
+    , Q1
+    , Q2
+    , Q3
+    , RESET_B
+`ifdef USE_POWER_PINS
+    , VGND
+    , VNB
+    , VPB
+    , VPWR
+`endif
+);
+    input wire CLK;
+    input wire D0;
+    input wire D1;
+    input wire D2;
+    input wire D3;
+    output wire Q0;
+    output wire Q1;
+    output wire Q2;
+    output wire Q3;
+    input wire RESET_B;
+`ifdef USE_POWER_PINS
+    inout wire VGND;
+    inout wire VNB;
+    inout wire VPB;
+    inout wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    reg [3:0] q;
+    always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) q <= 4'b0;
+    else q <= {D3, D2, D1, D0};
+    assign {Q3, Q2, Q1, Q0} = q;
+endmodule
+
+`default_nettype wire
+`endif  // RIFT12T__DFFR4_1_V

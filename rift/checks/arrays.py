@@ -9,12 +9,13 @@ import klayout.db as kdb
 from rift.cells import describe
 from rift.layout.gds import add_cell, new_layout
 from rift.layout.geometry import build
-from rift.rules.table import TEMPLATE, row_height, max_tap_pitch
+from rift.rules.table import row_height
 
 H = row_height()
 TAP = "tap_1"
 # In-row orientations: a placer may mirror any cell in x; a row is N or FS.
 ROW_ORIENTATIONS = {False: ("N", "FN"), True: ("FS", "S")}
+ARRAY_ROW_WIDTH = 100_000   # nm: rows of about this length keep the array near square
 
 
 def _trans(orient, x, y_row, width):
@@ -51,32 +52,23 @@ class ArrayBuilder:
         return self.place_rows(top, rows)
 
     def abutment(self, names):
-        """Segments 'tap X Y' for every ordered pair and every pair of in-row
-        orientations, packed into rows no wider than the tap pitch allows;
-        odd rows are flipped, so every cell also meets the row above it."""
+        """Segments 'tap X Y' for every ordered pair (X, Y), once with both in
+        their row's own orientation and once with Y mirrored: (FN, FN) and
+        (N, FN) are mirror images of (N, N) and (FN, N) of the swapped pair,
+        so every in-row orientation pair is drawn. Segments alternate between
+        N and FS rows (an FS row is the N row mirrored in y), so every cell
+        also meets cells of the rows above and below, as rows do in a block."""
         top = self.layout.create_cell("abutment_array")
-        pitch = max_tap_pitch()
-        rows = []
-        for flipped in (False, True):
-            orients = ROW_ORIENTATIONS[flipped]
-            segments = [[(TAP, orients[0]), (a, oa), (b, ob)]
-                        for a, b in itertools.product(names, repeat=2)
-                        for oa, ob in itertools.product(orients, repeat=2)]
-            row, width = [], 0
-            for seg in segments:
-                seg_w = sum(self.cells[n][1] for n, _ in seg)
-                # the tap at the start of the next segment bounds the reach of this one
-                if row and width + seg_w > pitch:
-                    rows.append((flipped, row + [(TAP, orients[0])]))
-                    row, width = [], 0
-                row += seg
-                width += seg_w
-            rows.append((flipped, row + [(TAP, orients[0])]))
-        # interleave so that flipped and unflipped rows alternate
-        plain = [r for f, r in rows if not f]
-        flip = [r for f, r in rows if f]
-        ordered = []
-        for i in range(max(len(plain), len(flip))):
-            ordered.append(plain[i] if i < len(plain) else [(TAP, "N")])
-            ordered.append(flip[i] if i < len(flip) else [(TAP, "FS")])
+        segments = [(a, b, mirrored) for a, b in itertools.product(names, repeat=2) for mirrored in (False, True)]
+        rows, row, width = [], [], 0
+        for i, (a, b, mirrored) in enumerate(segments):
+            flipped = len(rows) % 2 == 1
+            own, other = ROW_ORIENTATIONS[flipped]
+            seg = [(TAP, own), (a, own), (b, other if mirrored else own)]
+            row += seg
+            width += sum(self.cells[n][1] for n, _ in seg)
+            if width >= ARRAY_ROW_WIDTH or i == len(segments) - 1:
+                rows.append(row + [(TAP, own)])
+                row, width = [], 0
+        ordered = rows
         return self.place_rows(top, ordered)

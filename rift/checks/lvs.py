@@ -149,10 +149,56 @@ def read_verdict(report: Path) -> list[str]:
     return list(dict.fromkeys(reasons))
 
 
+ZERO_OHM = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+0(\.0*)?$", re.I)
+
+
+def fold_zero_ohm_shorts(src: Path, dst: Path) -> Path:
+    """Write `src` to `dst` with every device terminal on a net that a
+    zero-ohm resistor shorts to another moved onto the alphabetically least
+    net of the group; the resistors stay, so each port keeps its own name.
+
+    A cell with taps inside shorts VPWR to VPB and VGND to VNB; Magic then
+    attaches each device to whichever of the two names it likes, and netgen
+    will not merge nets across a zero-ohm device between two ports (netgen
+    issue 80), so both netlists are put in this one form before comparing.
+    A short missing on either side leaves no resistor to fold by, and the
+    comparison fails as it should.
+    """
+    lines = spice_lines(src)
+    parent: dict[str, str] = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            net = parent[net]
+        return net
+
+    for line in lines:
+        m = ZERO_OHM.match(line.strip())
+        if m:
+            a, b = find(m.group(1)), find(m.group(2))
+            parent[max(a, b)] = min(a, b)
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1].upper() in "XMDCQ" and not ZERO_OHM.match(line.strip()):
+            # nodes run up to the model name: the last word without '='
+            model = max(i for i, w in enumerate(words) if "=" not in w)
+            words = [words[0]] + [find(w) if w in parent else w for w in words[1:model]] + words[model:]
+            line = " ".join(words)
+        out.append(line)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
 def netgen_lvs(layout_spice, schematic_spice, cell: str, workdir, setup=None,
-               check_port_order: bool = True) -> LvsResult:
+               check_port_order: bool = True, fold_shorts: bool = False) -> LvsResult:
     layout = require_file(layout_spice, "layout netlist").resolve()
     schematic = require_file(schematic_spice, "schematic").resolve()
+    if fold_shorts:
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        layout = fold_zero_ohm_shorts(layout, Path(workdir).resolve() / f"{cell}.layout.folded.spice")
+        schematic = fold_zero_ohm_shorts(schematic, Path(workdir).resolve() / f"{cell}.schematic.folded.spice")
     setup = require_file(setup, "netgen setup") if setup else tech_file("libs.tech/netgen/{pdk}_setup.tcl")
     layout_ports = subckt_ports(layout, cell)
     schematic_ports = subckt_ports(schematic, cell)

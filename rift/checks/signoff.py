@@ -73,7 +73,7 @@ def check_lvs(mag_dir, cell, work):
             problems.append(f"{name}: extracted ports {subckt_ports(extracted, name)} differ from "
                             f"the schematic's {subckt_ports(schematic, name)}")
         return extracted, problems, "no devices: ports and empty extraction compared"
-    result = netgen_lvs(extracted, schematic, name, work)
+    result = netgen_lvs(extracted, schematic, name, work, fold_shorts=short)
     return extracted, [f"{name}: {r}" for r in result.reasons] if not result.passed else [], \
         "netgen strict" + (" (short resistor)" if short else "")
 

@@ -291,7 +291,8 @@ class _Builder:
     def draw_implants(self):
         """nsdm below the well edge and psdm above it, both to the cell edge so
         abutted cells merge them; a tap swaps the implant over a band around
-        itself that stops short of the row edge (see TEMPLATE ptap_track)."""
+        itself that stops short of the row edge (see TEMPLATE ptap_track) and
+        runs to the cell's side where it would otherwise leave a sliver."""
         import klayout.db as kdb
         w, well = self.width, TEMPLATE["well_edge"]
         nsdm = kdb.Region(kdb.Box(0, 0, w, well))
@@ -299,7 +300,11 @@ class _Builder:
         for s in self.geo.shapes:
             if s.layer != "tap":
                 continue
-            band = kdb.Region(kdb.Box(0, s.box[1] - TECH["nsd.5a"], w, s.box[3] + TECH["nsd.5a"]))
+            x0, x1 = s.box[0] - TECH["nsd.5a"], s.box[2] + TECH["nsd.5a"]
+            # a sliver narrower than nsd.2 left beside the band joins it instead
+            x0 = 0 if x0 < TECH["nsd.2"] else x0
+            x1 = w if w - x1 < TECH["nsd.2"] else x1
+            band = kdb.Region(kdb.Box(x0, s.box[1] - TECH["nsd.5a"], x1, s.box[3] + TECH["nsd.5a"]))
             if s.mag == "psd":
                 psdm, nsdm = psdm + band, nsdm - band
             else:

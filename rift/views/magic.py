@@ -50,11 +50,6 @@ def cell_tcl(geo, cell, mag_path):
                   f"port make {lab.index}",
                   f"port {lab.index} class {'bidirectional' if lab.direction == 'inout' else lab.direction}",
                   f"port {lab.index} use {lab.use}"]
-    for layer, hint in MASK_HINTS.items():
-        coords = [um(v) for s in geo.on(layer) for v in s.box]
-        if coords:
-            # the dimension type makes Magic keep the rectangles through save and load
-            lines.append(f"property dimension MASKHINTS_{hint} {' '.join(coords)}")
     w = geo.width // MAGIC_UNIT
     h = 2 * TEMPLATE["tracks"] * TEMPLATE["track_pitch"] // (2 * MAGIC_UNIT)
     lines += [f"property FIXED_BBOX {{0 0 {w} {h}}}",
@@ -63,6 +58,26 @@ def cell_tcl(geo, cell, mag_path):
               "property LEFsymmetry {X Y}",
               f"save {mag_path}"]
     return "\n".join(lines) + "\n"
+
+
+def mask_hint_lines(geo):
+    """MASKHINTS_* property lines in Magic's internal units. They go into the
+    saved .mag text rather than through the 'property' command, which takes
+    at most 200 arguments: too few for the NPC of a 4-bit bank."""
+    lines = []
+    for layer, hint in MASK_HINTS.items():
+        coords = [v // MAGIC_UNIT for s in geo.on(layer) for v in s.box]
+        if coords:
+            lines.append(f"string MASKHINTS_{hint} {' '.join(map(str, coords))}")
+    return lines
+
+
+def add_mask_hints(mag_path, geo):
+    text = open(mag_path).read()
+    if "<< properties >>\n" not in text or not text.endswith("<< end >>\n"):
+        raise RuntimeError(f"{mag_path}: Magic wrote no properties section")
+    body = text[: -len("<< end >>\n")]
+    open(mag_path, "w").write(body + "\n".join(mask_hint_lines(geo)) + "\n<< end >>\n")
 
 
 def magic_command(script):
@@ -91,6 +106,8 @@ def write_mags(names, out_dir):
         if run.returncode or missing:
             tail = (run.stdout + run.stderr).strip().splitlines()[-5:]
             raise RuntimeError(f"{script}: Magic did not write {missing or 'all views'}: {' | '.join(tail)}")
+        for name, path in produced.items():
+            add_mask_hints(path, build(describe(name)))
         for path in produced.values():
             shutil.move(path, os.path.join(out_dir, os.path.basename(path)))
 

@@ -1,0 +1,44 @@
+"""Behavioural Verilog bodies of the rift12t flip-flops, by short cell name.
+
+Each body goes inside the module the Verilog view writer makes, which already
+declares the ports (ASCII pin order) under `default_nettype none`, so a body
+declares its own regs and nothing else. Banks are one clock (and one reset)
+for every bit, as in the circuit, so one always block loads all bits.
+"""
+
+
+def _dff(bits):
+    if bits == 1:
+        return "reg q;\nalways @(posedge CLK) q <= D;\nassign Q = q;"
+    d = ", ".join(f"D{i}" for i in reversed(range(bits)))
+    q = ", ".join(f"Q{i}" for i in reversed(range(bits)))
+    return f"reg [{bits - 1}:0] q;\nalways @(posedge CLK) q <= {{{d}}};\nassign {{{q}}} = q;"
+
+
+def _dffr(bits):
+    # Asynchronous: the reset edge itself clears q, and a rising CLK while
+    # RESET_B is low keeps it cleared.
+    zero = f"{bits}'b0"
+    if bits == 1:
+        load = "q <= D;"
+        decl, out = "reg q;", "assign Q = q;"
+    else:
+        d = ", ".join(f"D{i}" for i in reversed(range(bits)))
+        q = ", ".join(f"Q{i}" for i in reversed(range(bits)))
+        load = f"q <= {{{d}}};"
+        decl, out = f"reg [{bits - 1}:0] q;", f"assign {{{q}}} = q;"
+    return (f"{decl}\nalways @(posedge CLK or negedge RESET_B)\n"
+            f"    if (!RESET_B) q <= {zero};\n    else {load}\n{out}")
+
+
+FLOP_MODELS = {
+    "dff_1": _dff(1),
+    "dff2_1": _dff(2),
+    "dff4_1": _dff(4),
+    "dffr_1": _dffr(1),
+    "dffr2_1": _dffr(2),
+    "dffr4_1": _dffr(4),
+    "dedff_1": "reg q;\nalways @(posedge CLK or negedge CLK) q <= D;\nassign Q = q;",
+    "dedffr_1": ("reg q;\nalways @(posedge CLK or negedge CLK or negedge RESET_B)\n"
+                 "    if (!RESET_B) q <= 1'b0;\n    else q <= D;\nassign Q = q;"),
+}

@@ -1,0 +1,297 @@
+"""Flip-flops: a shared clock driver and C2MOS master-slave bit slices.
+
+Every flop is one row of nfets and one of pfets at the minimum width, laid as
+diffusion chains. Routing follows one plan so slices tile into banks:
+
+  track 3  ck   (met1) to the nfet clock gates      track 8  ck   to the pfet clock gates
+  track 4  ckb  (met1) to the nfet clock gates      track 7  ckb  to the pfet clock gates
+  track 5, 6: the slice's own nets (met1 and li1)      track 9  rst  (reset flops)
+
+A drain shared by the nfet and pfet rows is strapped straight across the row in
+li1 ("crossing" column); its neighbouring gates sit 345 nm away so their
+poly-contact pads keep li.3 to the strap. Series gates next to a shared gate
+are 420 nm apart so a clock pad keeps poly.2 to the shared gate's column.
+"""
+from rift.cells.flop_models import FLOP_MODELS
+from rift.layout.describe import Cell, Strip, GateContact, Wire, Via, Tap
+from rift.layout.geometry import strip_mid
+from rift.rules.table import TECH, TEMPLATE, track_y, edge_clearance, max_tap_pitch
+
+W = 420                     # every flop device: the models' minimum width
+CK_N, CKB_N, NET_LOW, NET_HIGH, CKB_P, CK_P, RST = 3, 4, 5, 6, 7, 8, 9   # tracks of the routing plan
+# Spacings between columns, each from a rule the pads must keep:
+CROSS = 380                 # crossing strap to a neighbouring gate: li.3 from the pad, and
+                            # m1.2 between mcon landings on neighbouring tracks
+PAD_CLEAR = 640             # pads on neighbouring tracks: npc.1/npc.2 between their NPC
+RAIL = 230                  # rail or series contact to its gate
+SERIES = 420                # series gate to gate beside a shared gate
+BREAK = 2 * (TECH["licon.1"] // 2 + TECH["licon.5c"]) + TECH["difftap.3"]   # contact to contact across a diffusion gap
+# contact to contact across a break that holds a tap column: difftap.3 each side of the tap
+TAP_BREAK = 2 * (TECH["licon.1"] // 2 + TECH["licon.5c"] + TECH["difftap.3"]) + TECH["licon.1"]
+SELF_TAP_REACH = max_tap_pitch() // 2   # widest tapless stretch: half the tap pitch
+DIFF_REACH = TECH["licon.1"] // 2 + TECH["licon.5c"]   # diffusion beyond its last contact column
+Y_N, Y_P = strip_mid("n", W), strip_mid("p", W)
+
+
+class Parts:
+    """Strips and routing collected from the blocks of a flop."""
+    def __init__(self):
+        self.n, self.p = [], []
+        self.gate_contacts, self.wires, self.vias = [], [], []
+
+    def cross(self, net, x):
+        """A drain strapped from the nfet row to the pfet row in li1."""
+        self.wires.append(Wire("li1", net, ((x, Y_N), (x, Y_P))))
+
+    def pad(self, net, x, track, gates=None, via=False):
+        self.gate_contacts.append(GateContact(net, x, track, tuple(gates or (x,))))
+        if via:
+            self.vias.append(Via(net, x, track_y(track)))
+
+    def via(self, net, x, track):
+        self.vias.append(Via(net, x, track_y(track)))
+
+    def met1(self, net, track, x0, x1):
+        self.wires.append(Wire("met1", net, ((x0, track_y(track)), (x1, track_y(track)))))
+
+    def strap_to(self, kind, net, x, track):
+        """Run a one-row drain strap into the middle of the row up (n) or down (p) to `track`."""
+        self.wires.append(Wire("li1", net, ((x, Y_N if kind == "n" else Y_P), (x, track_y(track)))))
+
+    def li_drop(self, net, x, track_from, track_to):
+        self.wires.append(Wire("li1", net, ((x, track_y(track_from)), (x, track_y(track_to)))))
+
+    def gate_net(self, kind, x):
+        """The net of the nfet (kind "n") or pfet gate drawn at column x."""
+        rows = self.n if kind == "n" else self.p
+        return next(item[1] for item in rows if item[0] == "gate" and item[2] == x)
+
+
+def place(x, at, steps):
+    """Add named columns to x, each `step` nm right of the one before."""
+    for name, step in steps:
+        at += step
+        x[name] = at
+    return at
+
+
+def master_slave_core(parts, x, at, names, head_n, head_p):
+    """I3 (master keeper, open while CLK=1), I1 (D->m1, open while CLK=0),
+    I4 (m2->s1, open while CLK=1) and I6 (slave keeper, open while CLK=0),
+    between the rail column c1 at `at` and the rail column c5. The caller's
+    head (I2 or its NOR) goes before; the tail (I5 or its NOR) follows c5.
+    """
+    D, Q, m1, m2, s1 = (names[n] for n in ("D", "Q", "m1", "m2", "s1"))
+    place(x, at, (("c1", 0), ("g2", RAIL), ("g3", SERIES), ("c2", CROSS), ("g4", CROSS), ("g5", SERIES),
+                  ("c3", RAIL), ("g6", PAD_CLEAR - RAIL), ("g7", SERIES), ("c4", CROSS), ("g8", CROSS),
+                  ("g9", SERIES), ("c5", RAIL)))
+
+    def core(rail, clk_3, clk_4, clk_7, clk_8):
+        series = lambda a, b: (None, (x[a] + x[b]) // 2)   # uncontacted node of a stack
+        return ((rail, x["c1"]), ("gate", m2, x["g2"]),
+                series("g2", "g3"), ("gate", clk_3, x["g3"]), (m1, x["c2"]), ("gate", clk_4, x["g4"]),
+                series("g4", "g5"), ("gate", D, x["g5"]), (rail, x["c3"]), ("gate", m2, x["g6"]),
+                series("g6", "g7"), ("gate", clk_7, x["g7"]), (s1, x["c4"]), ("gate", clk_8, x["g8"]),
+                series("g8", "g9"), ("gate", Q, x["g9"]), (rail, x["c5"]))
+    parts.n.extend(head_n + core("VGND", "ck", "ckb", "ck", "ckb"))
+    parts.p.extend(head_p + core("VPWR", "ckb", "ck", "ckb", "ck"))
+    parts.cross(m1, x["c2"])
+    parts.cross(s1, x["c4"])
+    # clock pads: the nfet part on track 3 or 4, the pfet part on 7 or 8, each on its clock's met1
+    for col in ("g3", "g4", "g7", "g8"):
+        n_clk, p_clk = parts.gate_net("n", x[col]), parts.gate_net("p", x[col])
+        parts.pad(n_clk, x[col], CK_N if n_clk == "ck" else CKB_N, via=True)
+        parts.pad(p_clk, x[col], CK_P if p_clk == "ck" else CKB_P, via=True)
+    parts.via(m1, x["c2"], NET_HIGH)
+    # m2 to the I3 and I4 gates on met1 track 5 (the head brings m2 to it)
+    parts.pad(m2, x["g2"], NET_LOW, via=True)
+    parts.pad(m2, x["g6"], NET_LOW, via=True)
+    # D is a pin: its pad on track 6 has no met1 of ours over it
+    parts.pad(D, x["g5"], NET_HIGH)
+    parts.via(s1, x["c4"], NET_LOW)
+    # Q back to the slave keeper's gate on met1 track 6 (the tail brings Q to it)
+    parts.pad(Q, x["g9"], NET_HIGH, via=True)
+
+
+def slice_names(bit):
+    return {n: f"{n}{bit}" for n in ("D", "Q", "m1", "m2", "s1")}
+
+
+def dff_slice(parts, x0, bit=""):
+    """One bit: I2 (m1->m2) | core | I5 (s1->Q). Returns its columns."""
+    names = slice_names(bit)
+    Q, m1, m2, s1 = (names[n] for n in ("Q", "m1", "m2", "s1"))
+    x = {}
+    place(x, x0, (("c0", 0), ("g1", CROSS)))
+    head = ((m2, x["c0"]), ("gate", m1, x["g1"]))
+    master_slave_core(parts, x, x["g1"] + RAIL, names, head, head)
+    place(x, x["c5"], (("g10", RAIL), ("c6", CROSS)))   # the tail follows the core's last rail
+    for rows in (parts.n, parts.p):
+        rows.extend((("gate", s1, x["g10"]), (Q, x["c6"])))
+    parts.cross(m2, x["c0"])
+    parts.cross(Q, x["c6"])
+    # m1 back to I2's gate on met1 track 6; I2's pad sits on track 7 (two
+    # tracks from its neighbour's) and drops to 6 in li1
+    parts.pad(m1, x["g1"], CKB_P)
+    parts.li_drop(m1, x["g1"], CKB_P, NET_HIGH)
+    parts.via(m1, x["g1"], NET_HIGH)
+    parts.met1(m1, NET_HIGH, x["g1"], x["c2"])
+    parts.via(m2, x["c0"], NET_LOW)
+    parts.met1(m2, NET_LOW, x["c0"], x["g6"])
+    # s1 to I5's gate: its pad on track 4 (clear of the Q pad beside it) rises to 5
+    parts.pad(s1, x["g10"], CKB_N)
+    parts.li_drop(s1, x["g10"], CKB_N, NET_LOW)
+    parts.via(s1, x["g10"], NET_LOW)
+    parts.met1(s1, NET_LOW, x["c4"], x["g10"])
+    parts.via(Q, x["c6"], NET_HIGH)
+    parts.met1(Q, NET_HIGH, x["g9"], x["c6"])
+    x["last"] = x["c6"]
+    return x
+
+
+def dffr_slice(parts, x0, bit=""):
+    """One bit with reset: NOR(m1, rst) -> m2 | core | NOR(s1, rst) -> Q.
+    Each NOR is a parallel nfet pair beside a series pfet pair, so its output
+    lands on different columns in the two rows; both are strapped into the
+    middle and joined on the net's met1 track."""
+    names = slice_names(bit)
+    Q, m1, m2, s1 = (names[n] for n in ("Q", "m1", "m2", "s1"))
+    x = {}
+    # gate order follows the schematic's pfet stacks: VPWR-[rst]-[m1]-m2 and VPWR-[rst]-[s1]-Q
+    place(x, x0, (("a", 0), ("gm1", CROSS), ("b", CROSS), ("gr1", CROSS)))
+    head_n = (("VGND", x["a"]), ("gate", m1, x["gm1"]), (m2, x["b"]), ("gate", "rst", x["gr1"]))
+    head_p = ((m2, x["a"]), ("gate", m1, x["gm1"]), (None, x["b"]), ("gate", "rst", x["gr1"]))
+    # a rst pad rises in li1 to track 9, beside the pfet straps: CROSS, not RAIL, from the rail column
+    master_slave_core(parts, x, x["gr1"] + CROSS, names, head_n, head_p)
+    place(x, x["c5"], (("gr2", CROSS), ("xq", CROSS), ("gs1", CROSS), ("y", CROSS)))
+    parts.n.extend((("gate", "rst", x["gr2"]), (Q, x["xq"]), ("gate", s1, x["gs1"]), ("VGND", x["y"])))
+    parts.p.extend((("gate", "rst", x["gr2"]), (None, x["xq"]), ("gate", s1, x["gs1"]), (Q, x["y"])))
+    # m2: the pfet output (column a) reaches down, the nfet output (column b) up, to track 5
+    parts.strap_to("p", m2, x["a"], NET_LOW)
+    parts.strap_to("n", m2, x["b"], NET_LOW)
+    parts.via(m2, x["a"], NET_LOW)
+    parts.via(m2, x["b"], NET_LOW)
+    parts.met1(m2, NET_LOW, x["a"], x["g6"])
+    # m1 to the NOR's m1 gate as in dff_slice
+    parts.pad(m1, x["gm1"], CKB_P)
+    parts.li_drop(m1, x["gm1"], CKB_P, NET_HIGH)
+    parts.via(m1, x["gm1"], NET_HIGH)
+    parts.met1(m1, NET_HIGH, x["gm1"], x["c2"])
+    # s1 to the output NOR's s1 gate
+    parts.pad(s1, x["gs1"], CKB_N)
+    parts.li_drop(s1, x["gs1"], CKB_N, NET_LOW)
+    parts.via(s1, x["gs1"], NET_LOW)
+    parts.met1(s1, NET_LOW, x["c4"], x["gs1"])
+    # Q: the nfet output (column xq) up and the pfet output (column y) down to track 6
+    parts.strap_to("n", Q, x["xq"], NET_HIGH)
+    parts.strap_to("p", Q, x["y"], NET_HIGH)
+    parts.via(Q, x["xq"], NET_HIGH)
+    parts.via(Q, x["y"], NET_HIGH)
+    parts.met1(Q, NET_HIGH, x["g9"], x["y"])
+    # rst pads on track 8 rise in li1 to the reset's met1 on track 9
+    for col in ("gr1", "gr2"):
+        parts.pad("rst", x[col], CK_P)
+        parts.li_drop("rst", x[col], CK_P, RST)
+        parts.via("rst", x[col], RST)
+    x["last"] = x["y"]
+    return x
+
+
+def clock_driver(parts, x0, clock_start):
+    """ckb = !CLK, ck = !ckb. Drives the four clock tracks back to clock_start
+    (the x of the leftmost clock gate)."""
+    x = {}
+    place(x, x0, (("d0", 0), ("dg1", CROSS), ("d1", RAIL), ("dg2", RAIL), ("d2", CROSS)))
+    for rows, rail in ((parts.n, "VGND"), (parts.p, "VPWR")):
+        rows.extend((("ckb", x["d0"]), ("gate", "CLK", x["dg1"]), (rail, x["d1"]),
+                     ("gate", "ckb", x["dg2"]), ("ck", x["d2"])))
+    parts.cross("ckb", x["d0"])
+    parts.cross("ck", x["d2"])
+    parts.pad("CLK", x["dg1"], NET_LOW)
+    parts.pad("ckb", x["dg2"], CKB_P, via=True)
+    for track in (CKB_N, CKB_P):
+        parts.via("ckb", x["d0"], track)
+        parts.met1("ckb", track, clock_start, x["dg2"] if track == CKB_P else x["d0"])
+    for track in (CK_N, CK_P):
+        parts.via("ck", x["d2"], track)
+        parts.met1("ck", track, clock_start, x["d2"])
+    x["last"] = x["d2"]
+    return x
+
+
+def reset_driver(parts, x0, reset_start):
+    """rst = !RESET_B, on met1 track 9 back to reset_start."""
+    x = {}
+    place(x, x0, (("r0", 0), ("rg", RAIL), ("r1", CROSS)))
+    for rows, rail in ((parts.n, "VGND"), (parts.p, "VPWR")):
+        rows.extend(((rail, x["r0"]), ("gate", "RESET_B", x["rg"]), ("rst", x["r1"])))
+    parts.cross("rst", x["r1"])
+    parts.pad("RESET_B", x["rg"], NET_LOW)
+    parts.via("rst", x["r1"], RST)
+    parts.met1("rst", RST, reset_start, x["r1"])
+    x["last"] = x["r1"]
+    return x
+
+
+def sites_for(last_contact):
+    right = last_contact + TECH["licon.1"] // 2 + TECH["licon.5c"] + edge_clearance("diff")
+    return -(-right // TEMPLATE["site_width"])
+
+
+def bank(bits, reset):
+    """`bits` slices, then one clock driver (and one reset driver) for all.
+
+    Tap policy: a flop is tapless while every diffusion stays within
+    SELF_TAP_REACH of its own edge; a wider bank gets a substrate and well tap
+    in the diffusion break before the block that would go further, so any
+    neighbour (tapless within the same reach) keeps LU.2 from a tap.
+    """
+    parts = Parts()
+    left = TECH["licon.1"] // 2 + TECH["licon.5c"] + edge_clearance("diff")
+    left += (-left) % 5
+    make_slice = dffr_slice if reset else dff_slice
+    blocks = [lambda ps, a, b=b: make_slice(ps, a, str(b) if bits > 1 else "") for b in range(bits)]
+    blocks.append(lambda ps, a: clock_driver(ps, a, first["g3"]))
+    if reset:
+        blocks.append(lambda ps, a: reset_driver(ps, a, first["gr1"]))
+    taps, last_tap, first, at = [], 0, None, left
+    for block in blocks:
+        # measure the block on scratch parts (the drivers need `first`, set by slice 0)
+        end = block(Parts(), at)["last"] + DIFF_REACH
+        if end - last_tap > SELF_TAP_REACH:
+            # widen this block's leading break to hold a tap column at its middle
+            tap_x = at - BREAK + TAP_BREAK // 2
+            tap_x -= tap_x % 5
+            taps += [Tap("p", tap_x), Tap("n", tap_x)]
+            last_tap = tap_x
+            at += TAP_BREAK - BREAK
+        cols = block(parts, at)
+        first = first or cols
+        at = cols["last"] + BREAK
+    last = cols["last"]
+    name = ("dffr" if reset else "dff") + ("" if bits == 1 else str(bits)) + "_1"
+    data = [(f"D{b}", "input") for b in range(bits)] + [(f"Q{b}", "output") for b in range(bits)] \
+        if bits > 1 else [("D", "input"), ("Q", "output")]
+    pins = (("CLK", "input"),) + tuple(data) + ((("RESET_B", "input"),) if reset else ())
+    what = "positive-edge D flip-flop" + (" with active-low asynchronous reset" if reset else "")
+    return Cell(name, sites_for(last), pins, what if bits == 1 else f"{bits}-bit bank: {what}s, one clock driver",
+                strips=split_at_breaks("n", parts.n) + split_at_breaks("p", parts.p),
+                gate_contacts=tuple(parts.gate_contacts), wires=tuple(parts.wires), vias=tuple(parts.vias),
+                taps=tuple(taps), verilog=FLOP_MODELS[name])
+
+
+def split_at_breaks(kind, items):
+    """Cut a chain into strips wherever two contacts follow each other (a
+    diffusion break between blocks)."""
+    strips, current = [], []
+    for item in items:
+        if current and item[0] != "gate" and current[-1][0] != "gate":
+            strips.append(Strip(kind, W, tuple(current)))
+            current = []
+        current.append(item)
+    strips.append(Strip(kind, W, tuple(current)))
+    return tuple(strips)
+
+
+CELLS = {f"{kind}{'' if bits == 1 else bits}_1": (lambda b=bits, r=(kind == "dffr"): bank(b, r))
+         for kind in ("dff", "dffr") for bits in (1, 2, 4)}

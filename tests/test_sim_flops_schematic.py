@@ -1,0 +1,87 @@
+"""The flip-flop schematics agree with their Verilog models at tt and ss,
+sample by sample and without glitches, and the check fails on damaged copies."""
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from rift.cells.flop_models import FLOP_MODELS
+from rift.checks.pdk import CheckError
+from rift.checks.sim_flops import CORNERS, STIM_DIR, check_flop
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATICS = ROOT / "schematics"
+
+
+def schematic(cell):
+    return SCHEMATICS / f"rift12t__{cell}.spice"
+
+
+def damaged(tmp_path, cell, edits, name):
+    """A copy of the cell's schematic with each (pattern, replacement) applied
+    once; a pattern that matches nothing would leave the copy undamaged."""
+    text = schematic(cell).read_text()
+    for pattern, repl in edits:
+        text, count = re.subn(pattern, repl, text, count=1, flags=re.M)
+        assert count == 1, f"{pattern!r} not found in {cell}"
+    path = tmp_path / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("cell", sorted(FLOP_MODELS))
+def test_schematic_agrees_with_model(tmp_path, cell, corner):
+    result = check_flop(schematic(cell), cell, corner, tmp_path)
+    assert result.samples > 0
+    assert result.passed, result.line()
+
+
+def test_slave_keeper_clock_swapped_fails(tmp_path):
+    # I6 then fights I4 while CLK=1 and leaves s1 floating while CLK=0.
+    netlist = damaged(tmp_path, "dff_1", [(r"^(XI6P1 s1) ck ", r"\1 ckb "),
+                                          (r"^(XI6N1 s1) ckb ", r"\1 ck ")], "dff_1_i6_swapped")
+    result = check_flop(netlist, "dff_1", "tt", tmp_path)
+    assert not result.passed
+    assert result.mismatches, result.line()
+    assert all("rift12t__dff_1 tt: Q at t=" in message for _, message in result.mismatches)
+
+
+def test_slave_without_reset_fails(tmp_path):
+    # The slave NOR loses its reset input: Q drops only once the master's 0
+    # reaches it, i.e. not while CLK is low.
+    netlist = damaged(tmp_path, "dffr_1", [(r"^(XI5NR Q) rst ", r"\1 VGND "),
+                                           (r"^(XI5P0 c5) rst ", r"\1 VGND ")], "dffr_1_no_slave_reset")
+    result = check_flop(netlist, "dffr_1", "tt", tmp_path)
+    assert not result.passed
+    assert any("Q at t=" in message for _, message in result.mismatches), result.line()
+
+
+def test_clock_coupled_output_glitches(tmp_path):
+    # 10 fF from CLK to Q kicks Q at every edge while every sample still agrees.
+    netlist = damaged(tmp_path, "dff_1", [(r"^\.ends", "Cbad CLK Q 10f\n.ends")], "dff_1_coupled")
+    result = check_flop(netlist, "dff_1", "tt", tmp_path)
+    assert not result.passed
+    assert result.glitches and all(" Q glitch between " in g for g in result.glitches), result.line()
+
+
+def test_ports_connected_by_name(tmp_path):
+    # An extracted netlist may list its ports in any order.
+    text = schematic("dff_1").read_text()
+    ports = re.search(r"^\.subckt rift12t__dff_1 (.*)$", text, re.M).group(1)
+    netlist = damaged(tmp_path, "dff_1", [(r"^(\.subckt rift12t__dff_1) .*$",
+                                           r"\1 " + " ".join(reversed(ports.split())))], "dff_1_reversed")
+    result = check_flop(netlist, "dff_1", "tt", tmp_path)
+    assert result.passed, result.line()
+
+
+def test_event_inside_margin_is_refused(tmp_path):
+    data = json.loads((STIM_DIR / "dff_1.json").read_text())
+    # 0.5 ns after the first rising edge: well inside margin_ns.
+    data["events"].append([data["period_ns"] / 2 + 0.5, "D", 1])
+    stim = tmp_path / "bad.json"
+    stim.write_text(json.dumps(data))
+    with pytest.raises(CheckError, match=r"bad\.json: event .* from a clock edge"):
+        check_flop(schematic("dff_1"), "dff_1", "tt", tmp_path, stim=stim)
+    assert not (tmp_path / "dff_1.tt").exists()
