@@ -44,6 +44,7 @@ sim: all
 
 report: all
 	$(PY) -m rift.checks.signoff --build $(BUILD) --reports reports
+	$(PY) -m rift.report.area reports/area.md
 
 check: all
 	$(PY) -m pytest -q tests

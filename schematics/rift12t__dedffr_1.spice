@@ -66,4 +66,8 @@ XMPN1 y ckb yd VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPN0 yd p2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XQON Q y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XQOP Q y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* well and substrate taps inside the cell (its tap policy): the taps tie the
+* bodies to the rails, kept as zero-ohm resistors as the LVS extraction keeps them
+R0 VPWR VPB 0
+R1 VGND VNB 0
 .ends

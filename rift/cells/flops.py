@@ -61,6 +61,14 @@ class Parts:
     def li_drop(self, net, x, track_from, track_to):
         self.wires.append(Wire("li1", net, ((x, track_y(track_from)), (x, track_y(track_to)))))
 
+    def clock_pads(self, x):
+        """Pads of a split clock column: the nfet part on track 3 (ck) or 4
+        (ckb), the pfet part on 8 (ck) or 7 (ckb), each with a via to its
+        clock's met1 track."""
+        n_clk, p_clk = self.gate_net("n", x), self.gate_net("p", x)
+        self.pad(n_clk, x, CK_N if n_clk == "ck" else CKB_N, via=True)
+        self.pad(p_clk, x, CK_P if p_clk == "ck" else CKB_P, via=True)
+
     def gate_net(self, kind, x):
         """The net of the nfet (kind "n") or pfet gate drawn at column x."""
         rows = self.n if kind == "n" else self.p
@@ -99,9 +107,7 @@ def master_slave_core(parts, x, at, names, head_n, head_p):
     parts.cross(s1, x["c4"])
     # clock pads: the nfet part on track 3 or 4, the pfet part on 7 or 8, each on its clock's met1
     for col in ("g3", "g4", "g7", "g8"):
-        n_clk, p_clk = parts.gate_net("n", x[col]), parts.gate_net("p", x[col])
-        parts.pad(n_clk, x[col], CK_N if n_clk == "ck" else CKB_N, via=True)
-        parts.pad(p_clk, x[col], CK_P if p_clk == "ck" else CKB_P, via=True)
+        parts.clock_pads(x[col])
     parts.via(m1, x["c2"], NET_HIGH)
     # m2 to the I3 and I4 gates on met1 track 5 (the head brings m2 to it)
     parts.pad(m2, x["g2"], NET_LOW, via=True)
@@ -219,16 +225,16 @@ def clock_driver(parts, x0, clock_start):
     return x
 
 
-def reset_driver(parts, x0, reset_start):
-    """rst = !RESET_B, on met1 track 9 back to reset_start."""
+def reset_driver(parts, x0, reset_start, track=RST):
+    """rst = !RESET_B, on its met1 track back to reset_start."""
     x = {}
     place(x, x0, (("r0", 0), ("rg", RAIL), ("r1", CROSS)))
     for rows, rail in ((parts.n, "VGND"), (parts.p, "VPWR")):
         rows.extend(((rail, x["r0"]), ("gate", "RESET_B", x["rg"]), ("rst", x["r1"])))
     parts.cross("rst", x["r1"])
     parts.pad("RESET_B", x["rg"], NET_LOW)
-    parts.via("rst", x["r1"], RST)
-    parts.met1("rst", RST, reset_start, x["r1"])
+    parts.via("rst", x["r1"], track)
+    parts.met1("rst", track, reset_start, x["r1"])
     x["last"] = x["r1"]
     return x
 
@@ -238,25 +244,20 @@ def sites_for(last_contact):
     return -(-right // TEMPLATE["site_width"])
 
 
-def bank(bits, reset):
-    """`bits` slices, then one clock driver (and one reset driver) for all.
+def assemble(parts, blocks, on_placed=lambda cols: None):
+    """Place blocks left to right, a diffusion break apart, and return the
+    tap columns the tap policy asks for and the last contact column.
 
     Tap policy: a flop is tapless while every diffusion stays within
-    SELF_TAP_REACH of its own edge; a wider bank gets a substrate and well tap
-    in the diffusion break before the block that would go further, so any
-    neighbour (tapless within the same reach) keeps LU.2 from a tap.
+    SELF_TAP_REACH of its own edge; a wider one gets a substrate and well tap
+    in the break before the block that would go further, so any neighbour
+    (tapless within the same reach) keeps LU.2 from a tap.
     """
-    parts = Parts()
     left = TECH["licon.1"] // 2 + TECH["licon.5c"] + edge_clearance("diff")
-    left += (-left) % 5
-    make_slice = dffr_slice if reset else dff_slice
-    blocks = [lambda ps, a, b=b: make_slice(ps, a, str(b) if bits > 1 else "") for b in range(bits)]
-    blocks.append(lambda ps, a: clock_driver(ps, a, first["g3"]))
-    if reset:
-        blocks.append(lambda ps, a: reset_driver(ps, a, first["gr1"]))
-    taps, last_tap, first, at = [], 0, None, left
+    at = left + (-left) % 5
+    taps, last_tap = [], 0
     for block in blocks:
-        # measure the block on scratch parts (the drivers need `first`, set by slice 0)
+        # measure on scratch parts first (blocks read columns placed before them)
         end = block(Parts(), at)["last"] + DIFF_REACH
         if end - last_tap > SELF_TAP_REACH:
             # widen this block's leading break to hold a tap column at its middle
@@ -266,9 +267,21 @@ def bank(bits, reset):
             last_tap = tap_x
             at += TAP_BREAK - BREAK
         cols = block(parts, at)
-        first = first or cols
+        on_placed(cols)
         at = cols["last"] + BREAK
-    last = cols["last"]
+    return tuple(taps), cols["last"]
+
+
+def bank(bits, reset):
+    """`bits` slices, then one clock driver (and one reset driver) for all."""
+    parts = Parts()
+    make_slice = dffr_slice if reset else dff_slice
+    blocks = [lambda ps, a, b=b: make_slice(ps, a, str(b) if bits > 1 else "") for b in range(bits)]
+    blocks.append(lambda ps, a: clock_driver(ps, a, slices[0]["g3"]))
+    if reset:
+        blocks.append(lambda ps, a: reset_driver(ps, a, slices[0]["gr1"]))
+    slices = []
+    taps, last = assemble(parts, blocks, on_placed=slices.append)
     name = ("dffr" if reset else "dff") + ("" if bits == 1 else str(bits)) + "_1"
     data = [(f"D{b}", "input") for b in range(bits)] + [(f"Q{b}", "output") for b in range(bits)] \
         if bits > 1 else [("D", "input"), ("Q", "output")]
@@ -277,7 +290,7 @@ def bank(bits, reset):
     return Cell(name, sites_for(last), pins, what if bits == 1 else f"{bits}-bit bank: {what}s, one clock driver",
                 strips=split_at_breaks("n", parts.n) + split_at_breaks("p", parts.p),
                 gate_contacts=tuple(parts.gate_contacts), wires=tuple(parts.wires), vias=tuple(parts.vias),
-                taps=tuple(taps), verilog=FLOP_MODELS[name])
+                taps=taps, verilog=FLOP_MODELS[name])
 
 
 def split_at_breaks(kind, items):

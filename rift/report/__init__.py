@@ -1,0 +1,1 @@
+"""Reports measured from the committed views, compared with the kit."""

@@ -1,0 +1,10 @@
+# rift12t__dff_1
+
+- size: 18 sites
+- pin order (every view): CLK D Q VGND VNB VPB VPWR
+- Magic DRC drc(full), between taps: 0 errors
+- KLayout sky130A_mr.drc feol/beol/offgrid, between taps: 0 errors
+- LVS (netgen strict): pass
+- port order across schematic, extracted, Magic, LEF, Verilog: one order
+- labels: pins only
+- Magic view vs GDS XOR: 0 differences
