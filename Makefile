@@ -7,7 +7,7 @@ BUILD   := build
 LIB_GDS := $(BUILD)/gds/rift12t.gds
 SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
 
-.PHONY: all venv gds mag lef verilog docs drc lvs signoff sim check report clean
+.PHONY: all venv gds mag lef verilog docs drc lvs signoff sim kitxor check report clean
 
 all: gds mag lef verilog docs
 
@@ -41,6 +41,11 @@ signoff drc lvs: all
 
 sim: all
 	$(PY) -m rift.checks.sim_support $(LIB_GDS) --workdir $(BUILD)/sim
+	$(PY) -m pytest -q -rA tests/test_sim_flops_schematic.py tests/test_sim_flops_extracted.py
+
+# No rift12t cell may equal a kit cell in diff, poly and met1, in any orientation.
+kitxor: gds
+	$(PY) -m rift.checks.kit_xor $(LIB_GDS)
 
 report: all
 	$(PY) -m rift.checks.signoff --build $(BUILD) --reports reports

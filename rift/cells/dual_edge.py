@@ -14,7 +14,7 @@ from either side; the latches' feedback nets use track 6 inside each block;
 D joins its two pads on met1 track 9. Spacing rules are those of flops.py.
 """
 from rift.cells.flop_models import FLOP_MODELS
-from rift.cells.flops import (Parts, place, split_at_breaks, sites_for, clock_driver, reset_driver, assemble,
+from rift.cells.flops import (Parts, place, sites_for, clock_driver, reset_driver, assemble,
                               CROSS, RAIL, SERIES, NET_LOW, NET_HIGH, CK_N, CKB_N, CKB_P, RST)
 
 RST_LOW = 2   # the reset's met1 track here: track 9 carries D
@@ -124,7 +124,8 @@ def positive_latch(parts, x, at, reset=False):
         parts.via("p2", x["pb"], NET_LOW)
         reset_pad(parts, x["pgr"])
     else:
-        place(x, at, (("pc0", 0), ("pg1", CROSS), ("pc1", RAIL)))
+        # P2's pad sits low on track 3, beside the rail column's nfet strap: CROSS, not RAIL
+        place(x, at, (("pc0", 0), ("pg1", CROSS), ("pc1", CROSS)))
         for rows in (parts.n, parts.p):
             rows.extend((("p2", x["pc0"]), ("gate", "p1", x["pg1"])))
         parts.cross("p2", x["pc0"])
@@ -174,7 +175,7 @@ def dual_edge(reset):
     pins = (("CLK", "input"), ("D", "input"), ("Q", "output")) + ((("RESET_B", "input"),) if reset else ())
     return Cell(name, sites_for(last), pins,
                 "dual-edge D flip-flop" + (" with active-low asynchronous reset" if reset else ""),
-                strips=split_at_breaks("n", parts.n) + split_at_breaks("p", parts.p),
+                strips=parts.strips(),
                 gate_contacts=tuple(parts.gate_contacts), wires=tuple(parts.wires), vias=tuple(parts.vias),
                 taps=taps, verilog=FLOP_MODELS[name])
 

@@ -15,10 +15,15 @@ are 420 nm apart so a clock pad keeps poly.2 to the shared gate's column.
 from rift.cells.flop_models import FLOP_MODELS
 from rift.layout.describe import Cell, Strip, GateContact, Wire, Via, Tap
 from rift.layout.geometry import strip_mid
-from rift.rules.table import TECH, TEMPLATE, track_y, edge_clearance, max_tap_pitch
+from rift.rules.table import TECH, TEMPLATE, track_y, edge_clearance, max_tap_pitch, max_wn, max_w_below_pad
 
-W = 420                     # every flop device: the models' minimum width
 CK_N, CKB_N, NET_LOW, NET_HIGH, CKB_P, CK_P, RST = 3, 4, 5, 6, 7, 8, 9   # tracks of the routing plan
+# Every slice device is as wide as the pads on tracks 3 and 8 allow: the
+# slave and output stages drive the bank's parasitics at ss.
+W = (max_w_below_pad("n", CK_N), max_w_below_pad("p", CK_P))
+# The clock driver loads every clock gate and the clock met1 of a bank: as wide
+# as its own pads allow (CLK on track 5, the ckb pad on 7), within the row's limit.
+DRIVER_W = (min(max_wn(), max_w_below_pad("n", NET_LOW)), max_w_below_pad("p", CKB_P))
 # Spacings between columns, each from a rule the pads must keep:
 CROSS = 380                 # crossing strap to a neighbouring gate: li.3 from the pad, and
                             # m1.2 between mcon landings on neighbouring tracks
@@ -30,7 +35,7 @@ BREAK = 2 * (TECH["licon.1"] // 2 + TECH["licon.5c"]) + TECH["difftap.3"]   # co
 TAP_BREAK = 2 * (TECH["licon.1"] // 2 + TECH["licon.5c"] + TECH["difftap.3"]) + TECH["licon.1"]
 SELF_TAP_REACH = max_tap_pitch() // 2   # widest tapless stretch: half the tap pitch
 DIFF_REACH = TECH["licon.1"] // 2 + TECH["licon.5c"]   # diffusion beyond its last contact column
-Y_N, Y_P = strip_mid("n", W), strip_mid("p", W)
+Y_N, Y_P = strip_mid("n", W[0]), strip_mid("p", W[1])
 
 
 class Parts:
@@ -38,6 +43,10 @@ class Parts:
     def __init__(self):
         self.n, self.p = [], []
         self.gate_contacts, self.wires, self.vias = [], [], []
+        self.widths = {}   # x of a strip's first column -> (nfet W, pfet W) where not W
+
+    def strips(self):
+        return split_at_breaks("n", self.n, self.widths) + split_at_breaks("p", self.p, self.widths)
 
     def cross(self, net, x):
         """A drain strapped from the nfet row to the pfet row in li1."""
@@ -208,6 +217,7 @@ def clock_driver(parts, x0, clock_start):
     (the x of the leftmost clock gate)."""
     x = {}
     place(x, x0, (("d0", 0), ("dg1", CROSS), ("d1", RAIL), ("dg2", RAIL), ("d2", CROSS)))
+    parts.widths[x0] = DRIVER_W
     for rows, rail in ((parts.n, "VGND"), (parts.p, "VPWR")):
         rows.extend((("ckb", x["d0"]), ("gate", "CLK", x["dg1"]), (rail, x["d1"]),
                      ("gate", "ckb", x["dg2"]), ("ck", x["d2"])))
@@ -288,21 +298,26 @@ def bank(bits, reset):
     pins = (("CLK", "input"),) + tuple(data) + ((("RESET_B", "input"),) if reset else ())
     what = "positive-edge D flip-flop" + (" with active-low asynchronous reset" if reset else "")
     return Cell(name, sites_for(last), pins, what if bits == 1 else f"{bits}-bit bank: {what}s, one clock driver",
-                strips=split_at_breaks("n", parts.n) + split_at_breaks("p", parts.p),
+                strips=parts.strips(),
                 gate_contacts=tuple(parts.gate_contacts), wires=tuple(parts.wires), vias=tuple(parts.vias),
                 taps=taps, verilog=FLOP_MODELS[name])
 
 
-def split_at_breaks(kind, items):
+def split_at_breaks(kind, items, widths):
     """Cut a chain into strips wherever two contacts follow each other (a
-    diffusion break between blocks)."""
+    diffusion break between blocks), each at its block's width."""
     strips, current = [], []
+
+    def close():
+        n_w, p_w = widths.get(current[0][-1], W)
+        strips.append(Strip(kind, n_w if kind == "n" else p_w, tuple(current)))
+
     for item in items:
         if current and item[0] != "gate" and current[-1][0] != "gate":
-            strips.append(Strip(kind, W, tuple(current)))
+            close()
             current = []
         current.append(item)
-    strips.append(Strip(kind, W, tuple(current)))
+    close()
     return tuple(strips)
 
 

@@ -5,7 +5,8 @@ writer and the LEF writer all read, so the views cannot drift apart.
 """
 from dataclasses import dataclass, field
 
-from rift.rules.table import TECH, TEMPLATE, row_height, track_y, edge_clearance, max_wn, max_wp
+from rift.rules.table import (TECH, TEMPLATE, row_height, track_y, edge_clearance, max_wn, max_wp,
+                              poly_contact_clearance)
 
 H = row_height()
 HALF_LICON = TECH["licon.1"] // 2
@@ -82,6 +83,21 @@ def strip_mid(kind, w):
     return mid - mid % 5
 
 
+def strip_box(strip):
+    """The diffusion rectangle of a strip."""
+    terms = strip.terminals()
+    reach = HALF_LICON + TECH["licon.5c"]
+    y0, y1 = strip_rows(strip)
+    return (terms[0][1] - reach, y0, terms[-1][1] + reach, y1)
+
+
+def box_distance(a, b):
+    """Euclidean distance between two rectangles (0 when they touch or overlap)."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return int(round((dx * dx + dy * dy) ** 0.5))
+
+
 def cut_stack(y0, y1, enclosure):
     """Centres of as many licons as fit between y0 and y1 with `enclosure`."""
     pitch = TEMPLATE["contact_pitch"]
@@ -128,10 +144,7 @@ class _Builder:
             self.fail(f"{kind} strip must begin and end with a contacted terminal")
         self._check_pitches(strip)
         terms = strip.terminals()
-        reach = HALF_LICON + TECH["licon.5c"]
-        x_left, x_right = terms[0][1] - reach, terms[-1][1] + reach
-        diff = "ndiff" if kind == "n" else "pdiff"
-        self.add("diff", (x_left, y0, x_right, y1), mag=diff)
+        self.add("diff", strip_box(strip), mag="ndiff" if kind == "n" else "pdiff")
         contact = "ndc" if kind == "n" else "pdc"
         for net, x in terms:
             if net is not None:
@@ -181,11 +194,10 @@ class _Builder:
         y = track_y(gc.track)
         cut = square(gc.x, y, TECH["licon.1"])
         for strip in self.cell.strips:
-            sy0, sy1 = strip_rows(strip)
-            gap = max(sy0 - cut[3], cut[1] - sy1)
-            if gap < TECH["licon.14"]:
-                self.fail(f"licon.14: {gc.net} poly contact on track {gc.track} is {gap} nm from "
-                          f"the {strip.kind} diffusion (needs {TECH['licon.14']})")
+            gap, need = box_distance(cut, strip_box(strip)), poly_contact_clearance(strip.kind)
+            if gap < need:
+                self.fail(f"licon.14/licon.9: {gc.net} poly contact on track {gc.track} is {gap} nm from "
+                          f"the {strip.kind} diffusion (needs {need})")
         self.add("licon1", cut, gc.net, "pc")
         pad = grow(cut, TECH["licon.8"], TECH["licon.8a"])
         self.add("poly", pad, gc.net, "poly")
@@ -205,10 +217,8 @@ class _Builder:
         for (net, x), (lo, hi, hl) in self.gate_columns.items():
             col = (x - hl, lo, x + hl, hi)
             for strip in self.cell.strips:
-                sy0, sy1 = strip_rows(strip)
-                terms = strip.terminals()
-                reach = HALF_LICON + TECH["licon.5c"]
-                crosses = lo < sy1 and hi > sy0 and terms[0][1] - reach < x < terms[-1][1] + reach
+                sx0, sy0, sx1, sy1 = strip_box(strip)
+                crosses = lo < sy1 and hi > sy0 and sx0 < x < sx1
                 if crosses and (net, x) not in strip.gates():
                     self.fail(f"poly of gate {net} at x={x} crosses the {strip.kind} strip "
                               f"where no {net} gate is declared")

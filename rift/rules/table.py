@@ -41,6 +41,7 @@ TECH = {
     "licon.8a": 80,        # min poly enclosure of licon on one of two opposite sides
     "licon.11": 55,        # min diff licon spacing to gate
     "licon.14": 190,       # min poly licon spacing to diff
+    "licon.9": 110,        # min poly licon spacing to psdm (so to p+ diff: this plus nsd.5a)
     "licon.15": 100,       # min npc enclosure of poly licon (we draw the NPC by rule)
     "licon.4": 90,         # min diff licon spacing to npc
     # npc
@@ -136,13 +137,28 @@ def edge_clearance(layer):
 
 def max_wn():
     """Widest nfet that still leaves licon.14 room to the lower poly-contact row."""
-    lowest_pc = track_y(TEMPLATE["gate_contact_rows"][0]) - TECH["licon.1"] // 2
-    return lowest_pc - TECH["licon.14"] - TEMPLATE["ndiff_bottom"]
+    return max_w_below_pad("n", TEMPLATE["gate_contact_rows"][0])
+
+
+def poly_contact_clearance(kind):
+    """How far a poly licon stays from n+ or p+ diffusion: licon.14, and for
+    p+ also licon.9 to the psdm that encloses the diffusion by nsd.5a."""
+    if kind == "n":
+        return TECH["licon.14"]
+    return max(TECH["licon.14"], TECH["licon.9"] + TECH["nsd.5a"])
+
+
+def max_w_below_pad(kind, track):
+    """Widest device whose diffusion keeps its clearance from a poly contact
+    on `track` (the nfet row grows up towards it, the pfet row down)."""
+    half = TECH["licon.1"] // 2
+    if kind == "n":
+        return track_y(track) - half - poly_contact_clearance("n") - TEMPLATE["ndiff_bottom"]
+    return (row_height() - TEMPLATE["pdiff_top_margin"]) - (track_y(track) + half) - poly_contact_clearance("p")
 
 
 def max_wp():
-    highest_pc = track_y(TEMPLATE["gate_contact_rows"][1]) + TECH["licon.1"] // 2
-    return row_height() - TEMPLATE["pdiff_top_margin"] - highest_pc - TECH["licon.14"]
+    return max_w_below_pad("p", TEMPLATE["gate_contact_rows"][1])
 
 
 def max_tap_pitch():

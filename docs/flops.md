@@ -26,8 +26,12 @@ holds data statically on both clock levels.
 
 ## Layout plan
 
-One nfet row and one pfet row of minimum-width (0.42 um) devices. Routing in
-the 12-track row follows a fixed plan so slices tile into banks: the clocks
+One nfet row and one pfet row of devices as wide as the pad tracks allow (nfet
+0.625 um, pfet 0.58 um: licon.14, and licon.9 to the psdm for the pfets; the
+clock driver 0.965 / 0.92 um). With minimum-width (0.42 um) devices the
+4-bit reset bank's Q had reached only 1.38-1.42 V, under 90 % of 1.60 V, at
+the sample 1.5 ns after the clock edge in the ss simulation of its
+parasitic extraction; at these widths it passes. Routing in the 12-track row follows a fixed plan so slices tile into banks: the clocks
 on met1 tracks 3, 4, 7 and 8 (ck and ckb to the nfet and pfet halves of each
 split clock column), the slice's own nets on tracks 5 and 6, reset (or D in
 the dual-edge cells) on track 9, the dual-edge reset on track 2. Pins are

@@ -60,7 +60,7 @@ A tap cell swaps the implant over its own tap band, extended by nsd.5a = 0.125 u
 | device | min W (um) | max W (um) | diffusion y at max W |
 | --- | --- | --- | --- |
 | nfet_01v8 | 0.420 | 0.965 | 0.290 .. 1.255 |
-| pfet_01v8 | 0.420 | 1.305 | 2.485 .. 3.790 |
+| pfet_01v8 | 0.420 | 1.260 | 2.530 .. 3.790 |
 
 The widest devices leave licon.14 = 0.190 um between the diffusion and the poly contacts on tracks 4 and 6 (y 1.530 and 2.210); n diffusion starts at 0.290 um and p diffusion ends 0.290 um below the row top.
 
@@ -116,6 +116,7 @@ From the sky130 periphery rules; the meaning is the rule table's own comment.
 | licon.8a | 0.080 um | min poly enclosure of licon on one of two opposite sides |
 | licon.11 | 0.055 um | min diff licon spacing to gate |
 | licon.14 | 0.190 um | min poly licon spacing to diff |
+| licon.9 | 0.110 um | min poly licon spacing to psdm (so to p+ diff: this plus nsd.5a) |
 | licon.15 | 0.100 um | min npc enclosure of poly licon (we draw the NPC by rule) |
 | licon.4 | 0.090 um | min diff licon spacing to npc |
 | npc.1 | 0.270 um | min npc width |
