@@ -56,13 +56,9 @@ def negative_latch(parts, x, at, reset=False):
     for col in ("ng4", "ng3"):
         parts.clock_pads(x[col])
     # D: pad on track 6, risen in li1 to the D met1 on track 9
-    parts.pad("D", x["ng5"], NET_HIGH)
-    parts.li_drop("D", x["ng5"], NET_HIGH, RST)
-    parts.via("D", x["ng5"], RST)
+    parts.pad_to("D", x["ng5"], NET_HIGH, RST)
     # n1 to N2's gate on track 6; N2's pad on 7 drops to it
-    parts.pad("n1", x["ng1"], CKB_P)
-    parts.li_drop("n1", x["ng1"], CKB_P, NET_HIGH)
-    parts.via("n1", x["ng1"], NET_HIGH)
+    parts.pad_to("n1", x["ng1"], CKB_P, NET_HIGH)
     parts.via("n1", x["nc2"], NET_HIGH)
     parts.met1("n1", NET_HIGH, x["nc2"], x["ng1"])
     # n2 to the keeper's gate (and on to the mux) on track 5
@@ -73,9 +69,7 @@ def negative_latch(parts, x, at, reset=False):
 def reset_pad(parts, x):
     """rst pads sit on track 3 and drop in li1 to the reset's met1 on track 2
     (track 9 carries D in these cells)."""
-    parts.pad("rst", x, CK_N)
-    parts.li_drop("rst", x, CK_N, RST_LOW)
-    parts.via("rst", x, RST_LOW)
+    parts.pad_to("rst", x, CK_N, RST_LOW)
 
 
 def output_mux(parts, x, at):
@@ -96,13 +90,9 @@ def output_mux(parts, x, at):
         parts.clock_pads(x[col])
     parts.pad("n2", x["mg6"], NET_LOW, via=True)
     # p2's pad keeps two tracks from the MP clock pads (4, 8): on 6, dropped to 5
-    parts.pad("p2", x["mg9"], NET_HIGH)
-    parts.li_drop("p2", x["mg9"], NET_HIGH, NET_LOW)
-    parts.via("p2", x["mg9"], NET_LOW)
+    parts.pad_to("p2", x["mg9"], NET_HIGH, NET_LOW)
     # y to QO's gate on track 6; QO's pad keeps two tracks from p2's: on 4, risen to 6
-    parts.pad("y", x["mg10"], CKB_N)
-    parts.li_drop("y", x["mg10"], CKB_N, NET_HIGH)
-    parts.via("y", x["mg10"], NET_HIGH)
+    parts.pad_to("y", x["mg10"], CKB_N, NET_HIGH)
     parts.via("y", x["mc4"], NET_HIGH)
     parts.met1("y", NET_HIGH, x["mc4"], x["mg10"])
     x["last"] = x["mc6"]
@@ -144,19 +134,13 @@ def positive_latch(parts, x, at, reset=False):
     for col in ("pg3", "pg4"):
         parts.clock_pads(x[col])
     # p1 to P2's gate on track 6; P2's pad on 3 (two tracks from p2's) rises to it
-    parts.pad("p1", x["pg1"], CK_N)
-    parts.li_drop("p1", x["pg1"], CK_N, NET_HIGH)
-    parts.via("p1", x["pg1"], NET_HIGH)
+    parts.pad_to("p1", x["pg1"], CK_N, NET_HIGH)
     parts.via("p1", x["pc2"], NET_HIGH)
     parts.met1("p1", NET_HIGH, x["pg1"], x["pc2"])
     # p2 to the keeper's gate on track 5 (and on to the mux); its pad on 6 drops to 5
-    parts.pad("p2", x["pg2"], NET_HIGH)
-    parts.li_drop("p2", x["pg2"], NET_HIGH, NET_LOW)
-    parts.via("p2", x["pg2"], NET_LOW)
+    parts.pad_to("p2", x["pg2"], NET_HIGH, NET_LOW)
     # D: pad on track 5 (two from the PI clock pads on 3 and 7), risen to track 9
-    parts.pad("D", x["pg5"], NET_LOW)
-    parts.li_drop("D", x["pg5"], NET_LOW, RST)
-    parts.via("D", x["pg5"], RST)
+    parts.pad_to("D", x["pg5"], NET_LOW, RST)
     x["last"] = x["pc3"]
     return x
 

@@ -67,6 +67,14 @@ class Parts:
         """Run a one-row drain strap into the middle of the row up (n) or down (p) to `track`."""
         self.wires.append(Wire("li1", net, ((x, Y_N if kind == "n" else Y_P), (x, track_y(track)))))
 
+    def pad_to(self, net, x, pad_track, route_track):
+        """A pad on pad_track whose li1 runs on to route_track, with the via
+        there: the pad sits where its neighbours' pads allow, the via where
+        the net's met1 runs."""
+        self.pad(net, x, pad_track)
+        self.li_drop(net, x, pad_track, route_track)
+        self.via(net, x, route_track)
+
     def li_drop(self, net, x, track_from, track_to):
         self.wires.append(Wire("li1", net, ((x, track_y(track_from)), (x, track_y(track_to)))))
 
@@ -147,16 +155,12 @@ def dff_slice(parts, x0, bit=""):
     parts.cross(Q, x["c6"])
     # m1 back to I2's gate on met1 track 6; I2's pad sits on track 7 (two
     # tracks from its neighbour's) and drops to 6 in li1
-    parts.pad(m1, x["g1"], CKB_P)
-    parts.li_drop(m1, x["g1"], CKB_P, NET_HIGH)
-    parts.via(m1, x["g1"], NET_HIGH)
+    parts.pad_to(m1, x["g1"], CKB_P, NET_HIGH)
     parts.met1(m1, NET_HIGH, x["g1"], x["c2"])
     parts.via(m2, x["c0"], NET_LOW)
     parts.met1(m2, NET_LOW, x["c0"], x["g6"])
     # s1 to I5's gate: its pad on track 4 (clear of the Q pad beside it) rises to 5
-    parts.pad(s1, x["g10"], CKB_N)
-    parts.li_drop(s1, x["g10"], CKB_N, NET_LOW)
-    parts.via(s1, x["g10"], NET_LOW)
+    parts.pad_to(s1, x["g10"], CKB_N, NET_LOW)
     parts.met1(s1, NET_LOW, x["c4"], x["g10"])
     parts.via(Q, x["c6"], NET_HIGH)
     parts.met1(Q, NET_HIGH, x["g9"], x["c6"])
@@ -188,14 +192,10 @@ def dffr_slice(parts, x0, bit=""):
     parts.via(m2, x["b"], NET_LOW)
     parts.met1(m2, NET_LOW, x["a"], x["g6"])
     # m1 to the NOR's m1 gate as in dff_slice
-    parts.pad(m1, x["gm1"], CKB_P)
-    parts.li_drop(m1, x["gm1"], CKB_P, NET_HIGH)
-    parts.via(m1, x["gm1"], NET_HIGH)
+    parts.pad_to(m1, x["gm1"], CKB_P, NET_HIGH)
     parts.met1(m1, NET_HIGH, x["gm1"], x["c2"])
     # s1 to the output NOR's s1 gate
-    parts.pad(s1, x["gs1"], CKB_N)
-    parts.li_drop(s1, x["gs1"], CKB_N, NET_LOW)
-    parts.via(s1, x["gs1"], NET_LOW)
+    parts.pad_to(s1, x["gs1"], CKB_N, NET_LOW)
     parts.met1(s1, NET_LOW, x["c4"], x["gs1"])
     # Q: the nfet output (column xq) up and the pfet output (column y) down to track 6
     parts.strap_to("n", Q, x["xq"], NET_HIGH)
@@ -205,9 +205,7 @@ def dffr_slice(parts, x0, bit=""):
     parts.met1(Q, NET_HIGH, x["g9"], x["y"])
     # rst pads on track 8 rise in li1 to the reset's met1 on track 9
     for col in ("gr1", "gr2"):
-        parts.pad("rst", x[col], CK_P)
-        parts.li_drop("rst", x[col], CK_P, RST)
-        parts.via("rst", x[col], RST)
+        parts.pad_to("rst", x[col], CK_P, RST)
     x["last"] = x["y"]
     return x
 
