@@ -1,1 +1,0 @@
-"""Characterization of the rift12t cells into Liberty (python -m rift.char.run)."""
