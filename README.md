@@ -17,9 +17,10 @@ Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 |---|---|
 | `rift/rules/` | the rule table: sky130 rules by manual name, the rift12t template, derived numbers |
 | `rift/layout/` | the cell vocabulary (`describe.py`), geometry from the table (`geometry.py`), GDS writer |
-| `rift/cells/` | one file per cell family: `logic.py` (inv, buf), `support.py` (tap, fill, decap, tie, diode) |
+| `rift/cells/` | one file per cell family: `logic.py` (inv, buf), `support.py` (tap, fill, decap, tie, diode), `flops.py` (dff, dffr and their banks), `dual_edge.py` (dedff, dedffr) |
 | `rift/views/` | view writers: Magic (.mag via Magic Tcl), LEF, Verilog, template document |
-| `rift/checks/` | DRC, LVS, port order, XOR, abutment arrays, sign-off, simulations |
+| `rift/checks/` | DRC, LVS, port order, XOR, abutment arrays, sign-off, parasitic extraction, simulations, kit XOR |
+| `rift/report/` | reports built from the views and the kit's files (area) |
 | `schematics/` | hand-written SPICE schematics, one per cell |
 | `lef/`, `verilog/` | generated views, committed and regenerated identically by `make` |
 | `reports/` | per-cell sign-off reports (`make report`) |
@@ -28,5 +29,8 @@ Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 ## Targets
 `all` (gds, mag, lef, verilog, docs), `gds`, `mag`, `lef`, `verilog`, `docs`,
 `drc`/`lvs`/`signoff` (one sign-off run: both DRC decks between taps, strict
-LVS, port order, labels, XOR, abutment array), `sim`, `report`, `check`, `clean`.
+LVS, port order, labels, XOR, abutment array), `sim` (support cells, and every
+flop against its Verilog model on the schematic and on the RC extraction at tt
+and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
+reports and `reports/area.md`), `check`, `clean`. Liberty views are not built yet.
 GDS, Magic views and every extraction stay in `build/`, never in git.
