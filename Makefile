@@ -7,7 +7,7 @@ BUILD   := build
 LIB_GDS := $(BUILD)/gds/rift12t.gds
 SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
 
-.PHONY: all venv gds mag lef verilog docs drc lvs signoff sim kitxor check report clean
+.PHONY: all venv gds mag lef verilog docs lib drc lvs signoff sim kitxor check report clean
 
 all: gds mag lef verilog docs
 
@@ -33,6 +33,10 @@ verilog: venv
 
 docs: venv
 	$(PY) -m rift.views.template_doc docs/template.md
+
+# One Liberty file per corner, from ngspice on each cell's parasitic extraction (~7 min on 2 cores).
+lib: mag
+	$(PY) -m rift.char.run --mag $(BUILD)/mag --out lib --work $(BUILD)/char
 
 # Sign-off runs DRC (Magic and KLayout), LVS, the port-order and label checks
 # and the Magic/GDS XOR per cell, and DRC of the abutment array.

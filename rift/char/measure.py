@@ -1,0 +1,481 @@
+"""Measurement of one cell at one corner, on its parasitic netlist.
+
+Definitions (every figure in the Liberty files is one of these):
+- delay: input 50 % to output 50 %; transition: output 20 % to 80 %.
+- input slews are linear ramps whose 20-80 % time is the table index.
+- pin capacitance: the charge the input source delivers over a transition
+  that does not switch the output (one that does, for single-input logic),
+  divided by VDD, at the smallest slew and load.
+- internal energy: the energy the cell's supply delivers from the start of
+  the input ramp until everything settled, less C_load * VDD^2 when the
+  output rises (that part goes to the load and is the net's switching
+  power). Banks switch every bit together and each Q (or D) pin carries an
+  equal share of the whole cell's energy. Input-pin energy is for a
+  transition that leaves the outputs unchanged.
+- leakage: the power all sources deliver in a static state: an operating
+  point for cells without state, for flops the mean over `leak_window`
+  after `leak_settle` of holding a state a transient set up (bank bits all
+  alike).
+- constraints: see rift.char.search.
+"""
+from __future__ import annotations
+
+import itertools
+from pathlib import Path
+
+from rift.char.bench import Bench, Wave, full_ramp, node
+from rift.char.data import Arc, CellData, Power, Table
+from rift.char.kinds import CLOCK, drive
+from rift.char.settings import SETTINGS
+from rift.checks.pdk import CheckError
+from rift.rules.table import TEMPLATE, row_height
+
+J_TO_PJ, W_TO_NW, F_TO_PF = 1e12, 1e9, 1e12
+
+
+class Context:
+    def __init__(self, cell, kind, netlist: Path, mode: str, corner_key: str, corner, workdir: Path):
+        self.cell, self.kind, self.netlist, self.mode = cell, kind, netlist, mode
+        self.corner_key, self.corner, self.workdir = corner_key, corner, workdir
+        self.vdd = corner.vdd
+        self.settle = SETTINGS["settle"][corner_key]
+        self.slews = list(SETTINGS["slews"])
+        self.loads = [round(load * drive(cell), 12) for load in SETTINGS["loads"]]
+        self.fast = self.slews[0]
+
+    def bench(self, title: str) -> Bench:
+        outputs = [p for p, d in self.cell.pins if d == "output"]
+        return Bench(self.netlist, self.cell.full_name, self.corner, f"{self.cell.full_name} {title}", outputs)
+
+    def data(self) -> CellData:
+        area = self.cell.sites * TEMPLATE["site_width"] * row_height() / 1e6
+        return CellData(self.cell, self.kind, self.mode, area)
+
+
+def leak_nw(ctx: Context, watts: float) -> float:
+    """Leakage in nW; below the solver's current tolerance times VDD it is not resolved: 0."""
+    return 0.0 if abs(watts) < SETTINGS["leak_abstol"] * ctx.vdd else watts * W_TO_NW
+
+
+def when(levels: dict) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in sorted(levels.items()))
+
+
+def evaluate(expr: str, levels: dict) -> int:
+    """A Liberty function of ! & | ^ ( ) 0 1 and pin names at the given levels."""
+    tokens = [t for t in expr.replace("(", " ( ").replace(")", " ) ").replace("!", " ! ")
+              .replace("&", " & ").replace("|", " | ").replace("^", " ^ ").split()]
+    pos = 0
+
+    def atom():
+        nonlocal pos
+        tok = tokens[pos]
+        pos += 1
+        if tok == "!":
+            return 1 - atom()
+        if tok == "(":
+            value = either()
+            pos += 1
+            return value
+        return int(tok) if tok in ("0", "1") else levels[tok]
+
+    def both():
+        nonlocal pos
+        value = atom()
+        while pos < len(tokens) and tokens[pos] == "&":
+            pos += 1
+            value &= atom()
+        return value
+
+    def xor():
+        nonlocal pos
+        value = both()
+        while pos < len(tokens) and tokens[pos] == "^":
+            pos += 1
+            value ^= both()
+        return value
+
+    def either():
+        nonlocal pos
+        value = xor()
+        while pos < len(tokens) and tokens[pos] == "|":
+            pos += 1
+            value |= xor()
+        return value
+
+    return either()
+
+
+def grid(values: dict, rows: list, cols: list) -> list:
+    return [[values[(i, j)] for j in range(len(cols))] for i in range(len(rows))]
+
+
+# ---------------------------------------------------------------- leakage
+
+def leakage_op(ctx: Context, data: CellData) -> None:
+    """Cells without state: one copy per input state, one operating point."""
+    inputs = [p for p, d in ctx.cell.pins if d == "input"]
+    bench = ctx.bench("leakage")
+    states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    names = []
+    for levels in states:
+        k = bench.copy(levels, {})
+        names.append(bench.op_power(f"leak_{k}", k))
+    got = bench.operating_point(ctx.workdir, "leakage")
+    for levels, name in zip(states, names):
+        data.leakage.append((when(levels) if levels else "", leak_nw(ctx, got[name])))
+
+
+# ---------------------------------------------------------------- input pins alone
+
+def input_pin(ctx: Context, data: CellData, pin: str) -> None:
+    """Capacitance and supply energy of a pin whose transitions switch no
+    output (the antenna diode): one copy, the pin toggled at every slew."""
+    bench = ctx.bench(f"{pin} input")
+    wave, marks, t = Wave(0), [], ctx.settle
+    for i, slew in enumerate(ctx.slews):
+        for level in (1, 0):
+            full = full_ramp(slew)
+            wave.to(t + full / 2, level, slew)
+            marks.append((i, level, t, t + full + ctx.settle))
+            t += full + ctx.settle
+    k = bench.copy({pin: wave}, {})
+    names = {}
+    for i, level, start, stop in marks:
+        tag = f"{'r' if level else 'f'}{i}"
+        names[(i, level)] = (bench.energy(f"e_{tag}", k, start, stop),
+                             bench.charge(f"q_{tag}", f"v{node(pin, k)}", start, stop))
+    got = bench.transient(t, ctx.workdir, f"input_{pin.lower()}")
+    rise = [got[names[(i, 1)][0]] * J_TO_PJ for i in range(len(ctx.slews))]
+    fall = [got[names[(i, 0)][0]] * J_TO_PJ for i in range(len(ctx.slews))]
+    data.caps[pin] = (got[names[(0, 1)][1]] / ctx.vdd * F_TO_PF, -got[names[(0, 0)][1]] / ctx.vdd * F_TO_PF)
+    data.powers.append(Power(pin, None, {"rise_power": Table(ctx.slews, rise),
+                                         "fall_power": Table(ctx.slews, fall)}))
+
+
+# ---------------------------------------------------------------- combinational
+
+def combinational(ctx: Context, data: CellData) -> None:
+    (pin,) = [p for p, d in ctx.cell.pins if d == "input"]
+    outputs = sorted(ctx.kind.functions)
+    if len(outputs) != 1:
+        raise CheckError(f"{ctx.cell.full_name}: energy is split per output only for one output")
+    (out,) = outputs
+    function = ctx.kind.functions[out]
+    wave, marks, t = Wave(0), [], ctx.settle
+    for i, slew in enumerate(ctx.slews):
+        for level in (1, 0):
+            full = full_ramp(slew)
+            wave.to(t + full / 2, level, slew)
+            marks.append((i, level, t, t + full / 2, t + full + ctx.settle))
+            t += full + ctx.settle
+    bench = ctx.bench("delay and power")
+    copies = [bench.copy({pin: wave}, {out: load}) for load in ctx.loads]
+    names = {}
+    for j, k in enumerate(copies):
+        for i, level, start, t50, stop in marks:
+            after = evaluate(function, {pin: level})
+            if after == evaluate(function, {pin: 1 - level}):
+                raise CheckError(f"{ctx.cell.full_name}: {out} = {function} does not follow {pin}")
+            tag = f"c{k}_{'r' if level else 'f'}{i}"
+            names[(i, j, after)] = _output_edge(bench, tag, node(out, k), after, start, t50, k, stop)
+            if j == 0 and i == 0:
+                names[("q", level)] = bench.charge(f"q_{tag}", f"v{node(pin, k)}", start, stop)
+    got = bench.transient(t, ctx.workdir, "delay")
+    data.caps[pin] = (got[names[("q", 1)]] / ctx.vdd * F_TO_PF, -got[names[("q", 0)]] / ctx.vdd * F_TO_PF)
+    sense = "negative_unate" if evaluate(function, {pin: 1}) == 0 else "positive_unate"
+    arc, power = _arc_tables(ctx, got, names, lambda i, j, rise: names[(i, j, rise)], per=1)
+    data.arcs.append(Arc(out, pin, "combinational", sense, arc))
+    data.powers.append(Power(out, pin, power))
+    data.max_capacitance[out] = ctx.loads[-1]
+
+
+def _output_edge(bench: Bench, tag: str, out: str, rising: bool, start: float, t50: float, k: int,
+                 stop: float, energy: bool = True) -> dict:
+    """Delay, transition (and energy) of an output edge caused by an input
+    edge whose ramp starts at `start` and crosses 50 % at t50."""
+    d = bench.cross(f"{tag}_d", out, SETTINGS["delay_threshold"], rising, start, t50)
+    lo = bench.crossing(f"{tag}_lo", out, SETTINGS["slew_low"], rising, start)
+    hi = bench.crossing(f"{tag}_hi", out, SETTINGS["slew_high"], rising, start)
+    tr = bench.let(f"{tag}_tr", f"{hi} - {lo}" if rising else f"{lo} - {hi}")
+    names = {"delay": d, "transition": tr}
+    if energy:
+        names["energy"] = bench.energy(f"{tag}_e", k, start, stop)
+    return names
+
+
+def _arc_tables(ctx: Context, got: dict, names: dict, key, per: int, edges=(True, False)) -> tuple:
+    """cell_rise ... tables over (slew i, load j) and the matching internal
+    energy tables, from key(i, j, rising) -> {delay, transition, energy};
+    energy is shared by `per` pins."""
+    arc, power = {}, {}
+    slews, loads = ctx.slews, ctx.loads
+    for rising in edges:
+        word = "rise" if rising else "fall"
+        delay, trans, energy = {}, {}, {}
+        for i, j in itertools.product(range(len(slews)), range(len(loads))):
+            n = key(i, j, rising)
+            delay[(i, j)] = got[n["delay"]]
+            trans[(i, j)] = got[n["transition"]]
+            e = got[n["energy"]] / per - (loads[j] / F_TO_PF * ctx.vdd ** 2 if rising else 0)
+            energy[(i, j)] = e * J_TO_PJ
+        arc[f"cell_{word}"] = Table(slews, grid({k: v * 1e9 for k, v in delay.items()}, slews, loads), loads)
+        arc[f"{word}_transition"] = Table(slews, grid({k: v * 1e9 for k, v in trans.items()}, slews, loads), loads)
+        power[f"{word}_power"] = Table(slews, grid(energy, slews, loads), loads)
+    return arc, power
+
+
+# ---------------------------------------------------------------- flops
+
+# Table runs: each step is (pin, new level, tag). The sequence starts and
+# ends with CLK, D and Q at 0 (both latches at 0 in a dual-edge flop), so it
+# repeats for every slew. Tags: q_<rise|fall>@<edge> switch Q; the others
+# switch no output and give the pin's own energy and capacitance.
+SINGLE_EDGE = (("D", 1, "d_rise"), (CLOCK, 1, "q_rise@rise"), (CLOCK, 0, "clk_fall"),
+               ("D", 0, "d_fall"), (CLOCK, 1, "q_fall@rise"), (CLOCK, 0, "-"),
+               (CLOCK, 1, "clk_rise"), (CLOCK, 0, "-"))
+DUAL_EDGE = (("D", 1, "d_rise"), (CLOCK, 1, "q_rise@rise"), ("D", 0, "d_fall"), (CLOCK, 0, "q_fall@fall"),
+             (CLOCK, 1, "clk_rise"), ("D", 1, "-"), (CLOCK, 0, "q_rise@fall"), ("D", 0, "-"),
+             (CLOCK, 1, "q_fall@rise"), (CLOCK, 0, "clk_fall"))
+Q_TAGS = ("q_rise@rise", "q_fall@rise", "q_rise@fall", "q_fall@fall")
+
+
+class FlopWaves:
+    """Waves of a flop's inputs; "D" stands for every data pin at once."""
+
+    def __init__(self, kind, levels: dict):
+        self.kind = kind
+        self.waves = {pin: Wave(level) for pin, level in levels.items()}
+
+    def pins(self, pin: str) -> list[str]:
+        return [d for d, _ in self.kind.bits] if pin == "D" else [pin]
+
+    def level(self, pin: str) -> int:
+        return self.waves[self.pins(pin)[0]].level_at_end()
+
+    def to(self, pin: str, t50: float, level: int, slew: float) -> None:
+        for p in self.pins(pin):
+            if self.waves[p].level_at_end() != level:
+                self.waves[p].to(t50, level, slew)
+
+
+def flop_tables(ctx: Context, data: CellData) -> dict:
+    """Clock-to-Q tables, clock and data pin energy and capacitance. Returns
+    the clock-to-Q delays {(edge, q rising, slew i, load j, Q pin): ns}."""
+    kind = ctx.kind
+    levels = {CLOCK: 0, **{d: 0 for d, _ in kind.bits}}
+    if kind.reset:
+        levels[kind.reset] = 1
+    fw = FlopWaves(kind, levels)
+    # Q starts unknown: one rising and one falling edge with D at 0 clear it.
+    t = ctx.settle
+    for level in (1, 0):
+        fw.to(CLOCK, t + full_ramp(ctx.fast) / 2, level, ctx.fast)
+        t += full_ramp(ctx.fast) + ctx.settle
+    steps = []
+    for i, slew in enumerate(ctx.slews):
+        full = full_ramp(slew)
+        for pin, level, tag in (DUAL_EDGE if kind.dual_edge else SINGLE_EDGE):
+            fw.to(pin, t + full / 2, level, slew)
+            steps.append((i, pin, level, tag, t, t + full / 2, t + full + ctx.settle))
+            t += full + ctx.settle
+    bench = ctx.bench("clock to Q and pin power")
+    held = {kind.reset: 1} if kind.reset else {}
+    waves = {**fw.waves, **held}
+    copies = [bench.copy(waves, {q: load for _, q in kind.bits}) for load in ctx.loads]
+    names, sanity = {}, []
+    for j, k in enumerate(copies):
+        for i, pin, level, tag, start, t50, stop in steps:
+            if tag in Q_TAGS:
+                rising = tag.startswith("q_rise")
+                for b, (_, q) in enumerate(kind.bits):
+                    names[(tag, i, j, q)] = _output_edge(bench, f"c{k}_{i}_{tag[2:6]}{tag[-4]}_{b}",
+                                                         node(q, k), rising, start, t50, k, stop, energy=False)
+                names[(tag, i, j, "energy")] = bench.energy(f"c{k}_{i}_{tag[2:6]}{tag[-4]}_e", k, start, stop)
+            elif j == 0:
+                for b, (_, q) in enumerate(kind.bits):
+                    # the sequence is wrong if a "no change" step moves Q
+                    sanity.append((bench.extreme(f"s{i}_{len(sanity)}_max", node(q, k), "max", start, stop),
+                                   bench.extreme(f"s{i}_{len(sanity)}_min", node(q, k), "min", start, stop),
+                                   tag, q, i))
+                if tag != "-":
+                    names[(tag, i, "energy")] = bench.energy(f"p{i}_{tag.replace('_', '')}_e", k, start, stop)
+                    if i == 0:
+                        for p in fw.pins(pin):
+                            names[(tag, "q", p)] = bench.charge(f"q_{tag.replace('_', '')}_{p.lower()}",
+                                                                f"v{node(p, k)}", start, stop)
+    got = bench.transient(t, ctx.workdir, "clock_to_q")
+    for hi, lo, tag, q, i in sanity:
+        if got[hi] - got[lo] > SETTINGS["delay_threshold"] * ctx.vdd:
+            raise CheckError(f"{ctx.workdir / 'clock_to_q.log'}: {q} moved ({got[lo]:.3f}..{got[hi]:.3f} V) "
+                             f"at step {tag} (slew {ctx.slews[i]} ns) that should leave it alone")
+    bits = len(kind.bits)
+    delays = {}
+    for edge in kind.edges:
+        timing = "rising_edge" if edge == "rise" else "falling_edge"
+        for b, (_, q) in enumerate(kind.bits):
+            arc, power = {}, {}
+            for rising in (True, False):
+                tag = f"q_{'rise' if rising else 'fall'}@{edge}"
+
+                def key(i, j, r, tag=tag, q=q):
+                    return {**names[(tag, i, j, q)], "energy": names[(tag, i, j, "energy")]}
+                a, p = _arc_tables(ctx, got, names, key, bits, edges=(rising,))
+                arc.update(a)
+                power.update(p)
+                for i, j in itertools.product(range(len(ctx.slews)), range(len(ctx.loads))):
+                    delays[(edge, rising, i, j, q)] = got[names[(tag, i, j, q)]["delay"]] * 1e9
+            data.arcs.append(Arc(q, CLOCK, timing, "non_unate", arc))
+            data.powers.append(Power(q, CLOCK, power))
+            data.max_capacitance[q] = ctx.loads[-1]
+    # A dual-edge flop's Q switches on either edge but internal_power has no
+    # edge: keep the larger energy of the two at each point.
+    _merge_powers(data, CLOCK)
+    for pin, tags in ((CLOCK, ("clk_rise", "clk_fall")), ("D", ("d_rise", "d_fall"))):
+        share = 1 if pin == CLOCK else bits
+        rise, fall = ([got[names[(tag, i, "energy")]] / share * J_TO_PJ for i in range(len(ctx.slews))]
+                      for tag in tags)
+        for p in fw.pins(pin):
+            data.powers.append(Power(p, None, {"rise_power": Table(ctx.slews, rise),
+                                               "fall_power": Table(ctx.slews, fall)}))
+            data.caps[p] = (got[names[(tags[0], "q", p)]] / ctx.vdd * F_TO_PF,
+                            -got[names[(tags[1], "q", p)]] / ctx.vdd * F_TO_PF)
+    return delays
+
+
+def _merge_powers(data: CellData, related: str) -> None:
+    merged = {}
+    for p in data.powers:
+        if p.related_pin != related:
+            continue
+        if p.pin not in merged:
+            merged[p.pin] = p
+            continue
+        keep = merged[p.pin]
+        for name, table in p.tables.items():
+            old = keep.tables[name]
+            old.values = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(old.values, table.values)]
+    data.powers = [p for p in data.powers if p.related_pin != related] + list(merged.values())
+
+
+def flop_clear(ctx: Context, data: CellData) -> dict:
+    """RESET_B to Q (clear) tables and RESET_B's own energy and capacitance.
+    Returns the clear delays {(slew i, load j, Q pin): ns}."""
+    kind, reset = ctx.kind, ctx.kind.reset
+    fw = FlopWaves(kind, {CLOCK: 0, reset: 1, **{d: 1 for d, _ in kind.bits}})
+    fast = full_ramp(ctx.fast)
+
+    def load_ones(t):
+        # D is 1: a rising and a falling edge leave Q (and both latches) at 1
+        for level in (1, 0):
+            fw.to(CLOCK, t + fast / 2, level, ctx.fast)
+            t += fast + ctx.settle
+        return t
+
+    t = load_ones(ctx.settle)
+    steps, checks = [], []
+    for i, slew in enumerate(ctx.slews):
+        full = full_ramp(slew)
+        for level, tag in ((0, "clear"), (1, "r_rise"), (0, "r_fall"), (1, "-")):
+            fw.to(reset, t + full / 2, level, slew)
+            steps.append((i, tag, t, t + full / 2, t + full + ctx.settle))
+            t += full + ctx.settle
+        t = load_ones(t)
+        checks.append((i, t))
+    bench = ctx.bench("clear and reset pin power")
+    waves = {p: fw.waves[p] for p in (CLOCK, reset)}
+    waves.update({d: 1 for d, _ in kind.bits})
+    copies = [bench.copy(waves, {q: load for _, q in kind.bits}) for load in ctx.loads]
+    names, reloads = {}, []
+    for j, k in enumerate(copies):
+        for i, tag, start, t50, stop in steps:
+            if tag == "clear":
+                for b, (_, q) in enumerate(kind.bits):
+                    names[(i, j, q)] = _output_edge(bench, f"c{k}_{i}_clr_{b}", node(q, k), False,
+                                                    start, t50, k, stop, energy=False)
+                names[(i, j, "energy")] = bench.energy(f"c{k}_{i}_clr_e", k, start, stop)
+            elif tag != "-" and j == 0:
+                names[(tag, i)] = bench.energy(f"p{i}_{tag.replace('_', '')}_e", k, start, stop)
+                if i == 0:
+                    names[(tag, "q")] = bench.charge(f"q_{tag.replace('_', '')}", f"v{node(reset, k)}",
+                                                     start, stop)
+        for i, at in checks:
+            for b, (_, q) in enumerate(kind.bits):
+                reloads.append((bench.value_at(f"c{k}_{i}_reload_{b}", node(q, k), at), q, at))
+    got = bench.transient(t, ctx.workdir, "clear")
+    for name, q, at in reloads:
+        if got[name] < (1 - SETTINGS["level_band"]) * ctx.vdd:
+            raise CheckError(f"{ctx.workdir / 'clear.log'}: {q} at {got[name]:.3f} V at {at:.3f} ns "
+                             f"after reloading 1: settle too short")
+    bits, delays = len(kind.bits), {}
+    for b, (_, q) in enumerate(kind.bits):
+        def key(i, j, r, q=q):
+            return {**names[(i, j, q)], "energy": names[(i, j, "energy")]}
+        arc, power = _arc_tables(ctx, got, names, key, bits, edges=(False,))
+        data.arcs.append(Arc(q, reset, "clear", "positive_unate", arc))
+        data.powers.append(Power(q, reset, power))
+        for i, j in itertools.product(range(len(ctx.slews)), range(len(ctx.loads))):
+            delays[(i, j, q)] = got[names[(i, j, q)]["delay"]] * 1e9
+    rise = [got[names[("r_rise", i)]] * J_TO_PJ for i in range(len(ctx.slews))]
+    fall = [got[names[("r_fall", i)]] * J_TO_PJ for i in range(len(ctx.slews))]
+    data.powers.append(Power(reset, None, {"rise_power": Table(ctx.slews, rise),
+                                           "fall_power": Table(ctx.slews, fall)}))
+    data.caps[reset] = (got[names[("r_rise", "q")]] / ctx.vdd * F_TO_PF,
+                        -got[names[("r_fall", "q")]] / ctx.vdd * F_TO_PF)
+    return delays
+
+
+def flop_leakage(ctx: Context, data: CellData) -> None:
+    """Leakage in every state of CLK, D, Q (bits alike) and RESET_B; with
+    RESET_B low only Q = 0 exists."""
+    kind, reset = ctx.kind, ctx.kind.reset
+    levels = {CLOCK: 0, **{d: 0 for d, _ in kind.bits}}
+    if reset:
+        levels[reset] = 1
+    fw = FlopWaves(kind, levels)
+    fast, G = full_ramp(ctx.fast), ctx.settle
+    states = []
+    for clk, d, q, r in itertools.product((0, 1), (0, 1), (0, 1), (1, 0) if reset else (1,)):
+        if r == 0 and q == 1:
+            continue
+        states.append((clk, d, q, r))
+    t, marks = G, []
+
+    def edge(pin, level):
+        nonlocal t
+        if fw.level(pin) != level:
+            fw.to(pin, t + fast / 2, level, ctx.fast)
+            t += fast + G
+
+    for clk, d, q, r in states:
+        if reset:
+            edge(reset, 1)
+        edge("D", q)
+        # load q: single-edge flops need a rising edge, dual-edge ones any edge
+        if kind.dual_edge:
+            edge(CLOCK, 1 - fw.level(CLOCK))
+        else:
+            edge(CLOCK, 0)
+            edge(CLOCK, 1)
+        edge(CLOCK, clk)
+        if reset:
+            edge(reset, r)
+        edge("D", d)
+        t += SETTINGS["leak_settle"]
+        marks.append((clk, d, q, r, t - SETTINGS["leak_window"], t))
+    bench = ctx.bench("leakage")
+    k = bench.copy(fw.waves, {})
+    names = []
+    for n, (clk, d, q, r, start, stop) in enumerate(marks):
+        qs = [bench.value_at(f"s{n}_{b}", node(qp, k), stop) for b, (_, qp) in enumerate(kind.bits)]
+        names.append((bench.average_power(f"leak_{n}", k, start, stop), qs))
+    got = bench.transient(t, ctx.workdir, "leakage", leakage=True)
+    for (clk, d, q, r, start, stop), (power, qs) in zip(marks, names):
+        for name in qs:
+            if abs(got[name] - q * ctx.vdd) > SETTINGS["level_band"] * ctx.vdd:
+                raise CheckError(f"{ctx.workdir / 'leakage.log'}: Q at {got[name]:.3f} V in state "
+                                 f"CLK={clk} D={d} Q={q} RESET_B={r}")
+        state = {CLOCK: clk, **{p: d for p, _ in kind.bits}, **{qp: q for _, qp in kind.bits}}
+        if reset:
+            state[reset] = r
+        data.leakage.append((when(state), leak_nw(ctx, got[power])))

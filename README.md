@@ -32,5 +32,5 @@ Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 LVS, port order, labels, XOR, abutment array), `sim` (support cells, and every
 flop against its Verilog model on the schematic and on the RC extraction at tt
 and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
-reports and `reports/area.md`), `check`, `clean`. Liberty views are not built yet.
+reports and `reports/area.md`), `check`, `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60); `make check` regenerates and compares them.
 GDS, Magic views and every extraction stay in `build/`, never in git.
