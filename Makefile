@@ -7,9 +7,9 @@ BUILD   := build
 LIB_GDS := $(BUILD)/gds/rift12t.gds
 SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
 
-.PHONY: all venv gds mag lef verilog docs lib drc lvs signoff sim kitxor check report clean
+.PHONY: all venv gds mag lef verilog docs datasheets lib drc lvs signoff sim kitxor check report clean
 
-all: gds mag lef verilog docs
+all: gds mag lef verilog docs datasheets
 
 # /usr/bin/python3 carries klayout.db; the venv sees it and adds pytest.
 venv: $(VENV)/.done
@@ -35,6 +35,11 @@ docs: venv
 	$(PY) -m rift.views.template_doc docs/template.md
 
 # One Liberty file per corner, from ngspice on each cell's parasitic extraction (~7 min on 2 cores).
+# One datasheet per cell from the views and both Liberty files; the layout
+# pictures go to the build folder and are linked, not committed.
+datasheets: gds
+	$(PY) -m rift.report.datasheet docs/cells --pictures $(BUILD)/pictures --gds $(LIB_GDS)
+
 lib: mag
 	$(PY) -m rift.char.run --mag $(BUILD)/mag --out lib --work $(BUILD)/char
 
@@ -54,6 +59,7 @@ kitxor: gds
 report: all
 	$(PY) -m rift.checks.signoff --build $(BUILD) --reports reports
 	$(PY) -m rift.report.area reports/area.md
+	$(PY) -m rift.report.compare reports/compare.md
 
 check: all
 	$(PY) -m pytest -q tests

@@ -1,0 +1,395 @@
+"""One Markdown datasheet per cell, from the views the project already has.
+
+Nothing in a datasheet is typed here: the function and truth table come
+from the cell description and its Verilog model, the pins from the cell and
+the Liberty files, the size from the LEF (checked against the description,
+as in rift.report.area), the devices from the schematic, the timing and
+energy from the Liberty files at the comparison point of
+rift.report.compare, the checks from the cell's sign-off report, and the
+reasons from the schematic's header and docs/flops.md. A picture of the
+layout, rendered from the GDS with KLayout, goes to the build folder and is
+linked, not committed.
+
+    python3 -m rift.report.datasheet docs/cells [--lib DIR] [--lef LEF] [--reports DIR]
+                                     [--pictures DIR --gds GDS] [--cells NAME ...]
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from rift.cells import SHORT_NAMES, UnknownCell, describe
+from rift.char.kinds import CLOCK, classify
+from rift.char.measure import evaluate
+from rift.checks.pdk import CheckError, tech_file
+from rift.report.area import OUR_LEF, AreaError, bits, family, fmt, our_size, read_sizes
+from rift.report.compare import (FF_PER_PF, FJ_PER_PJ, OUR_LIB_DIR, POINT_LOAD, POINT_SLEW, PS_PER_NS,
+                                 CompareError, figures, our_libraries, show)
+from rift.report.liberty_read import LibertyError
+from rift.views.files import write_atomic
+
+SCHEMATICS = Path("schematics")
+REPORTS = Path("reports")
+FLOPS_DOC = Path("docs") / "flops.md"
+WHY_SECTION = "## Circuits and why"
+PICTURES_FROM_DOCS = "../../build/pictures"   # docs/cells -> build/pictures
+LYP_REL = "libs.tech/klayout/tech/{pdk}.lyp"
+PX_PER_UM = 100
+UMASK = os.umask(0)
+os.umask(UMASK)
+PS, FF, FJ = PS_PER_NS, FF_PER_PF, FJ_PER_PJ
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: {what} missing") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise DatasheetError(f"{path}: cannot read {what} ({err})") from None
+
+
+# ---------------------------------------------------------------- schematic
+
+def schematic(path, subckt):
+    """(header comment lines, devices) of one .subckt; a device is
+    (name, [nets], model, {param: value})."""
+    text = read_text(path, "schematic")
+    lines, header, body, inside, found = [], [], [], False, False
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if not inside and words[0].lower() == ".subckt":
+            if words[1:2] != [subckt]:
+                raise DatasheetError(f"{path}: .subckt {words[1] if len(words) > 1 else '?'} is not {subckt}")
+            inside = found = True
+        elif not inside and line.startswith("*"):
+            header.append(line[1:].rstrip())
+        elif inside and words[0].lower() == ".ends":
+            inside = False
+        elif inside and not line.startswith("*"):
+            body.append((number, words))
+    if inside or not found:
+        raise DatasheetError(f"{path}: no complete .subckt {subckt}")
+    devices = []
+    for number, words in body:
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        plain = [w for w in words[1:] if "=" not in w]
+        if words[0][0].upper() == "X":
+            if len(plain) < 2:
+                raise DatasheetError(f"{path}:{number}: instance {words[0]} has no model")
+            devices.append((words[0], plain[:-1], plain[-1], params))
+        elif words[0][0].upper() == "R" and len(plain) == 3:
+            devices.append((words[0], plain[:2], "resistor", {"value": plain[2]}))
+        else:
+            raise DatasheetError(f"{path}:{number}: cannot read device line {' '.join(words)!r}")
+    return header, devices
+
+
+def is_mos(device):
+    return re.search(r"[np]fet", device[2]) is not None
+
+
+def device_lines(devices, path):
+    mos = [d for d in devices if is_mos(d)]
+    other = [d for d in devices if d not in mos]
+    out = []
+    if not devices:
+        return ["No devices."]
+    counts = {}
+    for _, _, model, params in mos:
+        n, w = counts.get(model, (0, 0.0))
+        counts[model] = (n + 1, w + float(params.get("w", "nan")))
+    if mos:
+        out += [f"{len(mos)} transistors: " + "; ".join(
+                    f"{n} {model} (total W {fmt(w, 3)} um)" for model, (n, w) in sorted(counts.items())) + ".", "",
+                "| device | model | drain | gate | source | body | W (um) | L (um) |",
+                "|---|---|---|---|---|---|---|---|"]
+        for name, nets, model, params in mos:
+            if len(nets) != 4 or "w" not in params or "l" not in params:
+                raise DatasheetError(f"{path}: transistor {name} needs 4 nets, w and l")
+            out.append(f"| {name} | {model} | " + " | ".join(nets) + f" | {params['w']} | {params['l']} |")
+    if other:
+        out += ([""] if out else []) + ["| device | model | nets | parameters |", "|---|---|---|---|"]
+        for name, nets, model, params in other:
+            out.append(f"| {name} | {model} | {' '.join(nets)} | "
+                       + " ".join(f"{k}={v}" for k, v in params.items()) + " |")
+    return out
+
+
+# ---------------------------------------------------------------- function
+
+def truth_table(cell):
+    kind = classify(cell)
+    inputs = [p for p, d in cell.pins if d == "input"]
+    if kind.kind == "physical":
+        return [f"No logic function ({cell.function})."]
+    if kind.kind in ("constant", "combinational"):
+        outs = sorted(kind.functions)
+        rows = ["| " + " | ".join(inputs + outs) + " |", "|" + "---|" * (len(inputs) + len(outs))]
+        for levels in itertools.product((0, 1), repeat=len(inputs)):
+            state = dict(zip(inputs, levels))
+            rows.append("| " + " | ".join([str(v) for v in levels]
+                                          + [str(evaluate(kind.functions[o], state)) for o in outs]) + " |")
+        return [f"Liberty function: " + ", ".join(f"{o} = {kind.functions[o]}" for o in outs) + ".", ""] + rows
+    # flops: the standard table, derived from the model's edges and reset
+    d, q = ("D", "Q") if len(kind.bits) == 1 else ("Di", "Qi")
+    capture = "rising or falling" if kind.dual_edge else "rising"
+    edge = "↑ or ↓" if kind.dual_edge else "↑"
+    other = "0 or 1 (no edge)" if kind.dual_edge else "0, 1 or ↓"
+    head = ([kind.reset] if kind.reset else []) + [CLOCK, d, f"{q} next"]
+    rows = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lead = ["1"] if kind.reset else []
+    if kind.reset:
+        rows.append("| 0 | x | x | 0 (asynchronous clear) |")
+    rows += [f"| {' | '.join(lead + [edge, '0'])} | 0 |",
+             f"| {' | '.join(lead + [edge, '1'])} | 1 |",
+             f"| {' | '.join(lead + [other, 'x'])} | {q} (holds) |"]
+    pairs = ", ".join(f"{a} to {b}" for a, b in kind.bits)
+    intro = f"{q} takes {d} at the {capture} edge of {CLOCK}"
+    if len(kind.bits) > 1:
+        intro += f", for every bit i ({pairs}), all on one {CLOCK}"
+    if kind.reset:
+        cleared = "every bit" if len(kind.bits) > 1 else q
+        intro += f"; {kind.reset} low clears {cleared} whatever {CLOCK} does"
+    return [intro + ".", ""] + rows
+
+
+# ---------------------------------------------------------------- reasons
+
+def why_lines(cell, header, devices):
+    out = ["From the schematic's header (`" + str(SCHEMATICS / f"{cell.full_name}.spice") + "`):", ""]
+    # a code block keeps the header's column layout
+    out += ["```text"] + (header or ["(no header)"]) + ["```"]
+    if not family(cell.name):
+        return out
+    text = read_text(FLOPS_DOC, "flop design notes")
+    if WHY_SECTION not in text:
+        raise DatasheetError(f"{FLOPS_DOC}: no section {WHY_SECTION!r}")
+    section = text.split(WHY_SECTION, 1)[1].split("\n## ", 1)[0]
+    blocks = [b.strip() for b in section.strip().split("\n\n") if b.strip()]
+    table = next((b for b in blocks if b.startswith("|")), None)
+    if table is None:
+        raise DatasheetError(f"{FLOPS_DOC}: no table in {WHY_SECTION!r}")
+    rows = table.splitlines()
+    mine = [r for r in rows[2:] if cell.name in [n.strip() for n in r.strip("|").split("|")[0].split(",")]]
+    if len(mine) != 1:
+        raise DatasheetError(f"{FLOPS_DOC}: {len(mine)} rows for {cell.name} in {WHY_SECTION!r}, want 1")
+    # the notes' device count must be the schematic's transistors (the zero-ohm tap
+    # shorts are not devices), or the notes describe another circuit
+    transistors = sum(1 for d in devices if is_mos(d))
+    columns = [c.strip() for c in mine[0].strip().strip("|").split("|")]
+    names = [n.strip() for n in columns[0].split(",")]
+    counts = [c.strip() for c in columns[-1].split("/")]
+    if len(counts) == len(names) and counts[names.index(cell.name)] != str(transistors):
+        raise DatasheetError(f"{FLOPS_DOC}: {cell.name} has {counts[names.index(cell.name)]} devices there, "
+                             f"{transistors} transistors in its schematic")
+    dual = classify(cell).dual_edge
+    notes = [b for b in blocks if not b.startswith("|") and (dual or "dual-edge" not in b)]
+    out += ["", f"From `{FLOPS_DOC}` ({WHY_SECTION[3:]}):", ""] + rows[:2] + mine
+    for note in notes:
+        out += ["", " ".join(note.split())]
+    return out
+
+
+# ---------------------------------------------------------------- figures
+
+def pin_table(cell, figs):
+    names = list(figs)
+    pg_types = {c: figs[c].pg for c in names}
+    out = ["| pin | direction | " + " | ".join(f"capacitance {c} (fF)" for c in names) + " |",
+           "|---|---|" + "---|" * len(names)]
+    for pin in cell.pin_order():
+        direction = cell.direction(pin)
+        if direction == "inout":
+            types = {pg_types[c].get(pin) for c in names}
+            if None in types or len(types) != 1:
+                raise DatasheetError(f"{cell.full_name}: pg_pin {pin} missing or unlike across corners "
+                                     "in the Liberty files")
+            direction = f"supply ({types.pop()})"
+        caps = [figs[c].caps.get(pin) for c in names]
+        out.append(f"| {pin} | {direction} | " + " | ".join(show(v, FF, 2) for v in caps) + " |")
+    return out
+
+
+def arc_label(a):
+    return f"{a['related']} to {a['pin']} ({a['type']})"
+
+
+def figure_table(figs):
+    """Every arc, check and energy of the cell at the comparison point, per corner."""
+    names = list(figs)
+    first = figs[names[0]]
+    for c in names[1:]:
+        if ([(a["pin"], a["related"], a["type"]) for a in figs[c].arcs]
+                != [(a["pin"], a["related"], a["type"]) for a in first.arcs]
+                or [(k["pin"], k["related"], k["type"]) for k in figs[c].checks]
+                != [(k["pin"], k["related"], k["type"]) for k in first.checks]):
+            raise DatasheetError(f"{first.name}: the Liberty files of {names[0]} and {c} "
+                                 "have different timing groups")
+    rows = []
+
+    def add(label, getter, scale, places):
+        values = [getter(figs[c]) for c in names]
+        if all(v is None for v in values):
+            return
+        rows.append(f"| {label} | " + " | ".join(show(v, scale, places) for v in values) + " |")
+
+    for n, a in enumerate(first.arcs):
+        for key, word in (("cell_rise", "delay, output rising"), ("cell_fall", "delay, output falling"),
+                          ("rise_transition", "transition, output rising"),
+                          ("fall_transition", "transition, output falling")):
+            add(f"{arc_label(a)}: {word} (ps)", lambda f, n=n, key=key: f.arcs[n][key], PS, 1)
+    for n, k in enumerate(first.checks):
+        for key in ("rise", "fall"):
+            add(f"{k['type']} of {k['pin']} to {k['related']}, {k['pin']} {key} (ps)",
+                lambda f, n=n, key=key: f.checks[n][key], PS, 1)
+    for n, p in enumerate(first.powers):
+        for key in ("rise", "fall"):
+            what = f"{p['pin']} {key}" + (f" from {p['related']}" if p["related"] else ", no output change")
+            add(f"internal energy, {what} (fJ)",
+                lambda f, n=n, key=key: f.powers[n][key] if n < len(f.powers) else None, FJ, 2)
+    add("leakage, mean over states (nW)", lambda f: f.leakage, 1, None)
+    head = ["| quantity | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    return head + rows
+
+
+# ---------------------------------------------------------------- the sheet
+
+def datasheet_text(cell, libs, lef=OUR_LEF, reports=REPORTS, sizes=None):
+    full = cell.full_name
+    figs = {c: figures(lib, full) for c, lib in libs.items()}
+    liberty_pins = {c: sorted(figs[c].pg) + sorted(p.name for p in lib.cell(full).all("pin"))
+                    for c, lib in libs.items()}
+    for c, pins in liberty_pins.items():
+        if sorted(pins) != sorted(cell.pin_order()):
+            raise DatasheetError(f"{libs[c].path}: {full} has pins {' '.join(sorted(pins))}, the cell "
+                                 f"{' '.join(cell.pin_order())} (stale Liberty?)")
+    sizes = sizes or read_sizes(lef)
+    w, h = our_size(cell, sizes, lef)
+    area = w * h
+    for c, f in figs.items():
+        if f.area is None or abs(f.area - float(area)) > 1e-6 * float(area):
+            raise DatasheetError(f"{libs[c].path}: {full} area {f.area} disagrees with the LEF "
+                                 f"{fmt(area, 4)} um2 (stale Liberty?)")
+    header, devices = schematic(SCHEMATICS / f"{full}.spice", full)
+    report = Path(reports) / f"{full}.md"
+    checks = read_text(report, "sign-off report (make report writes it)").splitlines()
+    if not checks or checks[0].strip() != f"# {full}":
+        raise DatasheetError(f"{report}: does not start with '# {full}'")
+    size = [f"- {cell.sites} site{'s' if cell.sites > 1 else ''}, {fmt(w, 3)} x {fmt(h, 3)} um = {fmt(area, 4)} um2 (from `{OUR_LEF}`)"]
+    if family(cell.name):
+        n = bits(cell)
+        size.append(f"- {n} bit{'s' if n > 1 else ''}: {fmt(area / n, 4)} um2 per bit")
+    out = [f"# {full}", "",
+           f"Generated by `python3 -m rift.report.datasheet`; do not edit. {cell.function[0].upper()}"
+           f"{cell.function[1:]}.", "",
+           f"![{full} layout]({PICTURES_FROM_DOCS}/{full}.png)", "",
+           "(The picture is rendered from the GDS into `build/pictures/` by `make`; it is not committed.)", "",
+           "## Function", ""] + truth_table(cell)
+    out += ["", "## Pins", "", "In the one ASCII order every view carries. Capacitance from the Liberty "
+            "files (mean of rise and fall).", ""] + pin_table(cell, figs)
+    out += ["", "## Size", ""] + size
+    out += ["", "## Devices", "", f"From `{SCHEMATICS / (full + '.spice')}`.", ""] + device_lines(devices, SCHEMATICS / f"{full}.spice")
+    out += ["", "## Timing and energy", "",
+            f"From the Liberty files (`{Path(next(iter(libs.values())).path).parent}/`) at input transition {fmt(POINT_SLEW, 3)} ns and "
+            f"output load {fmt(POINT_LOAD, 4)} pF (the point of `reports/compare.md`), interpolated in "
+            "each table. Constraints at that transition on both pins; the kit's counterparts are in "
+            "`reports/compare.md`.", ""] + figure_table(figs)
+    out += ["", "## Sign-off", "", f"From `{report}`:", ""] + [l for l in checks[1:] if l.strip()]
+    out += ["", "## Circuit and why", ""] + why_lines(cell, header, devices)
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- pictures
+
+def render_pictures(gds, cells, out_dir):
+    """One PNG per cell, drawn by KLayout with the kit's layer colours."""
+    if not Path(gds).is_file():
+        raise DatasheetError(f"{gds}: GDS missing (make gds)")
+    lyp = tech_file(LYP_REL)
+    # every input is checked before the view exists: once a view has drawn, Qt adds a
+    # line of its own to stderr at exit, and an error must stay one line
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as err:
+        raise DatasheetError(f"{gds}: cannot read GDS ({str(err).splitlines()[0]})") from None
+    for cell in cells:
+        if layout.cell(cell.full_name) is None:
+            raise DatasheetError(f"{gds}: no cell {cell.full_name}")
+    os.makedirs(out_dir, exist_ok=True)
+    import klayout.lay as klay   # Qt behind it; loaded only when pictures are asked for
+    view = klay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(lyp))
+    layout = view.active_cellview().layout()
+    for cell in cells:
+        target = layout.cell(cell.full_name)
+        view.select_cell(target.cell_index(), 0)
+        view.max_hier()
+        view.zoom_fit()
+        box = target.dbbox()
+        width, height = (round(v * PX_PER_UM) for v in (box.width(), box.height()))
+        fd, tmp = tempfile.mkstemp(suffix=".png", dir=out_dir)
+        os.close(fd)
+        try:
+            view.save_image(tmp, width, height)
+            os.chmod(tmp, 0o666 & ~UMASK)   # mkstemp makes it private; a picture is not
+            os.replace(tmp, Path(out_dir) / f"{cell.full_name}.png")
+        except BaseException:
+            os.unlink(tmp)
+            raise
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Write one Markdown datasheet per cell")
+    ap.add_argument("out", help="folder of the datasheets (docs/cells)")
+    ap.add_argument("--lib", default=str(OUR_LIB_DIR), help="folder of our Liberty files")
+    ap.add_argument("--lef", default=OUR_LEF)
+    ap.add_argument("--reports", default=str(REPORTS), help="folder of the per-cell sign-off reports")
+    ap.add_argument("--pictures", help="also render layout PNGs into this folder")
+    ap.add_argument("--gds", help="GDS the pictures are drawn from")
+    ap.add_argument("--cells", nargs="+", default=SHORT_NAMES)
+    args = ap.parse_args(argv)
+    if bool(args.pictures) != bool(args.gds):
+        ap.error("--pictures and --gds go together")
+    try:
+        cells = [describe(n) for n in args.cells]
+        libs = our_libraries(args.lib)
+        sizes = read_sizes(args.lef)
+        # every sheet is built before any file is touched
+        texts = {c.full_name: datasheet_text(c, libs, args.lef, args.reports, sizes) for c in cells}
+        for name, text in texts.items():
+            write_atomic(text, os.path.join(args.out, f"{name}.md"))
+        if args.cells == SHORT_NAMES:
+            for stale in sorted(Path(args.out).glob(f"{cells[0].full_name.split('__')[0]}__*.md")):
+                if stale.stem not in texts:
+                    stale.unlink()
+                    print(f"removed {stale} (no such cell)")
+        if args.pictures:
+            render_pictures(args.gds, cells, args.pictures)
+    except (DatasheetError, CompareError, LibertyError, AreaError, CheckError, UnknownCell) as err:
+        sys.exit(f"error: {err}")
+    except OSError as err:
+        sys.exit(f"error: {err.filename or args.out}: {err.strerror or err}")
+
+
+if __name__ == "__main__":
+    main()

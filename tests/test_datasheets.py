@@ -1,0 +1,210 @@
+"""Datasheets, the kit comparison and the Liberty reader they stand on."""
+import re
+import subprocess
+import zlib
+import sys
+from pathlib import Path
+
+import pytest
+
+from rift.cells import SHORT_NAMES, describe
+from rift.char.run import lib_path
+from rift.char.settings import corners
+from rift.checks.pdk import tech_file
+from rift.report import compare, datasheet
+from rift.report.area import read_sizes
+from rift.report.liberty_read import Library, LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+DOCS = ROOT / "docs" / "cells"
+COMPARE = ROOT / "reports" / "compare.md"
+OUR_LIB = ROOT / compare.OUR_LIB_DIR
+HAND_LIB = ROOT / "tests" / "cases" / "liberty"     # hand-written: inv_1 and dff_1 only
+KIT_TT = compare.KIT_LIB_REL.format(lib=compare.KIT_LIB, corner="tt_025C_1v80")
+
+
+def need_our_liberty():
+    missing = [lib_path(OUR_LIB, c) for c in corners() if not lib_path(OUR_LIB, c).is_file()]
+    if missing:
+        pytest.fail(f"{missing[0]}: missing; characterize (python3 -m rift.char.run) and run make")
+
+
+def pins_of(text):
+    """Pin names of a datasheet's pin table, in the order written."""
+    section = text.split("\n## Pins\n", 1)[1].split("\n## ", 1)[0]
+    rows = [r for r in section.splitlines() if r.startswith("| ")][1:]
+    return [r.split("|")[1].strip() for r in rows]
+
+
+def hand_libs():
+    return {c: Library(lib_path(HAND_LIB, c)) for c in corners()}
+
+
+# ---------------------------------------------------------------- regenerated files
+
+def test_datasheets_match_committed(monkeypatch):
+    need_our_liberty()
+    monkeypatch.chdir(ROOT)
+    libs = compare.our_libraries()
+    sizes = read_sizes(datasheet.OUR_LEF)
+    committed = sorted(p.name for p in DOCS.glob("*.md")) if DOCS.is_dir() else []
+    assert committed == sorted(f"{describe(n).full_name}.md" for n in SHORT_NAMES), \
+        "docs/cells holds a datasheet per cell and nothing else"
+    for name in SHORT_NAMES:
+        cell = describe(name)
+        text = datasheet.datasheet_text(cell, libs, sizes=sizes)
+        assert text == (DOCS / f"{cell.full_name}.md").read_text(), f"{cell.full_name}: stale datasheet"
+
+
+def test_compare_matches_committed(monkeypatch):
+    need_our_liberty()
+    monkeypatch.chdir(ROOT)
+    if not COMPARE.is_file():
+        pytest.fail(f"{COMPARE}: missing; run make report and commit it")
+    assert compare.report_text() == COMPARE.read_text()
+
+
+def test_committed_datasheets_list_pins_in_ascii_order():
+    need_our_liberty()
+    for name in SHORT_NAMES:
+        cell = describe(name)
+        pins = pins_of((DOCS / f"{cell.full_name}.md").read_text())
+        assert pins == sorted(pins, key=lambda p: p.encode("ascii")), cell.full_name
+        assert pins == cell.pin_order(), cell.full_name
+
+
+# ---------------------------------------------------------------- on the hand-written Liberty
+
+def test_hand_datasheet_pins_and_values(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = datasheet.datasheet_text(describe("dff_1"), hand_libs())
+    pins = pins_of(text)
+    assert pins == ["CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"]
+    assert pins == sorted(pins, key=lambda p: p.encode("ascii"))
+    # CLK 0.003 pF in the hand file, shown in fF at both corners
+    assert "| CLK | input | 3.00 | 3.00 |" in text
+    # setup rise: a 2x2 table over (0.02, 1) x (0.02, 1), bilinear at (0.2, 0.2)
+    t = (compare.POINT_SLEW - 0.02) / (1 - 0.02)
+    v = [[0.05, 0.15], [0.02, 0.1]]
+    want = (1 - t) * ((1 - t) * v[0][0] + t * v[0][1]) + t * ((1 - t) * v[1][0] + t * v[1][1])
+    assert f"| setup_rising of D to CLK, D rise (ps) | {want * 1000:.1f} | {want * 1000:.1f} |" in text
+    # the sign-off section is the report, line for line
+    report = (ROOT / "reports" / "rift12t__dff_1.md").read_text().splitlines()[1:]
+    assert all(line in text.splitlines() for line in report if line.strip())
+    assert "| ↑ | 1 | 1 |" in text
+
+
+def test_hand_datasheet_columns_follow_corners(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = datasheet.datasheet_text(describe("inv_1"), hand_libs())
+    # the hand ss file has 0.2 ns where tt has 0.14 ns at the point (an index value: no interpolation)
+    assert "| A to Y (combinational): delay, output rising (ps) | 140.0 | 200.0 |" in text
+    assert "| 0 | 1 |" in text and "| 1 | 0 |" in text
+
+
+def test_datasheet_refuses_cell_missing_from_liberty(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "cells"
+    proc = subprocess.run([sys.executable, "-m", "rift.report.datasheet", str(out), "--lib", str(HAND_LIB),
+                           "--cells", "buf_1"], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0
+    message = proc.stderr.strip()
+    assert "\n" not in message, message
+    assert message == f"error: {lib_path(HAND_LIB, next(iter(corners())))}: no cell rift12t__buf_1"
+    assert not out.exists() or not any(out.iterdir()), "nothing is written when a sheet fails"
+
+
+def test_missing_liberty_names_the_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    for module in ("rift.report.datasheet", "rift.report.compare"):
+        proc = subprocess.run([sys.executable, "-m", module, str(tmp_path / "out"), "--lib", str(tmp_path)],
+                              cwd=ROOT, capture_output=True, text=True)
+        message = proc.stderr.strip()
+        assert proc.returncode != 0 and "\n" not in message, message
+        assert message.startswith(f"error: {lib_path(tmp_path, next(iter(corners())))}: Liberty file missing")
+
+
+# ---------------------------------------------------------------- the reader
+
+def grep_value(path, cell, pin, attribute):
+    """The attribute's first value after the cell's and the pin's headers, by grep alone."""
+    cell_line = subprocess.run(["grep", "-n", "-m1", "-F", f'cell ("{cell}")', str(path)],
+                               capture_output=True, text=True, check=True).stdout.split(":")[0]
+    tail = subprocess.run(["tail", "-n", f"+{cell_line}", str(path)], capture_output=True, text=True).stdout
+    after_pin = subprocess.run(["grep", "-m1", "-A40", "-F", f'pin ("{pin}")'], input=tail,
+                               capture_output=True, text=True, check=True).stdout
+    line = subprocess.run(["grep", "-m1", "-E", rf"^\s*{attribute}\s*:"], input=after_pin,
+                          capture_output=True, text=True, check=True).stdout
+    return float(line.split(":")[1].strip().rstrip(";"))
+
+
+def test_reader_reads_kit_clock_capacitance():
+    path = tech_file(KIT_TT)
+    want = grep_value(path, "sky130_fd_sc_hd__dfxtp_1", "CLK", "capacitance")
+    lib = Library(path)
+    got = float(lib.cell("sky130_fd_sc_hd__dfxtp_1").one("pin", "CLK").get("capacitance"))
+    assert got == want
+    assert compare.figures(lib, "sky130_fd_sc_hd__dfxtp_1").caps["CLK"] == want
+
+
+def test_reader_kit_table_corner_is_first_value():
+    """At its first index point a table gives the first number of its values, as grep sees it."""
+    path = tech_file(KIT_TT)
+    lib = Library(path)
+    timing = lib.cell("sky130_fd_sc_hd__dfxtp_1").one("pin", "Q").one("timing")
+    table = lib.table(timing.one("cell_rise"))
+    point = dict(zip(table.variables, (ix[0] for ix in table.indices)))
+    cell_line = subprocess.run(["grep", "-n", "-m1", "-F", 'cell ("sky130_fd_sc_hd__dfxtp_1")', str(path)],
+                               capture_output=True, text=True, check=True).stdout.split(":")[0]
+    tail = subprocess.run(["tail", "-n", f"+{cell_line}", str(path)], capture_output=True, text=True).stdout
+    block = subprocess.run(["grep", "-m1", "-A3", "-F", 'cell_rise ("'], input=tail,
+                           capture_output=True, text=True, check=True).stdout
+    first = re.search(r'values\s*\(\s*"\s*([-0-9.eE+]+)', block).group(1)
+    assert table.at(**point) == float(first)
+
+
+def test_reader_interpolates_and_refuses_to_extrapolate():
+    lib = hand_libs()["tt_025C_1v80"]
+    timing = lib.cell("rift12t__inv_1").one("pin", "Y").one("timing")
+    table = lib.table(timing.one("cell_rise"))
+    # midway between slews 0.02 and 0.2 at load 0.005: midway between 0.1 and 0.14
+    assert table.at(input_net_transition=0.11, total_output_net_capacitance=0.005) == pytest.approx(0.12)
+    with pytest.raises(LibertyError, match="not extrapolated"):
+        table.at(input_net_transition=2.0, total_output_net_capacitance=0.005)
+
+
+def test_reader_names_file_of_truncated_liberty(tmp_path):
+    text = (lib_path(HAND_LIB, "tt_025C_1v80")).read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[: text.index('pin ("Q")') + 40])
+    lib = Library(cut)
+    with pytest.raises(LibertyError, match=rf"^{re.escape(str(cut))}: end of file inside"):
+        lib.cell("rift12t__dff_1")
+
+
+# ---------------------------------------------------------------- pictures
+
+def png_pixels(data):
+    """(width, height, raw scanline bytes) of a PNG, read with zlib alone."""
+    assert data[:8] == b"\x89PNG\r\n\x1a\n", "not a PNG"
+    pos, idat, width, height = 8, b"", 0, 0
+    while pos < len(data):
+        length = int.from_bytes(data[pos:pos + 4], "big")
+        kind, body = data[pos + 4:pos + 8], data[pos + 8:pos + 8 + length]
+        if kind == b"IHDR":
+            width, height = int.from_bytes(body[:4], "big"), int.from_bytes(body[4:8], "big")
+        elif kind == b"IDAT":
+            idat += body
+        pos += 12 + length
+    return width, height, zlib.decompress(idat)
+
+
+def test_layout_picture_is_a_real_image(built, tmp_path):
+    cell = describe("inv_1")
+    datasheet.render_pictures(built / "gds" / "rift12t.gds", [cell], tmp_path)
+    width, height, raw = png_pixels((tmp_path / f"{cell.full_name}.png").read_bytes())
+    # a 3-site cell is taller than wide, drawn at the renderer's scale
+    assert 0 < width < height
+    assert height == pytest.approx(4.08 * datasheet.PX_PER_UM, rel=0.2)
+    # a blank or single-colour image compresses to a few distinct byte values
+    assert len(set(raw)) > 32, f"{cell.full_name}: picture looks blank"
