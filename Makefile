@@ -4,10 +4,11 @@ PYTHON_SYSTEM ?= /usr/bin/python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 BUILD   := build
+FLOW_HOME ?= /opt/orfs/flow
 LIB_GDS := $(BUILD)/gds/rift12t.gds
 SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
 
-.PHONY: all venv gds mag lef verilog docs datasheets lib drc lvs signoff sim kitxor check report clean
+.PHONY: all venv gds mag lef verilog docs datasheets lib drc lvs signoff sim kitxor block orfs check report clean
 
 all: gds mag lef verilog docs datasheets
 
@@ -60,6 +61,18 @@ report: all
 	$(PY) -m rift.checks.signoff --build $(BUILD) --reports reports
 	$(PY) -m rift.report.area reports/area.md
 	$(PY) -m rift.report.compare reports/compare.md
+
+# The demo block (tests/cases/block/rift_demo.v): yosys, OpenROAD P&R, STA at
+# tt and ss on the extracted SPEF, merged-GDS DRC (Magic and KLayout), netgen
+# LVS, the rail-fold proof and the unstrapped-rail fault (~30 s).
+block: all
+	$(PY) -m rift.block.flow --build $(BUILD)/block
+
+# OpenROAD-flow-scripts on the rift12t platform folder with a small test design.
+orfs: gds
+	$(MAKE) -C $(FLOW_HOME) PLATFORM_DIR=$(CURDIR)/block/orfs/rift12t \
+	    DESIGN_CONFIG=$(CURDIR)/block/orfs/designs/rift_shift/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=2
 
 check: all
 	$(PY) -m pytest -q tests

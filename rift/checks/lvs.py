@@ -165,6 +165,23 @@ def fold_zero_ohm_shorts(src: Path, dst: Path) -> Path:
     comparison fails as it should.
     """
     lines = spice_lines(src)
+    # Net names are local to a .subckt: fold each one on its own, so a file
+    # of many cells (a block's netlist) folds each tapped cell alone.
+    scopes, scope = [], []
+    for line in lines:
+        if line.split()[:1] and line.split()[0].lower() == ".subckt" and scope:
+            scopes.append(scope)
+            scope = []
+        scope.append(line)
+    scopes.append(scope)
+    out = []
+    for scope in scopes:
+        out += _fold_scope(scope)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def _fold_scope(lines: list[str]) -> list[str]:
     parent: dict[str, str] = {}
 
     def find(net):
@@ -187,8 +204,7 @@ def fold_zero_ohm_shorts(src: Path, dst: Path) -> Path:
             words = [words[0]] + [find(w) if w in parent else w for w in words[1:model]] + words[model:]
             line = " ".join(words)
         out.append(line)
-    dst.write_text("\n".join(out) + "\n")
-    return dst
+    return out
 
 
 def netgen_lvs(layout_spice, schematic_spice, cell: str, workdir, setup=None,

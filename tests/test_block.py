@@ -1,0 +1,118 @@
+"""The demo block routed with OpenROAD and signed off: DRC, LVS, timing, the
+rail-fold proof, and the unstrapped-rail fault it must catch by path."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rift.block import flow, railfold
+from rift.cells import SHORT_NAMES, describe
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "railfold"
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory, built):
+    build = tmp_path_factory.mktemp("block")
+    env = flow.environment(build)
+    flow.synth(build, env)
+    result = {"build": build, "env": env, "pnr": flow.pnr(build, env)}
+    result["sta"] = flow.sta(build, env)
+    result["signoff"] = flow.signoff(build, env)
+    result["fault"] = flow.fault(build, env)
+    return result
+
+
+def components(def_path):
+    text = def_path.read_text()
+    return {m[1]: (m[2], int(m[3]), int(m[4]))
+            for m in re.finditer(r"^\s*- (\S+) (\S+)\s+(?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) "
+                                 r"\( (-?\d+) (-?\d+) \)", text, re.M)}
+
+
+def test_routed_without_violations(block):
+    assert block["pnr"]["route_violations"] == 0
+    assert block["pnr"]["antenna_violations"] == 0
+    assert block["pnr"]["taps"] > 0
+
+
+def test_block_uses_every_cell(block):
+    used = {m for m, _, _ in components(Path(block["env"]["OUT"]) / "rift_demo.def").values()}
+    missing = [describe(n).full_name for n in SHORT_NAMES if describe(n).full_name not in used]
+    assert not missing, f"cells the block does not use: {missing}"
+
+
+def test_timing_met_at_both_corners(block):
+    assert len(block["sta"]) >= 2
+    for corner, s in block["sta"].items():
+        assert s["setup_wns"] >= 0, f"{corner}: setup slack {s['setup_wns']} ns"
+        assert s["hold_wns"] >= 0, f"{corner}: hold slack {s['hold_wns']} ns"
+
+
+def test_block_drc_clean_in_both_decks(block):
+    assert block["signoff"]["magic_drc"] == [], block["signoff"]["magic_drc"][:5]
+    assert block["signoff"]["klayout_drc"] == [], block["signoff"]["klayout_drc"][:5]
+
+
+def test_block_lvs_matches(block):
+    assert block["signoff"]["lvs"] == []
+
+
+def test_rails_fold_by_metal(block):
+    unfolded, checked = block["signoff"]["railfold"]
+    assert unfolded == []
+    # every placed cell with devices has a VGND and a VPWR pin in the proof netlist
+    assert checked >= 2 * block["pnr"]["taps"]
+
+
+def test_unstrapped_rail_named_by_path(block):
+    """Removing the vias to one VGND rail leaves the two rows that share it on
+    a rail of their own: the proof names exactly the cells with devices there."""
+    f = block["fault"]
+    assert f["removed"] > 0 and f["unfolded"]
+    def_path = Path(block["env"]["OUT"]) / "rift_demo.def"
+    assert "UNITS DISTANCE MICRONS 1000 ;" in def_path.read_text()   # DEF units are nm
+    comps = components(def_path)
+    # the N row above the rail and the FS row below it share it
+    in_rows = {name for name, (_, _, y) in comps.items() if y in (f["rail_y"], f["rail_y"] - flow.row_height())}
+    named = {u.path.rsplit("/", 1)[0] for u in f["unfolded"] if "/" in u.path}
+    # cells without devices (fill; tap once its taps are erased) are not in the netlist
+    expected = {n for n in in_rows if not re.search(r"__(fill|tap)_\d+$", comps[n][0])}
+    assert expected and named & set(comps) == expected
+    assert all(u.base == "VGND" for u in f["unfolded"])
+
+
+def test_railfold_suffixes_fold_through_hierarchy():
+    unfolded, checked = railfold.prove(CASES / "folded.spice", "top")
+    assert unfolded == [] and checked > 0
+
+
+def test_railfold_names_every_unfolded_path():
+    unfolded, _ = railfold.prove(CASES / "unfolded.spice", "top")
+    assert sorted(u.path for u in unfolded) == ["VPWR_2", "p1/VPWR", "p1/a/VPWR", "p1/b/VGND_1", "p1/b/VPWR"]
+    assert {u.path: u.landed_on for u in unfolded}["p1/b/VGND_1"] == "p1/gnd_strap"
+
+
+def test_railfold_command_fails_and_names_path():
+    proc = subprocess.run([sys.executable, "-m", "rift.block.railfold", str(CASES / "unfolded.spice"), "top"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert proc.returncode == 1
+    assert "UNFOLDED p1/b/VGND_1: lands on top-level node 'p1/gnd_strap'" in proc.stdout
+
+
+def test_railfold_malformed_netlist_one_line_error(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt top VGND VPWR\nX1 a b VGND VPWR nfet\n")
+    proc = subprocess.run([sys.executable, "-m", "rift.block.railfold", str(bad), "top"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert proc.returncode == 2
+    assert proc.stderr.strip() == f"error: {bad}: .subckt top has no .ends"
+
+
+def test_unstrap_refuses_missing_rail():
+    with pytest.raises(flow.FlowError, match="no rail 99"):
+        flow.unstrap("SPECIALNETS 1 ;\n    - VGND ( * VGND )\n      + ROUTED met1 480 + SHAPE FOLLOWPIN "
+                     "( 0 0 ) ( 10 0 ) ;\nEND SPECIALNETS\n", "VGND", 99)

@@ -20,17 +20,37 @@ Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 | `rift/cells/` | one file per cell family: `logic.py` (inv, buf), `support.py` (tap, fill, decap, tie, diode), `flops.py` (dff, dffr and their banks), `dual_edge.py` (dedff, dedffr) |
 | `rift/views/` | view writers: Magic (.mag via Magic Tcl), LEF, Verilog, template document |
 | `rift/checks/` | DRC, LVS, port order, XOR, abutment arrays, sign-off, parasitic extraction, simulations, kit XOR |
-| `rift/report/` | reports built from the views and the kit's files (area) |
+| `rift/report/` | reports built from the views and the kit's files: area, kit comparison, datasheets (`docs/cells/`) |
+| `block/`, `rift/block/` | the block flow: yosys, OpenROAD, STA, Magic and netgen Tcl scripts (`block/`), their driver, tap placement and the rail-fold proof (`rift/block/`); `block/orfs/` an OpenROAD-flow-scripts platform folder |
 | `schematics/` | hand-written SPICE schematics, one per cell |
 | `lef/`, `verilog/` | generated views, committed and regenerated identically by `make` |
 | `reports/` | per-cell sign-off reports (`make report`) |
 | `tests/` | pytest suite; `tests/cases/` holds inputs the project writes |
 
 ## Targets
-`all` (gds, mag, lef, verilog, docs), `gds`, `mag`, `lef`, `verilog`, `docs`,
+`all` (gds, mag, lef, verilog, docs, datasheets), `gds`, `mag`, `lef`, `verilog`, `docs`,
 `drc`/`lvs`/`signoff` (one sign-off run: both DRC decks between taps, strict
 LVS, port order, labels, XOR, abutment array), `sim` (support cells, and every
 flop against its Verilog model on the schematic and on the RC extraction at tt
 and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
-reports and `reports/area.md`), `check`, `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60); `make check` regenerates and compares them.
+reports, `reports/area.md`, `reports/compare.md`), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t`), `check`, `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60); `make check` regenerates and compares them.
 GDS, Magic views and every extraction stay in `build/`, never in git.
+
+## The demo block
+`make block` runs `python3 -m rift.block.flow`: `tests/cases/block/rift_demo.v`
+(a Johnson counter and a pipeline through every flop family, using every
+rift12t cell) is synthesized by yosys on our tt Liberty, placed and routed by
+`openroad -exit -no_init block/pnr.tcl` (floorplan on `rift12t_site`, pdngen
+met1 followpins and met4 straps, placement, CTS with our buffers, antenna
+repair with `diode_2`, taps, fillers and decaps, detailed route), timed by
+OpenSTA on the OpenRCX SPEF at tt and ss, merged with the cells' layout by
+Magic and checked: Magic drc(full) and the kit KLayout deck on the merged
+GDS, netgen LVS against the P&R netlist with power pins (a netgen setup that
+knows our fill and tap cells is written at run time), and the rail-fold proof
+(`rift/block/railfold.py`, after shared/references/002): every VGND/VPWR(_N)
+node at any depth must land on the top-level rail through li1, metal and
+contacts, with taps erased so a rail fed only through the well does not
+count. A copy of the block with one VGND rail's vias removed must fail that
+proof, naming each cell by its path. Taps are placed by latch-up reach
+(`rift/block/taps.py`) rather than OpenROAD's fixed tapcell grid, because
+`dffr4_1` is wider than the tap pitch.

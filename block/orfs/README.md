@@ -1,0 +1,60 @@
+# rift12t on OpenROAD-flow-scripts
+
+`rift12t/` is an ORFS platform folder (use it as `PLATFORM_DIR`);
+`designs/rift_shift/` is a test design for it (8-bit Johnson counter with
+async active-low reset: 8 `dffr_1` and 1 `inv_1` after synthesis).
+
+Nothing from the kit or ORFS is copied here. The platform reads:
+- the kit tech LEF `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`,
+- our `lef/rift12t.lef` (cells + `SITE rift12t_site`), `lib/rift12t__tt_025C_1v80.lib`,
+- our GDS `build/gds/rift12t.gds` (`make gds` first),
+- `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt` (KLayout layer map for the GDS merge) and
+  `$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` (OpenRCX, sky130 metal stack).
+
+Our own files: `config.mk`, `make_tracks.tcl` (kit tech-LEF pitches), `tapcell.tcl`
+(`-distance 13.8`: taps 27.6 um apart in a row, checkerboard), `pdn.tcl` (VPWR/VGND,
+VPB->VPWR, VNB->VGND; met1 followpins 0.48 wide, met4 straps 1.6 wide, pitch 27.6),
+`fastroute.tcl`, `setRC.tcl` (estimation RC from the tech LEF's own values).
+
+## Run
+
+```sh
+make all                       # once, builds build/gds/rift12t.gds
+make -C $FLOW_HOME \
+  PLATFORM_DIR=$PWD/block/orfs/rift12t \
+  DESIGN_CONFIG=$PWD/block/orfs/designs/rift_shift/config.mk \
+  WORK_HOME=$PWD/build/orfs NUM_CORES=2
+```
+
+Results, logs, reports and objects go to `build/orfs/{results,logs,reports,objects}/rift12t/rift_shift/base`.
+Test: `.venv/bin/python -m pytest -q tests/test_orfs_platform.py` (runs the flow in a tmp folder;
+skips only if `$FLOW_HOME`, default `/opt/orfs/flow`, has no ORFS Makefile).
+
+## Measured (ORFS with OpenROAD 26Q2, Yosys 0.69, KLayout 0.30.8)
+
+- Full flow synth -> route -> finish -> GDS merge: 21.3 s wall from an empty WORK_HOME, NUM_CORES=2.
+  The pytest: 24.1 s; 28.0 s pinned to 2 cores (`taskset -c 0,1`).
+- Die 50.6 x 40.8 um, core 41.4 x 32.64 um (8 rows of 4.08 um, 90 sites).
+- 115 instances: 8 dffr_1, 1 inv_1, 3 buf_4 (clock tree), 9 buf_1 (port buffers), 10 tap_1,
+  84 fill/decap; design area 492 um^2 (36 % of core) without fillers.
+- Detailed route 0 violations; antenna 0; setup/hold/slew/cap violations 0; worst setup
+  slack 3.18 ns at 5 ns clock (tt 25 C), reg-to-reg hold slack 0.37 ns; IR drop 0.12 mV.
+- Merged `6_final.gds`: all LEF cells found in our GDS. Kit KLayout deck
+  (`sky130A_mr.drc`, feol/beol/offgrid on): 0 items. Magic `drc(full)` on the block: 0.
+
+## Limits
+
+- Combinational logic: the library has inverters and buffers only. ORFS' ABC script
+  (`abc_speed.script`, `&nf`) aborts on anything else: a 2-input AND gives
+  `giaNf.c:1330: Nf_ManCutMatch: Assertion ... failed` / `ABC failed with status 6`.
+  Designs must be registers + inversion/buffering (shift registers, Johnson counters).
+- No latch, clock-gate or adder cell: `LATCH_MAP_FILE`, `CLKGATE_MAP_FILE`, `ADDER_MAP_FILE`
+  are unset on purpose, so a latch or `OPENROAD_CLKGATE` fails `check -assert -mapped`.
+- `dedff_1`/`dedffr_1` are `DONT_USE` (dual-edge; dfflibmap ignores `clocked_on_also`).
+- No ORFS DRC/LVS target (`KLAYOUT_DRC_FILE`, `KLAYOUT_LVS_FILE`, `CDL_FILE` unset); no density fill.
+- Timing is the tt corner only; `RIFT_SS_LIB` names the ss Liberty for manual STA.
+- Taps: ORFS's `tapcell` puts a fixed grid, 27.6 um apart in each row. `dffr4_1` (35.9 um)
+  and the other self-tapped banks are wider than the gap between two tap columns, so a
+  design that uses them cannot be placed on this platform as it stands. The repository's
+  own block flow (`make block`, `block/pnr.tcl`) places taps by latch-up reach instead
+  (`rift/block/taps.py`) and handles every cell.
