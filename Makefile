@@ -74,8 +74,10 @@ orfs: gds
 	    DESIGN_CONFIG=$(CURDIR)/block/orfs/designs/rift_shift/config.mk \
 	    WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=2
 
+# Every check, including the fault suite, which rewrites reports/faults.md
+# when every damage ran and was caught.
 check: all
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --faults-report reports/faults.md
 
 clean:
 	rm -rf $(BUILD) .pytest_cache

@@ -61,3 +61,24 @@ def permute_view(view, paths, cell, a, b, tmp):
     dst.write_text(text)
     shutil.copymode(src, dst)
     return dst
+
+
+def swap_labels(src, dst, cell, a, b):
+    """Copy `src` to `dst` with the texts a and b of `cell` exchanged (the
+    shapes stay). Returns where each text stood, in um."""
+    layout = kdb.Layout()
+    layout.read(str(src))
+    top = layout.cell(cell)
+    where = {}
+    for name, (ln, dt) in LAYERS.items():
+        if not name.endswith(".label"):
+            continue
+        for s in top.shapes(layout.layer(ln, dt)).each():
+            if s.is_text() and s.text_string in (a, b):
+                p = s.text_dpos
+                where[s.text_string] = f"({p.x:.3f}, {p.y:.3f})"
+                s.text_string = b if s.text_string == a else a
+    if set(where) != {a, b}:
+        raise ValueError(f"{cell}: labels {a} and {b} not both found")
+    layout.write(str(dst))
+    return where

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from fault_log import caught as record
 from rift.block import flow, railfold
 from rift.cells import SHORT_NAMES, describe
 
@@ -83,6 +84,9 @@ def test_unstrapped_rail_named_by_path(block):
     expected = {n for n in in_rows if not re.search(r"__(fill|tap)_\d+$", comps[n][0])}
     assert expected and named & set(comps) == expected
     assert all(u.base == "VGND" for u in f["unfolded"])
+    cell_paths = sorted((u for u in f["unfolded"] if u.path.rsplit("/", 1)[0] in comps), key=lambda u: u.path)
+    record("rail", f"rift_demo: the {f['removed']} via/patch shapes onto the {f['net']} rail at y "
+           f"{f['rail_y'] / 1000:g} um removed", "rail-fold proof", cell_paths[0])
 
 
 def test_railfold_suffixes_fold_through_hierarchy():

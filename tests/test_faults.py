@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from damage import permute_view, relabel_gds
+from fault_log import caught as record
 from rift.cells import describe
 from rift.checks.lvs import extract_lvs, netgen_lvs
 from rift.checks.ports import audit_labels, compare, view_orders
@@ -46,6 +47,13 @@ def test_gnd_label_on_substrate_is_caught(built, tmp_path, form):
         assert any("failed pin matching" in r or "no pin, node is" in r for r in caught["lvs"]), caught["lvs"]
     if form["add"] and "labels" in form["caught_by"]:
         assert any("'gnd'" in m and "not a pin" in m for m in caught["labels"]), caught["labels"]
+    place = f"{name}: {form['name']}"
+    if "lvs" in form["caught_by"]:
+        report = lvs.report.read_text().splitlines()
+        pin_lines = ([ln for ln in report if "node is" in ln] + [ln for ln in report if "gnd" in ln and "Mismatch" in ln])
+        record("gnd", place, "netgen pin matching", pin_lines[0] if pin_lines else caught["lvs"][0])
+    if "labels" in form["caught_by"]:
+        record("gnd", place, "label audit", caught["labels"][0])
 
 
 @pytest.mark.parametrize("view", PERMUTED["views"])
@@ -60,6 +68,8 @@ def test_permuted_port_order_names_the_view(built, tmp_path, view):
     assert good == [], good
     problems = compare(name, cell.pin_order(), view_orders(name, *paths.values()))
     assert len(problems) == 1 and f"of the {view} view" in problems[0], problems
+    record("ports", f"{name}: {a} and {b} exchanged in the {view} view's port order", "port-order check",
+           problems[0])
 
 
 def test_xor_catches_a_moved_contact(built, tmp_path):

@@ -23,6 +23,8 @@ from pathlib import Path
 
 import pytest
 
+from fault_log import caught as record
+
 from rift.cells import SHORT_NAMES, describe
 from rift.checks.pex import extract_parasitic
 from rift.checks.sim_flops import CORNERS, corner_models
@@ -252,6 +254,9 @@ def test_halved_delay_fails_both(regenerated, parasitics, tmp_path):
     assert differences(regenerated / CORNER_FILES[corner], damaged), "compare missed the halved delay"
     value, simulated = spot_check(damaged.read_text(), short, corner, parasitics, tmp_path / "sim")
     assert not agrees(value, simulated), f"spot check passed a halved delay ({value} vs {simulated})"
+    place = f"{CORNER_FILES[corner]}: rift12t__{short} {spot_arc(short)[3]}, the spot-checked entry halved"
+    record("liberty", place, "regenerate-and-compare", differences(regenerated / CORNER_FILES[corner], damaged)[0])
+    record("liberty", place, "arc re-simulation", f"table {value} ns, re-simulated {simulated} ns")
     # and the undamaged file passes the same check
     value, simulated = spot_check(original.read_text(), short, corner, parasitics, tmp_path / "sim0")
     assert agrees(value, simulated)
