@@ -33,7 +33,7 @@ from rift.checks.klayout_drc import klayout_drc
 from rift.checks.lvs import fold_zero_ohm_shorts, read_verdict, spice_lines
 from rift.checks.magic_drc import magic_drc
 from rift.checks.pdk import CheckError, pdk_name, pdk_root, require_file, run, tech_file
-from rift.rules.table import TEMPLATE, row_height
+from rift.rules.table import TEMPLATE, max_tap_pitch, row_height
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK_DIR = ROOT / "block"
@@ -81,6 +81,20 @@ def flow_home() -> Path:
     return Path(os.environ.get("FLOW_HOME", DEFAULT_FLOW_HOME))
 
 
+def grid_environment() -> dict:
+    """Row, rail, strap and tap numbers for any flow on rift12t (also read by
+    the ORFS platform's config.mk through --print-grid)."""
+    return {
+        "SITE": TEMPLATE["site"],
+        "RAIL_WIDTH": um(TEMPLATE["rail_width"]),
+        "STRAP_WIDTH": f"{BLOCK['strap_width_um']:g}",
+        "STRAP_PITCH": f"{BLOCK['strap_pitch_um']:g}",
+        "STRAP_OFFSET": f"{BLOCK['strap_offset_um']:g}",
+        # OpenROAD's tapcell checkerboard puts taps 2 x distance apart in a row
+        "TAP_DISTANCE": um(max_tap_pitch() // 2),
+    }
+
+
 def environment(build: Path) -> dict:
     tt = next(iter(corners()))
     env = dict(os.environ)
@@ -96,15 +110,11 @@ def environment(build: Path) -> dict:
         "SDC": str(BLOCK_DIR / f"{TOP}.sdc"),
         "RCX_RULES": str(require_file(flow_home() / RCX_RULES_REL, "OpenRCX rules (set FLOW_HOME)")),
         "FLOW_HOME": str(flow_home()),
-        "SITE": TEMPLATE["site"],
-        "RAIL_WIDTH": um(TEMPLATE["rail_width"]),
+        **grid_environment(),
         "UTILIZATION": str(BLOCK["utilization"]),
         "PLACE_DENSITY": str(BLOCK["place_density"]),
         "CORE_MARGIN_Y": um(BLOCK["margin_rows"] * row_height()),
         "CORE_MARGIN_X": um(BLOCK["margin_sites"] * TEMPLATE["site_width"]),
-        "STRAP_WIDTH": f"{BLOCK['strap_width_um']:g}",
-        "STRAP_PITCH": f"{BLOCK['strap_pitch_um']:g}",
-        "STRAP_OFFSET": f"{BLOCK['strap_offset_um']:g}",
         "CLOCK_PERIOD": f"{BLOCK['clock_period_ns']:g}",
         "NETLIST": str(build / f"{TOP}.syn.v"),
         "OUT": str(build / "pnr"),
@@ -295,7 +305,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--build", type=Path, default=ROOT / "build" / "block")
     ap.add_argument("--steps", nargs="+", choices=STEPS, default=list(STEPS))
+    ap.add_argument("--print-grid", action="store_true",
+                    help="print RIFT_<NAME>=value lines of the row and grid numbers, and stop")
     args = ap.parse_args(argv)
+    if args.print_grid:
+        print(" ".join(f"RIFT_{k}={v}" for k, v in grid_environment().items()))
+        return 0
     build = args.build.resolve()
     build.mkdir(parents=True, exist_ok=True)
     failed = []

@@ -14,6 +14,16 @@ export RIFT_HOME ?= $(abspath $(RIFT_PLATFORM_DIR)/../../..)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
+# Row, rail, strap and tap numbers come from the project's rule table and
+# block settings (rift.block.flow), never typed here: RIFT_SITE,
+# RIFT_RAIL_WIDTH, RIFT_STRAP_WIDTH/PITCH/OFFSET, RIFT_TAP_DISTANCE.
+RIFT_PYTHON ?= /usr/bin/python3
+RIFT_GRID := $(shell cd $(RIFT_HOME) && $(RIFT_PYTHON) -m rift.block.flow --print-grid)
+ifeq ($(RIFT_GRID),)
+$(error $(RIFT_HOME): could not read the rift12t grid numbers (python3 -m rift.block.flow --print-grid))
+endif
+$(foreach kv,$(RIFT_GRID),$(eval export $(kv)))
+
 #-----------------------------------------------------
 # Tech/Libs
 #-----------------------------------------------------
@@ -56,7 +66,7 @@ export ABC_LOAD_IN_FF = 5
 #-----------------------------------------------------
 # Floorplan
 #-----------------------------------------------------
-export PLACE_SITE = rift12t_site
+export PLACE_SITE = $(RIFT_SITE)
 
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2

@@ -1,6 +1,6 @@
-# Well taps: -distance 13.8 places a tap every 27.6 um in each row, the odd
-# rows shifted by 13.8 (checkerboard), so no point of a row is farther than
-# 13.8 um from a tap in its own row. No endcap cell exists in rift12t.
+# Well taps: tapcell -distance D places a tap every 2D in each row, the odd
+# rows shifted by D (checkerboard); D is half the row's tap pitch from the
+# rule table (RIFT_TAP_DISTANCE). No endcap cell exists in rift12t.
 tapcell \
-  -distance 13.8 \
+  -distance $::env(RIFT_TAP_DISTANCE) \
   -tapcell_master "$::env(TAP_CELL_NAME)"
