@@ -14,15 +14,18 @@ from pathlib import Path
 
 import pytest
 
+from rift.rules.table import TEMPLATE, max_tap_pitch, row_height
+
 ROOT = Path(__file__).resolve().parents[1]
 PLATFORM_DIR = ROOT / "block" / "orfs" / "rift12t"
 DESIGN_CONFIG = ROOT / "block" / "orfs" / "designs" / "rift_shift" / "config.mk"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 SUB = Path("rift12t") / "rift_shift" / "base"
 
-SITE_W = 0.46
-ROW_H = 4.08
-TAP_HALF_PITCH = 13.8   # tapcell -distance: taps 27.6 um apart in a row
+# from the rule table: the test checks the platform against it
+SITE_W = TEMPLATE["site_width"] / 1000
+ROW_H = row_height() / 1000
+TAP_HALF_PITCH = max_tap_pitch() / 2 / 1000
 N_FLOPS = 8
 
 
@@ -131,8 +134,8 @@ def test_timing_met(orfs):
 
 
 def test_taps_in_every_row(orfs):
-    """Taps at most 27.6 um apart in each row; and every site of every row has
-    its nwell and its pwell within 13.8 um (plus one tap width) of a tap, the
+    """Taps at most the tap pitch apart in each row; and every site of every row has
+    its nwell and its pwell within half of it (plus one tap width) of a tap, the
     tap in its own row or in the row that shares that well (rows abut N/FS:
     an N row has its nwell at the top, an FS row at the bottom)."""
     text = (orfs["results"] / "6_final.def").read_text()
@@ -176,7 +179,8 @@ def test_power_grid(orfs):
     sn = re.search(r"^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text, re.S | re.M).group(1)
     names = set(re.findall(r"^\s*- (\S+)", sn, re.M))
     assert names == {"VPWR", "VGND"}, names
-    assert re.search(r"met1 480 \+ SHAPE FOLLOWPIN", sn), "no 0.48 um met1 followpin rails"
+    rail = TEMPLATE["rail_width"]      # nm = DEF units here
+    assert re.search(rf"met1 {rail} \+ SHAPE FOLLOWPIN", sn), f"no met1 followpin rails {rail} nm wide"
     assert len(re.findall(r"met4 1600 \+ SHAPE STRIPE", sn)) >= 2, "met4 straps missing"
     log = (orfs["logs"] / "6_report.log").read_text()
     for net in ("VPWR", "VGND"):
