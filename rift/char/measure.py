@@ -11,7 +11,10 @@ Definitions (every figure in the Liberty files is one of these):
   output rises (that part goes to the load and is the net's switching
   power). Banks switch every bit together and each Q (or D) pin carries an
   equal share of the whole cell's energy. Input-pin energy is for a
-  transition that leaves the outputs unchanged.
+  transition that leaves the outputs unchanged. A power tool adds the
+  clock (or RESET_B) pin's own energy on every edge and the Q arc's energy
+  on the edges that switch Q, so the Q arc holds only the extra: the
+  edge's energy less the same pin edge's energy with Q unchanged.
 - leakage: the power all sources deliver in a static state: an operating
   point for cells without state, for flops the mean over `leak_window`
   after `leak_settle` of holding a state a transient set up (bank bits all
@@ -217,7 +220,8 @@ def _arc_tables(ctx: Context, got: dict, names: dict, key, per: int, edges=(True
             n = key(i, j, rising)
             delay[(i, j)] = got[n["delay"]]
             trans[(i, j)] = got[n["transition"]]
-            e = got[n["energy"]] / per - (loads[j] / F_TO_PF * ctx.vdd ** 2 if rising else 0)
+            base = got[n["base"]] if "base" in n else 0.0
+            e = (got[n["energy"]] - base) / per - (loads[j] / F_TO_PF * ctx.vdd ** 2 if rising else 0)
             energy[(i, j)] = e * J_TO_PJ
         arc[f"cell_{word}"] = Table(slews, grid({k: v * 1e9 for k, v in delay.items()}, slews, loads), loads)
         arc[f"{word}_transition"] = Table(slews, grid({k: v * 1e9 for k, v in trans.items()}, slews, loads), loads)
@@ -318,8 +322,9 @@ def flop_tables(ctx: Context, data: CellData) -> dict:
             for rising in (True, False):
                 tag = f"q_{'rise' if rising else 'fall'}@{edge}"
 
-                def key(i, j, r, tag=tag, q=q):
-                    return {**names[(tag, i, j, q)], "energy": names[(tag, i, j, "energy")]}
+                def key(i, j, r, tag=tag, q=q, edge=edge):
+                    return {**names[(tag, i, j, q)], "energy": names[(tag, i, j, "energy")],
+                            "base": names[(f"clk_{edge}", i, "energy")]}
                 a, p = _arc_tables(ctx, got, names, key, bits, edges=(rising,))
                 arc.update(a)
                 power.update(p)
@@ -410,7 +415,7 @@ def flop_clear(ctx: Context, data: CellData) -> dict:
     bits, delays = len(kind.bits), {}
     for b, (_, q) in enumerate(kind.bits):
         def key(i, j, r, q=q):
-            return {**names[(i, j, q)], "energy": names[(i, j, "energy")]}
+            return {**names[(i, j, q)], "energy": names[(i, j, "energy")], "base": names[("r_fall", i)]}
         arc, power = _arc_tables(ctx, got, names, key, bits, edges=(False,))
         data.arcs.append(Arc(q, reset, "clear", "positive_unate", arc))
         data.powers.append(Power(q, reset, power))

@@ -296,10 +296,11 @@ def report_text(lib_dir=OUR_LIB_DIR, lef=OUR_LEF, kit_lef=None) -> str:
            "bits and edges (a larger hold is worse). Clock energy per cycle per bit is the CLK "
            "pin's rise_power + fall_power (one cycle, no output change) over the bits. Q switching "
            "energy is the mean of the Q pin's rise_power and fall_power related to CLK, per bit. "
-           "Our characterization defines that Q energy as the supply energy of the whole clock edge "
-           "that switches Q, less C_load x VDD^2 on a rise (`rift/char/measure.py`); the kit's "
-           "Liberty does not say how it splits the energy of such an edge between its CLK and Q "
-           "groups. Our D pin energy is that of a D transition while the clock holds the master "
+           "Our characterization defines that Q energy as the supply energy of the clock edge "
+           "that switches Q, less the same clock edge's energy with Q unchanged (which the CLK "
+           "group already holds) and less C_load x VDD^2 on a rise (`rift/char/measure.py`); the "
+           "kit's Liberty does not say how it splits the energy of such an edge between its CLK "
+           "and Q groups. Our D pin energy is that of a D transition while the clock holds the master "
            "latch transparent (CLK low; for dual-edge flops the latch that is open), so it "
            "includes the master's internal nodes switching; the kit's Liberty does not state its "
            "clock state for the D power group. A ratio is left out where either value is zero "
@@ -328,9 +329,7 @@ def report_text(lib_dir=OUR_LIB_DIR, lef=OUR_LEF, kit_lef=None) -> str:
             "its clock runs at half the frequency: per captured bit it spends half a clock cycle's "
             "clock energy, where the kit flop spends a whole one. \"Data steady\" counts clock energy "
             "only; \"data changing\" adds, per capture, one Q transition (mean of rise and fall) and "
-            "one D transition, as a Liberty power tool adds the groups. For our cells that sum "
-            "includes each switching edge's clock energy twice (once in the CLK pin's group, once in "
-            "Q's, by the definition above), so it is an upper bound for ours.", "",
+            "one D transition, as a Liberty power tool adds the groups.", "",
             "| cell | corner | ours, data steady (fJ) | "
             f"{KIT_FLOP['plain']}, data steady (fJ) | ratio | ours, data changing (fJ) | "
             f"{KIT_FLOP['plain']}, data changing (fJ) | ratio |",

@@ -106,8 +106,8 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, CLK fall, no output change (fJ) | 46.14 | 36.90 |
 | internal energy, D rise, no output change (fJ) | 13.41 | 10.95 |
 | internal energy, D fall, no output change (fJ) | 26.52 | 21.43 |
-| internal energy, Q rise from CLK (fJ) | 74.02 | 59.34 |
-| internal energy, Q fall from CLK (fJ) | 77.86 | 62.78 |
+| internal energy, Q rise from CLK (fJ) | 32.08 | 25.76 |
+| internal energy, Q fall from CLK (fJ) | 31.72 | 25.88 |
 | leakage, mean over states (nW) | 0.8359 | 6.045 |
 
 ## Sign-off

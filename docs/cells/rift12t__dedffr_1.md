@@ -126,9 +126,9 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, CLK fall, no output change (fJ) | 48.38 | 38.68 |
 | internal energy, D rise, no output change (fJ) | 14.42 | 11.86 |
 | internal energy, D fall, no output change (fJ) | 27.40 | 22.12 |
-| internal energy, Q rise from CLK (fJ) | 77.73 | 62.26 |
-| internal energy, Q fall from CLK (fJ) | 80.51 | 64.72 |
-| internal energy, Q fall from RESET_B (fJ) | 63.42 | 51.37 |
+| internal energy, Q rise from CLK (fJ) | 33.18 | 26.67 |
+| internal energy, Q fall from CLK (fJ) | 32.14 | 26.03 |
+| internal energy, Q fall from RESET_B (fJ) | 37.51 | 30.64 |
 | internal energy, RESET_B rise, no output change (fJ) | 18.77 | 15.22 |
 | internal energy, RESET_B fall, no output change (fJ) | 25.91 | 20.73 |
 | leakage, mean over states (nW) | 0.8931 | 6.497 |

@@ -125,10 +125,10 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, D0 fall, no output change (fJ) | 21.23 | 17.25 |
 | internal energy, D1 rise, no output change (fJ) | 18.35 | 14.85 |
 | internal energy, D1 fall, no output change (fJ) | 21.23 | 17.25 |
-| internal energy, Q0 rise from CLK (fJ) | 36.14 | 29.09 |
-| internal energy, Q0 fall from CLK (fJ) | 35.08 | 28.56 |
-| internal energy, Q1 rise from CLK (fJ) | 36.14 | 29.09 |
-| internal energy, Q1 fall from CLK (fJ) | 35.08 | 28.56 |
+| internal energy, Q0 rise from CLK (fJ) | 17.64 | 14.23 |
+| internal energy, Q0 fall from CLK (fJ) | 16.58 | 13.70 |
+| internal energy, Q1 rise from CLK (fJ) | 17.64 | 14.23 |
+| internal energy, Q1 fall from CLK (fJ) | 16.58 | 13.70 |
 | leakage, mean over states (nW) | 0.946 | 7.074 |
 
 ## Sign-off

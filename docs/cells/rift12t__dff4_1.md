@@ -189,14 +189,14 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, D2 fall, no output change (fJ) | 21.34 | 17.35 |
 | internal energy, D3 rise, no output change (fJ) | 18.62 | 15.06 |
 | internal energy, D3 fall, no output change (fJ) | 21.34 | 17.35 |
-| internal energy, Q0 rise from CLK (fJ) | 34.80 | 27.86 |
-| internal energy, Q0 fall from CLK (fJ) | 33.42 | 27.13 |
-| internal energy, Q1 rise from CLK (fJ) | 34.80 | 27.86 |
-| internal energy, Q1 fall from CLK (fJ) | 33.42 | 27.13 |
-| internal energy, Q2 rise from CLK (fJ) | 34.80 | 27.86 |
-| internal energy, Q2 fall from CLK (fJ) | 33.42 | 27.13 |
-| internal energy, Q3 rise from CLK (fJ) | 34.80 | 27.86 |
-| internal energy, Q3 fall from CLK (fJ) | 33.42 | 27.13 |
+| internal energy, Q0 rise from CLK (fJ) | 17.89 | 14.40 |
+| internal energy, Q0 fall from CLK (fJ) | 16.51 | 13.66 |
+| internal energy, Q1 rise from CLK (fJ) | 17.89 | 14.40 |
+| internal energy, Q1 fall from CLK (fJ) | 16.51 | 13.66 |
+| internal energy, Q2 rise from CLK (fJ) | 17.89 | 14.40 |
+| internal energy, Q2 fall from CLK (fJ) | 16.51 | 13.66 |
+| internal energy, Q3 rise from CLK (fJ) | 17.89 | 14.40 |
+| internal energy, Q3 fall from CLK (fJ) | 16.51 | 13.66 |
 | leakage, mean over states (nW) | 1.447 | 11.66 |
 
 ## Sign-off

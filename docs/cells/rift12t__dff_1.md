@@ -88,8 +88,8 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, CLK fall, no output change (fJ) | 34.89 | 27.65 |
 | internal energy, D rise, no output change (fJ) | 18.12 | 14.66 |
 | internal energy, D fall, no output change (fJ) | 21.35 | 17.35 |
-| internal energy, Q rise from CLK (fJ) | 40.34 | 32.62 |
-| internal energy, Q fall from CLK (fJ) | 39.30 | 32.13 |
+| internal energy, Q rise from CLK (fJ) | 17.93 | 14.38 |
+| internal energy, Q fall from CLK (fJ) | 16.89 | 13.90 |
 | leakage, mean over states (nW) | 0.6955 | 4.781 |
 
 ## Sign-off

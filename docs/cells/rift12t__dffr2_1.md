@@ -144,12 +144,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, D0 fall, no output change (fJ) | 21.86 | 17.69 |
 | internal energy, D1 rise, no output change (fJ) | 19.76 | 16.01 |
 | internal energy, D1 fall, no output change (fJ) | 21.86 | 17.69 |
-| internal energy, Q0 rise from CLK (fJ) | 40.58 | 32.66 |
-| internal energy, Q0 fall from CLK (fJ) | 38.61 | 31.36 |
-| internal energy, Q0 fall from RESET_B (fJ) | 44.05 | 35.61 |
-| internal energy, Q1 rise from CLK (fJ) | 40.58 | 32.66 |
-| internal energy, Q1 fall from CLK (fJ) | 38.61 | 31.36 |
-| internal energy, Q1 fall from RESET_B (fJ) | 44.05 | 35.61 |
+| internal energy, Q0 rise from CLK (fJ) | 19.38 | 15.66 |
+| internal energy, Q0 fall from CLK (fJ) | 17.41 | 14.36 |
+| internal energy, Q0 fall from RESET_B (fJ) | 20.41 | 16.71 |
+| internal energy, Q1 rise from CLK (fJ) | 19.38 | 15.66 |
+| internal energy, Q1 fall from CLK (fJ) | 17.41 | 14.36 |
+| internal energy, Q1 fall from RESET_B (fJ) | 20.41 | 16.71 |
 | internal energy, RESET_B rise, no output change (fJ) | 39.08 | 31.51 |
 | internal energy, RESET_B fall, no output change (fJ) | 47.29 | 37.79 |
 | leakage, mean over states (nW) | 0.9263 | 6.934 |

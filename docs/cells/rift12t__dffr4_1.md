@@ -220,18 +220,18 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, D2 fall, no output change (fJ) | 22.04 | 17.89 |
 | internal energy, D3 rise, no output change (fJ) | 20.09 | 16.28 |
 | internal energy, D3 fall, no output change (fJ) | 22.04 | 17.89 |
-| internal energy, Q0 rise from CLK (fJ) | 39.48 | 31.66 |
-| internal energy, Q0 fall from CLK (fJ) | 37.22 | 30.10 |
-| internal energy, Q0 fall from RESET_B (fJ) | 42.63 | 34.37 |
-| internal energy, Q1 rise from CLK (fJ) | 39.48 | 31.66 |
-| internal energy, Q1 fall from CLK (fJ) | 37.22 | 30.10 |
-| internal energy, Q1 fall from RESET_B (fJ) | 42.63 | 34.37 |
-| internal energy, Q2 rise from CLK (fJ) | 39.48 | 31.66 |
-| internal energy, Q2 fall from CLK (fJ) | 37.22 | 30.10 |
-| internal energy, Q2 fall from RESET_B (fJ) | 42.63 | 34.37 |
-| internal energy, Q3 rise from CLK (fJ) | 39.48 | 31.66 |
-| internal energy, Q3 fall from CLK (fJ) | 37.22 | 30.10 |
-| internal energy, Q3 fall from RESET_B (fJ) | 42.63 | 34.37 |
+| internal energy, Q0 rise from CLK (fJ) | 19.64 | 15.88 |
+| internal energy, Q0 fall from CLK (fJ) | 17.38 | 14.32 |
+| internal energy, Q0 fall from RESET_B (fJ) | 20.32 | 16.65 |
+| internal energy, Q1 rise from CLK (fJ) | 19.64 | 15.88 |
+| internal energy, Q1 fall from CLK (fJ) | 17.38 | 14.32 |
+| internal energy, Q1 fall from RESET_B (fJ) | 20.32 | 16.65 |
+| internal energy, Q2 rise from CLK (fJ) | 19.64 | 15.88 |
+| internal energy, Q2 fall from CLK (fJ) | 17.38 | 14.32 |
+| internal energy, Q2 fall from RESET_B (fJ) | 20.32 | 16.65 |
+| internal energy, Q3 rise from CLK (fJ) | 19.64 | 15.88 |
+| internal energy, Q3 fall from CLK (fJ) | 17.38 | 14.32 |
+| internal energy, Q3 fall from RESET_B (fJ) | 20.32 | 16.65 |
 | internal energy, RESET_B rise, no output change (fJ) | 80.26 | 64.41 |
 | internal energy, RESET_B fall, no output change (fJ) | 89.22 | 70.87 |
 | leakage, mean over states (nW) | 1.317 | 10.64 |

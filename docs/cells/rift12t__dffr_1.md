@@ -101,9 +101,9 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | internal energy, CLK fall, no output change (fJ) | 36.17 | 28.63 |
 | internal energy, D rise, no output change (fJ) | 19.67 | 15.97 |
 | internal energy, D fall, no output change (fJ) | 21.91 | 17.80 |
-| internal energy, Q rise from CLK (fJ) | 44.72 | 36.24 |
-| internal energy, Q fall from CLK (fJ) | 42.77 | 34.93 |
-| internal energy, Q fall from RESET_B (fJ) | 47.67 | 38.53 |
+| internal energy, Q rise from CLK (fJ) | 19.68 | 15.94 |
+| internal energy, Q fall from CLK (fJ) | 17.74 | 14.63 |
+| internal energy, Q fall from RESET_B (fJ) | 20.57 | 16.84 |
 | internal energy, RESET_B rise, no output change (fJ) | 19.17 | 15.48 |
 | internal energy, RESET_B fall, no output change (fJ) | 27.10 | 21.69 |
 | leakage, mean over states (nW) | 0.7309 | 5.078 |
