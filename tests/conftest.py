@@ -54,6 +54,8 @@ def pytest_sessionfinish(session, exitstatus):
 # shows where its minutes go. Session fixtures count toward the file that
 # first needs them.
 _STAGE_SECONDS = {}
+# Lines a test wants in every run's closing summary (the block's figures).
+SUMMARY_LINES = []
 
 
 def pytest_runtest_logreport(report):
@@ -62,6 +64,10 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_terminal_summary(terminalreporter):
+    if SUMMARY_LINES:
+        terminalreporter.section("results")
+        for line in SUMMARY_LINES:
+            terminalreporter.write_line(line)
     if not _STAGE_SECONDS:
         return
     terminalreporter.section("wall time per stage")

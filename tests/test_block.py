@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import SUMMARY_LINES
 from fault_log import caught as record
 from rift.block import flow, railfold
 from rift.cells import SHORT_NAMES, describe
@@ -24,6 +25,13 @@ def block(tmp_path_factory, built):
     result["sta"] = flow.sta(build, env)
     result["signoff"] = flow.signoff(build, env)
     result["fault"] = flow.fault(build, env)
+    p = result["pnr"]
+    SUMMARY_LINES.append(f"block rift_demo: die {int(p['die'][2]) / 1000:g} x {int(p['die'][3]) / 1000:g} um, "
+                         f"cell area {p['area_um2']:g} um2, utilisation {p['utilization']:g}%, "
+                         f"{p['route_violations']} route violations")
+    for corner, s in result["sta"].items():
+        SUMMARY_LINES.append(f"block rift_demo {corner}: clock period {env['CLOCK_PERIOD']} ns, worst setup "
+                             f"slack {s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns")
     return result
 
 
