@@ -9,7 +9,7 @@ import pytest
 
 from conftest import SUMMARY_LINES
 from fault_log import caught as record
-from rift.block import flow, railfold
+from rift.block import flow, railfold, taps
 from rift.cells import SHORT_NAMES, describe
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,3 +128,36 @@ def test_unstrap_refuses_missing_rail():
     with pytest.raises(flow.FlowError, match="no rail 99"):
         flow.unstrap("SPECIALNETS 1 ;\n    - VGND ( * VGND )\n      + ROUTED met1 480 + SHAPE FOLLOWPIN "
                      "( 0 0 ) ( 10 0 ) ;\nEND SPECIALNETS\n", "VGND", 99)
+
+
+# ---------------------------------------------------------------- tap placement
+
+TAP_CASES = ROOT / "tests" / "cases" / "block"
+
+
+def test_taps_cover_every_diffusion_and_free_site():
+    """A bank wider than the tap pitch, a mirrored and a distant inverter:
+    after planning, every diffusion span and every free site is within reach
+    of a tap (the bank's own or a new tap cell), and new taps sit on free sites."""
+    path = TAP_CASES / "taps_row.def"
+    (row, xs), = taps.plan(path)
+    rows, comps, units = taps.read_def(path)
+    assert xs, "the distant inverter needs a tap cell"
+    tap_w = taps.cell_reach(taps.TAP_CELL)[0]
+    centres, needs, used = [x + tap_w // 2 for x in xs], [], set()
+    for c in comps:
+        t, n = taps.placed_spans(c, units)
+        centres += t
+        needs += n
+        width = taps.cell_reach(c.master)[0]
+        used.update(range(c.x // row.step, (c.x + width) // row.step))
+    assert not used & {x // row.step for x in xs}, "a tap cell landed on a cell"
+    free = [i for i in range(row.sites) if i not in used and i not in {x // row.step for x in xs}]
+    needs += [(i * row.step, (i + 1) * row.step) for i in free]
+    far = [(a, b) for a, b in needs if not any(b - taps.REACH <= t <= a + taps.REACH for t in centres)]
+    assert far == []
+
+
+def test_taps_fail_where_no_site_is_free():
+    with pytest.raises(taps.TapError, match=rf"row ROW_0: no free site for a tap within {taps.REACH / 1000:g} um"):
+        taps.plan(TAP_CASES / "taps_full.def")
