@@ -54,3 +54,18 @@ count. A copy of the block with one VGND rail's vias removed must fail that
 proof, naming each cell by its path. Taps are placed by latch-up reach
 (`rift/block/taps.py`) rather than OpenROAD's fixed tapcell grid, because
 `dffr4_1` is wider than the tap pitch.
+
+## The fault suite
+`make check` also damages copies of good views (in a temporary folder, at a
+stated cell, layer and place) and requires the named check to fail for the
+named reason: a poly spacing cut 0.01 um below poly.2 in dff_1 (Magic and the
+KLayout deck, both naming poly.2), D's only gate contact removed and D/RESET_B
+of dffr_1 swapped (netgen LVS), the master latch output of dff_1 cut (LVS and
+the post-extraction simulation), a LEF pin moved off its metal
+(`rift/checks/lef_layout.py`), a Liberty delay halved (regenerate-and-compare
+and the arc re-simulation), a floating 'gnd' substrate label (netgen pin
+matching, label audit), a permuted port order per view (port-order check), and
+an unstrapped rail in the routed block (rail-fold proof). Each test records
+what caught it; a full passing run rewrites `reports/faults.md`. The run ends
+with the wall time of each test file (stage) and their total, and the block's
+die, area, utilisation, clock period and worst slacks at tt and ss.
