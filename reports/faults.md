@@ -18,7 +18,7 @@ fail on it for the stated reason. The last column is the first line the check pr
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_beside_VNB | label audit | `rift12t__inv_1: label 'gnd' on pwell.label at (0.690, 0.200) is not a pin of the cell` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_beside_VNB | netgen pin matching | `gnd \|VNB **Mismatch**` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_instead_of_VNB | label audit | `rift12t__inv_1: label 'gnd' on pwell.label at (0.690, 0.200) is not a pin of the cell` |
-| a floating substrate label 'gnd' | rift12t__inv_1: gnd_instead_of_VNB | netgen pin matching | `Circuit1 instance sky130_fd_pr__nfet_01v8:1 pin gnd connections are no connects (1)` |
+| a floating substrate label 'gnd' | rift12t__inv_1: gnd_instead_of_VNB | netgen pin matching | `(no pin, node is gnd) \|VNB` |
 | a floating substrate label 'gnd' | rift12t__inv_1: no_VNB_label | netgen pin matching | `(no pin, node is VSUBS) \|VNB` |
 | one view with a permuted port order | rift12t__inv_1: A and Y exchanged in the LEF view's port order | port-order check | `rift12t__inv_1: port order of the LEF view is Y VGND VNB VPB VPWR A, expected A VGND VNB VPB VPWR Y` |
 | one view with a permuted port order | rift12t__inv_1: A and Y exchanged in the Magic view's port order | port-order check | `rift12t__inv_1: port order of the Magic view is Y VGND VNB VPB VPWR A, expected A VGND VNB VPB VPWR Y` |
