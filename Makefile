@@ -35,12 +35,12 @@ verilog: venv
 docs: venv
 	$(PY) -m rift.views.template_doc docs/template.md
 
-# One Liberty file per corner, from ngspice on each cell's parasitic extraction (~7 min on 2 cores).
-# One datasheet per cell from the views and both Liberty files; the layout
+# One datasheet per cell from the views and the Liberty files; the layout
 # pictures go to the build folder and are linked, not committed.
 datasheets: gds
 	$(PY) -m rift.report.datasheet docs/cells --pictures $(BUILD)/pictures --gds $(LIB_GDS)
 
+# One Liberty file per corner, from ngspice on each cell's parasitic extraction.
 lib: mag
 	$(PY) -m rift.char.run --mag $(BUILD)/mag --out lib --work $(BUILD)/char
 
@@ -63,7 +63,7 @@ report: all
 	$(PY) -m rift.report.compare reports/compare.md
 
 # The demo block (tests/cases/block/rift_demo.v): yosys, OpenROAD P&R, STA at
-# tt and ss on the extracted SPEF, merged-GDS DRC (Magic and KLayout), netgen
+# tt, ss and ff on the extracted SPEF, merged-GDS DRC (Magic and KLayout), netgen
 # LVS, the rail-fold proof and the unstrapped-rail fault (~30 s).
 block: all
 	$(PY) -m rift.block.flow --build $(BUILD)/block

@@ -81,13 +81,13 @@ def test_hand_datasheet_pins_and_values(monkeypatch):
     pins = pins_of(text)
     assert pins == ["CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"]
     assert pins == sorted(pins, key=lambda p: p.encode("ascii"))
-    # CLK 0.003 pF in the hand file, shown in fF at both corners
-    assert "| CLK | input | 3.00 | 3.00 |" in text
+    # CLK 0.003 pF in the hand file, shown in fF at every corner
+    assert "| CLK | input | 3.00 | 3.00 | 3.00 |" in text
     # setup rise: a 2x2 table over (0.02, 1) x (0.02, 1), bilinear at (0.2, 0.2)
     t = (compare.POINT_SLEW - 0.02) / (1 - 0.02)
     v = [[0.05, 0.15], [0.02, 0.1]]
     want = (1 - t) * ((1 - t) * v[0][0] + t * v[0][1]) + t * ((1 - t) * v[1][0] + t * v[1][1])
-    assert f"| setup_rising of D to CLK, D rise (ps) | {want * 1000:.1f} | {want * 1000:.1f} |" in text
+    assert f"| setup_rising of D to CLK, D rise (ps) | {want * 1000:.1f} | {want * 1000:.1f} | {want * 1000:.1f} |" in text
     # the sign-off section is the report, line for line
     report = (ROOT / "reports" / "rift12t__dff_1.md").read_text().splitlines()[1:]
     assert all(line in text.splitlines() for line in report if line.strip())
@@ -97,8 +97,9 @@ def test_hand_datasheet_pins_and_values(monkeypatch):
 def test_hand_datasheet_columns_follow_corners(monkeypatch):
     monkeypatch.chdir(ROOT)
     text = datasheet.datasheet_text(describe("inv_1"), hand_libs())
-    # the hand ss file has 0.2 ns where tt has 0.14 ns at the point (an index value: no interpolation)
-    assert "| A to Y (combinational): delay, output rising (ps) | 140.0 | 200.0 |" in text
+    # the hand ss file has 0.2 ns and the ff file 0.11 ns where tt has 0.14 ns at the
+    # point (an index value: no interpolation)
+    assert "| A to Y (combinational): delay, output rising (ps) | 140.0 | 200.0 | 110.0 |" in text
     assert "| 0 | 1 |" in text and "| 1 | 0 |" in text
 
 

@@ -7,7 +7,7 @@ results:
 
   synth     yosys -c block/synth.tcl                   -> BUILD/rift_demo.syn.v
   pnr       openroad -exit -no_init block/pnr.tcl      -> BUILD/pnr/ (DEF, SPEF, netlists)
-  sta       sta -no_init -exit block/sta.tcl, tt and ss
+  sta       sta -no_init -exit block/sta.tcl, at every Liberty corner
   signoff   magic block/magic_block.tcl (merged GDS, LVS and rail-proof extractions),
             Magic drc(full) and the kit KLayout deck on the merged GDS, netgen LVS
             against the P&R netlist with power pins, the rail-fold proof

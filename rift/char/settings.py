@@ -7,7 +7,7 @@ from rift.checks.sim_flops import CORNERS as SIM_CORNERS
 
 # Corners by Liberty name; process, supply and temperature come from the flop
 # simulation's corner table, so the two never disagree.
-CORNER_KEYS = ("tt", "ss")
+CORNER_KEYS = ("tt", "ss", "ff")
 
 SETTINGS = {
     # Input transitions (20-80 %) of the NLDM tables. 20 ps is a strong
@@ -33,7 +33,7 @@ SETTINGS = {
     # Settle time after any edge (per corner key), long enough for every
     # output of every cell to reach its rail at the largest load; the benches
     # check each initialization actually landed, so too short fails loudly.
-    "settle": {"tt": 2.0, "ss": 4.0},
+    "settle": {"tt": 2.0, "ss": 4.0, "ff": 2.0},
     # Transient accuracy. A fixed 20 ps step put a fast transition of the
     # dff_1 clock-to-Q bench 6.6 % off a 1 ps-step reference; ngspice's own
     # error control with a tighter truncation and charge tolerance (options
@@ -95,5 +95,8 @@ def corners():
     for key in CORNER_KEYS:
         c = SIM_CORNERS[key]
         millivolts = round(c.vdd * 1000)
-        out[f"{key}_{round(c.temp_c):03d}C_{millivolts // 1000}v{millivolts % 1000 // 10:02d}"] = c
+        temp = round(c.temp_c)
+        # the kit's spelling: 025C, 100C, n40C
+        temp_name = f"{temp:03d}" if temp >= 0 else f"n{-temp:02d}"
+        out[f"{key}_{temp_name}C_{millivolts // 1000}v{millivolts % 1000 // 10:02d}"] = c
     return out

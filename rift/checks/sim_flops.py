@@ -58,8 +58,9 @@ class Corner:
 
 
 # tt is the nominal point; ss at low supply and high temperature is the slow
-# end where a keeper or a clocked stack too weak to settle shows first.
-CORNERS = {"tt": Corner("tt", 1.80, 25), "ss": Corner("ss", 1.60, 100)}
+# end where a keeper or a clocked stack too weak to settle shows first; ff at
+# high supply and -40 C is the fast end, where hold times are shortest.
+CORNERS = {"tt": Corner("tt", 1.80, 25), "ss": Corner("ss", 1.60, 100), "ff": Corner("ff", 1.95, -40)}
 
 # A logic level is trusted only near a rail; the band between is a failure,
 # since a later gate could read it either way.

@@ -33,7 +33,7 @@ Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 LVS, port order, labels, XOR, abutment array), `sim` (support cells, and every
 flop against its Verilog model on the schematic and on the RC extraction at tt
 and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
-reports, `reports/area.md`, `reports/compare.md`), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t`), `check`, `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60); `make check` regenerates and compares them.
+reports, `reports/area.md`, `reports/compare.md`), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t`), `check`, `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `make check` regenerates and compares them.
 GDS, Magic views and every extraction stay in `build/`, never in git.
 
 ## The demo block
@@ -43,7 +43,7 @@ rift12t cell) is synthesized by yosys on our tt Liberty, placed and routed by
 `openroad -exit -no_init block/pnr.tcl` (floorplan on `rift12t_site`, pdngen
 met1 followpins and met4 straps, placement, CTS with our buffers, antenna
 repair with `diode_2`, taps, fillers and decaps, detailed route), timed by
-OpenSTA on the OpenRCX SPEF at tt and ss, merged with the cells' layout by
+OpenSTA on the OpenRCX SPEF at tt, ss and ff, merged with the cells' layout by
 Magic and checked: Magic drc(full) and the kit KLayout deck on the merged
 GDS, netgen LVS against the P&R netlist with power pins (a netgen setup that
 knows our fill and tap cells is written at run time), and the rail-fold proof
@@ -68,4 +68,4 @@ matching, label audit), a permuted port order per view (port-order check), and
 an unstrapped rail in the routed block (rail-fold proof). Each test records
 what caught it; a full passing run rewrites `reports/faults.md`. The run ends
 with the wall time of each test file (stage) and their total, and the block's
-die, area, utilisation, clock period and worst slacks at tt and ss.
+die, area, utilisation, clock period and worst slacks at every corner.

@@ -19,14 +19,14 @@ Liberty function: X = A.
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| A | input | 2.68 | 2.65 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
-| X | output |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| A | input | 2.68 | 2.65 | 2.76 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
+| X | output |  |  |  |
 
 ## Size
 
@@ -49,15 +49,15 @@ From `schematics/rift12t__buf_1.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 123.1 | 172.4 |
-| A to X (combinational): delay, output falling (ps) | 139.4 | 179.7 |
-| A to X (combinational): transition, output rising (ps) | 63.6 | 81.1 |
-| A to X (combinational): transition, output falling (ps) | 40.5 | 56.9 |
-| internal energy, X rise from A (fJ) | 6.15 | 5.20 |
-| internal energy, X fall from A (fJ) | 14.95 | 11.82 |
-| leakage, mean over states (nW) | 0.5046 | 2.83 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A to X (combinational): delay, output rising (ps) | 123.1 | 172.4 | 89.2 |
+| A to X (combinational): delay, output falling (ps) | 139.4 | 179.7 | 114.5 |
+| A to X (combinational): transition, output rising (ps) | 63.6 | 81.1 | 56.3 |
+| A to X (combinational): transition, output falling (ps) | 40.5 | 56.9 | 32.3 |
+| internal energy, X rise from A (fJ) | 6.15 | 5.20 | 7.15 |
+| internal energy, X fall from A (fJ) | 14.95 | 11.82 | 18.09 |
+| leakage, mean over states (nW) | 0.5046 | 2.83 | 0.1136 |
 
 ## Sign-off
 

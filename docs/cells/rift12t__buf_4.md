@@ -19,14 +19,14 @@ Liberty function: X = A.
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| A | input | 2.71 | 2.57 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
-| X | output |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| A | input | 2.71 | 2.57 | 2.74 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
+| X | output |  |  |  |
 
 ## Size
 
@@ -55,15 +55,15 @@ From `schematics/rift12t__buf_4.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 146.9 | 195.8 |
-| A to X (combinational): delay, output falling (ps) | 182.6 | 226.8 |
-| A to X (combinational): transition, output rising (ps) | 36.7 | 45.6 |
-| A to X (combinational): transition, output falling (ps) | 31.2 | 41.0 |
-| internal energy, X rise from A (fJ) | 24.57 | 19.83 |
-| internal energy, X fall from A (fJ) | 31.66 | 24.83 |
-| leakage, mean over states (nW) | 1.262 | 7.068 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A to X (combinational): delay, output rising (ps) | 146.9 | 195.8 | 109.5 |
+| A to X (combinational): delay, output falling (ps) | 182.6 | 226.8 | 155.9 |
+| A to X (combinational): transition, output rising (ps) | 36.7 | 45.6 | 31.9 |
+| A to X (combinational): transition, output falling (ps) | 31.2 | 41.0 | 27.5 |
+| internal energy, X rise from A (fJ) | 24.57 | 19.83 | 29.14 |
+| internal energy, X fall from A (fJ) | 31.66 | 24.83 | 38.80 |
+| leakage, mean over states (nW) | 1.262 | 7.068 | 0.2839 |
 
 ## Sign-off
 

@@ -20,15 +20,15 @@ Q takes D at the rising or falling edge of CLK.
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| CLK | input | 3.09 | 3.03 |
-| D | input | 6.81 | 6.88 |
-| Q | output |  |  |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| CLK | input | 3.09 | 3.03 | 3.15 |
+| D | input | 6.81 | 6.88 | 7.12 |
+| Q | output |  |  |  |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
 
 ## Size
 
@@ -82,33 +82,33 @@ From `schematics/rift12t__dedff_1.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 373.6 | 526.3 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 294.3 | 426.4 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 111.9 | 150.6 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 64.1 | 94.6 |
-| CLK to Q (falling_edge): delay, output rising (ps) | 351.7 | 470.5 |
-| CLK to Q (falling_edge): delay, output falling (ps) | 455.8 | 629.8 |
-| CLK to Q (falling_edge): transition, output rising (ps) | 113.0 | 151.9 |
-| CLK to Q (falling_edge): transition, output falling (ps) | 65.2 | 94.1 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 162.4 | 259.1 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 274.1 | 365.2 |
-| setup_rising of D to CLK, D rise (ps) | 59.9 | 98.6 |
-| setup_rising of D to CLK, D fall (ps) | 189.5 | 253.3 |
-| hold_rising of D to CLK, D rise (ps) | -49.1 | -77.6 |
-| hold_rising of D to CLK, D fall (ps) | -85.5 | -100.7 |
-| setup_falling of D to CLK, D rise (ps) | -8.6 | 37.6 |
-| setup_falling of D to CLK, D fall (ps) | 138.9 | 204.1 |
-| hold_falling of D to CLK, D rise (ps) | 111.0 | 121.1 |
-| hold_falling of D to CLK, D fall (ps) | -126.6 | -183.4 |
-| internal energy, CLK rise, no output change (fJ) | 35.62 | 28.93 |
-| internal energy, CLK fall, no output change (fJ) | 46.14 | 36.90 |
-| internal energy, D rise, no output change (fJ) | 13.41 | 10.95 |
-| internal energy, D fall, no output change (fJ) | 26.52 | 21.43 |
-| internal energy, Q rise from CLK (fJ) | 32.08 | 25.76 |
-| internal energy, Q fall from CLK (fJ) | 31.72 | 25.88 |
-| leakage, mean over states (nW) | 0.8359 | 6.045 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| CLK to Q (rising_edge): delay, output rising (ps) | 373.6 | 526.3 | 281.1 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 294.3 | 426.4 | 209.2 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 111.9 | 150.6 | 87.8 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 64.1 | 94.6 | 46.7 |
+| CLK to Q (falling_edge): delay, output rising (ps) | 351.7 | 470.5 | 284.2 |
+| CLK to Q (falling_edge): delay, output falling (ps) | 455.8 | 629.8 | 354.4 |
+| CLK to Q (falling_edge): transition, output rising (ps) | 113.0 | 151.9 | 89.2 |
+| CLK to Q (falling_edge): transition, output falling (ps) | 65.2 | 94.1 | 48.4 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 162.4 | 259.1 | 103.7 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 274.1 | 365.2 | 226.4 |
+| setup_rising of D to CLK, D rise (ps) | 59.9 | 98.6 | 38.7 |
+| setup_rising of D to CLK, D fall (ps) | 189.5 | 253.3 | 151.5 |
+| hold_rising of D to CLK, D rise (ps) | -49.1 | -77.6 | -30.1 |
+| hold_rising of D to CLK, D fall (ps) | -85.5 | -100.7 | -71.7 |
+| setup_falling of D to CLK, D rise (ps) | -8.6 | 37.6 | -37.9 |
+| setup_falling of D to CLK, D fall (ps) | 138.9 | 204.1 | 92.4 |
+| hold_falling of D to CLK, D rise (ps) | 111.0 | 121.1 | 115.1 |
+| hold_falling of D to CLK, D fall (ps) | -126.6 | -183.4 | -83.8 |
+| internal energy, CLK rise, no output change (fJ) | 35.62 | 28.93 | 41.04 |
+| internal energy, CLK fall, no output change (fJ) | 46.14 | 36.90 | 54.06 |
+| internal energy, D rise, no output change (fJ) | 13.41 | 10.95 | 15.45 |
+| internal energy, D fall, no output change (fJ) | 26.52 | 21.43 | 30.80 |
+| internal energy, Q rise from CLK (fJ) | 32.08 | 25.76 | 37.33 |
+| internal energy, Q fall from CLK (fJ) | 31.72 | 25.88 | 36.08 |
+| leakage, mean over states (nW) | 0.8359 | 6.045 | 0.1649 |
 
 ## Sign-off
 

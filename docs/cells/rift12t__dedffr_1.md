@@ -21,16 +21,16 @@ Q takes D at the rising or falling edge of CLK; RESET_B low clears Q whatever CL
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| CLK | input | 3.10 | 3.01 |
-| D | input | 7.43 | 7.22 |
-| Q | output |  |  |
-| RESET_B | input | 2.26 | 2.19 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| CLK | input | 3.10 | 3.01 | 3.14 |
+| D | input | 7.43 | 7.22 | 7.23 |
+| Q | output |  |  |  |
+| RESET_B | input | 2.26 | 2.19 | 2.29 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
 
 ## Size
 
@@ -95,43 +95,43 @@ From `schematics/rift12t__dedffr_1.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 362.8 | 516.4 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 286.7 | 418.4 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 101.4 | 138.9 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 59.7 | 88.5 |
-| CLK to Q (falling_edge): delay, output rising (ps) | 337.0 | 453.9 |
-| CLK to Q (falling_edge): delay, output falling (ps) | 445.6 | 619.3 |
-| CLK to Q (falling_edge): transition, output rising (ps) | 102.0 | 139.5 |
-| CLK to Q (falling_edge): transition, output falling (ps) | 59.0 | 86.5 |
-| RESET_B to Q (clear): delay, output falling (ps) | 438.9 | 616.4 |
-| RESET_B to Q (clear): transition, output falling (ps) | 60.1 | 86.7 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 165.6 | 265.9 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 277.3 | 370.7 |
-| setup_rising of D to CLK, D rise (ps) | 90.0 | 150.0 |
-| setup_rising of D to CLK, D fall (ps) | 179.9 | 240.8 |
-| hold_rising of D to CLK, D rise (ps) | -55.5 | -88.0 |
-| hold_rising of D to CLK, D fall (ps) | -74.5 | -87.0 |
-| setup_falling of D to CLK, D rise (ps) | 73.6 | 153.1 |
-| setup_falling of D to CLK, D fall (ps) | 136.5 | 202.4 |
-| hold_falling of D to CLK, D rise (ps) | 101.8 | 107.6 |
-| hold_falling of D to CLK, D fall (ps) | -122.3 | -179.7 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 72.4 | 110.6 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -46.7 | -67.0 |
-| recovery_falling of RESET_B to CLK, RESET_B rise (ps) | 62.4 | 146.9 |
-| removal_falling of RESET_B to CLK, RESET_B rise (ps) | 114.7 | 131.1 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 224.6 | 304.6 |
-| internal energy, CLK rise, no output change (fJ) | 39.51 | 31.96 |
-| internal energy, CLK fall, no output change (fJ) | 48.38 | 38.68 |
-| internal energy, D rise, no output change (fJ) | 14.42 | 11.86 |
-| internal energy, D fall, no output change (fJ) | 27.40 | 22.12 |
-| internal energy, Q rise from CLK (fJ) | 33.18 | 26.67 |
-| internal energy, Q fall from CLK (fJ) | 32.14 | 26.03 |
-| internal energy, Q fall from RESET_B (fJ) | 37.51 | 30.64 |
-| internal energy, RESET_B rise, no output change (fJ) | 18.77 | 15.22 |
-| internal energy, RESET_B fall, no output change (fJ) | 25.91 | 20.73 |
-| leakage, mean over states (nW) | 0.8931 | 6.497 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| CLK to Q (rising_edge): delay, output rising (ps) | 362.8 | 516.4 | 271.2 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 286.7 | 418.4 | 201.1 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 101.4 | 138.9 | 78.1 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 59.7 | 88.5 | 43.1 |
+| CLK to Q (falling_edge): delay, output rising (ps) | 337.0 | 453.9 | 271.2 |
+| CLK to Q (falling_edge): delay, output falling (ps) | 445.6 | 619.3 | 345.2 |
+| CLK to Q (falling_edge): transition, output rising (ps) | 102.0 | 139.5 | 78.6 |
+| CLK to Q (falling_edge): transition, output falling (ps) | 59.0 | 86.5 | 43.4 |
+| RESET_B to Q (clear): delay, output falling (ps) | 438.9 | 616.4 | 326.5 |
+| RESET_B to Q (clear): transition, output falling (ps) | 60.1 | 86.7 | 44.4 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 165.6 | 265.9 | 105.1 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 277.3 | 370.7 | 229.5 |
+| setup_rising of D to CLK, D rise (ps) | 90.0 | 150.0 | 58.6 |
+| setup_rising of D to CLK, D fall (ps) | 179.9 | 240.8 | 141.3 |
+| hold_rising of D to CLK, D rise (ps) | -55.5 | -88.0 | -36.4 |
+| hold_rising of D to CLK, D fall (ps) | -74.5 | -87.0 | -61.5 |
+| setup_falling of D to CLK, D rise (ps) | 73.6 | 153.1 | 10.8 |
+| setup_falling of D to CLK, D fall (ps) | 136.5 | 202.4 | 88.6 |
+| hold_falling of D to CLK, D rise (ps) | 101.8 | 107.6 | 106.5 |
+| hold_falling of D to CLK, D fall (ps) | -122.3 | -179.7 | -79.7 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 72.4 | 110.6 | 47.5 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -46.7 | -67.0 | -32.4 |
+| recovery_falling of RESET_B to CLK, RESET_B rise (ps) | 62.4 | 146.9 | 13.9 |
+| removal_falling of RESET_B to CLK, RESET_B rise (ps) | 114.7 | 131.1 | 116.6 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 224.6 | 304.6 | 177.4 |
+| internal energy, CLK rise, no output change (fJ) | 39.51 | 31.96 | 45.53 |
+| internal energy, CLK fall, no output change (fJ) | 48.38 | 38.68 | 56.82 |
+| internal energy, D rise, no output change (fJ) | 14.42 | 11.86 | 16.52 |
+| internal energy, D fall, no output change (fJ) | 27.40 | 22.12 | 31.72 |
+| internal energy, Q rise from CLK (fJ) | 33.18 | 26.67 | 38.64 |
+| internal energy, Q fall from CLK (fJ) | 32.14 | 26.03 | 36.59 |
+| internal energy, Q fall from RESET_B (fJ) | 37.51 | 30.64 | 42.59 |
+| internal energy, RESET_B rise, no output change (fJ) | 18.77 | 15.22 | 21.85 |
+| internal energy, RESET_B fall, no output change (fJ) | 25.91 | 20.73 | 30.47 |
+| leakage, mean over states (nW) | 0.8931 | 6.497 | 0.1766 |
 
 ## Sign-off
 

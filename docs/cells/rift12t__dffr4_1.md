@@ -21,22 +21,22 @@ Qi takes Di at the rising edge of CLK, for every bit i (D0 to Q0, D1 to Q1, D2 t
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| CLK | input | 3.04 | 2.90 |
-| D0 | input | 2.19 | 2.08 |
-| D1 | input | 2.19 | 2.08 |
-| D2 | input | 2.19 | 2.08 |
-| D3 | input | 2.19 | 2.08 |
-| Q0 | output |  |  |
-| Q1 | output |  |  |
-| Q2 | output |  |  |
-| Q3 | output |  |  |
-| RESET_B | input | 2.26 | 2.23 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| CLK | input | 3.04 | 2.90 | 3.10 |
+| D0 | input | 2.19 | 2.08 | 2.24 |
+| D1 | input | 2.19 | 2.08 | 2.24 |
+| D2 | input | 2.19 | 2.08 | 2.24 |
+| D3 | input | 2.19 | 2.08 | 2.24 |
+| Q0 | output |  |  |  |
+| Q1 | output |  |  |  |
+| Q2 | output |  |  |  |
+| Q3 | output |  |  |  |
+| RESET_B | input | 2.26 | 2.23 | 2.26 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
 
 ## Size
 
@@ -163,78 +163,78 @@ From `schematics/rift12t__dffr4_1.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 666.0 | 935.3 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 360.9 | 518.4 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 294.4 | 402.6 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 73.0 | 109.1 |
-| RESET_B to Q0 (clear): delay, output falling (ps) | 434.4 | 600.6 |
-| RESET_B to Q0 (clear): transition, output falling (ps) | 118.0 | 167.1 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 666.0 | 935.3 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 360.9 | 518.3 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 294.4 | 402.6 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 73.0 | 109.1 |
-| RESET_B to Q1 (clear): delay, output falling (ps) | 434.4 | 600.5 |
-| RESET_B to Q1 (clear): transition, output falling (ps) | 118.0 | 167.1 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 666.0 | 935.2 |
-| CLK to Q2 (rising_edge): delay, output falling (ps) | 360.8 | 518.2 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 294.4 | 402.6 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 73.0 | 109.1 |
-| RESET_B to Q2 (clear): delay, output falling (ps) | 434.3 | 600.4 |
-| RESET_B to Q2 (clear): transition, output falling (ps) | 118.0 | 167.1 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 665.4 | 934.6 |
-| CLK to Q3 (rising_edge): delay, output falling (ps) | 360.8 | 518.3 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 293.7 | 401.6 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 72.9 | 109.0 |
-| RESET_B to Q3 (clear): delay, output falling (ps) | 433.9 | 600.0 |
-| RESET_B to Q3 (clear): transition, output falling (ps) | 117.8 | 166.8 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 290.8 | 439.1 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 415.9 | 553.9 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 43.2 | 78.6 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 116.3 | 161.6 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -22.8 | -49.5 |
-| hold_rising of D0 to CLK, D0 fall (ps) | 43.1 | 69.6 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 43.2 | 78.6 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 116.3 | 161.6 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -22.8 | -49.5 |
-| hold_rising of D1 to CLK, D1 fall (ps) | 43.1 | 69.6 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 43.2 | 78.6 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 116.3 | 161.6 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -22.8 | -49.5 |
-| hold_rising of D2 to CLK, D2 fall (ps) | 43.1 | 69.6 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 43.2 | 78.6 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 116.3 | 161.6 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -22.8 | -49.5 |
-| hold_rising of D3 to CLK, D3 fall (ps) | 43.1 | 69.6 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 101.0 | 145.9 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -93.9 | -134.6 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 490.1 | 668.9 |
-| internal energy, CLK rise, no output change (fJ) | 79.35 | 63.12 |
-| internal energy, CLK fall, no output change (fJ) | 100.30 | 79.09 |
-| internal energy, D0 rise, no output change (fJ) | 20.09 | 16.28 |
-| internal energy, D0 fall, no output change (fJ) | 22.04 | 17.89 |
-| internal energy, D1 rise, no output change (fJ) | 20.09 | 16.28 |
-| internal energy, D1 fall, no output change (fJ) | 22.04 | 17.89 |
-| internal energy, D2 rise, no output change (fJ) | 20.09 | 16.28 |
-| internal energy, D2 fall, no output change (fJ) | 22.04 | 17.89 |
-| internal energy, D3 rise, no output change (fJ) | 20.09 | 16.28 |
-| internal energy, D3 fall, no output change (fJ) | 22.04 | 17.89 |
-| internal energy, Q0 rise from CLK (fJ) | 19.64 | 15.88 |
-| internal energy, Q0 fall from CLK (fJ) | 17.38 | 14.32 |
-| internal energy, Q0 fall from RESET_B (fJ) | 20.32 | 16.65 |
-| internal energy, Q1 rise from CLK (fJ) | 19.64 | 15.88 |
-| internal energy, Q1 fall from CLK (fJ) | 17.38 | 14.32 |
-| internal energy, Q1 fall from RESET_B (fJ) | 20.32 | 16.65 |
-| internal energy, Q2 rise from CLK (fJ) | 19.64 | 15.88 |
-| internal energy, Q2 fall from CLK (fJ) | 17.38 | 14.32 |
-| internal energy, Q2 fall from RESET_B (fJ) | 20.32 | 16.65 |
-| internal energy, Q3 rise from CLK (fJ) | 19.64 | 15.88 |
-| internal energy, Q3 fall from CLK (fJ) | 17.38 | 14.32 |
-| internal energy, Q3 fall from RESET_B (fJ) | 20.32 | 16.65 |
-| internal energy, RESET_B rise, no output change (fJ) | 80.26 | 64.41 |
-| internal energy, RESET_B fall, no output change (fJ) | 89.22 | 70.87 |
-| leakage, mean over states (nW) | 1.317 | 10.64 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 666.0 | 935.3 | 513.3 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 360.9 | 518.4 | 264.7 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 294.4 | 402.6 | 226.9 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 73.0 | 109.1 | 52.7 |
+| RESET_B to Q0 (clear): delay, output falling (ps) | 434.4 | 600.6 | 329.4 |
+| RESET_B to Q0 (clear): transition, output falling (ps) | 118.0 | 167.1 | 88.6 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 666.0 | 935.3 | 513.3 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 360.9 | 518.3 | 264.7 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 294.4 | 402.6 | 226.9 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 73.0 | 109.1 | 52.7 |
+| RESET_B to Q1 (clear): delay, output falling (ps) | 434.4 | 600.5 | 329.4 |
+| RESET_B to Q1 (clear): transition, output falling (ps) | 118.0 | 167.1 | 88.6 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 666.0 | 935.2 | 513.2 |
+| CLK to Q2 (rising_edge): delay, output falling (ps) | 360.8 | 518.2 | 264.6 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 294.4 | 402.6 | 226.9 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 73.0 | 109.1 | 52.6 |
+| RESET_B to Q2 (clear): delay, output falling (ps) | 434.3 | 600.4 | 329.3 |
+| RESET_B to Q2 (clear): transition, output falling (ps) | 118.0 | 167.1 | 88.6 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 665.4 | 934.6 | 512.8 |
+| CLK to Q3 (rising_edge): delay, output falling (ps) | 360.8 | 518.3 | 264.6 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 293.7 | 401.6 | 226.3 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 72.9 | 109.0 | 52.6 |
+| RESET_B to Q3 (clear): delay, output falling (ps) | 433.9 | 600.0 | 329.0 |
+| RESET_B to Q3 (clear): transition, output falling (ps) | 117.8 | 166.8 | 88.4 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 290.8 | 439.1 | 200.4 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 415.9 | 553.9 | 347.3 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 43.2 | 78.6 | 24.8 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 116.3 | 161.6 | 92.0 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -22.8 | -49.5 | -9.1 |
+| hold_rising of D0 to CLK, D0 fall (ps) | 43.1 | 69.6 | 37.1 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 43.2 | 78.6 | 24.8 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 116.3 | 161.6 | 92.0 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -22.8 | -49.5 | -9.1 |
+| hold_rising of D1 to CLK, D1 fall (ps) | 43.1 | 69.6 | 37.1 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 43.2 | 78.6 | 24.8 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 116.3 | 161.6 | 92.0 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -22.8 | -49.5 | -9.1 |
+| hold_rising of D2 to CLK, D2 fall (ps) | 43.1 | 69.6 | 37.1 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 43.2 | 78.6 | 24.8 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 116.3 | 161.6 | 92.0 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -22.8 | -49.5 | -9.1 |
+| hold_rising of D3 to CLK, D3 fall (ps) | 43.1 | 69.6 | 37.1 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 101.0 | 145.9 | 72.1 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -93.9 | -134.6 | -68.8 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 490.1 | 668.9 | 369.3 |
+| internal energy, CLK rise, no output change (fJ) | 79.35 | 63.12 | 92.72 |
+| internal energy, CLK fall, no output change (fJ) | 100.30 | 79.09 | 118.40 |
+| internal energy, D0 rise, no output change (fJ) | 20.09 | 16.28 | 23.16 |
+| internal energy, D0 fall, no output change (fJ) | 22.04 | 17.89 | 25.42 |
+| internal energy, D1 rise, no output change (fJ) | 20.09 | 16.28 | 23.16 |
+| internal energy, D1 fall, no output change (fJ) | 22.04 | 17.89 | 25.42 |
+| internal energy, D2 rise, no output change (fJ) | 20.09 | 16.28 | 23.16 |
+| internal energy, D2 fall, no output change (fJ) | 22.04 | 17.89 | 25.42 |
+| internal energy, D3 rise, no output change (fJ) | 20.09 | 16.28 | 23.16 |
+| internal energy, D3 fall, no output change (fJ) | 22.04 | 17.89 | 25.42 |
+| internal energy, Q0 rise from CLK (fJ) | 19.64 | 15.88 | 22.79 |
+| internal energy, Q0 fall from CLK (fJ) | 17.38 | 14.32 | 19.72 |
+| internal energy, Q0 fall from RESET_B (fJ) | 20.32 | 16.65 | 23.14 |
+| internal energy, Q1 rise from CLK (fJ) | 19.64 | 15.88 | 22.79 |
+| internal energy, Q1 fall from CLK (fJ) | 17.38 | 14.32 | 19.72 |
+| internal energy, Q1 fall from RESET_B (fJ) | 20.32 | 16.65 | 23.14 |
+| internal energy, Q2 rise from CLK (fJ) | 19.64 | 15.88 | 22.79 |
+| internal energy, Q2 fall from CLK (fJ) | 17.38 | 14.32 | 19.72 |
+| internal energy, Q2 fall from RESET_B (fJ) | 20.32 | 16.65 | 23.14 |
+| internal energy, Q3 rise from CLK (fJ) | 19.64 | 15.88 | 22.79 |
+| internal energy, Q3 fall from CLK (fJ) | 17.38 | 14.32 | 19.72 |
+| internal energy, Q3 fall from RESET_B (fJ) | 20.32 | 16.65 | 23.14 |
+| internal energy, RESET_B rise, no output change (fJ) | 80.26 | 64.41 | 92.92 |
+| internal energy, RESET_B fall, no output change (fJ) | 89.22 | 70.87 | 105.10 |
+| leakage, mean over states (nW) | 1.317 | 10.64 | 0.2572 |
 
 ## Sign-off
 

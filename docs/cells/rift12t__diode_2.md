@@ -14,13 +14,13 @@ No logic function (antenna diode).
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| DIODE | input | 0.59 | 0.65 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| DIODE | input | 0.59 | 0.65 | 0.51 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
 
 ## Size
 
@@ -38,11 +38,11 @@ From `schematics/rift12t__diode_2.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| internal energy, DIODE rise, no output change (fJ) | -0.05 | -0.04 |
-| internal energy, DIODE fall, no output change (fJ) | 0.05 | 0.04 |
-| leakage, mean over states (nW) | 9.805e-07 | 0.003245 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| internal energy, DIODE rise, no output change (fJ) | -0.05 | -0.04 | -0.06 |
+| internal energy, DIODE fall, no output change (fJ) | 0.05 | 0.04 | 0.06 |
+| leakage, mean over states (nW) | 9.805e-07 | 0.003245 | 0 |
 
 ## Sign-off
 

@@ -19,14 +19,14 @@ Liberty function: Y = !A.
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| A | input | 2.86 | 2.81 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
-| Y | output |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| A | input | 2.86 | 2.81 | 2.90 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
+| Y | output |  |  |  |
 
 ## Size
 
@@ -47,15 +47,15 @@ From `schematics/rift12t__inv_1.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 117.8 | 138.4 |
-| A to Y (combinational): delay, output falling (ps) | 83.5 | 119.2 |
-| A to Y (combinational): transition, output rising (ps) | 96.0 | 105.7 |
-| A to Y (combinational): transition, output falling (ps) | 65.3 | 75.3 |
-| internal energy, Y rise from A (fJ) | 8.59 | 6.76 |
-| internal energy, Y fall from A (fJ) | -1.25 | -0.86 |
-| leakage, mean over states (nW) | 0.2523 | 1.415 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A to Y (combinational): delay, output rising (ps) | 117.8 | 138.4 | 105.2 |
+| A to Y (combinational): delay, output falling (ps) | 83.5 | 119.2 | 54.0 |
+| A to Y (combinational): transition, output rising (ps) | 96.0 | 105.7 | 90.4 |
+| A to Y (combinational): transition, output falling (ps) | 65.3 | 75.3 | 57.7 |
+| internal energy, Y rise from A (fJ) | 8.59 | 6.76 | 10.60 |
+| internal energy, Y fall from A (fJ) | -1.25 | -0.86 | -1.44 |
+| leakage, mean over states (nW) | 0.2523 | 1.415 | 0.05678 |
 
 ## Sign-off
 

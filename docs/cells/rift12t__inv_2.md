@@ -19,14 +19,14 @@ Liberty function: Y = !A.
 
 In the one ASCII order every view carries. Capacitance from the Liberty files (mean of rise and fall).
 
-| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) |
-|---|---|---|---|
-| A | input | 5.48 | 5.37 |
-| VGND | supply (primary_ground) |  |  |
-| VNB | supply (pwell) |  |  |
-| VPB | supply (nwell) |  |  |
-| VPWR | supply (primary_power) |  |  |
-| Y | output |  |  |
+| pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) |
+|---|---|---|---|---|
+| A | input | 5.48 | 5.37 | 5.55 |
+| VGND | supply (primary_ground) |  |  |  |
+| VNB | supply (pwell) |  |  |  |
+| VPB | supply (nwell) |  |  |  |
+| VPWR | supply (primary_power) |  |  |  |
+| Y | output |  |  |  |
 
 ## Size
 
@@ -49,15 +49,15 @@ From `schematics/rift12t__inv_2.spice`.
 
 From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0050 pF (the point of `reports/compare.md`), interpolated in each table. Constraints at that transition on both pins; the kit's counterparts are in `reports/compare.md`.
 
-| quantity | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 82.8 | 98.0 |
-| A to Y (combinational): delay, output falling (ps) | 56.3 | 86.8 |
-| A to Y (combinational): transition, output rising (ps) | 70.0 | 79.5 |
-| A to Y (combinational): transition, output falling (ps) | 48.3 | 55.5 |
-| internal energy, Y rise from A (fJ) | 15.15 | 11.61 |
-| internal energy, Y fall from A (fJ) | -3.75 | -3.00 |
-| leakage, mean over states (nW) | 0.5046 | 2.826 |
+| quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A to Y (combinational): delay, output rising (ps) | 82.8 | 98.0 | 74.1 |
+| A to Y (combinational): delay, output falling (ps) | 56.3 | 86.8 | 31.7 |
+| A to Y (combinational): transition, output rising (ps) | 70.0 | 79.5 | 64.6 |
+| A to Y (combinational): transition, output falling (ps) | 48.3 | 55.5 | 43.6 |
+| internal energy, Y rise from A (fJ) | 15.15 | 11.61 | 19.46 |
+| internal energy, Y fall from A (fJ) | -3.75 | -3.00 | -3.34 |
+| leakage, mean over states (nW) | 0.5046 | 2.826 | 0.1136 |
 
 ## Sign-off
 
