@@ -1,6 +1,7 @@
 """Per-cell sign-off: DRC between taps (Magic full and the kit KLayout deck),
 strict LVS against the hand schematic, one port order in every view, a clean
-label set, and the Magic-vs-GDS XOR; plus DRC of the abutment array.
+label set, the Magic-vs-GDS XOR and the LEF pins against the layout; plus
+DRC of the abutment array.
 
 python3 -m rift.checks.signoff --build build --reports reports [--cells ...]
 """
@@ -19,6 +20,7 @@ from rift.checks.lvs import extract_lvs, netgen_lvs, subckt_ports
 from rift.checks.magic_drc import magic_drc
 from rift.checks.pdk import CheckError
 from rift.checks.ports import audit_labels, compare, view_orders
+from rift.checks.lef_layout import check as lef_check
 from rift.checks.xor import magic_to_gds, xor_cells
 from rift.layout.gds import write_atomic
 
@@ -36,9 +38,10 @@ class CellResult:
     ports: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     xor: list = field(default_factory=list)
+    lef_pins: list = field(default_factory=list)
 
     def failures(self):
-        return self.magic_drc + self.klayout_drc + self.lvs + self.ports + self.labels + self.xor
+        return self.magic_drc + self.klayout_drc + self.lvs + self.ports + self.labels + self.xor + self.lef_pins
 
 
 def has_devices(spice, cell):
@@ -94,6 +97,7 @@ def sign_off_cell(short, gds, build, mag_dir):
     res.labels = audit_labels(gds, name, cell.pin_order())
     outputs = magic_to_gds(mag_dir, [name], work)
     res.xor = [f"{c}: XOR {layer} differs at {box}" for c, layer, box in xor_cells(gds, outputs, [name])]
+    res.lef_pins = [str(p) for p in lef_check(ROOT / "lef" / "rift12t.lef", gds, [name])]
     status = "PASS" if not res.failures() else f"FAIL ({len(res.failures())})"
     print(f"[signoff] {name}: {status}", flush=True)
     return res
@@ -110,7 +114,8 @@ def write_report(res, reports):
              f"- port order across schematic, extracted, Magic, LEF, Verilog: "
              f"{'one order' if not res.ports else 'DIFFERS'}",
              f"- labels: {'pins only' if not res.labels else 'STRAY'}",
-             f"- Magic view vs GDS XOR: {len(res.xor)} differences", ""]
+             f"- Magic view vs GDS XOR: {len(res.xor)} differences",
+             f"- LEF pin shapes off their layout net: {len(res.lef_pins)}", ""]
     lines += [f"    {f}" for f in res.failures()]
     (Path(reports) / f"{res.cell}.md").write_text("\n".join(lines).rstrip() + "\n")
 

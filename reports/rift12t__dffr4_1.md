@@ -8,3 +8,4 @@
 - port order across schematic, extracted, Magic, LEF, Verilog: one order
 - labels: pins only
 - Magic view vs GDS XOR: 0 differences
+- LEF pin shapes off their layout net: 0

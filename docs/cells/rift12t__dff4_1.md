@@ -211,6 +211,7 @@ From `reports/rift12t__dff4_1.md`:
 - port order across schematic, extracted, Magic, LEF, Verilog: one order
 - labels: pins only
 - Magic view vs GDS XOR: 0 differences
+- LEF pin shapes off their layout net: 0
 
 ## Circuit and why
 
