@@ -36,10 +36,8 @@ def block(tmp_path_factory, built):
 
 
 def components(def_path):
-    text = def_path.read_text()
-    return {m[1]: (m[2], int(m[3]), int(m[4]))
-            for m in re.finditer(r"^\s*- (\S+) (\S+)\s+(?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) "
-                                 r"\( (-?\d+) (-?\d+) \)", text, re.M)}
+    _, placed, _ = taps.read_def(def_path)
+    return {c.name: (c.master, c.x, c.y) for c in placed}
 
 
 def test_routed_without_violations(block):

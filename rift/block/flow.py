@@ -124,14 +124,7 @@ def environment(build: Path) -> dict:
 
 def tool(cmd, cwd: Path, log: Path, env: dict, timeout=1800, what=None):
     """Run one step; a non-zero exit fails with the log's first error line."""
-    old = dict(os.environ)
-    os.environ.clear()
-    os.environ.update(env)
-    try:
-        proc = run(cmd, cwd=cwd, timeout=timeout, log=log)
-    finally:
-        os.environ.clear()
-        os.environ.update(old)
+    proc = run(cmd, cwd=cwd, timeout=timeout, log=log, env=env)
     if proc.returncode != 0:
         first = next((ln for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)),
                      f"exit code {proc.returncode}")
@@ -220,7 +213,7 @@ def netgen_setup(path: Path) -> Path:
 def block_lvs(work: Path, layout_spice: Path, pnr_out: Path) -> list[str]:
     """netgen: the extracted block against the P&R netlist with power pins and our
     schematics. Tapped cells' zero-ohm rail shorts are folded per cell on both sides."""
-    text = "\n".join(spice_lines(layout_spice)).replace("\\[", "[").replace("\\]", "]")
+    text = railfold.unescape("\n".join(spice_lines(layout_spice)))
     (work / "layout.spice").write_text(text + "\n")
     layout = fold_zero_ohm_shorts(work / "layout.spice", work / "layout.folded.spice")
     cells = work / "cells.spice"

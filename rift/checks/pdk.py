@@ -48,7 +48,7 @@ def require_file(path: str | os.PathLike, what: str = "file") -> Path:
 
 
 def run(cmd: list[str], cwd: str | os.PathLike, timeout: float = 600,
-        log: str | os.PathLike | None = None) -> subprocess.CompletedProcess:
+        log: str | os.PathLike | None = None, env: dict | None = None) -> subprocess.CompletedProcess:
     """Run cmd in cwd with stdin closed, stdout+stderr merged into log.
 
     stdin is /dev/null because magic and netgen fall back to an interactive
@@ -62,7 +62,7 @@ def run(cmd: list[str], cwd: str | os.PathLike, timeout: float = 600,
     try:
         proc = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=timeout)
+                              timeout=timeout, env=env)
     except FileNotFoundError:
         raise CheckError(f"{cmd[0]}: program not found on PATH") from None
     except subprocess.TimeoutExpired as exc:

@@ -37,8 +37,8 @@ from pathlib import Path
 from rift.cells.flop_models import FLOP_MODELS
 from rift.checks.lvs import subckt_ports
 from rift.checks.pdk import CheckError, require_file, run
-from rift.checks.sim_support import (MARK, PortMismatch, instance, model_lines, ngspice,
-                                     sim_netlist)
+from rift.checks.sim_support import (MARK, PortMismatch, full_name, instance, known_short_name, model_lines,
+                                     ngspice, sim_netlist)
 from rift.layout.describe import Cell
 from rift.rules.table import TEMPLATE
 from rift.views.verilog import POWER_SUPPLY, module_text
@@ -98,15 +98,8 @@ def corner_models(corner: str, models: str = "fast") -> list[str]:
 
 # ---------------------------------------------------------------- names
 
-def full_name(name: str) -> str:
-    return name if name.startswith(LIBRARY + "__") else f"{LIBRARY}__{name}"
-
-
 def short_name(name: str) -> str:
-    short = name.split("__", 1)[1] if name.startswith(LIBRARY + "__") else name
-    if short not in FLOP_MODELS:
-        raise CheckError(f"{name}: no flop model (known: {', '.join(FLOP_MODELS)})")
-    return short
+    return known_short_name(name, FLOP_MODELS, "no flop model")
 
 
 # ---------------------------------------------------------------- stimulus

@@ -428,11 +428,16 @@ def full_name(name: str) -> str:
     return name if name.startswith(LIBRARY + "__") else f"{LIBRARY}__{name}"
 
 
-def short_name(name: str) -> str:
+def known_short_name(name: str, known, missing: str) -> str:
+    """The short name of `name` (full or short), which must be one of `known`."""
     short = name.split("__", 1)[1] if name.startswith(LIBRARY + "__") else name
-    if short not in KINDS:
-        raise CheckError(f"{name}: no simulation check for this cell (known: {', '.join(KINDS)})")
+    if short not in known:
+        raise CheckError(f"{name}: {missing} (known: {', '.join(known)})")
     return short
+
+
+def short_name(name: str) -> str:
+    return known_short_name(name, KINDS, "no simulation check for this cell")
 
 
 def check_cell(gds, name: str, workdir, netlist=None, schematics=None,
