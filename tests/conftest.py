@@ -12,6 +12,19 @@ BUILD = ROOT / "build"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
+# Cases filed with the issues: the steering folder's own copy when there is
+# one (CI: .ci/run sets RIFT_SHARED_CASES), else the copy in tests/fixtures.
+SHARED_CASES = Path(os.environ.get("RIFT_SHARED_CASES") or ROOT.parent / "shared" / "cases")
+FIXTURE_CASES = ROOT / "tests" / "fixtures" / "shared"
+
+
+def shared_case(name: str) -> Path:
+    """The folder of one filed case (c-views, c-nokit, ...)."""
+    for base in (SHARED_CASES, FIXTURE_CASES):
+        if (base / name).is_dir():
+            return base / name
+    pytest.fail(f"{SHARED_CASES / name}: case folder missing (and no copy in {FIXTURE_CASES})")
+
 
 @pytest.fixture(scope="session")
 def built():
