@@ -32,6 +32,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import SUMMARY_LINES
+from rift.report.drift import drift as figure_drift
 from rift.block import clusters, gcd
 from rift.cells import SHORT_NAMES, describe
 from rift.layout.geometry import build
@@ -64,14 +65,7 @@ def committed() -> dict:
 
 def drift(measured: dict, stored: dict) -> list[str]:
     """Figures of a fresh run that sit outside TOLERANCE of the stored ones."""
-    out = []
-    for key, (kind, tol) in TOLERANCE.items():
-        new, old = measured[key], stored[key]
-        off = abs(new - old) / abs(old) if kind == "relative" else abs(new - old)
-        if off > tol:
-            out.append(f"{key}: {new} measured, {old} in {gcd.DATA.name} "
-                       f"({'relative' if kind == 'relative' else 'absolute'} difference {off:.4g} > {tol})")
-    return out
+    return figure_drift(measured, stored, TOLERANCE, gcd.DATA.name)
 
 
 # ---------------------------------------------------------------- (a) the flow

@@ -37,6 +37,7 @@ from pathlib import Path
 import pytest
 
 from conftest import SUMMARY_LINES
+from rift.report.drift import drift as figure_drift
 from rift.block import clusters, taps
 from rift.rules.table import TEMPLATE
 
@@ -86,17 +87,7 @@ def banks_bound() -> float:
 
 def drift(measured: dict, stored: dict) -> list[str]:
     """Figures of a fresh run that sit outside TOLERANCE of the stored ones."""
-    out = []
-    for key, (kind, tol) in TOLERANCE.items():
-        new, old = measured[key], stored[key]
-        if kind == "exact":
-            if new != old:
-                out.append(f"{key}: {new} measured, {old} in {DATA.name}")
-            continue
-        off = abs(new - old) / abs(old) if kind == "relative" else abs(new - old)
-        if off > tol + 1e-9:
-            out.append(f"{key}: {new} measured, {old} in {DATA.name} ({kind} difference {off:.4g} > {tol})")
-    return out
+    return figure_drift(measured, stored, TOLERANCE, DATA.name)
 
 
 # ---------------------------------------------------------------- the run
