@@ -1,6 +1,7 @@
 """Make damaged copies of good views in a temporary folder (never the sources)."""
 import re
 import shutil
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -82,3 +83,27 @@ def swap_labels(src, dst, cell, a, b):
         raise ValueError(f"{cell}: labels {a} and {b} not both found")
     layout.write(str(dst))
     return where
+
+
+def move_lef_pin(src, dst, name, pin, dx):
+    """Copy the LEF `src` to `dst` with every RECT of one pin of one macro
+    shifted by dx um in x; returns the first RECT as moved. A macro, pin or
+    RECT that is not there is an error: a damage that changes nothing
+    proves nothing."""
+    text = Path(src).read_text()
+    macro = re.search(rf"^MACRO {re.escape(name)}\n.*?^END {re.escape(name)}\n", text, re.M | re.S)
+    if macro is None:
+        raise ValueError(f"{src}: no MACRO {name}")
+    block = re.search(rf"^  PIN {re.escape(pin)}\n.*?^  END {re.escape(pin)}\n", macro.group(0), re.M | re.S)
+    if block is None:
+        raise ValueError(f"{src}: MACRO {name} has no PIN {pin}")
+
+    def shift(m):
+        x1, y1, x2, y2 = (float(v) for v in m.groups())
+        return f"RECT {x1 + dx:.3f} {y1:.3f} {x2 + dx:.3f} {y2:.3f} ;"
+    moved, count = re.subn(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shift, block.group(0))
+    if count == 0:
+        raise ValueError(f"{src}: PIN {pin} of MACRO {name} has no RECT")
+    body = macro.group(0).replace(block.group(0), moved)
+    Path(dst).write_text(text[:macro.start()] + body + text[macro.end():])
+    return re.search(r"RECT .*;", moved).group(0)

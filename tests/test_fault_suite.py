@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from damage import swap_labels
+from damage import move_lef_pin, swap_labels
 from fault_log import caught
 from rift.cells import describe
 from rift.checks.klayout_drc import klayout_drc
@@ -214,21 +214,6 @@ def test_master_output_cut_caught_by_lvs_and_simulation(built, tmp_path):
 
 
 # ---------------------------------------------------------------- LEF pin
-
-def move_lef_pin(src, dst, name, pin, dx):
-    """Shift every RECT of one pin of one macro by dx um."""
-    text = src.read_text()
-    macro = re.search(rf"^MACRO {name}\n.*?^END {name}\n", text, re.M | re.S)
-    block = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", macro.group(0), re.M | re.S).group(0)
-
-    def shift(m):
-        x1, y1, x2, y2 = (float(v) for v in m.groups())
-        return f"RECT {x1 + dx:.3f} {y1:.3f} {x2 + dx:.3f} {y2:.3f} ;"
-    moved = re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shift, block)
-    body = macro.group(0).replace(block, moved)
-    dst.write_text(text[:macro.start()] + body + text[macro.end():])
-    return re.search(r"RECT .*;", moved).group(0)
-
 
 def test_every_lef_pin_is_on_its_net(built):
     assert lef_check(ROOT / "lef" / "rift12t.lef", gds_of(built)) == []
