@@ -8,7 +8,7 @@ FLOW_HOME ?= /opt/orfs/flow
 LIB_GDS := $(BUILD)/gds/rift12t.gds
 SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
 
-.PHONY: all venv gds mag lef verilog docs datasheets lib kitlib crosscheck drc lvs signoff sim kitxor block orfs clusters gcd check report clean
+.PHONY: all venv gds mag lef verilog docs datasheets views-check lib kitlib crosscheck drc lvs signoff sim kitxor block orfs clusters gcd check report clean
 
 all: gds mag lef verilog docs datasheets
 
@@ -35,10 +35,18 @@ verilog: venv
 docs: venv
 	$(PY) -m rift.views.template_doc docs/template.md
 
-# One datasheet per cell from the views and the Liberty files; the layout
-# pictures go to the build folder and are linked, not committed.
-datasheets: gds
+# One datasheet per cell from the views and the Liberty files (its size from
+# the LEF, so after lef); the layout pictures go to the build folder and are
+# linked, not committed.
+datasheets: gds lef
 	$(PY) -m rift.report.datasheet docs/cells --pictures $(BUILD)/pictures --gds $(LIB_GDS)
+
+# The committed views (the four targets above) against a fresh generation
+# into a temporary folder: one line per file that differs, is missing or is
+# extra, exit 1 if any. make check runs it through pytest (tests/test_views.py,
+# tests/test_datasheets.py), on the committed files as they are.
+views-check: venv
+	$(PY) -m rift.views.committed
 
 # One Liberty file per corner, from ngspice on each cell's parasitic extraction.
 # Incremental: a cell and corner whose recorded input digests (rift.char.inputs)
@@ -120,7 +128,11 @@ gcd: all
 # yet met (targets.toml), printed on every run and written to reports/unmet.md.
 # The exit status is pytest's; when pytest passed, the list's own (it fails
 # only when a figure cannot be measured, never for a figure not yet met).
-check: all
+# check builds only into build/ (the GDS and Magic views the checks read) and
+# never rewrites a committed view: the tests compare the committed LEF,
+# Verilog, template and datasheets with a fresh generation, and the LEF
+# check, sign-off and the block flows read the committed LEF users receive.
+check: gds mag
 	status=0; listed=0; \
 	$(PY) -m pytest -q tests --faults-report reports/faults.md || status=$$?; \
 	$(PY) -m rift.report.unmet || listed=$$?; \

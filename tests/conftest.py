@@ -36,6 +36,21 @@ def built():
 
 
 @pytest.fixture(scope="session")
+def committed_views():
+    """The committed views against a fresh generation (python3 -m
+    rift.views.committed on this tree, run once): {path relative to the
+    tree: its line} of every generated file that is not as a fresh
+    generation writes it. test_views.py and test_datasheets.py each judge
+    their own files."""
+    proc = subprocess.run([sys.executable, "-m", "rift.views.committed", "--root", str(ROOT)], cwd=ROOT,
+                          capture_output=True, text=True)
+    lines = proc.stdout.splitlines() if proc.returncode == 1 else []
+    if proc.returncode not in (0, 1) or proc.stderr or (proc.returncode == 1) != bool(lines):
+        pytest.fail(f"rift.views.committed: exit {proc.returncode}, {proc.stderr.strip() or proc.stdout.strip()}")
+    return {line.split(": ", 1)[0]: line for line in lines}
+
+
+@pytest.fixture(scope="session")
 def signoff(built):
     """One sign-off run over every cell, shared by the per-cell tests."""
     proc = run_live([sys.executable, "-m", "rift.checks.signoff", "--build", str(built)], cwd=ROOT)

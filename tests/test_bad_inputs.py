@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from rift.views import committed
 from rift.views.files import staged_folder, write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,14 +63,17 @@ def test_views_get_the_mode_open_gives(tmp_path):
 
 
 def test_generated_views_have_the_mode_open_gives(tmp_path):
-    """What `make` (which make check runs first) wrote into the work tree has
-    the mode a plain open() gives under this umask, not mkstemp's 0600."""
+    """Every view `make` writes into the tree, written afresh by its writer
+    (rift.views.committed.generate, the writers make runs), has the mode a
+    plain open() gives under this umask, not mkstemp's 0600."""
     probe = tmp_path / "probe"
     probe.write_text("")
     want = stat.S_IMODE(probe.stat().st_mode)
-    made = [ROOT / "lef" / "rift12t.lef", ROOT / "docs" / "template.md",
-            *sorted((ROOT / "docs" / "cells").glob("*.md")), *sorted((ROOT / "verilog").glob("*.v"))]
-    wrong = [f"{p.relative_to(ROOT)} {stat.S_IMODE(p.stat().st_mode):o}" for p in made
+    fresh = tmp_path / "fresh"
+    committed.generate(ROOT, fresh)
+    made = [p for p in fresh.rglob("*") if p.is_file()]
+    assert {p.relative_to(fresh).parts[0] for p in made} == {Path(v.path).parts[0] for v in committed.VIEWS}
+    wrong = [f"{p.relative_to(fresh)} {stat.S_IMODE(p.stat().st_mode):o}" for p in made
              if stat.S_IMODE(p.stat().st_mode) != want]
     assert wrong == [], f"mode {want:o} wanted: {wrong[:5]}"
 

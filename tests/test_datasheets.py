@@ -13,7 +13,6 @@ from rift.char.settings import corners
 from rift.checks.models import describe_set
 from rift.checks.pdk import tech_file
 from rift.report import compare, datasheet
-from rift.report.area import read_sizes
 from rift.report.liberty_read import Library, LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,18 +42,14 @@ def hand_libs():
 
 # ---------------------------------------------------------------- regenerated files
 
-def test_datasheets_match_committed(monkeypatch):
+def test_datasheets_match_committed(committed_views):
+    """docs/cells holds a datasheet per cell and nothing else, each as a
+    fresh generation writes it (rift.views.committed, which test_views.py
+    runs on damaged copies)."""
     need_our_liberty()
-    monkeypatch.chdir(ROOT)
-    libs = compare.our_libraries()
-    sizes = read_sizes(datasheet.OUR_LEF)
-    committed = sorted(p.name for p in DOCS.glob("*.md")) if DOCS.is_dir() else []
-    assert committed == sorted(f"{describe(n).full_name}.md" for n in SHORT_NAMES), \
-        "docs/cells holds a datasheet per cell and nothing else"
-    for name in SHORT_NAMES:
-        cell = describe(name)
-        text = datasheet.datasheet_text(cell, libs, sizes=sizes)
-        assert text == (DOCS / f"{cell.full_name}.md").read_text(), f"{cell.full_name}: stale datasheet"
+    stale = [line for path, line in committed_views.items() if path.startswith(f"{DOCS.relative_to(ROOT)}/")]
+    assert stale == [], "\n".join(stale) + "\n(run make and commit the datasheets)"
+    assert sorted(p.name for p in DOCS.glob("*.md")) == sorted(f"{describe(n).full_name}.md" for n in SHORT_NAMES)
 
 
 def test_compare_matches_committed(monkeypatch):

@@ -1,30 +1,106 @@
-"""Committed views regenerate identically from the rule table and cells."""
+"""Committed views equal a fresh generation from the rule table and cells
+(rift.views.committed), and a damaged committed view fails it, named."""
+import os
+import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import shared_case
+from damage import move_lef_pin
+from rift.views.committed import VIEWS
+
 ROOT = Path(__file__).resolve().parents[1]
+DATASHEETS = "docs/cells/"     # judged in test_datasheets.py
+DAMAGES = tomllib.loads((shared_case("c-views") / "damage.toml").read_text())["damage"]
 
 
-@pytest.mark.parametrize("module,committed", [
-    ("rift.views.lef", "lef/rift12t.lef"),
-    ("rift.views.template_doc", "docs/template.md"),
-])
-def test_file_view_regenerates_identically(tmp_path, module, committed):
-    out = tmp_path / Path(committed).name
-    subprocess.run([sys.executable, "-m", module, str(out)], cwd=ROOT, check=True, capture_output=True)
-    assert out.read_text() == (ROOT / committed).read_text(), f"{committed} is stale: run make"
+def committed_check(root):
+    """python3 -m rift.views.committed on a tree: (exit status, files named, stdout, stderr)."""
+    proc = subprocess.run([sys.executable, "-m", "rift.views.committed", "--root", str(root)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    named = {line.split(": ", 1)[0] for line in proc.stdout.splitlines()} if proc.returncode == 1 else set()
+    return proc.returncode, named, proc.stdout, proc.stderr
 
 
-def test_verilog_regenerates_identically(tmp_path):
-    subprocess.run([sys.executable, "-m", "rift.views.verilog", str(tmp_path)], cwd=ROOT, check=True,
-                   capture_output=True)
-    made = sorted(p.name for p in tmp_path.glob("*.v"))
-    assert made == sorted(p.name for p in (ROOT / "verilog").glob("*.v"))
-    for name in made:
-        assert (tmp_path / name).read_text() == (ROOT / "verilog" / name).read_text(), name
+def tree_copy(dst):
+    """The committed files as they stand in the work tree (git ls-files),
+    copied: nothing is regenerated first."""
+    proc = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True)
+    if proc.returncode != 0:
+        pytest.fail(f"git ls-files in {ROOT}: {proc.stderr.decode().strip()}")
+    for name in filter(None, proc.stdout.split(b"\0")):
+        rel = os.fsdecode(name)
+        if (ROOT / rel).is_file():      # a file deleted in the work tree stays missing
+            (dst / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / rel, dst / rel)
+    return dst
+
+
+def apply_damage(tree, damage):
+    """Damage the committed file in the copy as damage.toml says: `replace`
+    [old, new] (the first `old`), or every RECT of `pin` of `macro` moved
+    `dx_um` in x. A damage that finds nothing to change fails here."""
+    path = tree / damage["file"]
+    if not path.is_file():
+        pytest.fail(f"damage.toml: {damage['file']}: no such committed file")
+    before = path.read_text()
+    if "replace" in damage:
+        old, new = damage["replace"]
+        if old not in before:
+            pytest.fail(f"damage.toml: {damage['file']}: {old!r} not found")
+        path.write_text(before.replace(old, new, 1))
+    elif {"macro", "pin", "dx_um"} <= damage.keys():
+        try:
+            move_lef_pin(path, path, damage["macro"], damage["pin"], float(damage["dx_um"]))
+        except ValueError as err:
+            pytest.fail(f"damage.toml: {err}")
+    else:
+        pytest.fail(f"damage.toml: {damage['file']}: no damage of a known kind in {sorted(damage)}")
+    if path.read_text() == before:
+        pytest.fail(f"damage.toml: {damage['file']}: the damage changes nothing")
+
+
+# ---------------------------------------------------------------- committed against fresh
+
+def test_committed_views_regenerate_identically(committed_views):
+    stale = [line for path, line in committed_views.items() if not path.startswith(DATASHEETS)]
+    assert stale == [], "\n".join(stale) + "\n(run make and commit the views)"
+
+
+def test_unchanged_copy_passes(tmp_path):
+    """A copy of the tree is judged on its own files: unchanged, it passes."""
+    status, named, stdout, stderr = committed_check(tree_copy(tmp_path / "tree"))
+    assert (status, stderr) == (0, ""), stdout + stderr
+
+
+@pytest.mark.parametrize("damage", DAMAGES, ids=[d["file"] for d in DAMAGES])
+def test_damaged_committed_view_is_named(tmp_path, damage):
+    """shared/cases/c-views: each damage to a committed view, in a copy of the
+    tree that is not regenerated, fails the comparison naming that file alone."""
+    tree = tree_copy(tmp_path / "tree")
+    apply_damage(tree, damage)
+    status, named, stdout, stderr = committed_check(tree)
+    assert status == 1 and stderr == "", f"exit {status}: {damage['what']} not caught\n{stdout}{stderr}"
+    assert named == {damage["file"]}, stdout
+
+
+def test_comparison_covers_every_view_make_writes():
+    """Every file `make` writes outside build/ is a view the comparison
+    regenerates, by the same writer: a view added to the Makefile alone
+    would go uncompared."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    proc = subprocess.run(["make", "-n", "all"], cwd=ROOT, capture_output=True, text=True, env=env)
+    assert proc.returncode == 0, proc.stderr
+    written = {(m.group(1), os.path.normpath(m.group(2)))
+               for m in re.finditer(r"-m (rift\.\S+) (\S+)", proc.stdout)
+               if not Path(m.group(2)).is_relative_to("build")}
+    assert written, f"make -n all ran no rift writer:\n{proc.stdout}"
+    assert written == {(v.module, v.path) for v in VIEWS}
 
 
 @pytest.mark.parametrize("define", [[], ["-DUSE_POWER_PINS"]])

@@ -70,3 +70,13 @@ name = "characterization without PDK_ROOT"
 argv = ["rift.char.run", "--cells", "inv_1", "--out", "{tmp}/lib", "--work", "{tmp}/work"]
 unset = ["PDK_ROOT"]
 line = '^error: PDK_ROOT: PDK_ROOT not set'
+
+[[case]]
+name = "committed-view comparison of a folder that does not exist"
+argv = ["rift.views.committed", "--root", "{tmp}/nosuch"]
+line = '^error: \S*nosuch: no such folder$'
+
+[[case]]
+name = "committed-view comparison of a folder without the datasheets' Liberty"
+argv = ["rift.views.committed", "--root", "{tmp}"]
+line = '^error: \S*: docs/cells: the fresh generation failed \(rift.report.datasheet\): lib/\S*\.lib: Liberty file missing'
