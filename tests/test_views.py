@@ -16,7 +16,8 @@ from rift.views.committed import VIEWS
 
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEETS = "docs/cells/"     # judged in test_datasheets.py
-DAMAGES = tomllib.loads((shared_case("c-views") / "damage.toml").read_text())["damage"]
+DAMAGE_FILE = shared_case("c-views") / "damage.toml"
+DAMAGES = tomllib.loads(DAMAGE_FILE.read_text())["damage"]
 
 
 def committed_check(root):
@@ -47,22 +48,22 @@ def apply_damage(tree, damage):
     `dx_um` in x. A damage that finds nothing to change fails here."""
     path = tree / damage["file"]
     if not path.is_file():
-        pytest.fail(f"damage.toml: {damage['file']}: no such committed file")
+        pytest.fail(f"{DAMAGE_FILE}: {damage['file']}: no such committed file")
     before = path.read_text()
     if "replace" in damage:
         old, new = damage["replace"]
         if old not in before:
-            pytest.fail(f"damage.toml: {damage['file']}: {old!r} not found")
+            pytest.fail(f"{DAMAGE_FILE}: {damage['file']}: {old!r} not found")
         path.write_text(before.replace(old, new, 1))
     elif {"macro", "pin", "dx_um"} <= damage.keys():
         try:
             move_lef_pin(path, path, damage["macro"], damage["pin"], float(damage["dx_um"]))
         except ValueError as err:
-            pytest.fail(f"damage.toml: {err}")
+            pytest.fail(f"{DAMAGE_FILE}: {str(err).replace(str(path), damage['file'])}")
     else:
-        pytest.fail(f"damage.toml: {damage['file']}: no damage of a known kind in {sorted(damage)}")
+        pytest.fail(f"{DAMAGE_FILE}: {damage['file']}: no damage of a known kind in {sorted(damage)}")
     if path.read_text() == before:
-        pytest.fail(f"damage.toml: {damage['file']}: the damage changes nothing")
+        pytest.fail(f"{DAMAGE_FILE}: {damage['file']}: the damage changes nothing")
 
 
 # ---------------------------------------------------------------- committed against fresh
