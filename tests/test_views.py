@@ -15,7 +15,8 @@ from damage import move_lef_pin
 from rift.views.committed import VIEWS
 
 ROOT = Path(__file__).resolve().parents[1]
-DATASHEETS = "docs/cells/"     # judged in test_datasheets.py
+# judged in test_datasheets.py
+DATASHEETS = next(v.path for v in VIEWS if v.module == "rift.report.datasheet") + "/"
 DAMAGE_FILE = shared_case("c-views") / "damage.toml"
 DAMAGES = tomllib.loads(DAMAGE_FILE.read_text())["damage"]
 
