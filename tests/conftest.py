@@ -99,6 +99,14 @@ def batch(tmp_path_factory):
         if error is not None:
             raise error
         return result
+
+    def cached(stage, key):
+        """The key's result if its stage already ran in this session and it
+        succeeded, else None: a later test reuses it without running the
+        whole stage when it runs alone."""
+        result, error = done.get(stage, {}).get(key, (None, None))
+        return None if error is not None else result
+    get.cached = cached
     return get
 
 

@@ -18,7 +18,9 @@ simulation.
 (d) one delay per cell with timing arcs, re-simulated on the cell's
     parasitic extraction with a deck written here (PULSE sources, a fixed
     2 ps step, .meas in the netlist; nothing from rift.char), agrees with
-    the table entry within 10 %;
+    the table entry within 10 %; the filed known answers (c-gates
+    [spot_arc]: dff_1's entry at tt written as 1.09 and 0.91 of its
+    simulation passes, as 1.11 and 0.89 fails) hold that limit where it is;
 (e) that delay halved fails (d) for every cell and corner, and (a)(ii) and
     (a)(i) when the cell is sampled; a number of a cell outside the sample
     edited fails (a)(i); with its record rewritten to match, only the
@@ -43,11 +45,12 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import commit_number, progress, run_live
+from conftest import commit_number, progress, run_live, shared_case
 from fault_log import caught as record
 
 from rift.cells import SHORT_NAMES, describe
@@ -465,6 +468,51 @@ def scaled(text: str, short: str, factor: float, transition=False) -> str:
 def halved(text: str, short: str) -> str:
     """The text with the spot-checked entry of one cell halved."""
     return scaled(text, short, 0.5)
+
+
+# ---------------------------------------------------------------- (d) at its limit
+
+def spot_arc_cases():
+    """The filed known answers for (d): c-gates' [spot_arc] section and its file."""
+    path = shared_case("c-gates") / "cases.toml"
+    return tomllib.loads(path.read_text())["spot_arc"], path
+
+
+def test_spot_arc_limit(parasitics, batch, tmp_path):
+    """(d) sits at 10 %: the spot entry of the filed cell and corner, written
+    into a copy of the Liberty text as each filed multiple of its independent
+    simulation and read back as the spot check reads it, passes or fails as
+    filed (1.09 and 0.91 pass, 1.11 and 0.89 fail), so a loosened or
+    tightened AGREE fails here. The simulation is the one test_spot_check
+    made for that cell and corner in this session, or one run here."""
+    case, path = spot_arc_cases()
+    short = describe(case["cell"]).name
+    corner = {v: k for k, v in LIB_CORNER.items()}[case["corner"]]
+    text = committed(corner).read_text()
+    slew, load, value = arc(text, case["cell"], *spot_place(short))
+    where = re.fullmatch(r"(\w+), related (\w+), rising_edge, (\w+), input slew ([\d.]+) ns, load ([\d.]+) pF",
+                         case["entry"])
+    assert where, f"{path}: [spot_arc] entry {case['entry']!r} not understood"
+    assert (where[1], where[2], where[3], float(where[4]), float(where[5])) == \
+        (*spot_place(short)[:2], spot_place(short)[3], slew, load), \
+        f"{path}: the filed entry is not the one the spot check reads ({slew} ns, {load} pF)"
+    found = batch.cached("spot", (short, corner))
+    simulated = found[1] if found else spot_check(text, short, corner, parasitics, tmp_path)[1]
+    print(f"{case['cell']} {corner}: simulated {simulated:.4g} ns "
+          f"({'reused from test_spot_check' if found else 'simulated here'}), filed independent simulation "
+          f"{case['independent_simulation_ns']} ns, table {value} ns")
+    wrong = []
+    for one in case["cases"]:
+        m = re.fullmatch(r"\s*([\d.]+)\s*x\s*simulated\s*", one["table_ns"])
+        assert m and one["expect"] in ("pass", "fail"), f"{path}: [spot_arc] case {one} not understood"
+        want = float(m[1]) * simulated
+        got = spot_value(scaled(text, short, want / value), short)
+        # the entry is written with four figures: it stays on its side of the limit
+        assert got == pytest.approx(want, rel=1e-3), (one, got, want)
+        if agrees(got, simulated) != (one["expect"] == "pass"):
+            wrong.append(f"table {one['table_ns']} = {got} ns against {simulated:.4g} ns: "
+                         f"{'passes' if agrees(got, simulated) else 'fails'}, filed {one['expect']}")
+    assert not wrong, f"{path}: the spot arc's limit is not 10 %:\n" + "\n".join(wrong)
 
 
 def forged(text: str, short: str) -> str:
@@ -1184,15 +1232,40 @@ def ac_output_capacitance(netlist: Path, short: str, corner: str, workdir: Path)
     return {o: sum(v) / len(v) for o, v in found.items()}
 
 
+def outcap_agrees(value, cap):
+    return abs(value - cap) <= OUTCAP_AGREE * cap
+
+
+def with_output_capacitance(text: str, full: str, pin: str, value: float) -> str:
+    """The text with one output's rift_output_capacitance set to `value` pF."""
+    cell_at = text.index(f'cell ("{full}")')
+    pin_at = text.index(f'pin ("{pin}")', cell_at)
+    m = re.compile(r"rift_output_capacitance : ([-+0-9.eE]+);").search(text, pin_at)
+    return text[:m.start(1)] + f"{value:.6g}" + text[m.end(1):]
+
+
+LIMIT_CASES = ROOT / "tests" / "cases" / "limits" / "cases.toml"
+
+
 @pytest.mark.parametrize("short", OUTCAP_CELLS)
 def test_output_capacitance_agrees_with_ac(parasitics, tmp_path, short):
     """The Liberty's rift_output_capacitance (a transient sine, rift.char)
-    agrees with ngspice's AC analysis of the same netlist; doubled, it does not."""
+    agrees with ngspice's AC analysis of the same netlist; doubled, it does
+    not; and written into a copy as the known multiples of the AC figure
+    (tests/cases/limits, [output_capacitance]: 1.09 and 0.91 pass, 1.11 and
+    0.89 fail), it is judged at 10 %."""
     text = committed("tt").read_text()
     full = describe(short).full_name
     ac = ac_output_capacitance(parasitics(short), short, "tt", tmp_path)
+    cases = tomllib.loads(LIMIT_CASES.read_text())["output_capacitance"]["cases"]
     for out, cap in ac.items():
         value = liberty_output_capacitance(text, full, out)
         progress(f"[outcap] {full} {out} tt: Liberty {value * 1000:.3f} fF, AC {cap * 1000:.3f} fF")
-        assert abs(value - cap) <= OUTCAP_AGREE * cap, f"{full} {out}: Liberty {value} pF, AC {cap:.4g} pF"
-        assert abs(2 * value - cap) > OUTCAP_AGREE * cap, "a doubled value would pass"
+        assert outcap_agrees(value, cap), f"{full} {out}: Liberty {value} pF, AC {cap:.4g} pF"
+        assert not outcap_agrees(2 * value, cap), "a doubled value would pass"
+        for case in cases:
+            written = liberty_output_capacitance(
+                with_output_capacitance(text, full, out, case["liberty_over_ac"] * cap), full, out)
+            assert outcap_agrees(written, cap) == (case["expect"] == "pass"), \
+                f"{LIMIT_CASES}: {full} {out}: {case['liberty_over_ac']} x AC ({written} pF against " \
+                f"{cap:.4g} pF) should {case['expect']}"

@@ -26,6 +26,7 @@ from pathlib import Path
 import pytest
 
 from conftest import commit_number, progress
+from test_liberty import agrees   # (b) is judged as our spot arcs are, at their limit
 
 from rift.char import crosscheck, kit
 from rift.char.measure import evaluate
@@ -43,7 +44,6 @@ BENCH = ROOT / compare.BENCH_DIR
 CROSS = ROOT / compare.CROSS_DIR
 CORNER_NAMES = list(corners())
 KEY = {name: name.split("_")[0] for name in CORNER_NAMES}
-AGREE = 0.10
 STEP_PS = 2
 SLEW_I, LOAD_I = 1, 1
 
@@ -293,7 +293,7 @@ def test_kit_spot_arc(kit_parasitics, simulated_spots, batch, name, corner):
         return spot_check(committed(key[1]).read_text(), key[0], key[1], kit_parasitics, workdir, simulated_spots)
     value, simulated = batch("kit_spot", SPOTS, run, (name, corner))
     print(f"{name} {corner}: table {value:.4g} ns, independent simulation {simulated:.4g} ns")
-    assert abs(value - simulated) <= AGREE * simulated, f"{name} {corner}: table {value}, simulated {simulated}"
+    assert agrees(value, simulated), f"{name} {corner}: table {value}, simulated {simulated}"
 
 
 def test_halved_kit_delay_fails_the_spot_check(kit_parasitics, simulated_spots, tmp_path):
@@ -307,7 +307,7 @@ def test_halved_kit_delay_fails_the_spot_check(kit_parasitics, simulated_spots, 
     damaged = text.replace(block, damaged_block)
     got, simulated = spot_check(damaged, name, corner, kit_parasitics, tmp_path, simulated_spots)
     assert got == pytest.approx(value / 2, rel=1e-3)
-    assert abs(got - simulated) > AGREE * simulated, "a halved same-bench delay passed the spot check"
+    assert not agrees(got, simulated), "a halved same-bench delay passed the spot check"
 
 
 # ---------------------------------------------------------------- (c) the report reads the right files
@@ -472,7 +472,7 @@ def test_cross_check_spot_arc(tmp_path, monkeypatch, built):
         simulated = test_liberty.simulate(netlist, "dff_1", KEY[corner], slew, load, tmp_path / corner,
                                           test_liberty.ramp_per_slew(text))
         print(f"dff_1 {corner} combined: table {value:.4g} ns, independent simulation {simulated:.4g} ns")
-        assert abs(value - simulated) <= AGREE * simulated, (corner, value, simulated)
+        assert agrees(value, simulated), (corner, value, simulated)
         # and it is not the standard-model figure
         standard = test_liberty.arc(test_liberty.committed(KEY[corner]).read_text(), full, "Q", "CLK",
                                     "rising_edge", "cell_rise")[2]
