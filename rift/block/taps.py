@@ -55,6 +55,13 @@ class Placed:
     orient: str
 
 
+def reaches(tap: int, span) -> bool:
+    """Whether a tap at x `tap` reaches the whole stretch `span` (a, b) of
+    diffusion: both ends within REACH of it, an end exactly REACH away included."""
+    a, b = span
+    return b - REACH <= tap <= a + REACH
+
+
 def _subtract(span, covers):
     """Parts of span (a, b) outside every (c, d) in covers."""
     parts = [span]
@@ -131,14 +138,14 @@ def plan_row(row: Row, comps, units: int):
     # free site is diffusion to cover, so empty stretches get taps at the
     # pitch a full row would need.
     needs += [(to_nm(row.x + i * step, units), to_nm(row.x + (i + 1) * step, units)) for i in free]
-    open_needs = [(a, b) for a, b in needs if not any(b - REACH <= t <= a + REACH for t in taps)]
+    open_needs = [span for span in needs if not any(reaches(t, span) for t in taps)]
     chosen = []
     # Stabbing windows [b - REACH, a + REACH]: take them by right end and put
     # each tap as far right as its window allows, so it covers the most after it.
     for a, b in sorted(open_needs, key=lambda s: s[0]):
-        if any(b - REACH <= t <= a + REACH for t in taps):
+        if any(reaches(t, (a, b)) for t in taps):
             continue
-        fits = [i for i in free if b - REACH <= centre[i] <= a + REACH and i not in chosen]
+        fits = [i for i in free if reaches(centre[i], (a, b)) and i not in chosen]
         if not fits:
             raise TapError(f"row {row.name}: no free site for a tap within {REACH / 1000:g} um of "
                            f"diffusion at x {a / 1000:.3f}..{b / 1000:.3f} um; lower the placement density")

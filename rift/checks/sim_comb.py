@@ -37,7 +37,8 @@ from rift.char.kinds import classify
 from rift.checks.lvs import subckt_ports
 from rift.checks.models import DEFAULT_SET, MODEL_SETS, model_lines
 from rift.checks.pdk import CheckError, require_file, run
-from rift.checks.sim_flops import CORNERS, PS_PER_NS, TRAN_MAX_STEP_PS, TRAN_STEP_PS, level, net, pwl
+from rift.checks.sim_flops import (CORNERS, PS_PER_NS, TRAN_MAX_STEP_PS, TRAN_STEP_PS, held_extreme, level,
+                                   net, pwl, reads_as)
 from rift.checks.sim_support import MARK, PortMismatch, instance, ngspice, run_model_check, sim_netlist
 from rift.views.verilog import POWER_SUPPLY, module_text
 
@@ -290,17 +291,17 @@ def check_comb(netlist, cell, corner: str = "tt", workdir="build/sim_comb", step
             v = volts.get(f"s{k}_{pin.lower()}")
             if v is None:
                 raise CheckError(f"{workdir / (cell.name + '.log')}: no value of {pin} at sample {k}")
-            got, want = level(v, corner_.vdd), expected[k][pin]
-            if got != want:
+            want = expected[k][pin]
+            if not reads_as(v, corner_.vdd, want):
                 result.mismatches.append((k, f"{cell.full_name} {corner}: {pin} {walk.where(k)}: "
-                                             f"circuit {got} ({v:.3f} V), model {want}"))
+                                             f"circuit {level(v, corner_.vdd)} ({v:.3f} V), model {want}"))
     for k, pin in spans:
         low, high = (volts.get(f"h{k}_{pin.lower()}_{m}") for m in ("min", "max"))
         if low is None or high is None:
             raise CheckError(f"{workdir / (cell.name + '.log')}: no min/max of {pin} before sample {k}")
         want = expected[k][pin]
-        worst = low if want == "1" else high
-        if level(worst, corner_.vdd) != want:
+        worst = held_extreme(low, high, want)
+        if not reads_as(worst, corner_.vdd, want):
             result.glitches.append(f"{cell.full_name} {corner}: {pin} glitch {walk.where(k)}: reached "
                                    f"{worst:.3f} V while the model holds {want}")
     return result

@@ -331,6 +331,19 @@ def level(volts: float, vdd: float) -> str:
     return "mid"
 
 
+def reads_as(volts: float, vdd: float, model: str) -> bool:
+    """Whether a sampled output reads as the model's value ('0' or '1'):
+    the one judgment of a sample, here and in rift.checks.sim_comb."""
+    return level(volts, vdd) == model
+
+
+def held_extreme(low: float, high: float, model: str) -> float:
+    """Of an output's lowest and highest voltage over a stretch where the
+    model holds it, the one a glitch shows in (the far side from the model's
+    value); it must read as that value like a sample."""
+    return low if model == "1" else high
+
+
 # ---------------------------------------------------------------- check
 
 @dataclass
@@ -397,16 +410,16 @@ def check_flop(netlist, name: str, corner: str = "tt", workdir="build/sim_flops"
             v = volts.get(f"s{i}_{pin.lower()}")
             if v is None:
                 raise CheckError(f"{workdir / (short + '.log')}: no value of {pin} at sample {i}")
-            got, want = level(v, corner_.vdd), expected[i][pin]
-            if got != want:
+            want = expected[i][pin]
+            if not reads_as(v, corner_.vdd, want):
                 result.mismatches.append((i, f"{cell} {corner}: {pin} at {stim.where(t)}: "
-                                             f"circuit {got} ({v:.3f} V), model {want}"))
+                                             f"circuit {level(v, corner_.vdd)} ({v:.3f} V), model {want}"))
     for i, pin, want in spans:
         low, high = (volts.get(f"h{i}_{pin.lower()}_{k}") for k in ("min", "max"))
         if low is None or high is None:
             raise CheckError(f"{workdir / (short + '.log')}: no min/max of {pin} after sample {i}")
-        worst = low if want == "1" else high
-        if level(worst, corner_.vdd) != want:
+        worst = held_extreme(low, high, want)
+        if not reads_as(worst, corner_.vdd, want):
             t0, t1 = stim.samples[i], stim.samples[i + 1]
             result.glitches.append(f"{cell} {corner}: {pin} glitch between {stim.where(t0)} and "
                                    f"t={t1 / PS_PER_NS:.3f} ns: reached {worst:.3f} V while the model holds {want}")

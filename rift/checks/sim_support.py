@@ -108,6 +108,38 @@ class SimResult:
         return f"{self.cell}: {'pass' if self.passed else 'FAIL'}  {self.message}  [pass: {self.figure}]"
 
 
+# ---------------------------------------------------------------- the limits
+# Each check's pass figure, judged here and nowhere else, so a test can hold
+# each limit to known answers just inside and just past it.
+
+def tie_holds(hi: float, lo: float) -> bool:
+    return hi >= TIE_HI_MIN and lo <= TIE_LO_MAX
+
+
+def tap_shorts(drop: float) -> bool:
+    return abs(drop) < TAP_MAX_DROP_V
+
+
+def fill_leak_ok(current: float) -> bool:
+    return abs(current) < FILL_MAX_LEAK_A
+
+
+def decap_enough(cap: float, estimate: float) -> bool:
+    return cap >= DECAP_MIN_FRACTION * estimate
+
+
+def decap_leak_ok(current: float) -> bool:
+    return abs(current) < DECAP_MAX_LEAK_A
+
+
+def diode_blocks(reverse: float) -> bool:
+    return abs(reverse) < DIODE_MAX_REVERSE_A
+
+
+def diode_conducts(forward: float) -> bool:
+    return forward > DIODE_MIN_FORWARD_A
+
+
 # ---------------------------------------------------------------- netlist
 
 def subckt_body(netlist: Path, cell: str) -> list[str]:
@@ -275,7 +307,7 @@ def check_tie(netlist, cell: str, workdir, models: str = DEFAULT_SET) -> SimResu
                 tran, models)
     got = ngspice(text, f"{cell}.powerup", workdir)
     states["powerup"] = (got["hi"], got["lo"])
-    bad = [tag for tag, (hi, lo) in states.items() if not (hi >= TIE_HI_MIN and lo <= TIE_LO_MAX)]
+    bad = [tag for tag, (hi, lo) in states.items() if not tie_holds(hi, lo)]
     values = {f"{tag}_{io}": v for tag, pair in states.items() for io, v in zip(("hi", "lo"), pair)}
     message = "; ".join(f"{tag} HI={hi:.4f} V LO={lo:.4f} V" for tag, (hi, lo) in states.items())
     if bad:
@@ -312,7 +344,7 @@ def check_tap(netlist, cell: str, workdir, models: str = DEFAULT_SET) -> SimResu
     shorts = tap_resistors(sim, cell)
     missing = [f"{a}-{b}" for a, b in (("VPWR", "VPB"), ("VGND", "VNB")) if (a, b) not in shorts]
     drops = {"dV(VPB-VPWR)": got["dpb"], "dV(VNB-VGND)": got["dnb"]}
-    high = [k for k, v in drops.items() if not abs(v) < TAP_MAX_DROP_V]
+    high = [k for k, v in drops.items() if not tap_shorts(v)]
     message = " ".join(f"{k}={fmt(v, 'V')}" for k, v in drops.items())
     if missing:
         message += f"; no resistor {', '.join(missing)}"
@@ -333,7 +365,7 @@ def check_fill(netlist, cell: str, workdir, models: str = DEFAULT_SET) -> SimRes
     got = ngspice(deck(f"{cell} leakage", sim, [dut, f"Vdd vpwr 0 {SUPPLY_V}"], control, models),
                   f"{cell}.dc", workdir)
     found = subckt_body(sim, cell)
-    leak_ok = abs(got["ileak"]) < FILL_MAX_LEAK_A
+    leak_ok = fill_leak_ok(got["ileak"])
     message = f"I(VPWR)={fmt(got['ileak'], 'A')} elements={len(found)}"
     if found:
         message += f" (first: {found[0]})"
@@ -380,7 +412,7 @@ def check_decap(netlist, cell: str, workdir, schematic=None, models: str = DEFAU
     oxide = read_showmod(workdir / f"{cell}.ac.log", len(fets))
     estimate = sum(w * l * 1e-12 * epsr * EPS0 / tox for (_, w, l), (tox, epsr) in zip(fets, oxide))
     cap, leak = got["cap"], got["ileak"]
-    passed = cap >= DECAP_MIN_FRACTION * estimate and abs(leak) < DECAP_MAX_LEAK_A
+    passed = decap_enough(cap, estimate) and decap_leak_ok(leak)
     cox = " ".join(f"{m.split('__')[1][:4]} toxe={t * 1e9:.4g} nm Cox={e * EPS0 / t * 1e3:.3f} fF/um^2"
                    for (m, _, _), (t, e) in zip(fets, oxide))
     message = (f"C={cap * 1e15:.2f} fF of W*L*Cox={estimate * 1e15:.2f} fF ({cap / estimate:.1%}); "
@@ -420,7 +452,7 @@ def check_diode(netlist, cell: str, workdir, models: str = DEFAULT_SET) -> SimRe
     body = [dut, f"Vdd vpwr 0 {SUPPLY_V}", f"Vd diode 0 {DIODE_REVERSE_V}"]
     got = ngspice(deck(f"{cell} diode", sim, body, control, models), f"{cell}.dc", workdir)
     irev, ifwd = got["irev"], got["ifwd"]
-    passed = abs(irev) < DIODE_MAX_REVERSE_A and ifwd > DIODE_MIN_FORWARD_A
+    passed = diode_blocks(irev) and diode_conducts(ifwd)
     geometry = [line for line in subckt_body(sim, cell) if "diode" in line]
     message = f"reverse I={fmt(irev, 'A')} forward I={fmt(ifwd, 'A')}"
     if geometry:
