@@ -56,6 +56,9 @@ def test_verdicts():
         "met: 0.75 x vs 0.80 x target"
     assert area.verdict("sites", Fraction(11), Fraction(11)) == "met: 11 sites vs 11 sites target"
     assert area.verdict("sites", Fraction(12), Fraction(11)).startswith("missed: 12 sites")
+    # a ratio exactly at its target is met, one millionth over is not
+    assert area.verdict("per_bit", Fraction(80, 100), Fraction(80, 100)).startswith("met: ")
+    assert area.verdict("per_bit", Fraction(80, 100) + Fraction(1, 10 ** 6), Fraction(80, 100)).startswith("missed: ")
 
 
 def test_target_wording_states_its_limit():

@@ -82,13 +82,26 @@ def test_function_compare_catches_a_wrong_gate(kit_lib):
     assert mismatches({"X": nand["Y"]}, kit_functions(kit_lib, "nand2_1"), ["A", "B"])
 
 
+def fits_kit_area(ours, kit) -> bool:
+    """Whether our area (um^2) is within AREA_LIMIT of the kit cell's."""
+    return ours <= AREA_LIMIT * kit
+
+
 @pytest.mark.parametrize("name", GATES)
 def test_area_within_limit_of_kit(name):
     kit = read_sizes(kit_lef_path())
     kw, kh = kit[f"{KIT}__{NEAREST_KIT[name]}"]
     cell = describe(name)
     ours = Fraction(cell.sites * TEMPLATE["site_width"] * row_height(), 10 ** 6)
-    assert ours <= AREA_LIMIT * kw * kh, f"{name}: {float(ours):.2f} um2 vs kit {float(kw * kh):.2f} um2"
+    assert fits_kit_area(ours, kw * kh), f"{name}: {float(ours):.2f} um2 vs kit {float(kw * kh):.2f} um2"
+
+
+def test_area_limit_is_one_and_a_half():
+    """Known answers at the limit (README: 1.5 x the kit's area): against a
+    10 um^2 kit cell, 15 um^2 fits and one nm^2 more does not."""
+    nm2 = Fraction(1, 10 ** 6)
+    assert fits_kit_area(Fraction(15), Fraction(10)) and fits_kit_area(15 - nm2, Fraction(10))
+    assert not fits_kit_area(15 + nm2, Fraction(10))
 
 
 # --- the drawer's additions the gates rely on ----------------------------

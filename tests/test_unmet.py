@@ -237,3 +237,23 @@ def test_ci_runs_the_readme_check_command():
     recipe = re.search(r"(?ms)^check:.*?(?=^\S|\Z)", (ROOT / "Makefile").read_text()).group(0)
     assert "-m pytest" in recipe and "-m rift.report.unmet" in recipe
     assert recipe.index("-m pytest") < recipe.index("-m rift.report.unmet")
+
+
+@pytest.mark.parametrize("old, new, met", [
+    # cellA's delay at ss against `<= 100` ps: exactly the bound is met
+    ("| delay (ps) | 90.0 | 95.5 | 99.9 |", "| delay (ps) | 90.0 | 95.5 | 100 |", True),
+    ("| delay (ps) | 90.0 | 95.5 | 99.9 |", "| delay (ps) | 90.0 | 95.5 | 99.999999 |", True),
+    ("| delay (ps) | 90.0 | 95.5 | 99.9 |", "| delay (ps) | 90.0 | 95.5 | 100.000001 |", False),
+    # cellA's drive against `>= 2` mA
+    ("| cellA | 2.5 | 3 |", "| cellA | 2 | 3 |", True),
+    ("| cellA | 2.5 | 3 |", "| cellA | 2.000001 | 3 |", True),
+    ("| cellA | 2.5 | 3 |", "| cellA | 1.999999 | 3 |", False),
+])
+def test_a_figure_at_its_bound_is_met(tmp_path, old, new, met):
+    """A target's bound is inclusive in both directions (`<=` and `>=`):
+    a figure exactly at it is met, one millionth past it is a row."""
+    case = case_with(tmp_path, old, new)
+    _, missed = unmet.evaluate(tomllib.loads((case / "targets.toml").read_text()), case)
+    assert (missed == []) == met, [(f.name(), shown) for f, shown in missed]
+    if not met:
+        assert [f.cell for f, _ in missed] == ["cellA"]
