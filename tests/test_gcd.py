@@ -8,8 +8,9 @@
     merged GDS, netgen LVS matching, the rail-fold proof holding; and the
     figures agree with the committed reports/blocks/gcd.json (from which
     reports/blocks.md is rendered) within TOLERANCE, so the report cannot
-    drift from what the flow does today. A copy of the data with one figure
-    moved past its tolerance fails that comparison.
+    drift from what the flow does today. Each figure of a copy of the data,
+    moved either way exactly to its tolerance, passes that comparison, and
+    just past it fails.
 (b) The committed data was measured on today's sources (hashes), holds both
     platforms, and the rift12t run's sign-off is clean.
 (c) The platform's adder map (block/orfs/rift12t/cells_adders.v) maps a
@@ -21,7 +22,6 @@
 The flow takes minutes (the figure is in the README); it runs here, not only
 in `make gcd`, because the issue asks CI to route and sign off a real design.
 """
-import copy
 import json
 import re
 import shutil
@@ -32,6 +32,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import SUMMARY_LINES
+from drift_edges import drift_edges
 from rift.report.drift import drift as figure_drift
 from rift.block import clusters, gcd
 from rift.cells import SHORT_NAMES, describe
@@ -121,15 +122,17 @@ def test_gcd_figures_match_the_report(run):
     assert not problems, "\n".join(problems) + "\n(run make gcd GCD_PLATFORMS=rift12t and commit)"
 
 
-def test_drift_check_fails_on_a_moved_figure():
+@pytest.mark.parametrize("direction", (1, -1), ids=("up", "down"))
+@pytest.mark.parametrize("figure", list(TOLERANCE))
+def test_drift_check_at_each_tolerance(figure, direction):
+    """Every figure of TOLERANCE, moved either way: exactly at its bound it
+    passes, just past it (drift_edges) it fails, naming only that figure."""
     stored = committed()["runs"]["rift12t"]
-    assert drift(stored, stored) == []
-    moved = copy.deepcopy(stored)
-    moved["cell_area"] *= 1.03
-    moved["setup_slack"] -= 0.06
-    problems = drift(moved, stored)
+    inside, past = drift_edges(stored, figure, TOLERANCE[figure], direction)
+    assert drift(inside, stored) == [], f"{figure} at its bound {TOLERANCE[figure]}: {inside[figure]}"
+    problems = drift(past, stored)
     print("\n".join(problems))
-    assert [p.split(":")[0] for p in problems] == ["cell_area", "setup_slack"]
+    assert [p.split(":")[0] for p in problems] == [figure], f"{figure} past {TOLERANCE[figure]}: {past[figure]}"
 
 
 # ---------------------------------------------------------------- (b) the data

@@ -9,8 +9,8 @@ does. Then:
 (a) the clustering: banks used, every flop bit kept, and the figures within
     TOLERANCE of the committed reports/blocks/rift_lanes.json, from which
     reports/blocks.md is rendered, so the report cannot drift from what the
-    flow does today; a copy of the data with figures moved past their
-    tolerance fails;
+    flow does today; each figure of a copy of the data, moved either way
+    exactly to its tolerance, passes, and just past it fails;
 (b) our block sign-off on the routed result: Magic drc(full) and the kit
     KLayout deck clean on the merged GDS, netgen LVS matching, the
     rail-fold proof holding;
@@ -27,7 +27,6 @@ About 3 minutes on 2 cores. OpenROAD-flow-scripts is part of the toolchain:
 a missing $FLOW_HOME fails the run, it is not skipped. The grid tap policy
 (tapcell) is exercised by tests/test_gcd.py.
 """
-import copy
 import json
 import re
 import time
@@ -37,6 +36,7 @@ from pathlib import Path
 import pytest
 
 from conftest import SUMMARY_LINES
+from drift_edges import drift_edges
 from rift.report.drift import drift as figure_drift
 from rift.block import clusters, taps
 from rift.rules.table import TEMPLATE
@@ -126,16 +126,18 @@ def test_figures_match_the_report(run):
     assert not problems, "\n".join(problems) + "\n(run make clusters and commit)"
 
 
-def test_drift_check_fails_on_moved_figures():
+@pytest.mark.parametrize("direction", (1, -1), ids=("up", "down"))
+@pytest.mark.parametrize("figure", list(TOLERANCE))
+def test_drift_check_at_each_tolerance(figure, direction):
+    """Every figure of TOLERANCE, moved either way: exactly at its bound it
+    passes, just past it (drift_edges: a count one past, the banks one bank
+    more or fewer) it fails, naming only that figure."""
     stored = committed()
-    assert drift(stored, stored) == []
-    moved = copy.deepcopy(stored)
-    moved["clock_power"] *= 1.04
-    moved["banks"] = {**stored["banks"], "2": stored["banks"].get("2", 0) + 2}
-    moved["cts_buffers"] += 3
-    problems = drift(moved, stored)
+    inside, past = drift_edges(stored, figure, TOLERANCE[figure], direction)
+    assert drift(inside, stored) == [], f"{figure} at its bound {TOLERANCE[figure]}: {inside[figure]}"
+    problems = drift(past, stored)
     print("\n".join(problems))
-    assert [p.split(":")[0] for p in problems] == ["banks", "cts_buffers", "clock_power"]
+    assert [p.split(":")[0] for p in problems] == [figure], f"{figure} past {TOLERANCE[figure]}: {past[figure]}"
 
 
 # ---------------------------------------------------------------- (b) sign-off
