@@ -9,7 +9,7 @@ import re
 
 # The damages of the fault suite, in the order of the report.
 DAMAGES = {
-    "spacing": "a spacing cut 0.01 um below its rule in a flop",
+    "spacing": "a spacing cut one grid step (0.005 um) below its rule in a flop, exactly at it passing",
     "contact": "the only contact of a node removed",
     "swap": "two inputs of an asymmetric cell swapped",
     "inner": "an inner node cut (the master latch output)",

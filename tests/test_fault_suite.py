@@ -25,11 +25,13 @@ from rift.checks.magic_drc import magic_drc
 from rift.checks.pex import extract_parasitic
 from rift.checks.sim_flops import check_flop
 from rift.layout.geometry import build
-from rift.rules.table import LAYERS, TECH
+from rift.rules.table import LAYERS, MANUFACTURING_GRID, TECH
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = ROOT / "schematics"
-CUT = 10        # nm: how far below its rule the spacing is cut
+# nm: how far below its rule the spacing is cut: one step of the grid every
+# shape is drawn on, the least violation there is
+CUT = MANUFACTURING_GRID
 
 
 def gds_of(built):
@@ -48,56 +50,73 @@ def lvs_reasons(gds_or_mag, name, tmp_path):
 
 # ---------------------------------------------------------------- spacing
 
-def cut_poly_spacing(src, dst, name):
-    """Widen one poly shape of `name` toward its nearest neighbour until the
-    two are CUT closer than poly.2: the closest pair, the first in (x, y)
-    order among equals (in a cell drawn at poly.2 that is a pair at exactly
-    poly.2, widened by CUT). Returns the box of the added sliver in um."""
+def cut_poly_spacing(src, dst, name, cut=CUT):
+    """Widen one poly shape of `name` toward a neighbour until the two are
+    `cut` closer than poly.2 (0: exactly poly.2 apart). The pair is the
+    closest (the first in (x, y) order among equals) that can be brought to
+    exactly poly.2 with nothing else then closer than poly.2, measured
+    square (corners as near as edges, stricter than either deck), so the
+    cut makes one violation, of this pair. Returns the box of the added
+    sliver in um."""
     layout = kdb.Layout()
     layout.read(str(src))
     cell = layout.cell(name)
     poly = layout.layer(*LAYERS["poly"])
     region = kdb.Region(cell.shapes(poly)).merged()
+    rule = TECH["poly.2"]
 
     def gap(p):
         """The distance across a pair of parallel edges."""
         return max(abs(p.second.bbox().left - p.first.bbox().left),
                    abs(p.second.bbox().bottom - p.first.bbox().bottom))
-    pairs = sorted(region.space_check(2 * TECH["poly.2"]).each(),
-                   key=lambda p: (gap(p), p.first.bbox().left, p.first.bbox().bottom))
-    assert pairs, f"{name}: no poly pair within 2 x poly.2 to damage"
-    first = pairs[0]
-    e1, e2 = first.first, first.second
-    # how far the first edge moves: to CUT inside poly.2 of the second
-    grow = gap(first) - TECH["poly.2"] + CUT
-    box = e1.bbox() + e2.bbox()
-    # a sliver `grow` wide against the first edge, inside the gap
-    if e1.bbox().width() == 0:      # vertical edges: the gap is horizontal
-        x = e1.bbox().left
-        toward = 1 if e2.bbox().left > x else -1
-        y1, y2 = max(e1.bbox().bottom, e2.bbox().bottom), min(e1.bbox().top, e2.bbox().top)
-        sliver = kdb.Box(min(x, x + toward * grow), y1, max(x, x + toward * grow), y2)
-    else:
+
+    def sliver_for(pair, grow):
+        """A box `grow` wide against the pair's first edge, inside the gap."""
+        e1, e2 = pair.first, pair.second
+        if e1.bbox().width() == 0:      # vertical edges: the gap is horizontal
+            x = e1.bbox().left
+            toward = 1 if e2.bbox().left > x else -1
+            y1, y2 = max(e1.bbox().bottom, e2.bbox().bottom), min(e1.bbox().top, e2.bbox().top)
+            return kdb.Box(min(x, x + toward * grow), y1, max(x, x + toward * grow), y2)
         y = e1.bbox().bottom
         toward = 1 if e2.bbox().bottom > y else -1
         x1, x2 = max(e1.bbox().left, e2.bbox().left), min(e1.bbox().right, e2.bbox().right)
-        sliver = kdb.Box(x1, min(y, y + toward * grow), x2, max(y, y + toward * grow))
-    assert sliver.width() > 0 and sliver.height() > 0, (box, sliver)
-    cell.shapes(poly).insert(sliver)
+        return kdb.Box(x1, min(y, y + toward * grow), x2, max(y, y + toward * grow))
+
+    def closer_than_rule(sliver):
+        grown = (region + kdb.Region(sliver)).merged()
+        return list(grown.space_check(rule, False, kdb.Metrics.Square).each())
+
+    pairs = sorted(region.space_check(2 * rule).each(),
+                   key=lambda p: (gap(p), p.first.bbox().left, p.first.bbox().bottom))
+    clean = [p for p in pairs if not closer_than_rule(sliver_for(p, gap(p) - rule))]
+    assert clean, f"{name}: no poly pair within 2 x poly.2 can be brought to exactly poly.2 alone"
+    first = clean[0]
+    sliver = sliver_for(first, gap(first) - rule + cut)
+    if cut:
+        assert sliver.width() > 0 and sliver.height() > 0, sliver
+        near = sliver.enlarged(rule, rule)
+        assert all(near.contains(v.bbox().p1) and near.contains(v.bbox().p2)
+                   for v in closer_than_rule(sliver)), f"{name}: the cut is not the only poly.2 violation"
+    if sliver.width() > 0 and sliver.height() > 0:     # none where the pair is at poly.2 already
+        cell.shapes(poly).insert(sliver)
     layout.write(str(dst))
     d = sliver.to_dtype(layout.dbu)
     return (d.left, d.bottom, d.right, d.top)
 
 
 def test_poly_spacing_cut_caught_by_both_decks(built, tmp_path):
+    """The closest poly pair of dff_1 moved to exactly poly.2 apart passes
+    both decks; one grid step closer fails both, at the cut."""
     name = describe("dff_1").full_name
-    damaged = tmp_path / "spacing.gds"
+    at_rule, damaged = tmp_path / "at_rule.gds", tmp_path / "spacing.gds"
+    cut_poly_spacing(gds_of(built), at_rule, name, 0)
     sliver = cut_poly_spacing(gds_of(built), damaged, name)
     place = f"{name}, poly, sliver ({sliver[0]:.3f}, {sliver[1]:.3f}; {sliver[2]:.3f}, {sliver[3]:.3f}) um"
     near = (sliver[0] - 0.3, sliver[1] - 0.3, sliver[2] + 0.3, sliver[3] + 0.3)
     for deck, run_deck in (("Magic drc(full)", lambda g, w: magic_drc(g, name, w)),
                            ("KLayout sky130A_mr.drc", lambda g, w: klayout_drc(g, name, w))):
-        before = [v for v in run_deck(gds_of(built), tmp_path / "good") if "poly.2" in v.rule]
+        before = [v for v in run_deck(at_rule, tmp_path / "good") if "poly.2" in v.rule]
         after = [v for v in run_deck(damaged, tmp_path / "bad") if "poly.2" in v.rule]
         assert before == [], before
         hits = [v for v in after if v.box and overlaps(v.box, near)]
