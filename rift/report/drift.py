@@ -12,7 +12,8 @@ ROUNDING = 1e-9
 
 def difference(kind: str, new, old) -> float:
     if kind == "relative":
-        return abs(new - old) / abs(old)
+        # a stored zero: any change is infinitely far, none is no change
+        return abs(new - old) / abs(old) if old else (0.0 if new == old else float("inf"))
     if kind == "absolute":
         return abs(new - old)
     raise ValueError(f"unknown tolerance kind {kind!r}")
