@@ -54,7 +54,7 @@ from rift.char.run import lib_path
 from rift.char.settings import corners
 from rift.checks.klayout_drc import klayout_drc
 from rift.checks.magic_drc import magic_drc
-from rift.checks.pdk import CheckError
+from rift.checks.pdk import CheckError, require_kit
 from rift.report.liberty_read import Library, LibertyError
 from rift.rules.table import TEMPLATE
 from rift.views.files import write_atomic
@@ -487,6 +487,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         if not args.render:
+            require_kit()
             work = args.work.resolve()
             work.mkdir(parents=True, exist_ok=True)
             lib_file = lib_path(flow.LIB_DIR, next(iter(corners())))

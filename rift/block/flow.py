@@ -32,7 +32,7 @@ from rift.char.settings import corners
 from rift.checks.klayout_drc import klayout_drc
 from rift.checks.lvs import ZERO_OHM, fold_zero_ohm_shorts, read_verdict, spice_lines
 from rift.checks.magic_drc import magic_drc
-from rift.checks.pdk import CheckError, pdk_name, pdk_root, require_file, run, tech_file
+from rift.checks.pdk import CheckError, MAGICRC, pdk_name, pdk_root, require_file, require_kit, run, tech_file
 from rift.rules.table import TEMPLATE, max_tap_pitch, row_height
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -192,7 +192,7 @@ def magic_block(work: Path, def_path: Path, env: dict, top: str = TOP) -> dict:
             "EXTRACT_DIR": str(work / "ext"), "OUT_SPICE": str(paths["spice"]),
             "PROOF_DIR": str(work / "proof"), "PROOF_SPICE": str(paths["proof"])}
     require_file(Path(menv["MAG_DIR"]) / f"{TEMPLATE['library']}__inv_1.mag", "Magic view (run make mag)")
-    rc = tech_file("libs.tech/magic/{pdk}.magicrc")
+    rc = tech_file(MAGICRC)
     proc = tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(BLOCK_DIR / "magic_block.tcl")],
                 work, work / "magic.log", menv, what="magic")
     if "RIFT_BLOCK DONE" not in proc.stdout or not all(p.is_file() for p in paths.values()):
@@ -359,6 +359,11 @@ def main(argv=None) -> int:
     if args.print_grid:
         print(" ".join(f"RIFT_{k}={v}" for k, v in grid_environment().items()))
         return 0
+    try:
+        require_kit()
+    except CheckError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
     build = args.build.resolve()
     build.mkdir(parents=True, exist_ok=True)
     failed = []

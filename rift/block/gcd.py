@@ -38,7 +38,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rift.block import clusters, flow, railfold
-from rift.checks.pdk import CheckError
+from rift.checks.pdk import CheckError, require_kit
 from rift.views.files import write_atomic
 
 ROOT = flow.ROOT
@@ -193,6 +193,7 @@ def main(argv=None) -> int:
     ap.add_argument("--platforms", nargs="+", choices=sorted(PLATFORMS), default=sorted(PLATFORMS))
     args = ap.parse_args(argv)
     try:
+        require_kit()
         work = args.work.resolve()
         work.mkdir(parents=True, exist_ok=True)
         old = json.loads(DATA.read_text()) if DATA.is_file() else {"runs": {}}

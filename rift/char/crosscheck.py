@@ -27,7 +27,7 @@ from rift.char.netlist import prepare
 from rift.char.run import ROOT, characterize_all, jobs_default
 from rift.char.settings import corners
 from rift.checks.models import COMBINED
-from rift.checks.pdk import CheckError
+from rift.checks.pdk import CheckError, require_kit
 from rift.rules.table import TEMPLATE
 from rift.views.files import write_atomic
 
@@ -85,6 +85,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--work", default=str(ROOT / "build" / "char-combined"), help="scratch folder")
     parser.add_argument("--jobs", type=int, default=jobs_default())
     args = parser.parse_args(argv)
+    try:
+        require_kit()
+    except CheckError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
     if args.jobs < 1:
         print(f"error: --jobs {args.jobs}: need at least 1", file=sys.stderr)
         return 2

@@ -55,7 +55,7 @@ from rift.char.netlist import canonical_lines, prepare
 from rift.char.run import characterize_all, jobs_default
 from rift.char.settings import corners
 from rift.checks.lvs import spice_lines
-from rift.checks.pdk import CheckError, tech_file
+from rift.checks.pdk import CheckError, require_kit, tech_file
 from rift.checks.sim_support import rescale_diodes
 from rift.report.area import KIT_FLOP, KIT_LEF_REL, KIT_LIB, NEAREST_KIT, AreaError, read_sizes, size_of
 from rift.report.liberty_read import Library, LibertyError
@@ -276,10 +276,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--source", choices=SOURCES, default="layout",
                         help="the kit's Magic views extracted with parasitics (default) or its SPICE netlist")
     args = parser.parse_args(argv)
-    if args.jobs < 1:
-        print(f"error: --jobs {args.jobs}: need at least 1", file=sys.stderr)
-        return 2
     try:
+        require_kit()
+        if args.jobs < 1:
+            raise CheckError(f"--jobs {args.jobs}: need at least 1")
         names = args.cells or kit_names()
         if len(set(names)) != len(names):
             raise CheckError("--cells: a cell named twice")

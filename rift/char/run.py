@@ -37,7 +37,7 @@ from rift.char.liberty import library_text
 from rift.char.netlist import prepare
 from rift.char.settings import CORNER_KEYS, corners
 from rift.checks.models import model_lines
-from rift.checks.pdk import CheckError, require_file, tech_file
+from rift.checks.pdk import CheckError, require_file, require_kit
 from rift.rules.table import TEMPLATE
 from rift.views.files import write_atomic
 
@@ -127,7 +127,7 @@ def run(mag_dir: Path, out: Path, work: Path, jobs: int, corner_names: list[str]
         log=print, reuse: Path | None = None) -> dict:
     cells = [describe(n) for n in names]
     # the kit and every view are checked before any scratch folder is made
-    tech_file("libs.tech/magic/{pdk}.magicrc")
+    require_kit()
     for cn in corner_names:
         if cn not in corners():
             raise CheckError(f"{cn}: unknown corner (known: {', '.join(corners())})")
@@ -252,6 +252,11 @@ def main(argv: list[str] | None = None) -> int:
                         help="keep each cell group of DIR's files whose recorded inputs are unchanged")
     parser.add_argument("--full", action="store_true", help="characterize every cell even with --reuse")
     args = parser.parse_args(argv)
+    try:
+        require_kit()
+    except CheckError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
     if args.jobs < 1:
         print(f"error: --jobs {args.jobs}: need at least 1", file=sys.stderr)
         return 2

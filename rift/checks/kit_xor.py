@@ -26,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rift.checks.pdk import CheckError, require_file, tech_file
+from rift.checks.pdk import CheckError, require_file, require_kit, tech_file
 from rift.rules.table import LAYERS
 
 COMPARED = ["diff", "poly", "met1"]
@@ -142,6 +142,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
+        if not args.kit:
+            require_kit()
         kit = args.kit or tech_file(KIT_REL)
         res = compare(args.our_gds, kit, args.our_filter, args.kit_filter)
     except CheckError as exc:

@@ -13,7 +13,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from rift.checks.magic_drc import Violation
-from rift.checks.pdk import CheckError, pdk_name, require_file, run, tech_file
+from rift.checks.pdk import CheckError, pdk_name, require_file, require_kit, run, tech_file
 
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
@@ -79,6 +79,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--threads", type=int)
     args = parser.parse_args(argv)
     try:
+        require_kit()
         violations = klayout_drc(args.gds, args.cell, args.workdir, args.threads)
     except CheckError as exc:
         print(f"error: {exc}", file=sys.stderr)

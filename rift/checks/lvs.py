@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rift.checks.magic_drc import tcl_path
-from rift.checks.pdk import CheckError, pdk_name, require_file, run, tech_file
+from rift.checks.pdk import CheckError, MAGICRC, pdk_name, require_file, require_kit, run, tech_file
 
 MARK = "RIFT_LVS"
 MATCH = "Final result: Circuits match uniquely."
@@ -189,7 +189,7 @@ def extract_lvs(gds_path, cell: str, schematic_spice, workdir,
         schematic = require_file(schematic_spice, "schematic")
         # readspice of a file without the cell would change nothing; of a malformed one, anything
         check_schematic(schematic, cell, kit_devices(tech_file("libs.tech/netgen/{pdk}_setup.tcl")))
-    rcfile = tech_file("libs.tech/magic/{pdk}.magicrc")
+    rcfile = tech_file(MAGICRC)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     final = workdir / f"{cell}.spice"
@@ -323,6 +323,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--setup", help="netgen setup file (default: the kit's)")
     args = parser.parse_args(argv)
     try:
+        require_kit()
         layout = extract_lvs(args.gds, args.cell, args.schematic, args.workdir, args.short_resistor)
         result = netgen_lvs(layout, args.schematic, args.cell, args.workdir, args.setup)
     except CheckError as exc:

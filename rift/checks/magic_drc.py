@@ -17,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rift.checks.pdk import CheckError, pdk_name, require_file, run, tech_file
+from rift.checks.pdk import CheckError, MAGICRC, pdk_name, require_file, require_kit, run, tech_file
 
 MARK = "RIFT_MAGIC"
 
@@ -118,7 +118,7 @@ def parse_output(text: str, cell: str, log: Path) -> list[Violation]:
 
 def magic_drc(gds_path, cell: str, workdir) -> list[Violation]:
     gds = require_file(gds_path, "GDS file")
-    rcfile = tech_file("libs.tech/magic/{pdk}.magicrc")
+    rcfile = tech_file(MAGICRC)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{cell}.magic_drc.tcl"
@@ -135,6 +135,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--workdir", default="build/magic_drc")
     args = parser.parse_args(argv)
     try:
+        require_kit()
         violations = magic_drc(args.gds, args.cell, args.workdir)
     except CheckError as exc:
         print(f"error: {exc}", file=sys.stderr)

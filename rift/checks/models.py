@@ -27,7 +27,7 @@ import re
 import sys
 from pathlib import Path
 
-from rift.checks.pdk import CheckError, pdk_name, pdk_root
+from rift.checks.pdk import CheckError, pdk_name, pdk_root, require_kit
 
 STANDARD, COMBINED = "standard", "combined"
 MODEL_SETS = {STANDARD: "libs.tech/ngspice", COMBINED: "libs.tech/combined"}
@@ -145,6 +145,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--whole", action="store_true", help="the kit's whole .lib section")
     args = parser.parse_args(argv)
     try:
+        require_kit()
         print("\n".join(model_lines(args.corner, args.model_set, args.whole)))
     except CheckError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -12,6 +12,11 @@ import sys
 from pathlib import Path
 
 DEFAULT_PDK = "sky130A"
+# The rc file every Magic run here loads; with the kit's own device library it
+# tells a sky130 kit as open_pdks installs it from another folder under
+# PDK_ROOT (another process's kit carries a magicrc of its own too).
+MAGICRC = "libs.tech/magic/{pdk}.magicrc"
+KIT_MARKS = (MAGICRC, "libs.ref/sky130_fd_pr")
 
 
 class CheckError(Exception):
@@ -30,6 +35,18 @@ def pdk_root() -> Path:
     if not (path / pdk_name()).is_dir():
         raise CheckError(f"{path / pdk_name()}: PDK directory missing (check PDK_ROOT and PDK)")
     return path
+
+
+def require_kit() -> Path:
+    """$PDK_ROOT/$PDK, checked before a command reads its own inputs or makes
+    a folder, so a wrong PDK or PDK_ROOT ends it in one line naming the kit's
+    path, with nothing written and no tool started."""
+    kit = pdk_root() / pdk_name()
+    for rel in KIT_MARKS:
+        if not (kit / rel.format(pdk=pdk_name())).exists():
+            raise CheckError(f"{kit}: not a sky130 kit as open_pdks installs it "
+                             f"({rel.format(pdk=pdk_name())} missing; check PDK_ROOT and PDK)")
+    return kit
 
 
 def tech_file(rel: str) -> Path:
@@ -79,6 +96,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("rel", nargs="*", help="kit file relative to $PDK_ROOT/$PDK")
     args = parser.parse_args(argv)
     try:
+        require_kit()
         print(f"PDK_ROOT={pdk_root()} PDK={pdk_name()}")
         for rel in args.rel:
             print(tech_file(rel))

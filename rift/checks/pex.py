@@ -50,7 +50,7 @@ from pathlib import Path
 from rift.cells import UnknownCell, describe
 from rift.checks.lvs import MARK, extract_script, subckt_ports
 from rift.checks.magic_drc import tcl_path
-from rift.checks.pdk import CheckError, require_file, run, tech_file
+from rift.checks.pdk import CheckError, MAGICRC, require_file, require_kit, run, tech_file
 from rift.checks.sim_support import subckt_body
 from rift.views.verilog import POWER_SUPPLY
 
@@ -209,7 +209,7 @@ def _magic_extract(mag_dir: Path, cell: str, workdir: Path, mode: str,
     ports) or (None, why not, [])."""
     final = workdir / f"{cell}.{mode}.spice"
     final.unlink(missing_ok=True)
-    rcfile = tech_file("libs.tech/magic/{pdk}.magicrc")
+    rcfile = tech_file(MAGICRC)
     # A fresh extract dir per run: a stale .ext from another layout was once read silently.
     with tempfile.TemporaryDirectory(prefix=f"pex-{cell}-{mode}-", dir=workdir) as tmp:
         extract_dir = Path(tmp)
@@ -374,6 +374,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--no-resistance", action="store_true", help="capacitance only")
     args = parser.parse_args(argv)
     try:
+        require_kit()
         path = extract_parasitic(args.mag_dir, args.cell, args.workdir, not args.no_resistance)
         print(read_parasitics(path, args.cell).line())
     except CheckError as exc:

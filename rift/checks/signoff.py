@@ -18,7 +18,7 @@ from rift.checks.arrays import ArrayBuilder
 from rift.checks.klayout_drc import klayout_drc
 from rift.checks.lvs import extract_lvs, netgen_lvs, subckt_ports
 from rift.checks.magic_drc import magic_drc
-from rift.checks.pdk import CheckError, require_file, tech_file
+from rift.checks.pdk import CheckError, require_file, require_kit
 from rift.checks.ports import audit_labels, compare, view_orders
 from rift.checks.lef_layout import check as lef_check
 from rift.checks.xor import magic_to_gds, xor_cells
@@ -133,7 +133,6 @@ def inputs(build, names):
         require_file(ROOT / "schematics" / f"{name}.spice", "schematic")
         require_file(ROOT / "verilog" / f"{name}.v", "Verilog view (make verilog)")
     require_file(ROOT / "lef" / "rift12t.lef", "LEF (make lef)")
-    tech_file("libs.tech/magic/{pdk}.magicrc")
     return mag_dir
 
 
@@ -145,6 +144,7 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=SHORT_NAMES)
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = ap.parse_args(argv)
+    require_kit()
     if args.jobs < 1:
         raise CheckError(f"--jobs {args.jobs}: need at least 1")
     build = Path(args.build).resolve()

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from rift.checks.lvs import extract_lvs, spice_lines, subckt_ports
 from rift.checks.models import DEFAULT_SET, MODEL_SETS, model_lines
-from rift.checks.pdk import CheckError, require_file, run
+from rift.checks.pdk import CheckError, require_file, require_kit, run
 from rift.rules.table import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -210,11 +210,11 @@ def ngspice(text: str, name: str, workdir: Path) -> dict:
 def run_model_check(check) -> int:
     """A model-against-netlist check's command line: its tools present, its
     result's line printed, exit 0 on a pass, 1 on a mismatch, 2 on an error."""
-    for tool in ("iverilog", "vvp", "ngspice"):
-        if shutil.which(tool) is None:
-            print(f"error: {tool}: program not found on PATH", file=sys.stderr)
-            return 2
     try:
+        require_kit()
+        for tool in ("iverilog", "vvp", "ngspice"):
+            if shutil.which(tool) is None:
+                raise CheckError(f"{tool}: program not found on PATH")
         result = check()
     except CheckError as exc:
         print(f"error: {exc}", file=sys.stderr)
@@ -476,14 +476,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--models", choices=sorted(MODEL_SETS), default=DEFAULT_SET,
                         help="the kit's model set (rift.checks.models)")
     args = parser.parse_args(argv)
-    if args.netlist and len(args.cells) != 1:
-        print("error: --netlist needs exactly one cell in --cells", file=sys.stderr)
-        return 2
-    if shutil.which("ngspice") is None:
-        print("error: ngspice: program not found on PATH", file=sys.stderr)
-        return 2
     failed = 0
     try:
+        require_kit()
+        if args.netlist and len(args.cells) != 1:
+            raise CheckError("--netlist needs exactly one cell in --cells")
+        if shutil.which("ngspice") is None:
+            raise CheckError("ngspice: program not found on PATH")
         if not args.netlist:
             require_file(args.gds, "GDS file")
         for name in args.cells:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rift.checks.pdk import CheckError, require_file, run, tech_file
+from rift.checks.pdk import CheckError, MAGICRC, require_file, require_kit, run, tech_file
 from rift.rules.table import LAYERS
 
 # Every layer the drawer writes that is not a pin or text layer.
@@ -29,7 +29,7 @@ def magic_to_gds(mag_dir, cells, workdir):
         lines += [f"load {Path(mag_dir).resolve() / cell}", f"gds write {outputs[cell]}"]
     lines.append("quit -noprompt")
     script.write_text("\n".join(lines) + "\n")
-    rc = tech_file("libs.tech/magic/{pdk}.magicrc")
+    rc = tech_file(MAGICRC)
     proc = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=workdir,
                log=Path(workdir) / "mag2gds.log")
     missing = [c for c, p in outputs.items() if not p.is_file()]
@@ -76,6 +76,7 @@ def main(argv=None):
     ap.add_argument("cells", nargs="+")
     args = ap.parse_args(argv)
     try:
+        require_kit()
         require_file(args.gds, "GDS file")   # before Magic spends its time
         with tempfile.TemporaryDirectory() as tmp:
             outputs = magic_to_gds(args.mag_dir, args.cells, tmp)

@@ -15,7 +15,7 @@ import sys
 from fractions import Fraction
 
 from rift.cells import SHORT_NAMES, UnknownCell, describe
-from rift.checks.pdk import CheckError, tech_file
+from rift.checks.pdk import CheckError, require_kit, tech_file
 from rift.rules.table import TEMPLATE, row_height
 from rift.views.files import write_atomic
 
@@ -228,6 +228,8 @@ def main(argv=None):
     ap.add_argument("--kit-lef", help=f"kit LEF (default: $PDK_ROOT/$PDK/{KIT_LEF_REL})")
     args = ap.parse_args(argv)
     try:
+        if not args.kit_lef:
+            require_kit()
         # the whole text is built before the output path is touched
         write_atomic(report_text(args.lef, args.kit_lef), args.out)
     except (AreaError, CheckError, UnknownCell) as err:

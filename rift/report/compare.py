@@ -34,7 +34,7 @@ from rift.char.run import lib_path
 from rift.char.settings import SETTINGS, corners
 from rift.checks.lvs import spice_lines
 from rift.checks.models import describe_set
-from rift.checks.pdk import CheckError, tech_file
+from rift.checks.pdk import CheckError, require_kit, tech_file
 from rift.report.area import (KIT_FLOP, KIT_LIB, NEAREST_KIT, OUR_LEF, AreaError, kit_ref,
                               bits, family, fmt, kit_lef_path, our_size, read_sizes, size_of)
 from rift.report.liberty_read import Library, LibertyError
@@ -678,6 +678,7 @@ def main(argv=None):
     ap.add_argument("--kit-lef", help="kit LEF (default: the one under $PDK_ROOT)")
     args = ap.parse_args(argv)
     try:
+        require_kit()
         write_atomic(report_text(args.lib, args.lef, args.kit_lef, args.kit_bench, args.crosscheck), args.out)
     except (CompareError, LibertyError, AreaError, CheckError, UnknownCell) as err:
         sys.exit(f"error: {err}")

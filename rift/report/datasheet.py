@@ -25,7 +25,7 @@ from rift.char.kinds import CLOCK, classify
 from rift.char.liberty import OUTPUT_CAPACITANCE
 from rift.char.measure import evaluate
 from rift.checks.models import describe_set
-from rift.checks.pdk import CheckError, tech_file
+from rift.checks.pdk import CheckError, require_kit, tech_file
 from rift.report.area import OUR_LEF, AreaError, bits, family, fmt, our_size, read_sizes
 from rift.report.compare import (FF_PER_PF, FJ_PER_PJ, OUR_LIB_DIR, POINT_LOAD, POINT_SLEW, PS_PER_NS,
                                  CompareError, figures, our_libraries, show)
@@ -467,6 +467,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if bool(args.pictures) != bool(args.gds):
         ap.error("--pictures and --gds go together")
+    # the Liberty headers name the kit's models and the pictures take its colours
+    require_kit()
     cells = [describe(n) for n in args.cells]
     libs = our_libraries(args.lib)
     sizes = read_sizes(args.lef)

@@ -23,7 +23,7 @@ from rift.cells import SHORT_NAMES, UnknownCell, describe
 from rift.char.kinds import classify
 from rift.char.run import jobs_default, lib_path
 from rift.char.settings import corners
-from rift.checks.pdk import CheckError, require_file
+from rift.checks.pdk import CheckError, require_file, require_kit
 from rift.checks.pex import RC, extract_parasitic, read_parasitics
 from rift.views.files import write_atomic
 
@@ -134,10 +134,10 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=jobs_default())
     args = ap.parse_args(argv)
     mag = Path(args.mag)
-    if not mag.is_dir():
-        print(f"error: {mag}: folder of Magic views missing (run make mag)", file=sys.stderr)
-        return 2
     try:
+        require_kit()
+        if not mag.is_dir():
+            raise CheckError(f"{mag}: folder of Magic views missing (run make mag)")
         # the whole text is built before the output path is touched
         text = report_text(mag.resolve(), Path(args.work), Path(args.lib), jobs=max(1, args.jobs))
         write_atomic(text, args.out)

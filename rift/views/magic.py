@@ -10,7 +10,7 @@ import argparse
 import os
 
 from rift.cells import SHORT_NAMES, describe, UnknownCell
-from rift.checks.pdk import CheckError, run as pdk_run, tech_file
+from rift.checks.pdk import CheckError, MAGICRC, require_kit, run as pdk_run, tech_file
 from rift.layout.geometry import build, LayoutError
 from rift.rules.table import TEMPLATE
 from rift.views.files import concerning, one_line_errors, staged_folder
@@ -81,7 +81,7 @@ def add_mask_hints(mag_path, geo):
 def magic_command(script):
     # the kit's rc file finds its tech file through $PDK_ROOT: without it Magic
     # falls back to the path the kit was built at, so PDK_ROOT must be set
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(tech_file("libs.tech/magic/{pdk}.magicrc")),
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(tech_file(MAGICRC)),
             script]
 
 
@@ -120,6 +120,7 @@ def main(argv=None):
     ap.add_argument("out_dir")
     ap.add_argument("--cells", nargs="*", default=SHORT_NAMES)
     args = ap.parse_args(argv)
+    require_kit()
     with concerning(args.out_dir, LayoutError, UnknownCell):
         write_mags(args.cells, args.out_dir)
 

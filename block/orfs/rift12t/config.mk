@@ -12,12 +12,19 @@ export PROCESS = 130
 RIFT_PLATFORM_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export RIFT_HOME ?= $(abspath $(RIFT_PLATFORM_DIR)/../../..)
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= sky130A
+# An empty PDK is the default kit, as in rift.checks.pdk.
+export PDK := $(or $(PDK),sky130A)
 
 # Row, rail, strap and tap numbers come from the project's rule table and
 # block settings (rift.block.flow), never typed here: RIFT_SITE,
 # RIFT_RAIL_WIDTH, RIFT_STRAP_WIDTH/PITCH/OFFSET, RIFT_TAP_DISTANCE.
 export RIFT_PYTHON ?= /usr/bin/python3
+# The kit is checked (rift.checks.pdk) before ORFS makes a folder: a wrong PDK
+# or PDK_ROOT stops the run in one line naming $PDK_ROOT/$PDK.
+RIFT_KIT_ERROR := $(shell cd $(RIFT_HOME) && PDK_ROOT='$(PDK_ROOT)' PDK='$(PDK)' $(RIFT_PYTHON) -m rift.checks.pdk 2>&1 >/dev/null)
+ifneq ($(RIFT_KIT_ERROR),)
+$(error $(RIFT_KIT_ERROR))
+endif
 RIFT_GRID := $(shell cd $(RIFT_HOME) && $(RIFT_PYTHON) -m rift.block.flow --print-grid)
 ifeq ($(RIFT_GRID),)
 $(error $(RIFT_HOME): could not read the rift12t grid numbers (python3 -m rift.block.flow --print-grid))
