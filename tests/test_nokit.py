@@ -47,6 +47,7 @@ ENTRY_POINTS = {
     "rift.report.area": ["{tmp}/area.md"],
     "rift.report.compare": ["{tmp}/compare.md"],
     "rift.report.extraction": ["{tmp}/extraction.md", "--mag", "{mag}", "--work", "{tmp}/work"],
+    "rift.views.committed": ["--root", "{tmp}"],
     "rift.report.datasheet": ["{tmp}/cells", "--cells", "inv_1", "--pictures", "{tmp}/pictures", "--gds", "{gds}"],
     "rift.block.flow": ["--build", "{tmp}/block"],
     "rift.block.gcd": ["--work", "{tmp}/gcd", "--platforms", "rift12t"],
@@ -58,6 +59,7 @@ ENTRY_POINTS = {
 KIT_FREE = {
     "rift.block.railfold": (["tests/cases/railfold/folded.spice", "top"],
                             "takes only spice_lines from rift.checks.lvs"),
+    "rift.report.readme": (["--check", "README.md"], "counts flops with rift.char.kinds, reads no kit file"),
 }
 
 # What reads the kit: these names taken from rift.checks.pdk (its CheckError

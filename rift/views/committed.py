@@ -32,6 +32,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from rift.checks.pdk import CheckError, require_kit
 from rift.report.area import OUR_LEF
 from rift.views.files import one_line_errors
 
@@ -173,6 +174,11 @@ def main(argv=None):
     ap.add_argument("--root", default=str(PACKAGE_ROOT),
                     help=f"tree whose committed views are compared (default: this package's, {PACKAGE_ROOT})")
     args = ap.parse_args(argv)
+    try:
+        require_kit()      # the datasheets quote the kit's cells: a wrong kit is named first
+    except CheckError as err:
+        print(f"error: {err}", file=sys.stderr)
+        sys.exit(2)
     lines, count = check(Path(args.root))
     for line in lines:
         print(line)
