@@ -234,3 +234,19 @@ def test_lef_cut_check_fails_on_a_dropped_cut():
     assert line in block
     damaged = lef.replace(block, block.replace(line, "", 1))
     assert cut not in lef_cuts(damaged, cell.full_name)
+
+
+# ---------------------------------------------------------------- (e) the clock
+
+def test_gcd_clock_is_its_constraints(run):
+    """The clock ORFS applied (6_final.sdc as OpenSTA read it) is the one of
+    ORFS's sky130hd gcd constraint, read where it lies; a copy with the
+    applied period ten times longer fails."""
+    clock = run["fig"]["clock"]
+    assert clusters.clock_problems(clock, gcd.NAME) == []
+    damaged = copy.deepcopy(clock)
+    for c in damaged["applied"].values():
+        c["period_ns"] *= 10
+    problems = clusters.clock_problems(damaged, gcd.NAME)
+    print("\n".join(problems))
+    assert len(problems) == len(clock["claimed"]) and all(" period " in p for p in problems)

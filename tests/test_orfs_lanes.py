@@ -313,3 +313,19 @@ def test_gds_merged_from_rift12t_cells(run):
     assert "All LEF cells have matching GDS/OAS cells" in log, log[-2000:]
     assert "No orphan cells in the final layout" in log, log[-2000:]
     assert str(ROOT / "build" / "gds" / "rift12t.gds") in log
+
+
+# ---------------------------------------------------------------- (d) the clock
+
+def test_clock_is_its_constraints(run):
+    """The clock ORFS applied (6_final.sdc as OpenSTA read it) is the one of
+    the design's constraint.sdc; a copy with the applied period ten times
+    longer fails."""
+    clock = run["fig"]["clock"]
+    assert clusters.clock_problems(clock, DESIGN.name) == []
+    damaged = copy.deepcopy(clock)
+    for c in damaged["applied"].values():
+        c["period_ns"] *= 10
+    problems = clusters.clock_problems(damaged, DESIGN.name)
+    print("\n".join(problems))
+    assert len(problems) == len(clock["claimed"]) and all(" period " in p for p in problems)

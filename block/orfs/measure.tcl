@@ -7,10 +7,20 @@
 # Environment: ODB (6_final.odb), LIBERTY (tt), SDC (6_final.sdc), SPEF
 # (6_final.spef), CLOCK_PORT, RESET_PORTS (active low) and RESET_HIGH_PORTS
 # (active high), each held inactive, ACTIVITY (data inputs, transitions per
-# clock period), REGISTER_ACTIVITY (optional, 1: register outputs too).
+# clock period), REGISTER_ACTIVITY (optional, 1: register outputs too),
+# CLAIMED_SDC (the constraint the design names, where it lies: its clocks are
+# printed beside the ones ORFS applied, read back from the tool).
+proc print_clocks {what} {
+  foreach clock [all_clocks] {
+    set ports {}
+    foreach source [get_property $clock sources] { lappend ports [get_full_name $source] }
+    puts "RIFT_CLOCK $what [get_name $clock] [get_property $clock period] $ports"
+  }
+}
 read_db $::env(ODB)
 read_liberty $::env(LIBERTY)
 read_sdc $::env(SDC)
+print_clocks applied
 read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]
 set core [[ord::get_db_block] getCoreArea]
@@ -56,5 +66,10 @@ if { [info exists ::env(REGISTER_ACTIVITY)] && $::env(REGISTER_ACTIVITY) } {
 }
 puts "RIFT_POWER active"
 report_power -digits 6
+
+# Last, over what ORFS applied: the clocks of the constraint the design claims.
+delete_clock [all_clocks]
+read_sdc $::env(CLAIMED_SDC)
+print_clocks claimed
 
 puts "RIFT_MEASURE DONE"

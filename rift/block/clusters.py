@@ -85,6 +85,7 @@ class Design:
     register_activity: bool = False   # total power with register outputs at ACTIVITY too (measure.tcl)
     top: str = ""        # the Verilog top module (DESIGN_NAME), when it is not the name
     setup_target: bool = True    # False: a clock the design does not meet with or without clustering
+    constraint: str = ""         # the SDC whose clock the design claims, when it is not the one .sdc of sources
 
     @property
     def config(self) -> Path:
@@ -97,6 +98,13 @@ class Design:
     @property
     def verilog(self) -> Path:
         return source_path(self.sources[0])
+
+    @property
+    def claimed_sdc(self) -> str:
+        sdcs = [self.constraint] if self.constraint else [s for s in self.sources if s.endswith(".sdc")]
+        if len(sdcs) != 1:
+            raise ClusterError(f"{self.name}: {len(sdcs)} constraint files among its sources; name one")
+        return sdcs[0]
 
 
 DESIGNS = {
@@ -228,7 +236,8 @@ def measure_power(design: Design, results: Path, lib: Path, work: Path) -> dict:
            "SDC": str(results / "6_final.sdc"), "SPEF": str(results / "6_final.spef"),
            "CLOCK_PORT": design.clock, "RESET_PORTS": " ".join(design.resets),
            "RESET_HIGH_PORTS": " ".join(design.resets_high), "ACTIVITY": f"{ACTIVITY:g}",
-           "REGISTER_ACTIVITY": "1" if design.register_activity else "0"}
+           "REGISTER_ACTIVITY": "1" if design.register_activity else "0",
+           "CLAIMED_SDC": str(source_path(design.claimed_sdc))}
     for key in ("ODB", "SDC", "SPEF"):
         if not Path(env[key]).is_file():
             raise ClusterError(f"{env[key]}: missing; the ORFS run did not finish")
@@ -247,11 +256,37 @@ def measure_power(design: Design, results: Path, lib: Path, work: Path) -> dict:
     core = re.search(r"^RIFT_CORE (\S+) (\S+)$", proc.stdout, re.M)
     if not core:
         raise ClusterError(f"{log}: no core area")
+    clock = {"constraint": design.claimed_sdc, "applied": {}, "claimed": {}}
+    for what, name, period, ports in re.findall(r"^RIFT_CLOCK (applied|claimed) (\S+) (\S+) ?(.*)$",
+                                                proc.stdout, re.M):
+        clock[what][name] = {"period_ns": float(period), "ports": ports.split()}
     mw = 1e3
-    return {**slack, "core_area": float(core[1]) * float(core[2]),
+    return {**slack, "clock": clock, "core_area": float(core[1]) * float(core[2]),
             "clock_power": (still["Total"][0] + still["Total"][1]) * mw,
             "clock_tree_power": active["Clock"][3] * mw,
             "total_power": active["Total"][3] * mw}
+
+
+def clock_problems(clock: dict, design: str) -> list[str]:
+    """The clocks ORFS applied (measure_power's "clock", read back from
+    OpenSTA) against those of the constraint the design claims, one line per
+    difference; a constraint without a clock is one too."""
+    out = []
+    applied, claimed, where = clock["applied"], clock["claimed"], clock["constraint"]
+    if not claimed:
+        out.append(f"{design}: {where} defines no clock (or it was not read)")
+    for name, want in claimed.items():
+        got = applied.get(name)
+        if got is None:
+            out.append(f"{design}: clock {name} of {where} not applied (applied: {', '.join(applied) or 'none'})")
+        elif abs(got["period_ns"] - want["period_ns"]) > 1e-6:
+            out.append(f"{design}: clock {name} period {got['period_ns']:g} ns applied, "
+                       f"{want['period_ns']:g} ns in {where}")
+        elif got["ports"] != want["ports"]:
+            out.append(f"{design}: clock {name} on {got['ports']} applied, on {want['ports']} in {where}")
+    for name in sorted(set(applied) - set(claimed)):
+        out.append(f"{design}: clock {name} applied, not in {where}")
+    return out
 
 
 def signoff(design: Design, results: Path, work: Path) -> dict:

@@ -66,14 +66,15 @@ PLATFORMS = {
     "sky130hd": Platform("sky130hd", "{flow}/designs/sky130hd/gcd/config.mk", None,
                          "{flow}/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", False),
 }
+# ORFS files the figures depend on, relative to $FLOW_HOME (hashed into the data)
+FLOW_SOURCES = ("designs/src/gcd/gcd.v", "designs/sky130hd/gcd/constraint.sdc", "designs/sky130hd/gcd/config.mk")
 DESIGN = clusters.Design(
     NAME, ("block/orfs/designs/gcd/config.mk", "block/orfs/rift12t/config.mk"), "clk", (),
     "OpenROAD-flow-scripts' gcd (`designs/src/gcd/gcd.v`: a 16-bit GCD unit) at the clock of "
     "its sky130hd constraint (`designs/sky130hd/gcd/constraint.sdc`: 1.1 ns), on rift12t "
     "(`block/orfs/designs/gcd/config.mk`, sky130hd's design knobs) and on ORFS's sky130hd platform "
-    "with ORFS's own config", resets_high=("reset",), register_activity=True)
-# ORFS files the figures depend on, relative to $FLOW_HOME (hashed into the data)
-FLOW_SOURCES = ("designs/src/gcd/gcd.v", "designs/sky130hd/gcd/constraint.sdc", "designs/sky130hd/gcd/config.mk")
+    "with ORFS's own config", resets_high=("reset",), register_activity=True,
+    constraint="$FLOW_HOME/" + FLOW_SOURCES[1])
 
 
 class GcdError(Exception):
@@ -131,7 +132,7 @@ def measure(platform: Platform, work: Path, do_signoff: bool) -> dict:
     mwork = work / "measure" / platform.name
     mwork.mkdir(parents=True, exist_ok=True)
     power = clusters.measure_power(DESIGN, results, platform.path(platform.liberty), mwork)
-    fig.update({k: power[k] for k in ("setup_slack", "hold_slack", "core_area", "total_power")})
+    fig.update({k: power[k] for k in ("setup_slack", "hold_slack", "core_area", "total_power", "clock")})
     fig["utilization"] = 100.0 * fig["cell_area"] / fig["core_area"]
     if do_signoff and platform.signoff:
         fig.update(clusters.signoff(DESIGN, results, mwork))
