@@ -4,12 +4,17 @@
 #   SITE      the row site (rift12t_site)
 #   TECH_LEF  the kit tech LEF (layers, vias), read where it lies
 #   CELL_LEF  lef/rift12t.lef (SITE rift12t_site and the cells)
-#   LIBERTY   our tt Liberty          NETLIST  the yosys netlist
+#   LIBERTY_CORNERS  "corner Liberty corner Liberty ...": our Liberty at every
+#             corner, so that repair_design holds each net to its limits at all
+#             of them (ss binds the max transition)
+#   NETLIST   the yosys netlist
 #   TOP       top module              SDC      clock constraints
 #   PYTHON    the project's Python (runs rift.block.taps)
 #   RAIL_WIDTH    met1 followpin width (the cells' rail width)
 #   STRAP_WIDTH, STRAP_PITCH, STRAP_OFFSET  met4 straps
 #   UTILIZATION, CORE_MARGIN_X, CORE_MARGIN_Y, PLACE_DENSITY  floorplan and placement
+#   REPAIR_MARGIN  percent of the slew and capacitance limits repair_design
+#             keeps free after placement, for what routing adds to its estimate
 #   RCX_RULES     OpenRCX rules for sky130 (ORFS's sky130hd file, where it lies)
 #   OUT       output folder
 set out $::env(OUT)
@@ -28,7 +33,10 @@ proc connect_rails {} {
 step "read"
 read_lef $::env(TECH_LEF)
 read_lef $::env(CELL_LEF)
-read_liberty $::env(LIBERTY)
+define_corners {*}[dict keys $::env(LIBERTY_CORNERS)]
+dict for {corner liberty} $::env(LIBERTY_CORNERS) {
+    read_liberty -corner $corner $liberty
+}
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
 read_sdc $::env(SDC)
@@ -58,6 +66,17 @@ step "place"
 # padding goes when the taps go in.
 set_placement_padding -global -left 0 -right 1
 global_placement -density $::env(PLACE_DENSITY)
+
+step "repair"
+# Max slew and capacitance at every corner. An input port gets a buffer of its
+# own: the SDC's driving cell would otherwise drive every load of the port's
+# net (en reaches every enable pin). Our buffers only: the clock buffers stay
+# for the clock tree, the delay gate for what it is.
+estimate_parasitics -placement
+set_dont_use {rift12t__clkbuf_* rift12t__dlygate_*}
+buffer_ports -inputs
+repair_design -slew_margin $::env(REPAIR_MARGIN) -cap_margin $::env(REPAIR_MARGIN)
+unset_dont_use {rift12t__clkbuf_* rift12t__dlygate_*}
 connect_rails
 detailed_placement
 check_placement -verbose

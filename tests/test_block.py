@@ -1,19 +1,27 @@
-"""The demo block routed with OpenROAD and signed off: DRC, LVS, timing at
-every corner at the block's clock period (rift.block.flow BLOCK, 4 ns),
+"""The demo block routed with OpenROAD and signed off: DRC, LVS, the timing
+gate at every corner of its promise (block/rift_demo.spec.toml: setup, hold,
+and every pin's max slew and capacitance), the constraints the tools applied
+against that promise, its figures against the committed reports/block.json,
 the rail-fold proof, and the unstrapped-rail fault it must catch by path.
 Its logic is RTL mapped by yosys onto the gates and adders; every cell of
-the library is in it."""
+the library is in it. The same timing gate signs off the filed one-flop
+case (c-blockslew) without parasitics, and is tried just past each limit."""
+import copy
+import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import SUMMARY_LINES
+from conftest import SUMMARY_LINES, shared_case
 from fault_log import caught as record
 from rift.block import flow, railfold, taps
 from rift.cells import SHORT_NAMES, arith, describe, gates
+from rift.char.settings import corners
+from rift.report.drift import drift
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "railfold"
@@ -26,6 +34,7 @@ def block(tmp_path_factory, built):
     flow.synth(build, env)
     result = {"build": build, "env": env, "pnr": flow.pnr(build, env)}
     result["sta"] = flow.sta(build, env)
+    result["rc"] = flow.rc_corners(build)
     result["signoff"] = flow.signoff(build, env)
     result["fault"] = flow.fault(build, env)
     p = result["pnr"]
@@ -33,8 +42,11 @@ def block(tmp_path_factory, built):
                          f"cell area {p['area_um2']:g} um2, utilisation {p['utilization']:g}%, "
                          f"{p['route_violations']} route violations")
     for corner, s in result["sta"].items():
-        SUMMARY_LINES.append(f"block rift_demo {corner}: clock period {env['CLOCK_PERIOD']} ns, worst setup "
-                             f"slack {s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns")
+        ratios = flow.worst_ratios(s)
+        periods = ", ".join(f"{c['period']:g}" for c in s["applied"]["clocks"].values())
+        SUMMARY_LINES.append(f"block rift_demo {corner}: clock period {periods} ns (as applied), worst setup "
+                             f"slack {s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns, worst slew "
+                             f"{ratios['max slew']:.2f} and capacitance {ratios['max capacitance']:.2f} of limit")
     return result
 
 
@@ -80,11 +92,213 @@ def mapper_problems(rtl, netlist, names):
     return out
 
 
-def test_timing_met_at_both_corners(block):
-    assert len(block["sta"]) >= 2
-    for corner, s in block["sta"].items():
-        assert s["setup_wns"] >= 0, f"{corner}: setup slack {s['setup_wns']} ns"
-        assert s["hold_wns"] >= 0, f"{corner}: hold slack {s['hold_wns']} ns"
+def test_timing_met_at_every_corner_of_the_spec(block):
+    """Setup, hold, and every pin's max slew and capacitance (max fanout
+    where the Liberty sets one) at each corner the promise names."""
+    spec = flow.read_spec(flow.SPEC)
+    problems = flow.timing_problems(block["sta"], spec["setup_and_hold_met_at"])
+    assert not problems, "\n".join(problems)
+
+
+def test_applied_constraints_are_the_promise(block):
+    """What OpenSTA applied at each corner (read back after read_sdc), the
+    Liberty each run read, the slew limit in force and the SPEF's extraction
+    corner, against block/rift_demo.spec.toml and against the filed case's
+    copy of the README's values; the block's own promise names every key."""
+    spec = flow.read_spec(flow.SPEC)
+    assert sorted(spec) == sorted(flow.SPEC_KEYS)
+    assert flow.spec_problems(block["sta"], spec, block["rc"]) == []
+    filed = flow.read_spec(shared_case("c-blockspec") / "spec.toml")
+    assert flow.spec_problems(block["sta"], filed, block["rc"]) == []
+
+
+def one_corner_again(block, tmp_path, env=None, sdc=None, corner="ss_100C_1v60"):
+    """The routed block timed again at one corner with another environment or SDC (seconds)."""
+    out = Path(block["env"]["OUT"])
+    return flow.sta_run(tmp_path, env or block["env"], corner, out / "rift_demo.v",
+                        sdc or Path(block["env"]["SDC"]), out / "rift_demo.spef")
+
+
+def test_spec_check_fails_on_a_40_ns_clock(block, tmp_path, monkeypatch):
+    monkeypatch.setitem(flow.BLOCK, "clock_period_ns", 40.0)
+    damaged = dict(block["sta"], ss_100C_1v60=one_corner_again(block, tmp_path, env=flow.environment(tmp_path)))
+    problems = flow.spec_problems(damaged, flow.read_spec(flow.SPEC), block["rc"])
+    print("\n".join(problems))
+    assert "ss_100C_1v60: clock period 40 ns applied, 4 ns promised" in problems
+    assert all(p.startswith("ss_100C_1v60: ") for p in problems)
+
+
+def test_spec_check_fails_on_io_delays_of_a_tenth(block, tmp_path):
+    sdc = tmp_path / "tenth.sdc"
+    text = Path(block["env"]["SDC"]).read_text()
+    assert text.count("$period / 5.0") == 2
+    sdc.write_text(text.replace("$period / 5.0", "$period / 10.0"))
+    damaged = dict(block["sta"], ss_100C_1v60=one_corner_again(block, tmp_path, sdc=sdc))
+    problems = flow.spec_problems(damaged, flow.read_spec(flow.SPEC), block["rc"])
+    print("\n".join(problems[:3]))
+    ports = damaged["ss_100C_1v60"]["ports"]
+    assert len(problems) == len(ports["input"]) - 1 + len(ports["output"])    # every port but the clock
+    assert "ss_100C_1v60: output count[0]: output delay 0.4 ns applied, 0.8 ns (0.2 of the period) promised" \
+        in problems
+
+
+def test_spec_check_fails_on_a_missing_corner(block):
+    damaged = {c: s for c, s in block["sta"].items() if c != "ff_n40C_1v95"}
+    spec = flow.read_spec(flow.SPEC)
+    assert flow.spec_problems(damaged, spec, block["rc"]) == [
+        "ff_n40C_1v95: promised, not timed", "ff_n40C_1v95: setup and hold promised there, not timed"]
+    assert flow.timing_problems(damaged, spec["setup_and_hold_met_at"]) == ["ff_n40C_1v95: not timed"]
+
+
+def test_spec_check_fails_on_another_rc_corner_or_liberty(block):
+    spec = flow.read_spec(flow.SPEC)
+    (spef, model), = block["rc"].items()
+    assert flow.spec_problems(block["sta"], spec, {spef: model + 1}) != []
+    damaged = copy.deepcopy(block["sta"])
+    damaged["ss_100C_1v60"]["liberty"] = block["sta"]["tt_025C_1v80"]["liberty"]
+    problems = flow.spec_problems(damaged, spec, block["rc"])
+    assert len(problems) == 1 and problems[0].startswith("ss_100C_1v60: read Liberty rift12t__tt_025C_1v80"), problems
+
+
+def test_figures_match_the_report(block):
+    """The committed reports/block.json (and block.md rendered from it) hold
+    today's flow: a fresh run sits within TOLERANCE of every figure."""
+    data = json.loads(flow.REPORT_DATA.read_text())
+    assert flow.REPORT.read_text() == flow.render_report(data), "reports/block.md differs from its data"
+    fresh = flow.figures(block["pnr"], block["sta"])
+    assert sorted(fresh) == sorted(data["figures"])
+    problems = drift(fresh, data["figures"], tolerance(fresh), flow.REPORT_DATA.name)
+    assert not problems, "\n".join(problems) + "\n(run make block and commit reports/block.*)"
+
+
+# How far a fresh run may sit from the committed figures: the flow is
+# deterministic for one tool version, so these absorb only thread scheduling
+# in global routing; a change of cells, Liberty or flow moves them further.
+FIGURE_TOLERANCE = {"die_width_um": ("relative", 0.02), "die_height_um": ("relative", 0.02),
+                    "cell_area_um2": ("relative", 0.02), "utilization_pct": ("absolute", 1.0),
+                    "setup_wns_ns": ("absolute", 0.05), "hold_wns_ns": ("absolute", 0.05),
+                    "max_slew_ratio": ("absolute", 0.05), "max_capacitance_ratio": ("absolute", 0.05)}
+
+
+def tolerance(figures: dict) -> dict:
+    return {key: FIGURE_TOLERANCE[key.split()[-1]] for key in figures}
+
+
+def test_report_drift_fails_on_moved_figures():
+    stored = json.loads(flow.REPORT_DATA.read_text())["figures"]
+    moved = dict(stored, **{"cell_area_um2": stored["cell_area_um2"] * 1.03,
+                            "ss_100C_1v60 setup_wns_ns": stored["ss_100C_1v60 setup_wns_ns"] - 0.06})
+    problems = drift(moved, stored, tolerance(stored), "block.json")
+    print("\n".join(problems))
+    assert [p.split(":")[0] for p in problems] == ["cell_area_um2", "ss_100C_1v60 setup_wns_ns"]
+
+
+# ---------------------------------------------------------------- the timing gate on filed cases
+
+KINDS = ("max slew", "max capacitance", "max fanout")
+PROBLEM = re.compile(r"^(\S+): (max \w+) at (\S+): (\S+) \S* ?> (\S+)")
+
+
+def corner_named(key: str) -> str:
+    """A corner as a filed case names it: its full name or its process (tt, ss, ff)."""
+    found = [c for c in corners() if key in (c, c.split("_")[0])]
+    if len(found) != 1:
+        pytest.fail(f"expected.toml: {key!r} is not one of {list(corners())}")
+    return found[0]
+
+
+def expected_answer(text: str):
+    """("pass" or "fail", pin named or None, {kind: [numbers written after it]}) of an expected.toml entry."""
+    verdict = re.match(r"\s*(pass|fail)\b", text)
+    if not verdict:
+        pytest.fail(f"expected.toml: {text!r} says neither pass nor fail")
+    pin = re.search(r"\bat (\S+?)(?:,|\s|$)", text)
+    found = sorted((text.find(k), k) for k in KINDS if k in text)
+    kinds = {}
+    for i, (pos, kind) in enumerate(found):
+        end = found[i + 1][0] if i + 1 < len(found) else len(text)
+        kinds[kind] = re.findall(r"\d+\.\d+", text[pos:end])[:2]
+    return verdict[1], pin[1] if pin else None, kinds
+
+
+def test_filed_slew_case_signed_off_as_the_block_is(tmp_path):
+    """c-blockslew: one dff_1 driving a port at the loads of its SDCs, timed by
+    block/sta.tcl without parasitics at each corner expected.toml names and
+    judged by flow.timing_problems: the verdict, the pin, the kind, and the
+    value and limit to the digits written."""
+    case = shared_case("c-blockslew")
+    expected = tomllib.loads((case / "expected.toml").read_text())["case"]
+    env = {**flow.environment(tmp_path), "TOP": "top"}
+    tried = 0
+    for entry in expected:
+        for key, answer in entry.items():
+            if key == "sdc":
+                continue
+            corner = corner_named(key)
+            work = tmp_path / f"{entry['sdc']}_{corner}"
+            result = flow.sta_run(work, env, corner, case / "top.v", case / entry["sdc"], None)
+            problems = flow.timing_problems({corner: result}, [corner])
+            verdict, pin, kinds = expected_answer(answer)
+            where = f"{entry['sdc']} at {corner}"
+            print(f"{where}: {problems or 'pass'}")
+            assert ("fail" if problems else "pass") == verdict, f"{where}: {problems}, expected {answer!r}"
+            if verdict == "fail":
+                seen = {m[2]: m for m in map(PROBLEM.match, problems) if m}
+                assert len(seen) == len(problems), problems
+                assert sorted(seen) == sorted(kinds), f"{where}: {problems}, expected {answer!r}"
+                for kind, numbers in kinds.items():
+                    assert seen[kind][3] == pin, f"{where}: {seen[kind][0]} names another pin than {pin}"
+                    for got, written in zip(seen[kind].group(4, 5), numbers):
+                        digits = len(written.split(".")[1])
+                        assert f"{float(got):.{digits}f}" == written, f"{where}: {seen[kind][0]}, expected {answer!r}"
+            tried += 1
+    assert tried >= 2 * len(expected)
+
+
+def gate_result(setup=0.0, hold=0.0, slew=(1.0, 1.0), cap=(0.03, 0.03)):
+    """One corner's STA result as flow.sta_run gives it, with a pin at each limit (limit, value)."""
+    return {"setup_wns": setup, "hold_wns": hold,
+            "checks": {"max slew": [("r0/Q", *slew)], "max capacitance": [("r0/Q", *cap)], "max fanout": []}}
+
+
+def test_block_slack_gate_at_its_limit():
+    """c-gates [block_slack]: each case's slack at one corner, every other
+    figure at its limit, through the gate the flow and the block test use."""
+    cases = tomllib.loads((shared_case("c-gates") / "cases.toml").read_text())["block_slack"]["cases"]
+    at = flow.read_spec(flow.SPEC)["setup_and_hold_met_at"]
+    for case in cases:
+        for corner in at:
+            results = {c: gate_result() for c in at}
+            results[corner] = gate_result(case.get("setup_wns_ns", 0.0), case.get("hold_wns_ns", 0.0))
+            problems = flow.timing_problems(results, at)
+            print(corner, case, problems)
+            assert ("fail" if problems else "pass") == case["expect"], (corner, case, problems)
+            assert all(p.startswith(f"{corner}: worst ") for p in problems)
+
+
+@pytest.mark.parametrize("check", ["slew", "cap"])
+def test_limit_gate_just_past_its_limit(check):
+    at = ["ss_100C_1v60"]
+    limit = {"slew": 1.0, "cap": 0.03}[check]
+    assert flow.timing_problems({at[0]: gate_result(**{check: (limit, limit)})}, at) == []
+    problems = flow.timing_problems({at[0]: gate_result(**{check: (limit, limit + 0.001)})}, at)
+    assert len(problems) == 1 and problems[0].startswith(f"ss_100C_1v60: max {'slew' if check == 'slew' else 'capacitance'} at r0/Q")
+    no_pin = gate_result()
+    no_pin["checks"]["max slew"] = []
+    assert flow.timing_problems({at[0]: no_pin}, at) == ["ss_100C_1v60: max slew: no pin checked"]
+
+
+def test_limit_report_read_strictly():
+    """A row the reader does not know, or a count that disagrees with the rows, stops the run."""
+    text = ("RIFT_STA checks begin\nmax slew\n\nPin Limit Slew Slack\n------\n"
+            "r0/Q 1.000000 1.100000 -0.100000 (VIOLATED)\nRIFT_STA checks end\n"
+            "RIFT_STA violations max_slew 1\nRIFT_STA violations max_capacitance 0\n"
+            "RIFT_STA violations max_fanout 0\n")
+    assert flow.read_limit_checks(text, "x")["max slew"] == [("r0/Q", 1.0, 1.1)]
+    with pytest.raises(flow.FlowError, match="1 rows marked VIOLATED, OpenSTA counts 2"):
+        flow.read_limit_checks(text.replace("max_slew 1", "max_slew 2"), "x")
+    with pytest.raises(flow.FlowError, match="line 5 not understood"):
+        flow.read_limit_checks(text.replace("r0/Q 1.000000", "r0/Q wide 1.000000"), "x")
 
 
 def test_block_drc_clean_in_both_decks(block):

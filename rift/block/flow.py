@@ -7,22 +7,30 @@ results:
 
   synth     yosys -c block/synth.tcl                   -> BUILD/rift_demo.syn.v
   pnr       openroad -exit -no_init block/pnr.tcl      -> BUILD/pnr/ (DEF, SPEF, netlists)
-  sta       sta -no_init -exit block/sta.tcl, at every Liberty corner
+  sta       sta -no_init -exit block/sta.tcl, at every Liberty corner: setup, hold and every
+            pin's max slew and capacitance (timing_problems), and the constraints as OpenSTA
+            applied them against the block's promise, block/rift_demo.spec.toml (spec_problems)
   signoff   magic block/magic_block.tcl (merged GDS, LVS and rail-proof extractions),
             Magic drc(full) and the kit KLayout deck on the merged GDS, netgen LVS
             against the P&R netlist with power pins, the rail-fold proof
   fault     the same block with one rail's straps removed: the proof must name it
+
+When every step ran and passed, the block's figures go to reports/block.json
+and reports/block.md (tests/test_block.py holds a fresh run to them).
 
     python3 -m rift.block.flow [--build build/block] [--steps synth pnr sta signoff fault]
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,11 +42,15 @@ from rift.checks.lvs import ZERO_OHM, fold_zero_ohm_shorts, read_verdict, spice_
 from rift.checks.magic_drc import magic_drc
 from rift.checks.pdk import CheckError, pdk_name, pdk_root, require_file, run, tech_file
 from rift.rules.table import TEMPLATE, max_tap_pitch, row_height
+from rift.views.files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK_DIR = ROOT / "block"
 DESIGN = ROOT / "tests" / "cases" / "block" / "rift_demo.v"
 TOP = "rift_demo"
+# The block's promise (the README's values), apart from the flow's inputs (BLOCK, the SDC):
+# what the tools applied is read back and compared with it.
+SPEC = BLOCK_DIR / f"{TOP}.spec.toml"
 LIB_DIR = ROOT / "lib"
 CELL_LEF = ROOT / "lef" / "rift12t.lef"
 SCHEMATICS = ROOT / "schematics"
@@ -64,6 +76,8 @@ BLOCK = {
     "strap_pitch_um": 27.6,
     "strap_offset_um": 6.9,
     "clock_period_ns": 4.0,
+    "repair_margin_percent": 10,  # of the slew and capacitance limits, kept free by repair_design
+                                  # after placement for what routing adds to the estimate
 }
 # The fault: every via from the grid to this VGND followpin rail (counted
 # from the bottom of the core) is removed, so the two rows that share it
@@ -119,6 +133,8 @@ def environment(build: Path) -> dict:
         "CORE_MARGIN_Y": um(BLOCK["margin_rows"] * row_height()),
         "CORE_MARGIN_X": um(BLOCK["margin_sites"] * TEMPLATE["site_width"]),
         "CLOCK_PERIOD": f"{BLOCK['clock_period_ns']:g}",
+        "REPAIR_MARGIN": f"{BLOCK['repair_margin_percent']:g}",
+        "LIBERTY_CORNERS": " ".join(f"{c} {{{require_file(lib_path(LIB_DIR, c), 'Liberty')}}}" for c in corners()),
         "NETLIST": str(build / f"{TOP}.syn.v"),
         "OUT": str(build / "pnr"),
     })
@@ -157,27 +173,295 @@ def pnr(build: Path, env: dict) -> dict:
     antenna = re.search(r"Found (\d+) net violations", proc.stdout)
     if not (area and taps and antenna):
         raise FlowError(f"{build / 'pnr.log'}: area, tap or antenna summary missing")
+    def_text = (out / f"{TOP}.def").read_text()
     return {"route_violations": violations, "area_um2": float(area[1]), "utilization": float(area[2]),
             "taps": int(taps[1]), "antenna_violations": int(antenna[1]),
-            "die": re.search(r"DIEAREA \( (\S+) (\S+) \) \( (\S+) (\S+) \)",
-                             (out / f"{TOP}.def").read_text()).groups()}
+            "die": re.search(r"DIEAREA \( (\S+) (\S+) \) \( (\S+) (\S+) \)", def_text).groups(),
+            "dbu_per_um": int(re.search(r"UNITS DISTANCE MICRONS (\d+) ;", def_text)[1])}
 
 
-def sta(build: Path, env: dict) -> dict:
-    result = {}
-    for corner in corners():
-        cenv = {**env, "LIBERTY": str(lib_path(LIB_DIR, corner)), "NETLIST": str(Path(env["OUT"]) / f"{TOP}.v"),
-                "SPEF": str(Path(env["OUT"]) / f"{TOP}.spef"), "CORNER": corner}
-        log = build / f"sta_{corner}.log"
-        proc = tool(["sta", "-no_init", "-exit", str(BLOCK_DIR / "sta.tcl")], build, log, cenv, what="sta")
-        found = dict(re.findall(r"^RIFT_STA (\S+) (\S+)$", proc.stdout, re.M))
-        warnings = [ln for ln in proc.stdout.splitlines() if re.match(r"(Warning|Error)", ln)]
-        if warnings:
-            raise FlowError(f"{log}: {warnings[0]}")
-        if "setup_wns" not in found:
-            raise FlowError(f"{log}: no slack reported")
-        result[corner] = {"setup_wns": float(found["setup_wns"]), "hold_wns": float(found["hold_wns"])}
+# The limit checks OpenSTA reports per pin: (report title, unit, its name in sta.tcl's counts).
+LIMIT_CHECKS = (("max slew", "ns", "max_slew"), ("max capacitance", "pF", "max_capacitance"),
+                ("max fanout", "", "max_fanout"))
+# Checks our Liberty sets a limit for on every pin (default_max_transition, each
+# output's max_capacitance): a run that checked no pin for one of them was not read.
+REQUIRED_CHECKS = ("max slew", "max capacitance")
+CHECK_ROW = re.compile(r"^(\S+)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s+(-?[\d.]+(?:e[-+]?\d+)?)\s+"
+                       r"(-?[\d.]+(?:e[-+]?\d+)?) \((MET|VIOLATED)\)$")
+
+
+def read_limit_checks(text: str, where: str) -> dict:
+    """{check title: [(pin, limit, value)]} of every pin sta.tcl listed between
+    its markers. Every line there must be a title, a header, a rule, a row or
+    blank, and the rows marked VIOLATED must number what OpenSTA counted."""
+    m = re.search(r"^RIFT_STA checks begin\n(.*?)^RIFT_STA checks end$", text, re.M | re.S)
+    if not m:
+        raise FlowError(f"{where}: no limit-check report")
+    titles = {t for t, _, _ in LIMIT_CHECKS}
+    checks = {t: [] for t in titles}
+    marked = {t: 0 for t in titles}
+    title = None
+    for n, line in enumerate(m.group(1).splitlines(), 1):
+        line = line.strip()
+        row = CHECK_ROW.match(line)
+        if line in titles:
+            title = line
+        elif not line or set(line) == {"-"} or re.match(r"^Pin\s+Limit\s+\w+\s+Slack$", line):
+            continue
+        elif row and title:
+            checks[title].append((row[1], float(row[2]), float(row[3])))
+            marked[title] += row[5] == "VIOLATED"
+        else:
+            raise FlowError(f"{where}: limit-check report line {n} not understood: {line!r}")
+    for title, _, name in LIMIT_CHECKS:
+        counted = re.search(rf"^RIFT_STA violations {name} (\d+)$", text, re.M)
+        if not counted:
+            raise FlowError(f"{where}: no {title} violation count")
+        if int(counted[1]) != marked[title]:
+            raise FlowError(f"{where}: {title}: {marked[title]} rows marked VIOLATED, OpenSTA counts {counted[1]}")
+    return checks
+
+
+def read_sta(text: str, where: str) -> dict:
+    """One sta.tcl run: slack, every pin's limit checks, what it read."""
+    if "RIFT_STA done" not in text:
+        raise FlowError(f"{where}: sta.tcl stopped early")
+    warnings = [ln for ln in text.splitlines() if re.match(r"(Warning|Error)", ln)]
+    if warnings:
+        raise FlowError(f"{where}: {warnings[0]}")
+    found = dict(re.findall(r"^RIFT_STA (setup_wns|hold_wns|spef|corner) (.+)$", text, re.M))
+    if "setup_wns" not in found or "hold_wns" not in found:
+        raise FlowError(f"{where}: no slack reported")
+    return {"setup_wns": float(found["setup_wns"]), "hold_wns": float(found["hold_wns"]),
+            "checks": read_limit_checks(text, where),
+            "liberty": re.findall(r"^RIFT_STA liberty (\S+) (.+)$", text, re.M),
+            "spef": None if found.get("spef") == "none" else found.get("spef"),
+            "ports": {d: re.findall(rf"^RIFT_STA port {d} (\S+)$", text, re.M) for d in ("input", "output")}}
+
+
+def sta_run(work: Path, env: dict, corner: str, netlist: Path, sdc: Path, spef: Path | None) -> dict:
+    """block/sta.tcl on one netlist at one Liberty corner (no SPEF: the loads
+    are the pins' and the SDC's alone), read by read_sta; also the
+    constraints as OpenSTA applied them (read_applied_sdc)."""
+    applied = work / f"applied_{corner}.sdc"
+    applied.unlink(missing_ok=True)
+    cenv = {**env, "LIBERTY": str(require_file(lib_path(LIB_DIR, corner), "Liberty")), "NETLIST": str(netlist),
+            "SDC": str(sdc), "SPEF": str(spef) if spef else "", "CORNER": corner, "APPLIED_SDC": str(applied)}
+    log = work / f"sta_{corner}.log"
+    proc = tool(["sta", "-no_init", "-exit", str(BLOCK_DIR / "sta.tcl")], work, log, cenv, what="sta")
+    result = read_sta(proc.stdout, str(log))
+    if not applied.is_file():
+        raise FlowError(f"{log}: sta.tcl wrote no {applied.name}")
+    result["applied"] = read_applied_sdc(applied.read_text(), str(applied))
     return result
+
+
+def sta(build: Path, env: dict, corner_names=None) -> dict:
+    """The routed block timed on its SPEF at every Liberty corner."""
+    out = Path(env["OUT"])
+    return {corner: sta_run(build, env, corner, out / f"{TOP}.v", Path(env["SDC"]), out / f"{TOP}.spef")
+            for corner in (corner_names or corners())}
+
+
+PORTS = re.compile(r"\[get_ports \{([^}]*)\}\]$")
+CLOCK_REF = re.compile(r"-clock \[get_clocks \{([^}]*)\}\]")
+NUMBER = r"(-?[\d.]+(?:e[-+]?\d+)?)"
+
+
+def read_applied_sdc(text: str, where: str) -> dict:
+    """The constraints OpenSTA wrote back (write_sdc after read_sdc), by kind
+    and port. A command this reader does not know is kept in "other", so a
+    constraint the promise does not name (a derate, a limit) is seen."""
+    out = {"clocks": {}, "propagated": [], "input_delay": {}, "output_delay": {}, "load": {},
+           "driving_cell": {}, "other": []}
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#") or line.startswith("current_design "):
+            continue
+        cmd = line.split()[0]
+        ports = PORTS.search(line)
+        names = ports[1].split() if ports else []
+        flags = tuple(sorted(f for f in ("-rise", "-fall", "-min", "-max", "-clock_fall") if f" {f} " in line))
+        if cmd == "create_clock" and ports:
+            m = re.match(rf"create_clock -name (\S+) -period {NUMBER}(?: -waveform \{{([^}}]*)\}})? ", line)
+            if not m:
+                raise FlowError(f"{where}:{n}: create_clock not understood: {line}")
+            out["clocks"][m[1]] = {"period": float(m[2]), "ports": names, "waveform": m[3]}
+        elif cmd == "set_propagated_clock" and re.fullmatch(r"set_propagated_clock \[get_clocks \{[^}]*\}\]", line):
+            out["propagated"] += re.search(r"\{([^}]*)\}", line)[1].split()
+        elif cmd in ("set_input_delay", "set_output_delay") and ports:
+            m = re.match(rf"{cmd} {NUMBER} ", line)
+            clock = CLOCK_REF.search(line)
+            if not (m and clock):
+                raise FlowError(f"{where}:{n}: {cmd} not understood: {line}")
+            for name in names:
+                out[cmd[4:]].setdefault(name, []).append((float(m[1]), clock[1], flags))
+        elif cmd == "set_load" and ports and re.match(rf"set_load -pin_load {NUMBER} \[", line):
+            for name in names:
+                out["load"].setdefault(name, []).append((float(line.split()[2]), flags))
+        elif cmd == "set_driving_cell" and ports:
+            m = re.match(r"set_driving_cell -lib_cell (\S+) -pin \{(\S+)\} -input_transition_rise "
+                         rf"{NUMBER} -input_transition_fall {NUMBER} \[", line)
+            if not m:
+                raise FlowError(f"{where}:{n}: set_driving_cell not understood: {line}")
+            for name in names:
+                out["driving_cell"].setdefault(name, []).append((m[1], m[2], float(m[3]), float(m[4])))
+        else:
+            out["other"].append(line)
+    return out
+
+
+# Keys of a block's promise (block/rift_demo.spec.toml) that spec_problems compares.
+SPEC_KEYS = ("clock_port", "clock_period_ns", "input_delay_fraction_of_period", "output_delay_fraction_of_period",
+             "driving_cell", "driving_pin", "output_load_pf", "liberty_corners", "max_transition_ns",
+             "setup_and_hold_met_at", "rc_corner_of")
+# Values are written back with 6 digits (sta.tcl: write_sdc -digits 6, the check report's -digits 6).
+WRITTEN = 1e-6
+
+
+def read_spec(path: Path) -> dict:
+    """A block's promise; a key spec_problems does not know is an error."""
+    try:
+        spec = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise FlowError(f"{path}: cannot read the promise ({err})") from None
+    unknown = sorted(set(spec) - set(SPEC_KEYS))
+    if unknown:
+        raise FlowError(f"{path}: keys not compared with anything: {', '.join(unknown)}")
+    return spec
+
+
+def spec_problems(sta_results: dict, spec: dict, rc: dict | None = None, top: str = TOP) -> list[str]:
+    """What the tools applied (sta_results: each corner's sta_run, read back
+    from OpenSTA; rc: the extraction corner of each SPEF, from the P&R log)
+    against a block's promise, one line per difference."""
+    out = []
+    say = out.append
+
+    def differs(a, b):
+        return abs(a - b) > WRITTEN
+
+    promised = spec.get("liberty_corners", [])
+    for corner in sorted(set(promised) - set(sta_results)):
+        say(f"{corner}: promised, not timed")
+    for corner in sorted(set(sta_results) - set(promised)) if "liberty_corners" in spec else ():
+        say(f"{corner}: timed, not promised")
+    for corner in sorted(set(spec.get("setup_and_hold_met_at", [])) - set(sta_results)):
+        say(f"{corner}: setup and hold promised there, not timed")
+    for corner, s in sta_results.items():
+        a = s["applied"]
+        at = f"{corner}:"
+        if "liberty_corners" in spec:
+            want = lib_path(LIB_DIR, corner).resolve()
+            libs = [(name, Path(f).resolve()) for name, f in s["liberty"]]
+            if libs != [(want.stem, want)]:
+                say(f"{at} read Liberty {', '.join(f'{n} ({f})' for n, f in libs) or 'none'}, not {want}")
+        for key in ("other",):
+            for line in a[key]:
+                say(f"{at} applied a constraint the promise does not name: {line}")
+        clocks = a["clocks"]
+        period = None
+        if len(clocks) != 1:
+            say(f"{at} {len(clocks)} clocks applied ({', '.join(clocks)}), the promise has one")
+        else:
+            (name, clock), = clocks.items()
+            period = clock["period"]
+            if "clock_port" in spec and clock["ports"] != [spec["clock_port"]]:
+                say(f"{at} clock {name} on {clock['ports']}, promised on {spec['clock_port']}")
+            if "clock_period_ns" in spec and differs(period, spec["clock_period_ns"]):
+                say(f"{at} clock period {period:g} ns applied, {spec['clock_period_ns']:g} ns promised")
+            if clock["waveform"] is not None:
+                say(f"{at} clock waveform {{{clock['waveform']}}} applied, the promise has none")
+        clock_ports = [p for c in clocks.values() for p in c["ports"]]
+        ios = (("input_delay", "input", "input_delay_fraction_of_period"),
+               ("output_delay", "output", "output_delay_fraction_of_period"))
+        for kind, direction, key in ios:
+            if key not in spec or period is None:
+                continue
+            want = spec[key] * spec.get("clock_period_ns", period)
+            for port in s["ports"][direction]:
+                if port in clock_ports:
+                    if a[kind].get(port):
+                        say(f"{at} {kind.replace('_', ' ')} on the clock port {port}")
+                    continue
+                got = a[kind].get(port, [])
+                if len(got) != 1 or got[0][2] or got[0][1] not in clocks or differs(got[0][0], want):
+                    shown = ", ".join(" ".join([f"{v:g}", *f]) for v, _, f in got) or "none"
+                    say(f"{at} {direction} {port}: {kind.replace('_', ' ')} {shown} ns applied, "
+                        f"{want:g} ns ({spec[key]:g} of the period) promised")
+        if "driving_cell" in spec or "driving_pin" in spec:
+            for port in s["ports"]["input"]:
+                got = [(c, p) for c, p, _, _ in a["driving_cell"].get(port, [])]
+                want = [(spec.get("driving_cell"), spec.get("driving_pin"))]
+                if got != want:
+                    say(f"{at} input {port}: driving cell {got or 'none'} applied, {want} promised")
+        if "output_load_pf" in spec:
+            for port in s["ports"]["output"]:
+                got = a["load"].get(port, [])
+                if len(got) != 1 or got[0][1] or differs(got[0][0], spec["output_load_pf"]):
+                    say(f"{at} output {port}: load {got or 'none'} pF applied, {spec['output_load_pf']:g} pF promised")
+        if "max_transition_ns" in spec:
+            rows = s["checks"]["max slew"]
+            if not rows:
+                say(f"{at} no pin checked for max slew")
+            off = [(pin, lim) for pin, lim, _ in rows if differs(lim, spec["max_transition_ns"])]
+            if off:
+                say(f"{at} max slew limit {off[0][1]:g} ns at {off[0][0]} (and {len(off) - 1} more pins), "
+                    f"{spec['max_transition_ns']:g} ns promised")
+        if "rc_corner_of" in spec:
+            want = spec["rc_corner_of"].get(corner)
+            got = (rc or {}).get(s["spef"]) if s["spef"] else None
+            if want is None:
+                say(f"{at} timed, no RC corner promised for it")
+            elif got != want:
+                say(f"{at} timed with {'SPEF ' + s['spef'] if s['spef'] else 'no SPEF'} "
+                    f"(RC corner {got}), RC corner {want} promised")
+    return out
+
+
+def rc_corners(build: Path, top: str = TOP) -> dict:
+    """{SPEF path: the OpenRCX model index it was extracted with}, from the
+    P&R log: pnr.tcl defines one process corner and writes one SPEF."""
+    log = build / "pnr.log"
+    try:
+        text = log.read_text()
+    except OSError as err:
+        raise FlowError(f"{log}: cannot read ({err.strerror})") from None
+    defined = re.findall(r"\[INFO RCX-0431\] Defined process_corner (\S+) with ext_model_index (\d+)", text)
+    extracted = re.findall(r"\[INFO RCX-0029\] Defined extraction corner (\S+)", text)
+    if len(extracted) != 1 or [n for n, _ in defined] != extracted:
+        raise FlowError(f"{log}: {len(extracted)} extraction corners ({', '.join(extracted)}); "
+                        f"the flow writes one SPEF for one")
+    return {str(build / "pnr" / f"{top}.spef"): int(defined[0][1])}
+
+
+def timing_problems(sta_results: dict, corner_names) -> list[str]:
+    """The block's timing gate: one line per corner not timed, negative
+    worst setup or hold slack, limit check that found no pin, and pin past
+    its limit (a value equal to its limit is inside)."""
+    out = []
+    for corner in corner_names:
+        if corner not in sta_results:
+            out.append(f"{corner}: not timed")
+            continue
+        s = sta_results[corner]
+        for check in ("setup", "hold"):
+            if s[f"{check}_wns"] < 0:
+                out.append(f"{corner}: worst {check} slack {s[f'{check}_wns']:.4f} ns < 0")
+        for title, unit, _ in LIMIT_CHECKS:
+            rows = s["checks"][title]
+            if title in REQUIRED_CHECKS and not rows:
+                out.append(f"{corner}: {title}: no pin checked")
+            for pin, limit, value in rows:
+                if value > limit:
+                    out.append(f"{corner}: {title} at {pin}: {value:.4g} {unit} > {limit:.4g} {unit}".rstrip())
+    return out
+
+
+def worst_ratios(sta_result: dict) -> dict:
+    """{check title: largest value over limit of any pin} of one corner."""
+    return {title: max((v / lim for _, lim, v in sta_result["checks"][title] if lim > 0), default=None)
+            for title, _, _ in LIMIT_CHECKS}
 
 
 def magic_block(work: Path, def_path: Path, env: dict, top: str = TOP) -> dict:
@@ -344,6 +628,58 @@ def fault(build: Path, env: dict) -> dict:
     return {"net": net, "rail_y": rail_y, "removed": removed, "unfolded": unfolded, "checked": checked}
 
 
+# ---------------------------------------------------------------- the report
+
+REPORT_DATA = ROOT / "reports" / "block.json"
+REPORT = ROOT / "reports" / "block.md"
+CORNER_FIGURES = (("setup_wns_ns", "worst setup slack (ns)", "{:.3f}"),
+                  ("hold_wns_ns", "worst hold slack (ns)", "{:.3f}"),
+                  ("max_slew_ratio", "worst slew over its limit", "{:.3f}"),
+                  ("max_capacitance_ratio", "worst capacitance over its limit", "{:.3f}"))
+BLOCK_FIGURES = (("die_width_um", "die width (um)", "{:.2f}"), ("die_height_um", "die height (um)", "{:.2f}"),
+                 ("cell_area_um2", "cell area, OpenROAD's design area (um^2)", "{:.1f}"),
+                 ("utilization_pct", "utilisation (%)", "{:.1f}"))
+
+
+def figures(pnr_result: dict, sta_results: dict) -> dict:
+    """The block's measured figures, flat (rift.report.drift compares them)."""
+    x0, y0, x1, y1 = (int(v) for v in pnr_result["die"])
+    dbu = pnr_result["dbu_per_um"]
+    out = {"die_width_um": (x1 - x0) / dbu, "die_height_um": (y1 - y0) / dbu,
+           "cell_area_um2": pnr_result["area_um2"], "utilization_pct": pnr_result["utilization"]}
+    for corner, s in sta_results.items():
+        ratios = worst_ratios(s)
+        out.update({f"{corner} setup_wns_ns": s["setup_wns"], f"{corner} hold_wns_ns": s["hold_wns"],
+                    f"{corner} max_slew_ratio": ratios["max slew"],
+                    f"{corner} max_capacitance_ratio": ratios["max capacitance"]})
+    return out
+
+
+def render_report(data: dict) -> str:
+    fig = data["figures"]
+    lines = ["# The demo block", "",
+             f"Written by `make block` (`python3 -m rift.block.flow`) from the figures in "
+             f"`{REPORT_DATA.relative_to(ROOT)}`; `tests/test_block.py` holds a fresh run to them. "
+             f"The routed `{TOP}` at a {data['clock_period_ns']:g} ns clock, timed by OpenSTA on its OpenRCX "
+             f"SPEF at each Liberty corner; a ratio is the worst pin's slew or capacitance over its "
+             f"limit (1 or less meets it). Tools: {data['tools']}.", "",
+             "| figure | value |", "|---|---|"]
+    lines += [f"| {label} | {fmt.format(fig[key])} |" for key, label, fmt in BLOCK_FIGURES]
+    lines += ["", "| figure | " + " | ".join(data["corners"]) + " |", "|---" * (len(data["corners"]) + 1) + "|"]
+    lines += [f"| {label} | " + " | ".join(fmt.format(fig[f"{c} {key}"]) for c in data["corners"]) + " |"
+              for key, label, fmt in CORNER_FIGURES]
+    return "\n".join(lines) + "\n"
+
+
+def write_report(pnr_result: dict, sta_results: dict, env: dict) -> None:
+    from rift.block.clusters import tool_versions    # clusters imports this module
+    data = {"design": TOP, "clock_period_ns": float(env["CLOCK_PERIOD"]), "corners": list(sta_results),
+            "tools": f"{tool_versions()}, OpenSTA {subprocess.run(['sta', '-version'], capture_output=True, text=True).stdout.strip()}",
+            "figures": figures(pnr_result, sta_results)}
+    write_atomic(json.dumps(data, indent=1, sort_keys=True) + "\n", REPORT_DATA)
+    write_atomic(render_report(data), REPORT)
+
+
 # ---------------------------------------------------------------- driver
 
 STEPS = ("synth", "pnr", "sta", "signoff", "fault")
@@ -361,7 +697,7 @@ def main(argv=None) -> int:
         return 0
     build = args.build.resolve()
     build.mkdir(parents=True, exist_ok=True)
-    failed = []
+    failed, measured = [], {}
     try:
         env = environment(build)
         for step in STEPS:
@@ -373,20 +709,36 @@ def main(argv=None) -> int:
                 synth(build, env)
                 print(f"[block] synth: {env['NETLIST']}")
             elif step == "pnr":
-                r = pnr(build, env)
+                r = measured["pnr"] = pnr(build, env)
                 print(f"[block] pnr: die {r['die'][2]}x{r['die'][3]} DBU, cell area {r['area_um2']:g} um2, "
                       f"utilisation {r['utilization']:g}%, {r['taps']} tap cells, "
                       f"route violations {r['route_violations']}, antenna violations {r['antenna_violations']}")
                 if r["route_violations"] or r["antenna_violations"]:
                     failed.append("pnr")
             elif step == "sta":
-                for corner, s in sta(build, env).items():
-                    met = s["setup_wns"] >= 0 and s["hold_wns"] >= 0
-                    print(f"[block] sta {corner}: clock period {env['CLOCK_PERIOD']} ns, worst setup slack "
-                          f"{s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns: "
-                          f"{'MET' if met else 'VIOLATED'}")
-                    if not met:
-                        failed.append(f"sta {corner}")
+                results = sta(build, env)
+                spec = read_spec(SPEC)
+                for corner, s in results.items():
+                    ratios = worst_ratios(s)
+                    periods = ", ".join(f"{c['period']:g}" for c in s["applied"]["clocks"].values())
+                    print(f"[block] sta {corner}: clock period {periods} ns as applied, worst setup slack "
+                          f"{s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns, "
+                          f"worst slew {ratios['max slew']:.3f} and capacitance {ratios['max capacitance']:.3f} "
+                          f"of their limits")
+                problems = timing_problems(results, spec["setup_and_hold_met_at"])
+                for line in problems:
+                    print(f"[block]   VIOLATED {line}")
+                print(f"[block] sta: {'VIOLATED' if problems else 'MET'} at {', '.join(results)}")
+                if problems:
+                    failed.append("sta")
+                differences = spec_problems(results, spec, rc_corners(build))
+                for line in differences:
+                    print(f"[block]   DIFFERS {line}")
+                print(f"[block] spec {SPEC.relative_to(ROOT)}: "
+                      f"{f'{len(differences)} differences' if differences else 'applied as promised'}")
+                if differences:
+                    failed.append("spec")
+                measured["sta"] = results
             elif step == "signoff":
                 r = signoff(build, env)
                 for deck in ("magic_drc", "klayout_drc"):
@@ -420,6 +772,9 @@ def main(argv=None) -> int:
     if failed:
         print(f"[block] FAILED: {', '.join(failed)}")
         return 1
+    if "pnr" in measured and "sta" in measured:
+        write_report(measured["pnr"], measured["sta"], env)
+        print(f"[block] wrote {REPORT_DATA.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     print("[block] all steps passed")
     return 0
 
