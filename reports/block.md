@@ -1,0 +1,17 @@
+# The demo block
+
+Written by `make block` (`python3 -m rift.block.flow`) from the figures in `reports/block.json`; `tests/test_block.py` holds a fresh run to them. The routed `rift_demo` at a 4 ns clock, timed by OpenSTA on its OpenRCX SPEF at each Liberty corner; a ratio is the worst pin's slew or capacitance over its limit (1 or less meets it). Tools: OpenROAD 26Q2, Yosys 0.69+post, OpenSTA 3.1.0.
+
+| figure | value |
+|---|---|
+| die width (um) | 98.79 |
+| die height (um) | 98.79 |
+| cell area, OpenROAD's design area (um^2) | 2629.0 |
+| utilisation (%) | 36.0 |
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| worst setup slack (ns) | 1.181 | 0.710 | 1.190 |
+| worst hold slack (ns) | 0.300 | 0.401 | 0.195 |
+| worst slew over its limit | 0.523 | 0.901 | 0.384 |
+| worst capacitance over its limit | 0.859 | 0.856 | 0.861 |
