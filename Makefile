@@ -89,12 +89,14 @@ report: all
 	$(PY) -m rift.report.datasheet docs/cells --pictures $(BUILD)/pictures --gds $(LIB_GDS)
 	# the figures not yet met, from the reports just rewritten
 	$(PY) -m rift.report.unmet
+	$(PY) -m rift.report.readme README.md
 
 # The demo block (tests/cases/block/rift_demo.v): yosys, OpenROAD P&R, STA at
 # tt, ss and ff on the extracted SPEF, merged-GDS DRC (Magic and KLayout), netgen
 # LVS, the rail-fold proof and the unstrapped-rail fault (~30 s).
 block: all
 	$(PY) -m rift.block.flow --build $(BUILD)/block
+	$(PY) -m rift.report.readme README.md
 
 # OpenROAD-flow-scripts on the rift12t platform folder with one design of
 # block/orfs/designs (`make orfs ORFS_DESIGN=gcd`); rift_shift by default.
@@ -114,6 +116,7 @@ orfs: gds
 CLUSTER_DESIGNS ?= rift_lanes gcd_clusters
 clusters: all
 	$(PY) -m rift.block.clusters --work $(BUILD)/clusters --designs $(CLUSTER_DESIGNS)
+	$(PY) -m rift.report.readme README.md
 
 # ORFS's gcd on rift12t and on ORFS's sky130hd platform at the same clock,
 # with our block sign-off of the rift12t run: reports/blocks/gcd.json and
@@ -122,6 +125,7 @@ clusters: all
 GCD_PLATFORMS ?= rift12t sky130hd
 gcd: all
 	$(PY) -m rift.block.gcd --work $(BUILD)/gcd --platforms $(GCD_PLATFORMS)
+	$(PY) -m rift.report.readme README.md
 
 # Every check, including the fault suite, which rewrites reports/faults.md
 # when every damage ran and was caught; then the list of promised figures not

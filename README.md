@@ -18,6 +18,17 @@ Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 (`PDK=sky130A`). Python: the system `/usr/bin/python3`, whose `klayout.db`
 (0.30.x) the venv reuses; `requirements.txt` adds pytest only.
 
+A wrong `PDK` or `PDK_ROOT` (a kit name not under `PDK_ROOT`, or a folder
+there that is not an open_pdks sky130 kit) ends every command that reads
+the kit, and the ORFS platform folder, before it reads anything else: one
+line naming the folder, e.g. `error: /opt/pdk/nokit: PDK directory missing
+(check PDK_ROOT and PDK)`, exit status 1 or 2, nothing written (under
+`make`, make adds its own `make: *** [...] Error 2` line). `PDK` unset or
+empty means `sky130A`; `PDK_ROOT` has no default (`error: PDK_ROOT:
+PDK_ROOT not set ...`). `tests/test_nokit.py` holds this for every such
+command with `PDK=nokit`, and a scan of `rift/` fails when a new command
+that reaches the kit is not in its list.
+
 ## Using the library today
 The library has inverters and buffers (`inv_1/2/4/8`, `buf_1/2/4/8`), clock
 buffers (`clkbuf_2/4/8`), a hold-fix delay gate (`dlygate_1`), logic gates
@@ -67,23 +78,39 @@ GDS and Magic views are built by `make` into `build/` (not committed).
 | `rift/rules/` | the rule table: sky130 rules by manual name, the rift12t template, derived numbers |
 | `rift/layout/` | the cell vocabulary (`describe.py`), geometry from the table (`geometry.py`), GDS writer |
 | `rift/cells/` | one file per cell family: `logic.py` (inv, buf), `gates.py` (nand, nor, and, or, aoi, oai), `drives.py` (inv_4/8, buf_2/8, clkbuf, dlygate), `arith.py` (xor2, xnor2, mux2, ha, fa), `support.py` (tap, fill, decap, tie, diode), `flops.py` (dff, dffr and their banks), `enable.py` (edff and its banks: the dff bits behind a clock gate), `dual_edge.py` (dedff, dedffr); `columns.py` lays a cell's nfet and pfet rows column by column at the spacings the rule table allows |
-| `rift/views/` | view writers: Magic (.mag via Magic Tcl), LEF, Verilog, template document |
+| `rift/views/` | view writers: Magic (.mag via Magic Tcl), LEF, Verilog, template document; `committed.py` compares the committed views with a fresh generation |
 | `rift/checks/` | DRC, LVS, port order, XOR, abutment arrays, sign-off, parasitic extraction, simulations, kit XOR |
-| `rift/report/` | reports built from the views and the kit's files: area, kit comparison, datasheets (`docs/cells/`) |
+| `rift/report/` | reports built from the views and the kit's files: area, kit comparison, datasheets (`docs/cells/`), the unmet list, the README's figures (`readme.py`) |
 | `block/`, `rift/block/` | the block flow: yosys, OpenROAD, STA, Magic and netgen Tcl scripts (`block/`), their driver, tap placement and the rail-fold proof (`rift/block/`); `block/orfs/` an OpenROAD-flow-scripts platform folder |
 | `schematics/` | hand-written SPICE schematics, one per cell |
-| `lef/`, `verilog/` | generated views, committed and regenerated identically by `make` |
+| `lef/`, `verilog/` | generated views, committed; `make` regenerates them, and `make check` compares them (with `docs/template.md` and `docs/cells/`) with a fresh generation without rewriting them |
 | `reports/` | per-cell sign-off reports (`make report`) |
-| `tests/` | pytest suite; `tests/cases/` holds inputs the project writes |
+| `tests/` | pytest suite; `tests/cases/` holds inputs the project writes, `tests/fixtures/shared/` a copy of the cases filed with the issues (CI reads `../shared/cases` itself) |
 
 ## Targets
 `all` (gds, mag, lef, verilog, docs, datasheets), `gds`, `mag`, `lef`, `verilog`, `docs`,
+`datasheets` (after `lef`, whose sizes they quote), `views-check` (the committed views against a fresh generation, below),
 `drc`/`lvs`/`signoff` (one sign-off run: both DRC decks between taps, strict
 LVS, port order, labels, XOR, abutment array), `sim` (support cells, and every
 flop against its Verilog model on the schematic and on the RC extraction at tt
 and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
-reports, `reports/area.md`, `reports/compare.md`, `reports/extraction.md`: the extraction mode, RC, RC-signals or C, each cell reaches per corner), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t` with one design of `block/orfs/designs`: `make orfs ORFS_DESIGN=gcd`, `rift_shift` by default), `clusters` (ORFS with and without OpenROAD's flop clustering on a register-heavy design and on gcd, with block sign-off: `reports/blocks.md`), `gcd` (ORFS's gcd on rift12t and on sky130hd, below), `check`, `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), only the cells whose inputs moved (`make lib FULL=1`: all of them; see "The Liberty and what CI proves about it"). `kitlib` characterizes the kit's own comparison cells on the same benches and models (`lib/kit/`), and `crosscheck` our flops' clock-to-Q on the kit's combined model set (`lib/crosscheck/`); `reports/compare.md` reads both.
+reports, `reports/area.md`, `reports/compare.md`, `reports/extraction.md`: the extraction mode, RC, RC-signals or C, each cell reaches per corner), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t` with one design of `block/orfs/designs`: `make orfs ORFS_DESIGN=gcd`, `rift_shift` by default), `clusters` (ORFS with and without OpenROAD's flop clustering on a register-heavy design and on gcd, with block sign-off: `reports/blocks.md`), `gcd` (ORFS's gcd on rift12t and on sky130hd, below), `check` (builds only `gds` and `mag` into `build/`, never runs `all`, so it reads the committed views as users receive them; of the committed files it writes only `reports/faults.md` after a full passing run and `reports/unmet.md`), `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), only the cells whose inputs moved (`make lib FULL=1`: all of them; see "The Liberty and what CI proves about it"). `kitlib` characterizes the kit's own comparison cells on the same benches and models (`lib/kit/`), and `crosscheck` our flops' clock-to-Q on the kit's combined model set (`lib/crosscheck/`); `reports/compare.md` reads both.
 GDS, Magic views and every extraction stay in `build/`, never in git.
+
+Committed views. `python3 -m rift.views.committed [--root DIR]` (`make
+views-check`) generates the LEF, the Verilog models (each cell's and
+`rift12t.v`), `docs/template.md` and every `docs/cells/*.md` afresh into a
+temporary folder, with the writers `make` runs; the datasheets are built
+from DIR's Liberty files, sign-off reports, schematics and `docs/flops.md`,
+and take sizes from the fresh LEF. It prints one line per committed file
+that differs (the first differing line, with its LEF macro and pin, Verilog
+module or heading), is missing or is extra, and exits 1; it exits 0 when
+all are equal and 2 on bad input. `make check` runs it through
+`tests/test_views.py` and `tests/test_datasheets.py`: on the tree, and on a
+copy of the tree (git ls-files, not regenerated) with each damage of the
+filed case `c-views` applied, which must fail naming that file alone; a
+test reading `make -n all` fails when a writer of a committed view is not
+covered. Measured on two cores: 3.3 to 4.9 s per comparison.
 
 ## The Liberty and what CI proves about it
 `make lib` runs `python3 -m rift.char.run --reuse lib`: every cell is
@@ -122,11 +149,11 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   fails, naming the file, the cell and the input.
 - (a)(ii) the recorded text is what the code produces: one slot of a fixed
   rotation is characterized from scratch and must equal the committed groups
-  byte for byte. There are as many slots as flop (cell, corner) units (36
-  today), each holding one flop unit and a share of the other cells; the slot
-  is the number of commits to HEAD modulo that count (`RIFT_LIB_SLOT=k` runs
-  slot k), so 36 successive commits characterize every cell at every corner
-  once.
+  byte for byte. There are as many slots as flop (cell, corner) units (the
+  count is in "Figures" below, made from the code), each holding one flop
+  unit and a share of the other cells; the slot is the number of commits to
+  HEAD modulo that count (`RIFT_LIB_SLOT=k` runs slot k), so that many
+  successive commits characterize every cell at every corner once.
 - (d) every cell with a timing arc at every corner: one delay re-simulated by
   an independent deck agrees within 10 %; (e) the same entry halved fails it,
   for every cell and corner.
@@ -134,7 +161,7 @@ about 30. `tests/test_liberty.py` therefore proves instead:
 What it does not prove: that the numbers of a cell outside this commit's slot
 are what the code would produce today, beyond its spot delay. That is exact
 only under the assumption the digests encode -- same inputs, same bytes -- and
-the rotation re-tests it for each cell once every 24 commits. Not caught until
+the rotation re-tests it for each cell once a rotation. Not caught until
 the cell's slot comes round: nondeterminism or a host difference that changes
 a result (Python, the CPU's floating point, ngspice's system `spinit`, none of
 which is hashed), and a hand edit that also rewrites the record's `text`
@@ -142,8 +169,9 @@ digest (the spot entry so edited is still caught by (d); any other number is
 not: `test_edit_outside_the_sample` shows both). The digests are no
 protection against someone who means to forge them.
 
-Cost in CI, measured with `taskset -c 0,1` on the shared machine: the
-extraction of all 44 cells and the digest check about 60 s; the sample then
+Cost in CI, measured with `taskset -c 0,1` on the shared machine (when
+the library had 44 cells): the
+extraction of every cell and the digest check about 60 s; the sample then
 adds its flop unit (the other cells run beside it on the second core): the
 (a) tests took 236 s with slot 17 (`dffr2_1` tt) and 564 s with the heaviest,
 slot 19 (`dffr4_1` ss), against 40 minutes or more for a regeneration.
@@ -176,35 +204,60 @@ proof, naming each cell by its path. Taps are placed by latch-up reach
 every cell so a tap always fits within reach.
 
 The block registers its input word through the 8-bit banks (`dff8_1`, then
-`dffr8_1` onto the port `wide`). Measured cell area (OpenROAD's design area):
-1700 um^2 with main's flops before issue 11, 1567 um^2 for the same RTL on the
-two-tier dff banks, 2111 um^2 with the two 8-bit banks added, 2098 um^2
-with dedff_1 on the tiers; the core is
-placed at 30 % so that a row is wider than `dffr8_1` (61 um on the two-tier
-reset bit, 75 um before). The enable
-flops add an enable register (`edff_1` through `dfflibmap`) and the three
-enable banks by name onto the port `held`, loading while the input `en` is
-high: 2646 um^2, worst setup slack at ss 0.129 ns (measured on the
-committed Liberty with the four edff groups of a scratch characterization
-merged in, before the full regeneration, and before dedff_1 and the dffr
-family moved to the tiers).
+`dffr8_1` onto the port `wide`), and has an enable register (`edff_1`
+through `dfflibmap`) and the three enable banks by name onto the port
+`held`, loading while the input `en` is high. The core is placed at 30 %
+(`BLOCK` in `rift/block/flow.py`) so that a row is wider than `dffr8_1`.
+Its measured die, cell area (OpenROAD's design area), slacks and limit
+ratios at every corner are in "Figures" below and in `reports/block.md`,
+which `make block` writes from `reports/block.json`; `tests/test_block.py`
+holds every fresh run to that data within stated tolerances (area and die
+2 %, utilisation 1 point, slack 0.05 ns, slew and capacitance ratios 0.05),
+so the figures cannot drift from what the flow does.
 
 The block promises a 4 ns clock at tt, ss and ff, with a fifth of the
-period for the inputs and outputs (`block/rift_demo.sdc`), and STA on the
-extracted SPEF must meet setup and hold at all three. ss is the binding
-corner (worst setup slack 0.103 ns with the 8-bit banks, 0.114 ns with the
-tiered dedff_1): since simulations moved to the kit's
-standard models, our cells are about twice as slow at ss as at tt, as the
-kit's own Liberty is. The period stayed; the paths were fixed: the
-dual-edge flops' outputs, which change on the falling edge too and left a
-rising-edge port half a period (-0.04 ns at ss), go through a rising-edge
-register before the port, as single-edge logic receiving them would; the
-adder's carry chain ends in a register; and no flop drives more than four
-gate inputs or a large one (the strong drives taper from their own
-register), so no net breaks the 1 ns maximum transition at ss. With the
-enable flops placed, `bank_e`'s Q0 also drove the `pipe` port's wire and
-reached `de` 0.18 ns after its falling edge at ss; the port bits of
-`stage_e` now hang on `buf_1`s.
+period for the inputs and outputs, inputs driven by `buf_1` (pin X) and 5 fF
+on every output (`block/rift_demo.sdc`). STA on the extracted SPEF must meet
+setup and hold, and every pin's maximum transition (1 ns) and maximum
+capacitance, at all three. The promise is data (`block/rift_demo.spec.toml`),
+kept apart from what the flow runs on (`BLOCK` in `rift/block/flow.py`, the
+SDC). After each STA run, OpenSTA writes back the constraints it applied
+(`write_sdc`), the Liberty file it read and the slew limit in force on every
+pin; `rift.block.flow.spec_problems` compares them with the promise, and
+`make block` and `tests/test_block.py` fail on any difference (a 40 ns
+clock, I/O delays of a tenth, a missing corner, another RC model and a tt
+Liberty read at ss are each tried on the routed block). The same test holds
+the applied constraints to the filed case `c-blockspec`. The parasitics are
+one OpenRCX extraction, model 0 of ORFS's sky130hd `rcx_patterns.rules`
+(the file holds one), read at all three Liberty corners: ss and ff are
+timed with the same nominal wires as tt, not with an RC corner of their own.
+
+The timing sign-off (`block/sta.tcl`, judged by
+`rift.block.flow.timing_problems`, which also signs off the filed one-flop
+case `c-blockslew` at the corners it names) reads every pin OpenSTA checks
+for max slew and max capacitance, against OpenSTA's own violation count, and
+names the corner, pin, value and limit of each violation; a slack of -1 ps,
+or a slew or capacitance 0.001 past its limit, fails it. Before it did, the
+block passed CI with 26 pins past 1 ns at ss (worst 1.33 ns) and `en` at
+0.064 pF against 0.03 pF at every corner (measured on the commit before
+it). P&R now reads the Liberty at all three corners, gives each input port
+its own buffer, and runs `repair_design` after placement with our `buf_*`
+only, keeping 10 % of each limit for routing (`BLOCK["repair_margin_percent"]`):
+it added 6 `buf_1` and 12 `buf_2`, cell area 2494 -> 2629 um^2. ss is the
+binding corner: since simulations moved to the kit's standard models, our
+cells are about twice as slow at ss as at tt, as the kit's own Liberty is.
+The dual-edge flops' outputs, which change on the falling edge too, go
+through a rising-edge register before the port, as single-edge logic
+receiving them would, and the adder's carry chain ends in a register. A
+flop may drive up to five gate inputs (two do); every such net is within
+its slew and capacitance limits at every corner.
+
+The library's flops reach the 1 ns maximum transition before their own
+maximum capacitance at ss: 45 of 78 output pins, in 12 cells (`dff_1`,
+`dff2/4/8_1`, `dffr_1`, `dffr2/4/8_1`, `edff_1`, `edff2/4/8_1`), give 1.12
+to 1.14 ns at 0.03 pF in the committed ss Liberty (tt and ff have none).
+At ss a flop's binding limit is its slew, not its capacitance, and
+`repair_design` keeps both.
 
 ## gcd on the row
 `make gcd` runs `python3 -m rift.block.gcd`: OpenROAD-flow-scripts' own
@@ -220,20 +273,24 @@ against the routed DEF's netlist, the rail-fold proof). Both runs' figures
 go to `reports/blocks/gcd.json` and the `## gcd` section of
 `reports/blocks.md`; `GCD_PLATFORMS=rift12t` reruns ours and keeps the
 stored sky130hd figures (the sky130hd run takes about 7 min on a busy
-machine and needs none of our files). Measured (yosys now maps gcd's 32
-enable registers onto `edff_1`): standard-cell area 5621 um^2 against 5211
-(1.079 x; target <= 1.3 x), worst setup slack -1.378 ns against -1.531
-(neither meets 1.1 ns; target: no worse), total power 0.82 x,
-zero route violations on both, DRC 0/0, LVS match, rail fold clean. With
-`dff_1` behind `mux2_1` instead (before the enable flops) it was 5278 um^2
-and 0.75 x: `edff_1` (43.17 um^2, its own clock gate) is larger than the
+machine and needs none of our files). The measured area, slack, power and
+sign-off of both runs are in "Figures" below (yosys maps gcd's 32 enable
+registers onto `edff_1`; the targets are area <= 1.3 x sky130hd's and setup
+slack no worse than sky130hd's, neither platform meeting 1.1 ns). With
+`dff_1` behind `mux2_1` instead (measured before the enable flops) it was
+5278 um^2 and 0.75 x sky130hd's power: `edff_1` (43.17 um^2, its own clock gate) is larger than the
 pair (39.42 um^2), so the enable mapping costs gcd 6.5 % of cell area and
 10 % of power today (docs/flops.md, the enable flops).
 
 CI (`tests/test_gcd.py`) runs the rift12t flow and the block sign-off into
 a temporary folder on every `make check` and requires zero route
 violations, clean DRC, LVS and rail fold, and the figures within stated
-tolerances of the committed data. Measured with `taskset -c 0,1` on a
+tolerances of the committed data; and it compares the clock ORFS applied
+(`6_final.sdc` as OpenSTA read it) with the clock of the design's own
+constraint, read where it lies (gcd: ORFS's
+`designs/sky130hd/gcd/constraint.sdc`, 1.1 ns), as `tests/test_orfs_lanes.py`
+does for rift_lanes: a copy with the applied period ten times longer fails.
+Measured with `taskset -c 0,1` on a
 shared 8-core machine (load about 7): 557 s, of which ORFS 347 s (detailed
 route most of it) and sign-off about 150 s. The demo block's test grew from
 87 s to 188 s with the new logic. Together they add about 11 minutes to CI.
@@ -244,15 +301,17 @@ with `CLUSTER_FLOPS=0` and `=1` (OpenROAD's `cluster_flops` after global
 placement; taps by latch-up reach, `RIFT_TAPS=reach`) and signs both off:
 `rift_lanes` (128 flops, `tests/cases/clusters/rift_lanes.v`) and
 `gcd_clusters` (ORFS's gcd as `make gcd` runs it). Measured
-(`reports/blocks.md`): rift_lanes 10.9 % of bits in banks (five `dffr2_1`
-and one `dffr4_1`; its 64 `dff_1` and 50 of its `dffr_1` stay single),
-clock power -1.5 %, flop area -1.8 %; gcd none (its registers map onto
+(`reports/blocks.md`; rift_lanes' share of bits in banks, the banks, and
+its clock power and flop area clustered over unclustered are in "Figures"
+below): rift_lanes keeps its 64 `dff_1` and most of its `dffr_1` single;
+gcd none (its registers map onto
 `edff_1` and `dff_1`: `cluster_flops` takes no enable flop, and no
 `dff_1`). OpenROAD 26Q2 weighs a tray by its Liberty leakage per bit
 against the single-bit flop's, and the two-tier banks leak about as much
 per bit as the two-tier `dff_1` and `dffr_1` (docs/flops.md, "Banks in a
-flow"); the unclustered run itself fell from 4564 to 4084 um^2 of flops and
-from 2.09 to 1.67 mW of clock power with the two-tier reset flops. The
+flow"); the unclustered run itself fell from 4564 um^2 of flops and 2.09 mW
+of clock power (measured before) to the figures below with the two-tier
+reset flops. The
 clustering targets are on the unmet list. All four runs route with zero
 violations and pass Magic and KLayout DRC, LVS and the rail fold.
 
@@ -272,8 +331,10 @@ a quiet machine): about 3.5 minutes more in CI, more on a busy machine.
 ## The fault suite
 `make check` also damages copies of good views (in a temporary folder, at a
 stated cell, layer and place) and requires the named check to fail for the
-named reason: a poly spacing cut 0.01 um below poly.2 in dff_1 (Magic and the
-KLayout deck, both naming poly.2), D's only gate contact removed and D/RESET_B
+named reason: a poly spacing cut one grid step (0.005 um) below poly.2 in
+dff_1, on the closest pair that, moved to exactly poly.2, leaves nothing else
+nearer and passes both decks (Magic and the KLayout deck, both naming poly.2
+at the cut), D's only gate contact removed and D/RESET_B
 of dffr_1 swapped (netgen LVS), the master latch output of dff_1 cut (LVS and
 the post-extraction simulation), a LEF pin moved off its metal
 (`rift/checks/lef_layout.py`), a Liberty delay halved (the sample's fresh
@@ -286,6 +347,71 @@ an unstrapped rail in the routed block (rail-fold proof). Each test records
 what caught it; a full passing run rewrites `reports/faults.md`. The run ends
 with the wall time of each test file (stage) and their total, and the block's
 die, area, utilisation, clock period and worst slacks at every corner.
+
+**Limits.** Every limit a check applies is also held to known answers just
+inside and just past it, on each side it has, through the function the check
+itself judges with, so a limit loosened, tightened or off by one fails CI
+(`tests/test_limits.py`, `tests/cases/limits/cases.toml` and the filed case
+`c-gates`):
+- the spot arc's 10 % (dff_1's tt entry written as 1.09 and 0.91 of its
+  independent simulation passes, as 1.11 and 0.89 fails; simulated 0.3705
+  ns, reused from (d)), which the kit's spot arcs share, and the output
+  capacitance's 10 % against AC likewise;
+- the post-extraction simulations' levels (0.91 VDD reads 1 and 0.09 reads
+  0; 0.89, 0.11 and exactly 0.90 and 0.10 fail; at each corner's VDD, for a
+  sample and for a held stretch);
+- the support cells' figures (tie HI >= 1.71 V and LO <= 0.09 V; tap |dV| <
+  1 mV; fill |I| < 1 pA; decap C >= 80 % of W.L.Cox and |I| < 1 nA; diode
+  reverse |I| < 1 nA and forward > 1 uA; each 0.1 % either side);
+- gcd's and rift_lanes' drift: every figure of each tolerance, both ways,
+  passes exactly at its bound and fails one part in 10^6 past it, a count
+  one past, the banks one more or one fewer;
+- the unmet list's bounds (exactly the bound is met, 10^-6 past is a row,
+  for `<=` and `>=`);
+- the tap reach (a diffusion exactly 13.8 um from a tap needs no other, in
+  the planner and in rift_lanes' check; 1 nm farther does; on either side);
+- the gates' 1.5 x kit area; the poly spacing above;
+- the demo block's timing gate (below).
+
+Each was seen to fail with its limit moved on a scratch copy. Together they
+cost about 5 s of CI. The drift tests are built from the tolerance tables
+themselves, so they hold each stated tolerance exactly; widening a
+tolerance in the table is a reviewed edit, not something a test can see.
+
+## Figures
+The figures the README quotes, made by `python3 -m rift.report.readme
+README.md` from the committed reports and the code that hold them (`make
+report`, `make block`, `make gcd` and `make clusters` rewrite this section;
+`python3 -m rift.report.readme --check README.md` only compares).
+`tests/test_readme.py` holds the section to a fresh generation and names
+each figure that moved, so a figure here cannot go stale while its report
+moves on. The prose above gives history (labelled as measured before) and
+bounds, not today's results.
+
+<!-- figures: begin (made by python3 -m rift.report.readme README.md; edits here are overwritten) -->
+| figure | value | from |
+|---|---|---|
+| cells in the library | 50 | `rift.cells` |
+| Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 | `rift.char.settings` |
+| flops (characterized as flops) | 14 | `rift.char.kinds` |
+| slots of the Liberty sample's rotation (one per flop and corner): commits for every cell and corner to be characterized from scratch once | 42 | `rift.char.kinds, rift.char.settings` |
+| demo block: die (um) | 98.79 x 98.79 | `reports/block.json` |
+| demo block: cell area (um^2), utilisation (%) | 2629, 36 | `reports/block.json` |
+| demo block tt_025C_1v80: worst setup / hold slack (ns) at 4 ns | 1.181 / 0.300 | `reports/block.json` |
+| demo block tt_025C_1v80: worst slew / capacitance over its limit | 0.52 / 0.86 | `reports/block.json` |
+| demo block ss_100C_1v60: worst setup / hold slack (ns) at 4 ns | 0.710 / 0.401 | `reports/block.json` |
+| demo block ss_100C_1v60: worst slew / capacitance over its limit | 0.90 / 0.86 | `reports/block.json` |
+| demo block ff_n40C_1v95: worst setup / hold slack (ns) at 4 ns | 1.190 / 0.195 | `reports/block.json` |
+| demo block ff_n40C_1v95: worst slew / capacitance over its limit | 0.38 / 0.86 | `reports/block.json` |
+| gcd: standard-cell area (um^2), rift12t / sky130hd | 5621 / 5211 (1.079 x) | `reports/blocks/gcd.json` |
+| gcd: worst setup slack (ns), rift12t / sky130hd | -1.378 / -1.531 | `reports/blocks/gcd.json` |
+| gcd: total power, rift12t over sky130hd | 0.82 x | `reports/blocks/gcd.json` |
+| gcd on rift12t: route violations, Magic / KLayout DRC, LVS, rail fold | 0, 0 / 0, match, 0 unfolded | `reports/blocks/gcd.json` |
+| rift_lanes, CLUSTER_FLOPS=1: flop bits in banks (%), banks | 10.9 of 128 bits (5 x 2-bit, 1 x 4-bit) | `reports/blocks/rift_lanes.json` |
+| rift_lanes: clock power / flop area, clustered over unclustered | 0.985 x / 0.982 x | `reports/blocks/rift_lanes.json` |
+| rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.67 | `reports/blocks/rift_lanes.json` |
+| figures not yet met, of the targets in targets.toml | 27 of 199 | `reports/unmet.md` |
+<!-- figures: end -->
 
 ## Releases and the figures not yet met
 Every figure the library promises (area per bit, CLK to Q, hold, clock energy
