@@ -35,6 +35,7 @@ from pathlib import Path
 
 import pytest
 
+from clock_claims import assert_clock_is_claimed_and_check_bites
 from conftest import SUMMARY_LINES
 from drift_edges import drift_edges
 from rift.report.drift import drift as figure_drift
@@ -323,11 +324,4 @@ def test_clock_is_its_constraints(run):
     """The clock ORFS applied (6_final.sdc as OpenSTA read it) is the one of
     the design's constraint.sdc; a copy with the applied period ten times
     longer fails."""
-    clock = run["fig"]["clock"]
-    assert clusters.clock_problems(clock, DESIGN.name) == []
-    damaged = copy.deepcopy(clock)
-    for c in damaged["applied"].values():
-        c["period_ns"] *= 10
-    problems = clusters.clock_problems(damaged, DESIGN.name)
-    print("\n".join(problems))
-    assert len(problems) == len(clock["claimed"]) and all(" period " in p for p in problems)
+    assert_clock_is_claimed_and_check_bites(run["fig"]["clock"], DESIGN.name)
