@@ -17,6 +17,7 @@
 #             keeps free after placement, for what routing adds to its estimate
 #   RCX_RULES     OpenRCX rules for sky130 (ORFS's sky130hd file, where it lies)
 #   OUT       output folder
+#   THREADS   threads OpenROAD may use (the cores this process may run on)
 set out $::env(OUT)
 file mkdir $out
 proc step {name} { puts "== [clock format [clock seconds] -format %H:%M:%S] $name" }
@@ -116,6 +117,11 @@ connect_rails
 check_placement -verbose
 
 step "detailed route"
+# Its pin access alone took 4 minutes on one thread (64 unique instance
+# patterns of the banks and buffers): the router gets every core this
+# process may use. Placement stays on one thread, where it took under a
+# second; with 8 threads on a busy machine it took 29 s.
+set_thread_count $::env(THREADS)
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 check_antennas -report_file $out/antenna.rpt
 

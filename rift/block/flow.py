@@ -137,6 +137,7 @@ def environment(build: Path) -> dict:
         "LIBERTY_CORNERS": " ".join(f"{c} {{{require_file(lib_path(LIB_DIR, c), 'Liberty')}}}" for c in corners()),
         "NETLIST": str(build / f"{TOP}.syn.v"),
         "OUT": str(build / "pnr"),
+        "THREADS": str(len(os.sched_getaffinity(0))),
     })
     return env
 
