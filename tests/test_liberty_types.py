@@ -1,0 +1,396 @@
+"""Every Liberty entry type against a simulation that shares no code with
+the characterizer (rift.checks.liberty_sim; issue 19).
+
+(a) the filed case (shared case c-libtypes): each Liberty group there is
+    judged against its cell's own extraction at its corner; the committed
+    group agrees in every entry, the one with hold_rising's rise and fall
+    tables exchanged fails naming them; the simulated values agree with the
+    case's expected.toml (an independent simulation of the filer's) within
+    the comparison's tolerances;
+(b) dff_1 at tt in the committed Liberty, every entry type measured
+    (constraints searched by bisection), agrees;
+(c) damages of a copy of that group: every compared entry doubled or halved,
+    each rise/fall pair of tables exchanged, setup exchanged with hold
+    (max for min) and a cell_rise entry replaced by the cell_fall one, each
+    caught and named; a pair too close to tell apart is printed, not hidden;
+(d) a rotation: every (cell, corner, part) of the library in one slot, the
+    slot picked by the commit (RIFT_LIBTYPES_SLOT=k runs slot k); the
+    slot's entries agree with the committed Liberty, constraints checked by
+    two trials around the table value (a bracket) rather than searched.
+"""
+import os
+import re
+import threading
+import time
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from conftest import commit_number, progress, shared_case
+
+from rift.cells import SHORT_NAMES, describe
+from rift.checks import liberty_sim as LS
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = "c-libtypes"
+ANCHOR = ("dff_1", "tt_025C_1v80")        # measured in full on every run (the filed case's cell)
+SLOT_VARIABLE = "RIFT_LIBTYPES_SLOT"
+CORNERS = sorted(p.name.split("__", 1)[1][:-4] for p in (ROOT / "lib").glob("rift12t__*.lib"))
+
+
+# ---------------------------------------------------------------- the rotation
+
+def part_weight(short: str, part: str) -> float:
+    """Rough cost of a part in dff_1 timing parts (about 15 s of one core)."""
+    cell = describe(short)
+    flop = LS.flop_of(cell)
+    if not flop:
+        return 0.3 * max(1, sum(d == "input" for _, d in cell.pins))
+    bits = len(flop.bits) * (1.6 if flop.reset else 1.0)
+    per = {"timing": 1.0, "setup": 1.0, "hold": 1.0, "reset": 1.0, "pulse": 1.0}[part]
+    return per * bits * len(flop.edges)
+
+
+def timed_cells():
+    """The cells with a timing arc or an input (those the check has entries for)."""
+    return [s for s in SHORT_NAMES if any(d == "input" for _, d in describe(s).pins)
+            and any(d == "output" for _, d in describe(s).pins)]
+
+
+SLOT_WEIGHT = 4.0       # about 60 s of one core per slot beside the anchor
+
+
+def rotation() -> list:
+    units = [(s, c, p) for s in timed_cells() for c in CORNERS for p in LS.parts_of(s)]
+    total = sum(part_weight(s, p) for s, _, p in units)
+    n = max(1, round(total / SLOT_WEIGHT))
+    slots, load = [[] for _ in range(n)], [0.0] * n
+    for unit in sorted(units, key=lambda u: (-part_weight(u[0], u[2]), u)):
+        k = min(range(n), key=lambda i: (load[i], i))
+        slots[k].append(unit)
+        load[k] += part_weight(unit[0], unit[2])
+    return slots
+
+
+def this_slot():
+    slots = rotation()
+    chosen = os.environ.get(SLOT_VARIABLE)
+    k = int(chosen) % len(slots) if chosen else commit_number() % len(slots)
+    return k, slots[k]
+
+
+SLOT, SLOT_UNITS = this_slot()
+
+
+def test_rotation_covers_every_unit():
+    slots = rotation()
+    units = [u for slot in slots for u in slot]
+    want = [(s, c, p) for s in timed_cells() for c in CORNERS for p in LS.parts_of(s)]
+    assert sorted(units) == sorted(want) and len(units) == len(set(units)), "a unit missing or twice"
+    assert {"dff_1", "dffr4_1", "dedffr_1", "edff8_1", "inv_1", "fa_1", "mux2_1"} <= {u[0] for u in units}
+    weights = sorted(sum(part_weight(s, p) for s, _, p in slot) for slot in slots)
+    print(f"{len(slots)} slots (every cell, corner and part once in {len(slots)} commits); "
+          f"weight per slot {weights[0]:.1f} to {weights[-1]:.1f}")
+
+
+# ---------------------------------------------------------------- simulation
+
+@pytest.fixture(scope="session")
+def netlists(built, tmp_path_factory):
+    """get(short) -> the cell's parasitic extraction, ready to simulate (once per cell)."""
+    from rift.checks.pex import extract_parasitic
+    from rift.checks.sim_support import sim_netlist
+    work = tmp_path_factory.mktemp("libtypes_pex")
+    cache, locks, guard = {}, {}, threading.Lock()
+
+    def get(short):
+        with guard:
+            lock = locks.setdefault(short, threading.Lock())
+        with lock:
+            if short not in cache:
+                full = describe(short).full_name
+                raw = extract_parasitic(built / "mag", full, work / short)
+                cache[short] = sim_netlist(raw, work / short, full)
+            return cache[short]
+    return get
+
+
+def case_files():
+    return sorted(shared_case(CASE).glob("*.lib"))
+
+
+def case_unit(path: Path):
+    """(short name, corner) a case file's group is of."""
+    text = path.read_text()
+    m = re.search(r'\bcell\s*\(\s*"?([\w]+)"?\s*\)', text)
+    assert m, f"{path}: no cell group"
+    return LS.short_name(m.group(1)), LS.corner_of(text, path)
+
+
+@pytest.fixture(scope="session")
+def measured(netlists, batch, tmp_path_factory):
+    """{(short, corner, mode): {Entry: simulated}} for the anchor and the
+    case's cells (mode "full": every part, constraints searched) and for
+    this commit's slot (mode "slot": its parts, constraints bracketed)."""
+    work = tmp_path_factory.mktemp("libtypes")
+    full_units = sorted({ANCHOR} | {case_unit(p) for p in case_files()})
+    plans = {}                 # unit key -> [Job]
+    progress(f"[libtypes] slot {SLOT} of {len(rotation())}: "
+             + ", ".join(f"{s} {c} {p}" for s, c, p in SLOT_UNITS))
+    subjects = {}
+
+    def subject(short, corner, mode):
+        lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, work / "frames")
+        cond = LS.conditions(lib, corner)
+        key = (short, corner, mode)
+        if key not in subjects:
+            subjects[key] = (LS.Subject.of(short, cond, netlists(short), work / mode / short / corner), lib)
+        return subjects[key]
+    for short, corner in full_units:
+        s, lib = subject(short, corner, "full")
+        plans[(short, corner, "full")] = LS.plan(s, lib)
+    for short, corner, part in SLOT_UNITS:
+        s, lib = subject(short, corner, "slot")
+        plans.setdefault((short, corner, "slot"), []).extend(LS.plan(s, lib, [part], verify=True))
+    keys = [(unit, n) for unit, jobs in plans.items() for n in range(len(jobs))]
+    keys.sort(key=lambda k: -plans[k[0]][k[1]].weight)
+    left = {unit: len(jobs) for unit, jobs in plans.items()}
+    start, lock = time.monotonic(), threading.Lock()
+    for unit in {u for u, _ in keys}:       # every extraction before the pool starts
+        netlists(unit[0])
+
+    def run(key, workdir):
+        unit, n = key
+        try:
+            return plans[unit][n].run()
+        finally:
+            with lock:
+                left[unit] -= 1
+                if not left[unit]:
+                    progress(f"[libtypes] {unit[0]} {unit[1]} ({unit[2]}): {len(plans[unit])} jobs done, "
+                             f"{time.monotonic() - start:.0f} s")
+    out, errors = {}, {}
+    for key in keys:
+        try:
+            out.setdefault(key[0], {}).update(batch("libtypes", keys, run, key))
+        except Exception as exc:      # judged by the unit's own test
+            errors.setdefault(key[0], []).append(f"{plans[key[0]][key[1]].label}: {exc}")
+    progress(f"[libtypes] {len(keys)} jobs in {time.monotonic() - start:.0f} s")
+    return out, errors
+
+
+def results(measured, unit):
+    out, errors = measured
+    assert not errors.get(unit), f"{unit[0]} {unit[1]}: the simulation failed:\n" + "\n".join(errors[unit])
+    return out[unit]
+
+
+def summary(rows) -> list[str]:
+    """Per entry type: the largest difference, absolute and relative."""
+    lines = []
+    for kind in LS.TOLERANCE:
+        diffs = [(abs(v - s), abs(v - s) / abs(s) if s else 0.0, e) for e, v, s, _ in rows
+                 if e.kind == kind and v is not None]
+        if diffs:
+            worst = max(diffs, key=lambda d: d[1])
+            lines.append(f"  {kind:12s} {len(diffs):3d} entries, worst {worst[1] * 100:.1f} % "
+                         f"({worst[0]:.3g}) at {worst[2].label()}")
+    return lines
+
+
+# ---------------------------------------------------------------- (a) the filed case
+
+def judge(path: Path, measured, tmp_path):
+    short, corner = case_unit(path)
+    lib, _ = LS.open_liberty(path, corner, tmp_path)
+    return LS.compare(lib, describe(short).full_name, results(measured, (short, corner, "full")))
+
+
+@pytest.mark.parametrize("name", [p.name for p in case_files()])
+def test_filed_case(measured, name, tmp_path):
+    path = shared_case(CASE) / name
+    rows, problems = judge(path, measured, tmp_path)
+    print("\n".join(summary(rows)))
+    if "committed" in name:
+        assert not problems, "\n".join(problems)
+        assert len(rows) >= 40, f"{name}: only {len(rows)} entries compared"
+    else:
+        assert problems, f"{name}: damaged, yet every entry agrees"
+        text = "\n".join(problems)
+        for table in ("rise_constraint", "fall_constraint"):
+            assert re.search(rf"hold_rising {table} \[", text), f"{name}: hold_rising {table} not named:\n{text}"
+        others = [p for p in problems if "hold_rising" not in p]
+        assert not others, "a failure the damage does not explain:\n" + "\n".join(others)
+        print(text)
+
+
+def expected_entries(data: dict, cell) -> dict:
+    """{Entry: value} of the case's expected.toml (its own section names)."""
+    flop = LS.flop_of(cell)
+    d, q = flop.bits[0]
+    out = {}
+    for section, tables in data.items():
+        if section == "pins":
+            for pin, caps in tables.items():
+                for name, v in caps.items():
+                    out[LS.Entry(pin, "", "capacitance", name, (), "capacitance")] = v
+            continue
+        m = re.fullmatch(r"(rising_edge|falling_edge)_(\w+)", section)
+        pin, related, kind = (m.group(2), flop.clock, None) if m else (d, flop.clock, "constraint")
+        for table, points in tables.items():
+            for idx, v in points.items():
+                index = tuple(int(i) for i in idx.split("_"))
+                k = kind or ("delay" if table.startswith("cell_") else "transition")
+                out[LS.Entry(pin, related, m.group(1) if m else section, table, index, k)] = v
+    return out
+
+
+def test_expected_values(measured):
+    """The case's expected.toml is a second witness to the decks: every
+    value it gives agrees with this simulation within the tolerances."""
+    path = shared_case(CASE) / "expected.toml"
+    data = tomllib.loads(path.read_text())
+    header = path.read_text().split("[", 1)[0]
+    m = re.search(r"\b(rift12t__\w+) at (\w+)", header)
+    assert m, f"{path}: the header names no cell and corner"
+    short, corner = LS.short_name(m.group(1)), m.group(2)
+    sim = results(measured, (short, corner, "full"))
+    wrong, n = [], 0
+    for e, v in expected_entries(data, describe(short)).items():
+        assert e in sim, f"{path}: {e.label()} is not simulated here"
+        n += 1
+        tol = LS.tolerance(e.kind, sim[e])
+        line = f"{e.label()}: expected {v}, simulated {sim[e]:.4g} (tolerance {tol:.3g})"
+        print(line)
+        if abs(v - sim[e]) > tol:
+            wrong.append(line)
+    assert n >= 20 and not wrong, "\n".join(wrong)
+
+
+# ---------------------------------------------------------------- (b) the committed anchor
+
+def anchor_lib(tmp_path):
+    short, corner = ANCHOR
+    return LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)[0]
+
+
+def test_anchor_every_type(measured, tmp_path):
+    short, corner = ANCHOR
+    rows, problems = LS.compare(anchor_lib(tmp_path), describe(short).full_name,
+                                results(measured, (*ANCHOR, "full")))
+    for e, v, s, tol in rows:
+        print(f"{e.label():70s} committed {v}  simulated {s:.4g}  tolerance {tol:.3g}")
+    print("\n".join(summary(rows)))
+    kinds = {e.kind for e, *_ in rows}
+    assert kinds == set(LS.TOLERANCE), f"entry types not compared: {set(LS.TOLERANCE) - kinds}"
+    assert not problems, "\n".join(problems)
+
+
+# ---------------------------------------------------------------- (c) damages
+
+def fresh(tmp_path):
+    lib = anchor_lib(tmp_path)
+    return lib, lib.cell(describe(ANCHOR[0]).full_name)
+
+
+def set_entry(lib, group, e, fn):
+    holder, attr = LS.locate(lib, group, e)
+    if attr:
+        holder.attrs = [(k, f"{fn(float(v)):.6g}" if k == attr else v) for k, v in holder.attrs]
+        return
+    values = next(v for k, v in holder.complex if k == "values")
+    rows = [[float(x) for x in r.split(",")] for r in values]
+    i, j = (0, e.index[0]) if len(e.index) == 1 else e.index
+    rows[i][j] = fn(rows[i][j])
+    values[:] = [", ".join(f"{x:.6g}" for x in r) for r in rows]
+
+
+def failures(lib, measured):
+    return LS.compare(lib, describe(ANCHOR[0]).full_name, results(measured, (*ANCHOR, "full")))[1]
+
+
+def test_every_entry_doubled_or_halved_fails(measured, tmp_path):
+    sim = results(measured, (*ANCHOR, "full"))
+    missed = []
+    for e in sim:
+        for factor in (2.0, 0.5):
+            lib, group = fresh(tmp_path)
+            set_entry(lib, group, e, lambda v: v * factor)
+            found = failures(lib, measured)
+            if not any(e.label() + ":" in p for p in found):
+                missed.append(f"{e.label()} x{factor}")
+    assert not missed, "damage not caught: " + ", ".join(missed)
+
+
+# rise/fall pairs of one group; setup and hold exchanged (min for max)
+PAIRS = [("rising_edge", "cell_rise", "rising_edge", "cell_fall"),
+         ("rising_edge", "rise_transition", "rising_edge", "fall_transition"),
+         ("setup_rising", "rise_constraint", "setup_rising", "fall_constraint"),
+         ("hold_rising", "rise_constraint", "hold_rising", "fall_constraint"),
+         ("min_pulse_width", "rise_constraint", "min_pulse_width", "fall_constraint"),
+         ("setup_rising", "rise_constraint", "hold_rising", "rise_constraint"),
+         ("setup_rising", "fall_constraint", "hold_rising", "fall_constraint")]
+
+
+def timing_table(group, ttype, name):
+    for pin in LS.pins_of(group).values():
+        for t in pin.all("timing"):
+            if t.get("timing_type") == ttype and t.one(name) is not None:
+                return t.one(name)
+    raise AssertionError(f"no {ttype} {name}")
+
+
+@pytest.mark.parametrize("pair", PAIRS, ids=lambda p: f"{p[0]}.{p[1]}-{p[2]}.{p[3]}")
+def test_exchanged_tables_fail(measured, pair, tmp_path):
+    lib, group = fresh(tmp_path)
+    a, b = timing_table(group, pair[0], pair[1]), timing_table(group, pair[2], pair[3])
+    va = next(v for k, v in a.complex if k == "values")
+    vb = next(v for k, v in b.complex if k == "values")
+    va[:], vb[:] = list(vb), list(va)
+    found = failures(lib, measured)
+    named = [p for p in found if f"{pair[0]} {pair[1]} [" in p or f"{pair[2]} {pair[3]} [" in p]
+    print("\n".join(named))
+    assert named, f"{pair} exchanged: nothing named it ({found})"
+
+
+def test_cell_rise_entry_replaced_by_cell_fall(measured, tmp_path):
+    lib, group = fresh(tmp_path)
+    fall = timing_table(group, "rising_edge", "cell_fall")
+    falls = next(v for k, v in fall.complex if k == "values")
+    middle = [float(x) for x in falls[1].split(",")][1]
+    clock = LS.flop_of(describe(ANCHOR[0])).clock
+    e = LS.Entry("Q", clock, "rising_edge", "cell_rise", (1, 1), "delay")
+    set_entry(lib, group, e, lambda v: middle)
+    found = failures(lib, measured)
+    assert any(e.label() + ":" in p for p in found), found
+
+
+def test_close_pairs_reported(measured):
+    """Rise/fall pairs whose two values lie within the tolerance of each
+    other cannot be told apart by any comparison; printed, so the README's
+    list of what is not proven stays true."""
+    sim = results(measured, (*ANCHOR, "full"))
+    close = []
+    for e, v in sim.items():
+        if "rise" not in e.table:
+            continue
+        twin = next((o for o in sim if o.table == e.table.replace("rise", "fall") and o.pin == e.pin
+                     and o.group == e.group and o.index == e.index and o.when == e.when), None)
+        if twin is not None and abs(v - sim[twin]) <= LS.tolerance(e.kind, v):
+            close.append(f"{e.label()} and its fall twin: {v:.4g} / {sim[twin]:.4g}")
+    print("\n".join(close) or "no close pairs")
+    timing = [c for c in close if not any(k in c for k in ("capacitance", "internal_power"))]
+    assert not timing, "timing tables whose rise and fall cannot be told apart:\n" + "\n".join(timing)
+
+
+# ---------------------------------------------------------------- (d) the rotation
+
+@pytest.mark.parametrize("unit", sorted({(s, c) for s, c, _ in SLOT_UNITS}), ids=lambda u: f"{u[0]}-{u[1]}")
+def test_rotation_slot(measured, unit, tmp_path):
+    short, corner = unit
+    lib = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)[0]
+    rows, problems = LS.compare(lib, describe(short).full_name, results(measured, (short, corner, "slot")))
+    print("\n".join(summary(rows)))
+    assert rows, f"{short} {corner}: nothing compared"
+    assert not problems, "\n".join(problems)
