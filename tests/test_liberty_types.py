@@ -48,8 +48,9 @@ def part_weight(short: str, part: str) -> float:
     if not flop:
         return 0.3 * max(1, sum(d == "input" for _, d in cell.pins))
     bits = len(flop.bits) * (1.6 if flop.reset else 1.0)
-    per = {"timing": 1.0, "setup": 1.0, "hold": 1.0, "reset": 1.0, "pulse": 1.0}[part]
-    return per * bits * len(flop.edges)
+    # the timing part, and each constraint part (one index corner of setup,
+    # hold, recovery with removal, or pulse widths), cost alike
+    return 0.5 * bits * len(flop.edges)
 
 
 def timed_cells():
@@ -58,7 +59,7 @@ def timed_cells():
             and any(d == "output" for _, d in describe(s).pins)]
 
 
-SLOT_WEIGHT = 4.0       # about 60 s of one core per slot beside the anchor
+SLOT_WEIGHT = 6.5       # dffr8_1 ff hold at one index corner: 6.4, about 100 s on two cores
 
 
 def rotation() -> list:

@@ -763,7 +763,9 @@ def search(s: Subject, p: Probe, load: float, fast: float) -> float:
     widened while every trial falls on one side."""
     c = s.cond
     d = max(references(s, p.rel, load, fast).values())
-    width = 1.5 * d + c.ramp(p.rel, True) + c.ramp(p.con, True)
+    # a bracket of about one delay and half the ramps each side holds every
+    # constraint of the library; one that does not is widened below
+    width = d + 0.5 * (c.ramp(p.rel, True) + c.ramp(p.con, True))
     pulse = p.kind.startswith("mpw")
     lo, hi = (0.0, width) if pulse else (-width, width)
     for _ in range(4):
@@ -791,13 +793,13 @@ def search(s: Subject, p: Probe, load: float, fast: float) -> float:
 class Job:
     """One independent piece of simulation: run() -> {Entry: value}."""
     label: str
-    part: str             # timing | setup | hold | reset | pulse | logic
+    part: str             # a FLOP_PARTS or LOGIC_PARTS name (constraints: by index corner, 0 or 1)
     run: object
     weight: float = 1.0
 
 
 # The parts a cell's check splits into (a rotation may take them one by one).
-FLOP_PARTS = ("timing", "setup", "hold", "reset", "pulse")
+FLOP_PARTS = ("timing", "setup0", "setup1", "hold0", "hold1", "reset0", "reset1", "pulse0", "pulse1")
 LOGIC_PARTS = ("logic",)
 
 
@@ -806,7 +808,7 @@ def parts_of(short: str) -> tuple:
     f = flop_of(cell)
     if not f:
         return LOGIC_PARTS
-    return tuple(p for p in FLOP_PARTS if p != "reset" or f.reset)
+    return tuple(p for p in FLOP_PARTS if not p.startswith("reset") or f.reset)
 
 
 def settled(s: Subject, slews, loads, fast) -> float:
@@ -899,23 +901,23 @@ def flop_jobs(s: Subject, lib: Library, group, verify: bool = False) -> list[Job
             for level, table in ((1, "rise_constraint"), (0, "fall_constraint")):
                 for i, j in corners:
                     entries = [Entry(d, f.clock, f"{kind}_{word}", table, (i, j), "constraint") for d in d_pins]
-                    jobs.append(Job(f"{kind}_{word} {table} [{i},{j}]", kind,
+                    jobs.append(Job(f"{kind}_{word} {table} [{i},{j}]", f"{kind}{min(i, 1)}",
                                     constraint(Probe(kind, edge, level, rel_slews[i], con_slews[j]), entries), 10))
         if f.reset:
             for kind in ("recovery", "removal"):
                 for i, j in corners:
                     entries = [Entry(f.reset, f.clock, f"{kind}_{word}", "rise_constraint", (i, j), "constraint")]
-                    jobs.append(Job(f"{kind}_{word} [{i},{j}]", "reset",
+                    jobs.append(Job(f"{kind}_{word} [{i},{j}]", f"reset{min(i, 1)}",
                                     constraint(Probe(kind, edge, 1, rel_slews[i], con_slews[j]), entries), 10))
     for i in (0, len(rel_slews) - 1):
-        jobs.append(Job(f"min_pulse_width high [{i}]", "pulse", constraint(
+        jobs.append(Job(f"min_pulse_width high [{i}]", f"pulse{min(i, 1)}", constraint(
             Probe("mpw_high", "rise", 1, rel_slews[i], rel_slews[i]),
             [Entry(f.clock, f.clock, "min_pulse_width", "rise_constraint", (i,), "pulse")]), 8))
-        jobs.append(Job(f"min_pulse_width low [{i}]", "pulse", constraint(
+        jobs.append(Job(f"min_pulse_width low [{i}]", f"pulse{min(i, 1)}", constraint(
             Probe("mpw_low", "fall", 1, rel_slews[i], rel_slews[i]),
             [Entry(f.clock, f.clock, "min_pulse_width", "fall_constraint", (i,), "pulse")]), 8))
         if f.reset:
-            jobs.append(Job(f"min_pulse_width {f.reset} [{i}]", "pulse", constraint(
+            jobs.append(Job(f"min_pulse_width {f.reset} [{i}]", f"pulse{min(i, 1)}", constraint(
                 Probe("mpw_reset", "-", 0, rel_slews[i], rel_slews[i]),
                 [Entry(f.reset, f.reset, "min_pulse_width", "fall_constraint", (i,), "pulse")]), 8))
 
