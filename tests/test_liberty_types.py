@@ -395,3 +395,14 @@ def test_rotation_slot(measured, unit, tmp_path):
     print("\n".join(summary(rows)))
     assert rows, f"{short} {corner}: nothing compared"
     assert not problems, "\n".join(problems)
+
+
+def test_shares_no_code_with_the_characterizer():
+    """The checker is independent only while nothing of rift.char is loaded with it."""
+    import subprocess
+    import sys
+    proc = subprocess.run([sys.executable, "-c", "import sys, rift.checks.liberty_sim; "
+                           "print(' '.join(m for m in sys.modules if m.split('.')[:2] == ['rift', 'char']))"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    assert not proc.stdout.strip(), f"rift.checks.liberty_sim loads {proc.stdout.strip()}"
