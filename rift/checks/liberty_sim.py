@@ -73,6 +73,8 @@ CHARGE_STEP_PS = 1
 # delays the cell shows, and never less than SETTLE_MIN_NS.
 SETTLE_DELAYS = 4
 SETTLE_MIN_NS = 1.0
+# Every transient runs this long past the last time it measures at (ns).
+TAIL_NS = 0.01
 # A level the decks set up must be within this fraction of VDD of its rail.
 LEVEL_BAND = 0.1
 # Leakage at the operating point: ngspice's default gmin (1e-12 S on every
@@ -423,6 +425,10 @@ class Deck:
                 f".include {s.netlist}", f".temp {s.cond.temp}", f"VDD vdd 0 {s.cond.vdd}"]
 
     def transient(self, stop: float) -> dict:
+        """Run to `stop` (ns) and a little past it: ngspice's last time point
+        may fall a rounding short of `stop`, and a FIND AT `stop` then fails
+        ("out of interval": edff4_1 ss, whose last edge ends its deck)."""
+        stop += TAIL_NS
         text = "\n".join(self.head() + self.lines + [f".tran 1p {stop:.6f}n 0 {self.max_step}p", *self.meas,
                                                      ".end", ""])
         out = self._run(text)
@@ -752,7 +758,7 @@ def trial(s: Subject, p: Probe, x: float, load: float, fast: float) -> float:
     deck = Deck(s, f"{p.kind}_{p.edge}_{p.level}")
     k = deck.copy(seq.waves, load)
     names = [deck.extreme(q, k, "min" if target else "max", begin, end) for q in qs]
-    got = deck.transient(end + 0.01)
+    got = deck.transient(end)
     th = c.out_th[bool(target)] * c.vdd
     return min((need(got, n, deck, "Q") - th) if target else (th - need(got, n, deck, "Q")) for n in names)
 
@@ -968,7 +974,7 @@ def flop_caps(s: Subject, slew: float, load: float) -> dict:
     deck = Deck(s, "caps", max_step=CHARGE_STEP_PS)
     k = deck.copy(seq.waves, load)
     names = {key: deck.charge(deck.source(key[0], k), a, b) for key, (a, b) in windows.items()}
-    got = deck.transient(seq.t + 0.01)
+    got = deck.transient(seq.t)
     out = {}
     for (pin, rising), n in names.items():
         q = -need(got, n, deck, f"{pin} charge")
@@ -1170,7 +1176,7 @@ def logic_caps(s: Subject, slew: float, load: float) -> dict:
             k = deck.copy({**side, pin: w}, load)
             names.append((deck.charge(deck.source(pin, k), t_r - c.ramp(slew, True), t_f - c.ramp(slew, False)),
                           deck.charge(deck.source(pin, k), t_f - c.ramp(slew, False), t_end)))
-        got = deck.transient(t_end + 0.01)
+        got = deck.transient(t_end)
         rise = sum(-got[a] for a, _ in names) / len(names)
         fall = sum(got[b] for _, b in names) / len(names)
         for rising, q in ((True, rise), (False, fall)):
