@@ -408,6 +408,13 @@ class Deck:
         """Charge (C) delivered by a source (into the cell) from start to stop."""
         return self._m(f"INTEG i({source}) FROM={start:.6f}n TO={stop:.6f}n")
 
+    def supply_charge(self, k, start, stop) -> tuple:
+        """Measures of the charge the cell's supply delivers to copy k: VPWR's
+        and VPB's sources, both VDD (the Liberty's voltage_map). The n-well
+        carries the pfets' drain junctions: mux2_1 ss, X related S at [1,1],
+        moved 2.3 fJ between X's rising and falling edges without it."""
+        return self.charge(f"vp_{k}", start, stop), self.charge(f"vb_{k}", start, stop)
+
     def _run(self, text: str) -> str:
         cir = self.s.workdir / f"{self.tag}.cir"
         cir.write_text(text)
@@ -648,7 +655,7 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
                 row[q] = (deck.cross(q, k, c.out_th[rising], rising, start), deck.cross(q, k, lo, rising, start),
                           deck.cross(q, k, hi, rising, start), deck.at(q, k, stop))
         if power and label in ("q", "still"):
-            row["energy"] = deck.charge(f"vp_{k}", start, stop)
+            row["energy"] = deck.supply_charge(k, start, stop)
         names.append(row)
     got = deck.transient(seq.t)
     out = {}
@@ -664,7 +671,7 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
             tr = abs(need(got, row[q][2], deck, f"{q} crossing") - need(got, row[q][1], deck, f"{q} crossing"))
             out[(edge, rising, q)] = (d / c.time_ns, tr / c.time_ns)
         if "energy" in row:
-            e = -need(got, row["energy"], deck, "supply charge") * c.vdd * 1e12 / c.energy_pj
+            e = -sum(need(got, n, deck, "supply charge") for n in row["energy"]) * c.vdd * 1e12 / c.energy_pj
             out[("energy", edge, rising) if label == "q" else ("pin", edge)] = e
     if power:
         bits = len(f.bits)
@@ -1072,7 +1079,7 @@ def logic_edges(s: Subject, pin: str, slew: float, load: float, settle: float, p
                     start = t - c.ramp(slew, rising_in)
                     outs[o] = (deck.cross(o, k, c.out_th[r], r, start), deck.cross(o, k, lo, r, start),
                                deck.cross(o, k, hi, r, start), r, deck.at(o, k, end))
-            e = deck.charge(f"vp_{k}", t - c.ramp(slew, rising_in), end) if power else None
+            e = deck.supply_charge(k, t - c.ramp(slew, rising_in), end) if power else None
             edges[rising_in] = (t, outs, e)
         rows.append((side, k, edges))
     got = deck.transient(stop)
@@ -1088,7 +1095,7 @@ def logic_edges(s: Subject, pin: str, slew: float, load: float, settle: float, p
                                      f"{'rose' if rising_in else 'fell'} under {side}, not {int(r)}")
                 vals[o] = ((need(got, d, deck, o) - t) / c.time_ns,
                            (need(got, hi, deck, o) - need(got, lo, deck, o)) / c.time_ns, r)
-            energy = -got[e] * c.vdd * 1e12 / c.energy_pj if e else None
+            energy = -sum(need(got, n, deck, "supply charge") for n in e) * c.vdd * 1e12 / c.energy_pj if e else None
             res[rising_in] = (vals, energy)
         out.append((side, res))
     return out
