@@ -133,7 +133,8 @@ def case_unit(path: Path):
 def measured(netlists, batch, tmp_path_factory):
     """{(short, corner, mode): {Entry: simulated}} for the anchor and the
     case's cells (mode "full": every part, constraints searched) and for
-    this commit's slot (mode "slot": its parts, constraints bracketed)."""
+    each (cell, corner, part) of this commit's slot (mode: the part's name;
+    constraints bracketed)."""
     work = tmp_path_factory.mktemp("libtypes")
     full_units = sorted({ANCHOR} | {case_unit(p) for p in case_files()})
     plans = {}                 # unit key -> [Job]
@@ -153,7 +154,7 @@ def measured(netlists, batch, tmp_path_factory):
         plans[(short, corner, "full")] = LS.plan(s, lib)
     for short, corner, part in SLOT_UNITS:
         s, lib = subject(short, corner, "slot")
-        plans.setdefault((short, corner, "slot"), []).extend(LS.plan(s, lib, [part], verify=True))
+        plans[(short, corner, part)] = LS.plan(s, lib, [part], verify=True)
     keys = [(unit, n) for unit, jobs in plans.items() for n in range(len(jobs))]
     keys.sort(key=lambda k: -plans[k[0]][k[1]].weight)
     left = {unit: len(jobs) for unit, jobs in plans.items()}
@@ -169,7 +170,7 @@ def measured(netlists, batch, tmp_path_factory):
             with lock:
                 left[unit] -= 1
                 if not left[unit]:
-                    progress(f"[libtypes] {unit[0]} {unit[1]} ({unit[2]}): {len(plans[unit])} jobs done, "
+                    progress(f"[libtypes] {unit[0]} {unit[1]} {unit[2]}: {len(plans[unit])} jobs done, "
                              f"{time.monotonic() - start:.0f} s")
     out, errors = {}, {}
     for key in keys:
@@ -183,7 +184,7 @@ def measured(netlists, batch, tmp_path_factory):
 
 def results(measured, unit):
     out, errors = measured
-    assert not errors.get(unit), f"{unit[0]} {unit[1]}: the simulation failed:\n" + "\n".join(errors[unit])
+    assert not errors.get(unit), f"{' '.join(unit)}: the simulation failed:\n" + "\n".join(errors[unit])
     return out[unit]
 
 
@@ -191,8 +192,8 @@ def summary(rows) -> list[str]:
     """Per entry type: the largest difference, absolute and relative."""
     lines = []
     for kind in LS.TOLERANCE:
-        diffs = [(abs(v - s), abs(v - s) / abs(s) if s else 0.0, e) for e, v, s, _ in rows
-                 if e.kind == kind and v is not None]
+        near = [(e, v, LS.nearest(v, s)) for e, v, s, _ in rows if e.kind == kind and v is not None]
+        diffs = [(abs(v - s), abs(v - s) / abs(s) if s else 0.0, e) for e, v, s in near]
         if diffs:
             worst = max(diffs, key=lambda d: d[1])
             lines.append(f"  {kind:12s} {len(diffs):3d} entries, worst {worst[1] * 100:.1f} % "
@@ -261,10 +262,11 @@ def test_expected_values(measured):
     for e, v in expected_entries(data, describe(short)).items():
         assert e in sim, f"{path}: {e.label()} is not simulated here"
         n += 1
-        tol = LS.tolerance(e.kind, sim[e])
+        ref = LS.nearest(v, sim[e])
+        tol = LS.tolerance(e.kind, ref)
         line = f"{e.label()}: expected {v}, simulated {sim[e]:.4g} (tolerance {tol:.3g})"
         print(line)
-        if abs(v - sim[e]) > tol:
+        if abs(v - ref) > tol:
             wrong.append(line)
     assert n >= 20 and not wrong, "\n".join(wrong)
 
@@ -378,7 +380,7 @@ def test_close_pairs_reported(measured):
             continue
         twin = next((o for o in sim if o.table == e.table.replace("rise", "fall") and o.pin == e.pin
                      and o.group == e.group and o.index == e.index and o.when == e.when), None)
-        if twin is not None and abs(v - sim[twin]) <= LS.tolerance(e.kind, v):
+        if twin is not None and abs(LS.middle(v) - LS.middle(sim[twin])) <= LS.tolerance(e.kind, LS.middle(v)):
             close.append(f"{e.label()} and its fall twin: {v:.4g} / {sim[twin]:.4g}")
     print("\n".join(close) or "no close pairs")
     timing = [c for c in close if not any(k in c for k in ("capacitance", "internal_power"))]
@@ -391,7 +393,10 @@ def test_close_pairs_reported(measured):
 def test_rotation_slot(measured, unit, tmp_path):
     short, corner = unit
     lib = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)[0]
-    rows, problems = LS.compare(lib, describe(short).full_name, results(measured, (short, corner, "slot")))
+    sim = {}
+    for part in sorted(p for s, c, p in SLOT_UNITS if (s, c) == unit):
+        sim.update(results(measured, (short, corner, part)))
+    rows, problems = LS.compare(lib, describe(short).full_name, sim)
     print("\n".join(summary(rows)))
     assert rows, f"{short} {corner}: nothing compared"
     assert not problems, "\n".join(problems)

@@ -47,7 +47,7 @@ import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from rift.cells import SHORT_NAMES, describe
@@ -98,11 +98,16 @@ TOLERANCE = {
     "capacitance": (0.0, 0.05),      # pF: the pin's charge moves 4 % with the state it is measured in
     "leakage": (0.0, 0.10),          # nW: a DC operating point against a long transient
     "power": (0.001, 0.10),          # pJ: a difference of two energies (dff_1 tt: within 14 %)
+    "pin_power": (0.0002, 0.10),     # pJ: an input's own edge, Q unchanged (often near 0, or below)
 }
 
 
 class Disagreement(Exception):
     pass
+
+
+class StepFailure(CheckError):
+    """ngspice gave up on a time step."""
 
 
 # ---------------------------------------------------------------- the Liberty
@@ -349,8 +354,9 @@ class Wave:
 
 
 class Deck:
-    def __init__(self, s: Subject, tag: str, max_step: float = 0.0):
+    def __init__(self, s: Subject, tag: str, max_step: float = 0.0, gear: bool = False):
         self.s, self.tag, self.max_step = s, s.name(tag), max_step or MAX_STEP_PS
+        self.gear = gear
         self.lines, self.meas, self.copies, self.times = [], [], 0, set()
 
     def node(self, pin: str, k: int) -> str:
@@ -358,20 +364,24 @@ class Deck:
 
     def source(self, pin: str, k: int) -> str:
         """The name of the source driving input `pin` of copy k (the
-        supplies are vp_k and vb_k)."""
+        supply is vp_k)."""
         return f"vi{pin.lower()}_{k}"
 
     def copy(self, waves: dict, load: float, nodeset: dict | None = None) -> int:
         """A copy of the cell: inputs from `waves` ({pin: Wave or level}),
-        every output loaded with `load` pF; its VPWR has a source of its own."""
+        every output loaded with `load` pF; its VPWR and VPB share one
+        source of their own, as a row's taps join them. Two sources would
+        close a loop through the extraction's well contact (a resistor of
+        1e-12 ohm), whose current is numerical noise: dffr8_1 ff leaked
+        54 uW that way, and its clock energy read 1.6 times the table's."""
         s, k = self.s, self.copies
         self.copies += 1
         conn = {}
         for pin in s.cell.pin_order():
-            conn[pin] = (f"vp_{k}" if pin == "VPWR" else f"vb_{k}" if pin == "VPB" else
+            conn[pin] = (f"vp_{k}" if pin in ("VPWR", "VPB") else
                          "0" if pin in ("VGND", "VNB") else self.node(pin, k))
         self.lines.append(instance(s.netlist, s.cell.full_name, conn, f"X{k}"))
-        self.lines += [f"VP_{k} vp_{k} 0 {s.cond.vdd}", f"VB_{k} vb_{k} 0 {s.cond.vdd}"]
+        self.lines.append(f"VP_{k} vp_{k} 0 {s.cond.vdd}")
         for pin in s.inputs:
             w = waves[pin]
             if isinstance(w, Wave):
@@ -409,11 +419,11 @@ class Deck:
         return self._m(f"INTEG i({source}) FROM={start:.6f}n TO={stop:.6f}n")
 
     def supply_charge(self, k, start, stop) -> tuple:
-        """Measures of the charge the cell's supply delivers to copy k: VPWR's
-        and VPB's sources, both VDD (the Liberty's voltage_map). The n-well
-        carries the pfets' drain junctions: mux2_1 ss, X related S at [1,1],
-        moved 2.3 fJ between X's rising and falling edges without it."""
-        return self.charge(f"vp_{k}", start, stop), self.charge(f"vb_{k}", start, stop)
+        """Measures of the charge the cell's supply (VPWR with VPB) delivers
+        to copy k. The n-well carries the pfets' drain junctions: without
+        it mux2_1 ss, X related S at [1,1], moved 2.3 fJ between X's rising
+        and falling edges."""
+        return (self.charge(f"vp_{k}", start, stop),)
 
     def _run(self, text: str) -> str:
         cir = self.s.workdir / f"{self.tag}.cir"
@@ -421,6 +431,8 @@ class Deck:
         proc = subprocess.run(["ngspice", "-b", cir.name], cwd=self.s.workdir, capture_output=True,
                               text=True, timeout=900)
         (self.s.workdir / f"{self.tag}.log").write_text(proc.stdout + proc.stderr)
+        if "Timestep too small" in proc.stdout + proc.stderr:
+            raise StepFailure(f"{cir}: ngspice stopped (timestep too small)")
         if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", proc.stdout, re.M):
             err = re.search(r"^\s*(?:Error|ERROR)\b.*$", proc.stdout + proc.stderr, re.M)
             raise CheckError(f"{cir}: ngspice failed ({err.group(0).strip() if err else 'exit ' + str(proc.returncode)})")
@@ -436,9 +448,15 @@ class Deck:
         may fall a rounding short of `stop`, and a FIND AT `stop` then fails
         ("out of interval": edff4_1 ss, whose last edge ends its deck)."""
         stop += TAIL_NS
-        text = "\n".join(self.head() + self.lines + [f".tran 1p {stop:.6f}n 0 {self.max_step}p", *self.meas,
-                                                     ".end", ""])
-        out = self._run(text)
+        tail = self.lines + [f".tran 1p {stop:.6f}n 0 {self.max_step}p", *self.meas, ".end", ""]
+        try:
+            out = self._run("\n".join(self.head() + ([".option method=gear"] if self.gear else []) + tail))
+        except StepFailure:
+            # the trapezoidal rule can stall at an edge (dffr_1 tt caps, a
+            # clock edge at 14.2 ns with 1 ps steps); gear passes it, and the
+            # deck stays where it is (its log keeps the retry)
+            self.tag += "_gear"
+            out = self._run("\n".join(self.head() + [".option method=gear"] + tail))
         got = {}
         for m in re.finditer(r"^(m\d+)\s*=\s*([-+0-9.eE]+)", out, re.M):
             got[m.group(1)] = float(m.group(2)) * (1e9 if m.group(1) in self.times else 1)
@@ -446,7 +464,7 @@ class Deck:
 
     def sources(self, k: int) -> list:
         """(source name, node) of every source of copy k."""
-        return [(f"vp_{k}", f"vp_{k}"), (f"vb_{k}", f"vb_{k}")] + \
+        return [(f"vp_{k}", f"vp_{k}")] + \
             [(self.source(p, k), self.node(p, k)) for p in self.s.inputs]
 
     def hold(self, stop: float, window: float) -> dict:
@@ -480,7 +498,7 @@ class Deck:
         s = self.s
         prints = []
         for k in range(self.copies):
-            terms = [f"{s.cond.vdd}*i(vp_{k})", f"{s.cond.vdd}*i(vb_{k})"] + [f"v({self.node(p, k)})*i({self.source(p, k)})" for p in s.inputs]
+            terms = [f"{s.cond.vdd}*i(vp_{k})"] + [f"v({self.node(p, k)})*i({self.source(p, k)})" for p in s.inputs]
             prints.append(f"let p{k} = -({' + '.join(terms)})")
             prints.append(f"print p{k}")
             for out in s.outputs:
@@ -639,11 +657,16 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
             seq.pre_edge(edge)
             edge_at(f.clock, 1 if edge == "rise" else 0, "still", edge, None)
     if f.reset:
-        if seq.q != 1:
+        # the clear arc has no `when`, and the clock's level moves it (dffr8_1
+        # ff, [2,2]: 0.55 ns with CLK high, 0.63 low): both, the worse kept
+        for clk in (1, 0):
             seq.load(1)
-        edge_at(f.reset, 0, "clear", "clear", False)
-        seq.set(f.reset, 1)
-        seq.wait()
+            if seq.clock() != clk:
+                seq.set(f.clock, clk)      # D = Q = 1: an edge leaves Q alone
+                seq.wait()
+            edge_at(f.reset, 0, "clear", f"clear@{clk}", False)
+            seq.set(f.reset, 1)
+            seq.wait()
     deck = Deck(s, "delays", max_step=CHARGE_STEP_PS if power else 0)
     k = deck.copy(seq.waves, load)
     names = []
@@ -670,6 +693,9 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
             d = need(got, row[q][0], deck, f"{q} crossing") - t
             tr = abs(need(got, row[q][2], deck, f"{q} crossing") - need(got, row[q][1], deck, f"{q} crossing"))
             out[(edge, rising, q)] = (d / c.time_ns, tr / c.time_ns)
+            if edge.startswith("clear@"):
+                worse = out.get(("clear", rising, q), (0.0, 0.0))
+                out[("clear", rising, q)] = (max(worse[0], d / c.time_ns), max(worse[1], tr / c.time_ns))
         if "energy" in row:
             e = -sum(need(got, n, deck, "supply charge") for n in row["energy"]) * c.vdd * 1e12 / c.energy_pj
             out[("energy", edge, rising) if label == "q" else ("pin", edge)] = e
@@ -700,11 +726,16 @@ class Probe:
     level: int       # setup, hold: the level D moves to (1: rise_constraint)
     rel: float       # related pin slew
     con: float       # constrained pin slew
+    variant: int | None = None   # the state a probe with several is tried in
 
 
 def trial(s: Subject, p: Probe, x: float, load: float, fast: float) -> float:
-    """The margin (V) of one trial at offset (or pulse width) x ns: >= 0 passes."""
+    """The margin (V) of one trial at offset (or pulse width) x ns: >= 0 passes.
+    A probe whose state the library leaves open (RESET_B's pulse: the clock
+    at either level) is tried in each, and the worse margin kept."""
     c, f = s.cond, s.flop
+    if p.kind == "mpw_reset" and p.variant is None:
+        return min(trial(s, replace(p, variant=v), x, load, fast) for v in (1, 0))
     refs = references(s, p.rel, load, fast)
     qs = [q for _, q in f.bits]
     seq = FlopSeq(s, fast)
@@ -754,10 +785,13 @@ def trial(s: Subject, p: Probe, x: float, load: float, fast: float) -> float:
         te = t1 + x
     elif p.kind == "mpw_reset":
         seq.load(1)
+        if seq.clock() != p.variant:
+            seq.set(f.clock, p.variant)    # D = Q = 1: an edge leaves Q alone
+            seq.wait()
         t1 = seq.set(f.reset, 0, p.rel)
         seq.waves[f.reset].to(t1 + x, 1, p.rel)
         target = 0
-        begin = t1 + (1 + c.pushout) * max(refs[("clear", False, q)] for q in qs)
+        begin = t1 + (1 + c.pushout) * max(refs[(f"clear@{p.variant}", False, q)] for q in qs)
         te = t1 + x
     else:
         raise CheckError(f"unknown probe {p.kind}")
@@ -947,48 +981,115 @@ def flop_jobs(s: Subject, lib: Library, group, verify: bool = False) -> list[Job
 
 
 def flop_caps(s: Subject, slew: float, load: float) -> dict:
-    """Charge into each input over its own edge with Q unchanged, over VDD:
-    every input rises from the state a capture of 0 leaves (D = Q = 0) and
-    falls from the one a capture of 1 leaves (D = Q = 1), the clock low
-    (before its capturing edge) while another pin moves."""
+    """Each input's own edges, Q unchanged (the header: an input pin's energy
+    is for a transition that leaves the outputs unchanged): the charge into
+    the pin over VDD, and the energy the supply delivers (a bank's D pins
+    move together and each carries an equal share), at `slew`, the first
+    index of the pins' power tables.
+
+    D and DE move at both clock levels (the Liberty's `when` CLK and !CLK),
+    the capacitance from the clock-low edges, before the capturing edge;
+    with DE, D and the clock also move with DE low (`when` !DE); RESET_B
+    moves with Q = 0 (falling with Q = 1 would clear it). The library does
+    not say which value the flop holds meanwhile, and it matters (dedff_1
+    tt, CLK falling: 4.28 fF with D = Q = 1, 4.56 with D = Q = 0): every
+    edge is measured holding 0 and holding 1 (RESET_B: with D at 0 and at
+    1), and each entry is the span of the two (a Span)."""
     f, c = s.flop, s.cond
     seq = FlopSeq(s, slew)
     seq.wait()
-    windows = {}
     d_pins = [d for d, _ in f.bits]
-    movers = [[f.clock], d_pins] + [[p] for p in (f.reset, f.enable) if p]
-    for q, level in ((0, 1), (1, 0)):
-        for group in movers:
-            seq.load(q)
-            if group != [f.clock]:
-                seq.pre_edge(f.edges[0])
-            for p in group:
-                if seq.waves[p].level == level:        # the pin must be at the other level first
-                    seq.set(p, 1 - level, slew)
-                    seq.wait()
-            start = seq.t
-            for p in group:
-                seq.set(p, level, slew)
-            seq.wait()
-            for p in group:
-                windows[(p, level == 1)] = (start, seq.t)
-            # back to where the pin rests, Q unchanged
-            rest = flop_levels(s)[group[0]] if group[0] not in d_pins else q
-            if group != [f.clock]:
-                for p in group:
-                    seq.set(p, rest, slew)
+    en = f.enable
+    windows = []        # (pins, rising, share, when, capacitance too, Q level, start, stop)
+
+    def clock_to(level):
+        """CLK to `level` with Q unchanged (D = Q first: an edge captures Q itself)."""
+        if seq.clock() != level:
+            if any(seq.waves[d].level != seq.q for d in d_pins):
+                seq.data(seq.q)
                 seq.wait()
-    deck = Deck(s, "caps", max_step=CHARGE_STEP_PS)
+            seq.set(f.clock, level)
+            seq.wait()
+
+    def edge(pins, level, share, when, cap):
+        for p in pins:
+            if seq.waves[p].level == level:        # the pin must be at the other level first
+                seq.set(p, 1 - level)
+                seq.wait()
+        start = seq.t
+        for p in pins:
+            seq.set(p, level)
+        seq.wait()
+        windows.append((tuple(pins), level == 1, share, when, cap, seq.q, start, seq.t))
+
+    def join(*terms):
+        return "&".join(t for t in terms if t)
+
+    for held in (0, 1):
+        for level in (1, 0):
+            seq.load(held)
+            clock_to(1 - level)
+            edge([f.clock], level, 1, en or "", True)
+            for clk in (0, 1):
+                seq.load(held)
+                clock_to(clk)
+                edge(d_pins, level, len(d_pins), join("CLK" if clk else "!CLK", en), clk == 0)
+                seq.data(held)
+                seq.wait()
+                if en:
+                    edge([en], level, 1, "CLK" if clk else "!CLK", clk == 0)
+                    seq.set(en, 1)
+                    seq.wait()
+            if en:
+                seq.load(held)
+                clock_to(0)
+                seq.set(en, 0)                         # latched while CLK is low
+                seq.wait()
+                edge(d_pins, level, len(d_pins), "!" + en, False)
+                seq.data(held)
+                seq.wait()
+                edge([f.clock], level, 1, "!" + en, False)
+                clock_to(0)
+                seq.set(en, 1)
+                seq.wait()
+            if f.reset:
+                seq.load(0)
+                clock_to(0)
+                seq.data(held)
+                seq.wait()
+                edge([f.reset], level, 1, "", True)
+                seq.set(f.reset, 1)
+                seq.wait()
+                seq.data(0)
+                seq.wait()
+    # gear: the trapezoidal rule stalled on these long 1 ps decks (dffr_1 tt
+    # stopped at a clock edge, "timestep too small"; ff crawled for 12 min)
+    deck = Deck(s, "caps", max_step=CHARGE_STEP_PS, gear=True)
     k = deck.copy(seq.waves, load)
-    names = {key: deck.charge(deck.source(key[0], k), a, b) for key, (a, b) in windows.items()}
+    names = []
+    for pins, rising, share, when, cap, q, a, b in windows:
+        names.append(([deck.charge(deck.source(p, k), a, b) for p in pins] if cap else None,
+                      deck.supply_charge(k, a, b), [deck.at(o, k, b) for _, o in f.bits]))
     got = deck.transient(seq.t)
-    out = {}
-    for (pin, rising), n in names.items():
-        q = -need(got, n, deck, f"{pin} charge")
-        q = q if rising else -q
-        out[Entry(pin, "", "capacitance", f"{'rise' if rising else 'fall'}_capacitance", (), "capacitance")] = \
-            q / c.vdd * 1e12 / c.cap_pf
-    return out
+    spans = {}
+    for (pins, rising, share, when, cap, q, a, b), (charges, supply, ends) in zip(windows, names):
+        for o, n in zip((o for _, o in f.bits), ends):
+            v = need(got, n, deck, f"{o} level")
+            if abs(v - q * c.vdd) > LEVEL_BAND * c.vdd:
+                raise CheckError(f"{deck.s.workdir / (deck.tag + '.log')}: {o} at {v:.3f} V after "
+                                 f"{pins[0]} {'rose' if rising else 'fell'} ({when or 'always'}), not {q}")
+        w = "rise" if rising else "fall"
+        for p, n in zip(pins, charges or ()):
+            charge = -need(got, n, deck, f"{p} charge")
+            spans.setdefault(Entry(p, "", "capacitance", f"{w}_capacitance", (), "capacitance"), []).append(
+                (charge if rising else -charge) / c.vdd * 1e12 / c.cap_pf)
+        if pins[0] == f.clock and not when.startswith("!"):
+            continue            # the clock's own energy is compared at the middle slew (flop_delays)
+        energy = -sum(need(got, n, deck, "supply charge") for n in supply) * c.vdd * 1e12 / c.energy_pj
+        for p in pins:
+            spans.setdefault(Entry(p, "", "internal_power", f"{w}_power", (0,), "pin_power", when=when),
+                             []).append(energy / share)
+    return {e: Span(min(v), max(v)) for e, v in spans.items()}
 
 
 def parse_when(when: str) -> dict:
@@ -1161,7 +1262,16 @@ def logic_jobs(s: Subject, lib: Library, group) -> list[Job]:
 
 def logic_caps(s: Subject, slew: float, load: float) -> dict:
     """Charge into each input over its edges that switch no output (over
-    those that do, where every edge does), mean over side vectors, / VDD."""
+    those that do, where every edge does), mean over side vectors, / VDD;
+    and, where some edges switch no output, the energy the supply delivers
+    over them (the pin's own internal power at `slew`, its first index).
+
+    Stack nodes between two off devices float, and the library does not say
+    where they start: a pin's first edge after a long rest (from the DC
+    solution, where leakage leaves them) and an edge of the pin toggling
+    (after one rise and fall) both follow its definition, and differ (mux2_1
+    ss, A1 rising: -2.02 and -2.37 fJ). Each entry is the span of the two
+    (a Span); a value within tolerance of it agrees."""
     c = s.cond
     out = {}
     settle = s.settle
@@ -1170,25 +1280,41 @@ def logic_caps(s: Subject, slew: float, load: float) -> dict:
         quiet = [v for v in vectors if all(evaluate(e, {**v, pin: 0}) == evaluate(e, {**v, pin: 1})
                                            for e in s.functions.values())]
         chosen = quiet or vectors
-        deck = Deck(s, f"cap_{pin.lower()}", max_step=CHARGE_STEP_PS)
-        names = []
+        deck = Deck(s, f"cap_{pin.lower()}", max_step=CHARGE_STEP_PS, gear=True)
+        names = {False: [], True: []}
         t_end = 0
         for side in chosen:
-            w = Wave(0, s)
-            t_r = settle + c.ramp(slew, True)
-            w.to(t_r, 1, slew)
-            t_f = t_r + settle + c.ramp(slew, True)
-            w.to(t_f, 0, slew)
-            t_end = t_f + c.ramp(slew, False) + settle
-            k = deck.copy({**side, pin: w}, load)
-            names.append((deck.charge(deck.source(pin, k), t_r - c.ramp(slew, True), t_f - c.ramp(slew, False)),
-                          deck.charge(deck.source(pin, k), t_f - c.ramp(slew, False), t_end)))
+            for toggled in (False, True):
+                w = Wave(0, s)
+                t_r = settle + c.ramp(slew, True)
+                if toggled:
+                    w.to(t_r, 1, slew)
+                    t_r += settle + c.ramp(slew, True)
+                    w.to(t_r, 0, slew)
+                    t_r += settle + c.ramp(slew, False)
+                w.to(t_r, 1, slew)
+                t_f = t_r + settle + c.ramp(slew, True)
+                w.to(t_f, 0, slew)
+                stop = t_f + c.ramp(slew, False) + settle
+                t_end = max(t_end, stop)
+                k = deck.copy({**side, pin: w}, load)
+                rise, fall = (t_r - c.ramp(slew, True), t_f - c.ramp(slew, False)), (t_f - c.ramp(slew, False), stop)
+                names[toggled].append([(deck.charge(deck.source(pin, k), *window),
+                                        deck.supply_charge(k, *window) if quiet else ())
+                                       for window in (rise, fall)])
         got = deck.transient(t_end)
-        rise = sum(-got[a] for a, _ in names) / len(names)
-        fall = sum(got[b] for _, b in names) / len(names)
-        for rising, q in ((True, rise), (False, fall)):
-            out[Entry(pin, "", "capacitance", f"{'rise' if rising else 'fall'}_capacitance", (), "capacitance")] = \
-                q / c.vdd * 1e12 / c.cap_pf
+        for n, (rising, sign) in enumerate(((True, -1), (False, 1))):
+            w = "rise" if rising else "fall"
+            caps, energies = [], []
+            for rows in names.values():
+                q = sum(sign * need(got, row[n][0], deck, f"{pin} charge") for row in rows) / len(rows)
+                caps.append(q / c.vdd * 1e12 / c.cap_pf)
+                if quiet:
+                    e = sum(-sum(need(got, m, deck, "supply charge") for m in row[n][1]) for row in rows) / len(rows)
+                    energies.append(e * c.vdd * 1e12 / c.energy_pj)
+            out[Entry(pin, "", "capacitance", f"{w}_capacitance", (), "capacitance")] = Span(*caps)
+            if quiet:
+                out[Entry(pin, "", "internal_power", f"{w}_power", (0,), "pin_power")] = Span(*energies)
     return out
 
 
@@ -1245,6 +1371,28 @@ def _at(table: Table, index: tuple) -> float:
     return table.values[index[0]][index[1]]
 
 
+class Span(tuple):
+    """A simulated value the library's definition leaves between two ends."""
+
+    def __new__(cls, a: float, b: float):
+        return super().__new__(cls, (min(a, b), max(a, b)))
+
+    def __format__(self, spec):
+        return f"{format(self[0], spec)}..{format(self[1], spec)}"
+
+
+def nearest(value, simulated) -> float:
+    """The simulated value a committed one is held to: a Span's nearer end
+    (or the value itself, inside it)."""
+    if isinstance(simulated, Span):
+        return min(max(value, simulated[0]), simulated[1]) if value is not None else sum(simulated) / 2
+    return simulated
+
+
+def middle(simulated) -> float:
+    return sum(simulated) / 2 if isinstance(simulated, Span) else simulated
+
+
 def tolerance(kind: str, simulated: float) -> float:
     a, r = TOLERANCE[kind]
     return a + r * abs(simulated)
@@ -1257,13 +1405,14 @@ def compare(lib: Library, cell_name: str, measured: dict) -> tuple[list, list]:
     rows, problems = [], []
     for e, sim in sorted(measured.items(), key=lambda kv: kv[0].label()):
         value = committed_value(lib, group, e)
-        tol = tolerance(e.kind, sim)
+        ref = nearest(value, sim)
+        tol = tolerance(e.kind, ref)
         rows.append((e, value, sim, tol))
         if value is None:
             problems.append(f"{lib.path}: {cell_name} {e.label()}: no such entry (simulated {sim:.4g})")
-        elif abs(value - sim) > tol:
+        elif abs(value - ref) > tol:
             problems.append(f"{lib.path}: {cell_name} {e.label()}: committed {value:.4g}, simulated "
-                            f"{sim:.4g}, off by {abs(value - sim):.3g} > tolerance {tol:.3g} ({e.kind})")
+                            f"{sim:.4g}, off by {abs(value - ref):.3g} > tolerance {tol:.3g} ({e.kind})")
     return rows, problems
 
 
