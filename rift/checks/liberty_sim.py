@@ -20,13 +20,18 @@ What is compared, per cell (tolerances in TOLERANCE below):
   bisection on the push-out criterion to RESOLUTION; min_pulse_width of the
   clock (high and low) and of RESET_B at both index points, by bisection;
   rise and fall capacitance of every input; leakage of every state and the
-  cell total; the internal power of the Q arcs and of the clock pin.
+  cell total; the internal power of the Q arcs and of the clock pin (middle
+  point), and every input pin's own power groups (each `when`) at the first
+  slew.
 - logic: every timing group's four tables (the worst over the side-input
   vectors of its sense) at the same three points, every input's
-  capacitance, leakage of every input vector and the total, the internal
-  power of every arc at the middle point.
-Not compared: an enable flop's DE setup and hold, input pins' internal power
-other than the clock's, rift_output_capacitance.
+  capacitance and own power (first slew), leakage of every input vector
+  and the total, the internal power of every arc at the middle point.
+Where the library leaves a state open that moves a number (the value a flop
+holds while an input moves, floating stack nodes, the clock's level under
+RESET_B), a capacitance or energy is the Span of the states and a delay or
+constraint the worst of them.
+Not compared: an enable flop's DE setup and hold, rift_output_capacitance.
 
 A constraint trial follows the header: the constrained pin moves x from the
 related edge (50 % to 50 %), and it passes when Q reaches the value the edge
