@@ -74,6 +74,11 @@ MAX_STEP_PS = 10
 # steps no longer than this: dff_1's D capacitance at tt read 1.3 % high
 # with 10 ps steps, within 0.1 % of a 0.5 ps run with 1 ps.
 CHARGE_STEP_PS = 1
+# The input pins' decks (long: every edge of every pin, in two states) run
+# the gear method with steps up to this: dff_1 tt, every capacitance within
+# 0.1 % and every pin energy within 0.01 fJ of 1 ps steps, in half the time
+# (22.6 s against 41.6 s).
+PIN_STEP_PS = 2
 # Settle after an edge: this many of the slowest clock-to-Q (or output)
 # delays the cell shows, and never less than SETTLE_MIN_NS.
 SETTLE_DELAYS = 4
@@ -1069,7 +1074,7 @@ def flop_caps(s: Subject, slew: float, load: float) -> dict:
                 seq.wait()
     # gear: the trapezoidal rule stalled on these long 1 ps decks (dffr_1 tt
     # stopped at a clock edge, "timestep too small"; ff crawled for 12 min)
-    deck = Deck(s, "caps", max_step=CHARGE_STEP_PS, gear=True)
+    deck = Deck(s, "caps", max_step=PIN_STEP_PS, gear=True)
     k = deck.copy(seq.waves, load)
     names = []
     for pins, rising, share, when, cap, q, a, b in windows:
@@ -1285,7 +1290,7 @@ def logic_caps(s: Subject, slew: float, load: float) -> dict:
         quiet = [v for v in vectors if all(evaluate(e, {**v, pin: 0}) == evaluate(e, {**v, pin: 1})
                                            for e in s.functions.values())]
         chosen = quiet or vectors
-        deck = Deck(s, f"cap_{pin.lower()}", max_step=CHARGE_STEP_PS, gear=True)
+        deck = Deck(s, f"cap_{pin.lower()}", max_step=PIN_STEP_PS, gear=True)
         names = {False: [], True: []}
         t_end = 0
         for side in chosen:
