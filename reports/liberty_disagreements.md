@@ -1,0 +1,51 @@
+# Committed Liberty entries an independent simulation disagrees with
+
+Written by hand from runs of `tests/test_liberty_types.py` and of
+`rift.checks.liberty_sim` (issue 19). Nothing here is excused: every entry
+below fails the test in the slot that holds it, and stays failing until the
+characterizer is mended and the library regenerated.
+
+## 1. Falling-edge pin capacitance integrated short at ss (characterizer fault)
+
+Definition (rift/char/measure.py, the Liberty header's measure): the charge
+the input source delivers over a transition that switches no output, over
+VDD, at the smallest slew and load. The characterizer measures it in its
+clock-to-Q (flops) or delay (logic) bench, `.option klu trtol=2
+chgtol=1e-16`, `tran 200p ... 0 200p`. Run again with steps of at most 2 ps,
+the same bench (its own .cir, nothing else changed) gives the checker's
+value; the falling edge's charge was integrated about 10 % short, the
+rising edge's within 0.5 %:
+
+| cell, corner, pin, entry | committed | characterizer's bench at 2 ps | liberty_sim |
+|---|---|---|---|
+| dff_1 ss_100C_1v60 D fall_capacitance | 0.001630 pF | 0.001820 (2.9127 fC / 1.6 V) | 0.001836 (Q held 0 or 1; 0.001824 with 1 ps steps) |
+| dff_1 ss_100C_1v60 D rise_capacitance | 0.001824 | 0.001825 | 0.001824 |
+| dff_1 ss_100C_1v60 CLK fall_capacitance | 0.001773 | 0.001830 | 0.001836 (3.4 %: within 5 %) |
+| mux2_1 ss_100C_1v60 A1 fall_capacitance | 0.002101 | 0.002254 ((3.7999 + 3.4133) / 2 fC / 1.6 V) | 0.002253..0.002254 |
+| mux2_1 ss_100C_1v60 A1 rise_capacitance | 0.002243 | 0.002259 | 0.002242..0.002252 |
+
+Tolerance: 5 % of the simulated value. A pin's rise and fall charge over a
+cycle are equal in every simulation here; in the committed ss file 54 of
+127 pins' rise and fall capacitance differ by more than 5 % (tt: 4, ff: 2),
+the fall lower in 52 of them, e.g. dff2_1 D0 11.6 %, dffr_1 D 11.3 %, the
+dff8_1 D pins 10.9 %, nand2_1 A 9.1 %, diode_2 8.7 %. Each is a slot that
+fails once its cell, ss and its capacitance part (flops: `timing`; logic:
+`logic`) come round. Mend: a charge's bench needs steps short enough for
+the charge (the settings' 200 ps was validated on delays only), then `make
+lib FULL=1` (80 CPU-minutes).
+
+## 2. dffr8_1 ss setup_rising rise_constraint [0,0] (not yet explained)
+
+Committed 0.2422 ns; liberty_sim 0.2743 ns (searched after the bracket
+0.2422 +- 0.0237 failed), every D pin alike; the other 15 setup entries of
+its slot agree. Not investigated further: which of the two is right is open.
+
+## The rotation: what has been run
+
+116 slots, 411 (cell, corner, part) units. Judged so far (a driver running
+each unit as its slot does, constraints bracketed; the rest not yet run):
+21 units, completing 15 slots. 13 pass (0 to 7, 9, 10, 13, 16, 19); 2 fail:
+slot 15 (dffr8_1 ss setup0, section 2) and slot 107 (dff_1 ss timing and
+mux2_1 ss logic, section 1; its dff4_1 ss setup0, edff4_1 ss pulse1 and
+dedff_1 tt setup0 pass). From section 1's scan, most ss `timing` parts of
+the flops and many ss `logic` parts are expected to fail as well.
