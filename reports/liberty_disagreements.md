@@ -40,11 +40,21 @@ Committed 0.2422 ns; liberty_sim 0.2743 ns (searched after the bracket
 0.2422 +- 0.0237 failed), every D pin alike; the other 15 setup entries of
 its slot agree. Not investigated further: which of the two is right is open.
 
+## 3. dffr8_1 ff leakage (checker deck not credible yet)
+
+liberty_sim's leakage deck for dffr8_1 at ff reads 82.35 uW flowing back
+into VPWR in every one of its 12 states (committed: 0.93 to 2.2 nW);
+before VPB was joined to VPWR's source it read 53.8 uW. ngspice needed
+dynamic gmin stepping there; the extraction holds `R0 VPWR VPB 0` and
+`R1 VNB VGND 0` (the cell's own taps). This is the checker's problem until
+shown otherwise; slot 8 (dffr8_1 ff timing) fails on it, and every cell with
+taps inside (dffr4_1, dffr8_1 ...) is suspect at every corner.
+
 ## The rotation: what has been run
 
 116 slots, 411 (cell, corner, part) units. Judged so far (a driver running
 each unit as its slot does, constraints bracketed; the rest not yet run):
-21 units, completing 15 slots. 13 pass (0 to 7, 9, 10, 13, 16, 19); 2 fail:
+22 units, completing 16 slots. 14 pass (0 to 7, 9 to 11, 13, 16, 19); 2 fail:
 slot 15 (dffr8_1 ss setup0, section 2) and slot 107 (dff_1 ss timing and
 mux2_1 ss logic, section 1; its dff4_1 ss setup0, edff4_1 ss pulse1 and
 dedff_1 tt setup0 pass). From section 1's scan, most ss `timing` parts of
