@@ -42,8 +42,8 @@ its slot agree. Not investigated further: which of the two is right is open.
 
 ## 3. dffr8_1 ff leakage (checker deck not credible yet)
 
-liberty_sim's leakage deck for dffr8_1 at ff reads 82.35 uW flowing back
-into VPWR in every one of its 12 states (committed: 0.93 to 2.2 nW);
+liberty_sim's leakage deck for dffr8_1 at ff reads 82.35 uA flowing back
+into VPWR (-161 uW) in every one of its 12 states (committed: 0.93 to 2.2 nW);
 before VPB was joined to VPWR's source it read 53.8 uW. ngspice needed
 dynamic gmin stepping there; the extraction holds `R0 VPWR VPB 0` and
 `R1 VNB VGND 0` (the cell's own taps). This is the checker's problem until
