@@ -380,10 +380,11 @@ class Deck:
     def copy(self, waves: dict, load: float, nodeset: dict | None = None) -> int:
         """A copy of the cell: inputs from `waves` ({pin: Wave or level}),
         every output loaded with `load` pF; its VPWR and VPB share one
-        source of their own, as a row's taps join them. Two sources would
-        close a loop through the extraction's well contact (a resistor of
-        1e-12 ohm), whose current is numerical noise: dffr8_1 ff leaked
-        54 uW that way, and its clock energy read 1.6 times the table's."""
+        source of their own, as a row's taps join them (and as the
+        characterizer's benches do). Two sources close a loop through a
+        cell's own well tap (`R0 VPWR VPB 0` in dffr8_1's extraction, 1e-12
+        ohm to ngspice). dffr8_1 ff's leakage is still not credible with
+        one source (reports/liberty_disagreements.md)."""
         s, k = self.s, self.copies
         self.copies += 1
         conn = {}
