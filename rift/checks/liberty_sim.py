@@ -384,7 +384,7 @@ class Deck:
         characterizer's benches do). Two sources close a loop through a
         cell's own well tap (`R0 VPWR VPB 0` in dffr8_1's extraction, 1e-12
         ohm to ngspice). dffr8_1 ff's leakage is still not credible with
-        one source (reports/liberty_disagreements.md)."""
+        one source (docs/liberty_check.md)."""
         s, k = self.s, self.copies
         self.copies += 1
         conn = {}
