@@ -57,7 +57,7 @@ from pathlib import Path
 
 from rift.cells import SHORT_NAMES, describe
 from rift.checks.models import model_lines
-from rift.checks.pdk import CheckError
+from rift.checks.pdk import CheckError, require_kit
 from rift.checks.sim_support import SPICEINIT, instance
 from rift.report.liberty_read import Library, LibertyError, Table
 
@@ -1460,6 +1460,7 @@ def main(argv=None) -> int:
                     help="check each constraint by two trials around its table value instead of searching it")
     a = ap.parse_args(argv)
     try:
+        require_kit()       # before any work folder: a wrong kit is named first
         short = short_name(a.cell)
         full = describe(short).full_name
         work = Path(a.workdir) / short
