@@ -61,6 +61,29 @@ def signoff(built):
     return {c["cell"]: c for c in data["cells"]}, data["abutment_array"]
 
 
+@pytest.fixture(scope="session")
+def parasitics(built, tmp_path_factory):
+    """get(short) -> the cell's parasitic extraction, ready to simulate;
+    extracted once per cell and session, safe to ask from several threads."""
+    import threading
+    from rift.cells import describe
+    from rift.checks.pex import extract_parasitic
+    from rift.checks.sim_support import sim_netlist
+    work = tmp_path_factory.mktemp("parasitics")
+    cache, locks, guard = {}, {}, threading.Lock()
+
+    def get(short):
+        with guard:
+            lock = locks.setdefault(short, threading.Lock())
+        with lock:
+            if short not in cache:
+                full = describe(short).full_name
+                raw = extract_parasitic(built / "mag", full, work / short)
+                cache[short] = sim_netlist(raw, work / short, full)
+            return cache[short]
+    return get
+
+
 # ---------------------------------------------------------------- rotations
 # A check too slow for every run takes one share of its work per commit.
 

@@ -56,10 +56,9 @@ from fault_log import caught as record
 from rift.cells import SHORT_NAMES, describe
 from rift.char.run import lib_path
 from rift.char.settings import corners
-from rift.checks.pex import extract_parasitic
 from rift.checks.models import model_lines
 from rift.checks.sim_flops import CORNERS
-from rift.checks.sim_support import SPICEINIT, instance, sim_netlist
+from rift.checks.sim_support import SPICEINIT, instance
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB_DIR = ROOT / "lib"
@@ -323,20 +322,6 @@ def spot_arc(short, cell=None):
 
 
 ARC_CELLS = [c for c in SHORT_NAMES if spot_arc(c)]
-
-
-@pytest.fixture(scope="session")
-def parasitics(built, tmp_path_factory):
-    workdir = tmp_path_factory.mktemp("spot_pex")
-    cache = {}
-
-    def get(short):
-        if short not in cache:
-            full = describe(short).full_name
-            raw = extract_parasitic(built / "mag", full, workdir / short)
-            cache[short] = sim_netlist(raw, workdir / short, full)
-        return cache[short]
-    return get
 
 
 def ramp_per_slew(text: str) -> float:

@@ -41,26 +41,6 @@ CORNERS = sorted(p.name.split("__", 1)[1][:-4] for p in (ROOT / "lib").glob("rif
 
 # ---------------------------------------------------------------- simulation
 
-@pytest.fixture(scope="session")
-def netlists(built, tmp_path_factory):
-    """get(short) -> the cell's parasitic extraction, ready to simulate (once per cell)."""
-    from rift.checks.pex import extract_parasitic
-    from rift.checks.sim_support import sim_netlist
-    work = tmp_path_factory.mktemp("libtypes_pex")
-    cache, locks, guard = {}, {}, threading.Lock()
-
-    def get(short):
-        with guard:
-            lock = locks.setdefault(short, threading.Lock())
-        with lock:
-            if short not in cache:
-                full = describe(short).full_name
-                raw = extract_parasitic(built / "mag", full, work / short)
-                cache[short] = sim_netlist(raw, work / short, full)
-            return cache[short]
-    return get
-
-
 def case_files():
     return sorted(shared_case(CASE).glob("*.lib"))
 
@@ -74,7 +54,7 @@ def case_unit(path: Path):
 
 
 @pytest.fixture(scope="session")
-def measured(netlists, batch, tmp_path_factory):
+def measured(parasitics, batch, tmp_path_factory):
     """{(short, corner, "full"): {Entry: simulated}} for the anchor and the
     case's cells: every part, constraints searched."""
     work = tmp_path_factory.mktemp("libtypes")
@@ -87,7 +67,7 @@ def measured(netlists, batch, tmp_path_factory):
         cond = LS.conditions(lib, corner)
         key = (short, corner, mode)
         if key not in subjects:
-            subjects[key] = (LS.Subject.of(short, cond, netlists(short), work / mode / short / corner), lib)
+            subjects[key] = (LS.Subject.of(short, cond, parasitics(short), work / mode / short / corner), lib)
         return subjects[key]
     for short, corner in full_units:
         s, lib = subject(short, corner, "full")
@@ -97,7 +77,7 @@ def measured(netlists, batch, tmp_path_factory):
     left = {unit: len(jobs) for unit, jobs in plans.items()}
     start, lock = time.monotonic(), threading.Lock()
     for unit in {u for u, _ in keys}:       # every extraction before the pool starts
-        netlists(unit[0])
+        parasitics(unit[0])
 
     def run(key, workdir):
         unit, n = key

@@ -155,8 +155,52 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   HEAD modulo that count (`RIFT_LIB_SLOT=k` runs slot k), so that many
   successive commits characterize every cell at every corner once.
 - (d) every cell with a timing arc at every corner: one delay re-simulated by
-  an independent deck agrees within 10 %; (e) the same entry halved fails it,
-  for every cell and corner.
+  an independent deck agrees within 10 %, and at dff_1 tt the entry written
+  as 1.09 or 0.91 of that simulation passes, as 1.11 or 0.89 fails (the
+  filed case `c-gates`); (e) the same entry halved fails it, for every cell
+  and corner.
+- (f) every Liberty entry type of dff_1 at tt against a simulation that
+  shares no code with the characterizer (`rift/checks/liberty_sim.py`,
+  `tests/test_liberty_types.py`; a test checks that it loads nothing of
+  `rift.char`): its own sources, `.meas` lines and sequences on the cell's
+  own Magic RC extraction, VPWR and VPB on one supply, and every definition
+  (thresholds, units, the 10 % push-out of a constraint) read from the
+  Liberty header. Compared: clock-to-Q delays and transitions at three
+  diagonal table points; setup and hold, rise and fall, at both index
+  corners, by bisection to 5 ps; CLK's minimum pulse widths; every input's
+  rise and fall capacitance and its own internal power for each `when`;
+  the Q arcs' and the clock's internal power; leakage per state and in
+  total. Where the library leaves a state open (the value held, floating
+  stack nodes), an energy or capacitance must lie within tolerance of the
+  span over the states. Tolerances: delay 2 ps + 4 %, transition 2 ps +
+  5 %, constraint and pulse width 10 ps + 5 %, capacitance 5 %, leakage
+  10 %, arc power 1 fJ + 10 %, pin power 0.2 fJ + 10 %. On a copy of the
+  group, every compared entry doubled or halved, each rise/fall pair of
+  tables exchanged, setup exchanged with hold, and a cell_rise entry
+  replaced by cell_fall each fail, named; pairs whose rise and fall differ
+  by less than the tolerance (dff_1's pin capacitance and power: 0.4 to
+  4 %) are printed, since no comparison can tell them apart. The filed case
+  `c-libtypes` is judged the same way: the committed group agrees in every
+  entry, the one with hold_rising's tables exchanged fails naming
+  `hold_rising rise_constraint` and `fall_constraint`, and the filer's own
+  independent figures (its `expected.toml`) agree with these simulations.
+  Cost: 165 s on two cores.
+
+What (f) does not cover yet, and why: the other 49 cells and the ss and ff
+corners. `python3 -m rift.checks.liberty_sim LIB --cell NAME` runs the same
+comparison on any of them by hand, and runs of it found committed entries
+that disagree (docs/liberty_check.md): at ss the characterizer integrates a
+falling input edge's charge about 10 % short (dff_1 D fall capacitance
+1.630 fF committed, 1.820 fF from the characterizer's own bench with steps
+of 2 ps instead of 200 ps, 1.836 fF independently; in the committed ss file
+54 of 127 pins have rise and fall capacitance more than 5 % apart, the fall
+lower in 52), dffr8_1's ss setup [0,0] is 0.242 ns committed against 0.274
+ns simulated (unexplained), and the checker's own leakage deck misreads
+cells with taps inside at ff. A rotation of the comparison over the library
+in CI would fail on these until the characterizer's charge measurement is
+mended and the library regenerated (`make lib FULL=1`), so it is not run;
+the Liberty's pin capacitances at ss are not to be trusted to better than
+about 12 % until then.
 
 What it does not prove: that the numbers of a cell outside this commit's slot
 are what the code would produce today, beyond its spot delay. That is exact
