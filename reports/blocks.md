@@ -52,7 +52,7 @@ OpenROAD-flow-scripts' gcd (`designs/src/gcd/gcd.v`: a 16-bit GCD unit) at the c
 | KLayout deck items, merged GDS | 0 | not run |
 | netgen LVS | match | not run |
 | rail-fold proof: rails joined only by name | 0 | not run |
-| ORFS run time, sum of stages (s) | 322 | 378 |
+| ORFS run time, sum of stages (s) | 345 | 378 |
 
 | rift12t against sky130hd | value |
 |---|---|
