@@ -1,11 +1,15 @@
     make          # build the library: makes .venv from /usr/bin/python3 (which has klayout.db) and installs pytest
     make check    # run every check (pytest: DRC, LVS, port order, XOR, views, faults, simulations)
 
-CI time (`.ci/run` runs `make check`), measured on a fresh clone of the
-commit before this line, pinned to two cores (`taskset -c 0,1`) of a shared
-machine: `make` 48 s, `make check` 46 min 26 s (999 tests; signoff 580 s,
-Liberty sample 574 s, demo block, gcd and rift_lanes through ORFS about 15
-min together). That is inside the 60-minute budget but not by much.
+CI time (`.ci/run` runs `make check`), measured 2026-12-17 on a fresh clone
+of the commit before this line with `CI=true` and the filed cases beside it,
+pinned to two cores (`taskset -c 0,1`) of an otherwise quiet 8-core machine:
+`make` 47 s, `make check` 39 min 38 s (1166 passed; sign-off 438 s, the
+Liberty tests 379 s with the light sample slot 16, the demo block 322 s, gcd
+296 s, rift_lanes 227 s, the flop simulations 333 s). The Liberty sample's
+slot follows the commit count: the heaviest slot, 38 (`edff8_1` tt), took
+its two sample tests 512 s more than slot 16 on the same two cores, so the
+worst commit costs about 48 minutes, inside the 60-minute budget.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 
@@ -213,12 +217,13 @@ digest (the spot entry so edited is still caught by (d); any other number is
 not: `test_edit_outside_the_sample` shows both). The digests are no
 protection against someone who means to forge them.
 
-Cost in CI, measured with `taskset -c 0,1` on the shared machine (when
-the library had 44 cells): the
-extraction of every cell and the digest check about 60 s; the sample then
-adds its flop unit (the other cells run beside it on the second core): the
-(a) tests took 236 s with slot 17 (`dffr2_1` tt) and 564 s with the heaviest,
-slot 19 (`dffr4_1` ss), against 40 minutes or more for a regeneration.
+Cost in CI, measured 2026-12-17 with `taskset -c 0,1` on a quiet machine:
+the extraction of every cell and the digest check about 20 s; the sample
+then adds its flop unit (the other cells run beside it on the second core):
+the two sample tests took 18 s of sampling with slot 16 (`dff_1` ss), 192 s
+with slot 13 (`dff8_1` ss), 335 s with slot 25 (`dffr8_1` ss) and 512 s with
+slot 38 (`edff8_1` tt), against 49 minutes for a regeneration on eight busy
+cores (`make lib JOBS=8`, 253 CPU-minutes, the same day).
 
 ## The demo block
 `make block` runs `python3 -m rift.block.flow`: `tests/cases/block/rift_demo.v`
@@ -334,10 +339,8 @@ tolerances of the committed data; and it compares the clock ORFS applied
 constraint, read where it lies (gcd: ORFS's
 `designs/sky130hd/gcd/constraint.sdc`, 1.1 ns), as `tests/test_orfs_lanes.py`
 does for rift_lanes: a copy with the applied period ten times longer fails.
-Measured with `taskset -c 0,1` on a
-shared 8-core machine (load about 7): 557 s, of which ORFS 347 s (detailed
-route most of it) and sign-off about 150 s. The demo block's test grew from
-87 s to 188 s with the new logic. Together they add about 11 minutes to CI.
+Measured with `taskset -c 0,1` on a quiet machine (2026-12-17): gcd 296 s
+(ORFS 153 s), the demo block 322 s; together about 10 minutes of CI.
 
 ## Flop clustering, measured and in CI
 `make clusters` runs each design of `rift.block.clusters` through ORFS
@@ -366,11 +369,8 @@ tolerances of `reports/blocks/rift_lanes.json`, and the platform checks
 that a separate run of `rift_shift` used to carry (placement on the grid,
 timing, power grid, merged GDS, and taps: every diffusion within reach of
 a tap in its row). The gcd clustering runs only in `make clusters` (about
-15 minutes for the pair). Cost measured with `taskset -c 0,1` on the shared
-machine: 343 s (ORFS 223 s, measurement and sign-off about 140 s, the
-extractions most of it) at a load of 10 to 22, 530 s at a load of 16,
-where the rift_shift test it replaces took 130 s at a load of 25 (28 s on
-a quiet machine): about 3.5 minutes more in CI, more on a busy machine.
+15 minutes for the pair). Cost measured with `taskset -c 0,1` on a quiet
+machine (2026-12-17): 227 s (ORFS 122 s, with sign-off 225 s).
 
 ## The fault suite
 `make check` also damages copies of good views (in a temporary folder, at a

@@ -6,16 +6,16 @@ fail on it for the stated reason. The last column is the first line the check pr
 
 | damage | place | caught by | line it printed |
 |---|---|---|---|
-| a spacing cut 0.01 um below its rule in a flop | rift12t__dff_1, poly, sliver (0.635, 0.160; 0.745, 1.805) um | KLayout sky130A_mr.drc | `rift12t__dff_1: poly.2 at (0.745, 0.160; 0.945, 1.805)` |
-| a spacing cut 0.01 um below its rule in a flop | rift12t__dff_1, poly, sliver (0.635, 0.160; 0.745, 1.805) um | Magic drc(full) | `rift12t__dff_1: poly spacing < 0.21um (poly.2) at (0.885, 0.160; 0.955, 2.015)` |
+| a spacing cut one grid step (0.005 um) below its rule in a flop, exactly at it passing | rift12t__dff_1, poly, sliver (2.450, 3.215; 2.555, 3.920) um | KLayout sky130A_mr.drc | `rift12t__dff_1: poly.2 at (2.245, 3.169; 2.450, 3.920)` |
+| a spacing cut one grid step (0.005 um) below its rule in a flop, exactly at it passing | rift12t__dff_1, poly, sliver (2.450, 3.215; 2.555, 3.920) um | Magic drc(full) | `rift12t__dff_1: poly spacing < 0.21um (poly.2) at (2.450, 3.215; 2.455, 3.495)` |
 | the only contact of a node removed | rift12t__dff_1, licon1 of net D at (0.935, 1.885; 1.105, 2.055) um | LVS (netgen) | `Final result: Top level cell failed pin matching.` |
 | two inputs of an asymmetric cell swapped | rift12t__dffr_1, li1 labels D at (1.200, 1.720) and RESET_B at (8.400, 3.050) um exchanged | LVS (netgen) | `Final result: Top level cell failed pin matching.` |
 | an inner node cut (the master latch output) | rift12t__dff_1, met1 of master output m2 erased in (0.410, 3.405; 0.710, 3.735) um | LVS (netgen) | `Final result: Netlists do not match.` |
 | an inner node cut (the master latch output) | rift12t__dff_1, met1 of master output m2 erased in (0.410, 3.405; 0.710, 3.735) um | post-extraction simulation (tt) | `rift12t__dff_1 tt: Q at t=6.500 ns (cycle 0, 1.500 ns after the rising edge at 5.000 ns): circuit 1 (1.797 V), model 0` |
 | a LEF pin moved off its shape | rift12t__dff_1, LEF pin D moved +1.000 um in x (RECT 1.935 1.615 2.105 2.135 ;) | LEF-against-layout check | `rift12t__dff_1 pin D: LEF li1 rect (1.935, 1.615; 2.105, 2.135) is not on the layout's D net` |
-| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff8_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.3246 ns, re-simulated 0.6488716000000001 ns` |
-| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff8_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__dff8_1: "0.5428, 0.3246, 1.226", \` |
-| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff8_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__ss_100C_1v60.lib: rift12t__dff8_1: its text differs from its recorded digest (edited?)` |
+| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.3296 ns, re-simulated 0.6584808 ns` |
+| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__dff_1: "0.5528, 0.3296, 1.235", \` |
+| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__ss_100C_1v60.lib: rift12t__dff_1: its text differs from its recorded digest (edited?)` |
 | a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 fall_transition x1.2, a cell outside the sample | recorded text digest | `rift12t__ff_n40C_1v95.lib: rift12t__inv_1: its text differs from its recorded digest (edited?)` |
 | a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 cell_fall halved, record rewritten | arc re-simulation | `table 0.01831 ns, re-simulated 0.03667853 ns` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: SETTINGS search_tolerance halved | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: settings changed` |
