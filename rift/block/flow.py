@@ -357,9 +357,8 @@ def spec_problems(sta_results: dict, spec: dict, rc: dict | None = None, top: st
             libs = [(name, Path(f).resolve()) for name, f in s["liberty"]]
             if libs != [(want.stem, want)]:
                 say(f"{at} read Liberty {', '.join(f'{n} ({f})' for n, f in libs) or 'none'}, not {want}")
-        for key in ("other",):
-            for line in a[key]:
-                say(f"{at} applied a constraint the promise does not name: {line}")
+        for line in a["other"]:
+            say(f"{at} applied a constraint the promise does not name: {line}")
         clocks = a["clocks"]
         period = None
         if len(clocks) != 1:
@@ -778,7 +777,8 @@ def main(argv=None) -> int:
     if failed:
         print(f"[block] FAILED: {', '.join(failed)}")
         return 1
-    if "pnr" in measured and "sta" in measured:
+    # only a whole run is the block's result: a run of some steps leaves the committed report alone
+    if set(args.steps) == set(STEPS):
         write_report(measured["pnr"], measured["sta"], env)
         print(f"[block] wrote {REPORT_DATA.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     print("[block] all steps passed")

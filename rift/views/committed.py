@@ -168,17 +168,13 @@ def check(root):
         return compare(root, fresh), count
 
 
-@one_line_errors(ViewsError)
+@one_line_errors(ViewsError, CheckError)
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Compare the committed generated views with a fresh generation")
     ap.add_argument("--root", default=str(PACKAGE_ROOT),
                     help=f"tree whose committed views are compared (default: this package's, {PACKAGE_ROOT})")
     args = ap.parse_args(argv)
-    try:
-        require_kit()      # the datasheets quote the kit's cells: a wrong kit is named first
-    except CheckError as err:
-        print(f"error: {err}", file=sys.stderr)
-        sys.exit(2)
+    require_kit()      # the datasheets quote the kit's cells: a wrong kit is named first
     lines, count = check(Path(args.root))
     for line in lines:
         print(line)
