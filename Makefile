@@ -8,7 +8,7 @@ FLOW_HOME ?= /opt/orfs/flow
 LIB_GDS := $(BUILD)/gds/rift12t.gds
 SOURCES := $(shell find rift -name '*.py') $(wildcard schematics/*.spice)
 
-.PHONY: all venv gds mag lef verilog docs datasheets views-check lib kitlib crosscheck drc lvs signoff sim kitxor block orfs clusters gcd check report clean
+.PHONY: all venv gds mag lef verilog docs datasheets views-check lib libcheck kitlib crosscheck drc lvs signoff sim kitxor block orfs clusters gcd check report clean
 
 all: gds mag lef verilog docs datasheets
 
@@ -55,6 +55,15 @@ views-check: venv
 lib: mag
 	$(PY) -m rift.char.run --mag $(BUILD)/mag --out lib --work $(BUILD)/char --reuse lib \
 	    $(if $(FULL),--full) $(if $(JOBS),--jobs $(JOBS))
+
+# Every entry of the committed Liberty files against an independent
+# simulation (rift.checks.liberty_sim), into reports/liberty_sim.tsv and
+# reports/liberty_sim.md; CI holds the files to that record on every run
+# (hours of CPU: README, "Liberty"). JOBS=N runs N simulations side by side.
+libcheck: mag
+	$(PY) -m rift.checks.liberty_record run --lib lib --build $(BUILD) --workdir $(BUILD)/liberty_record \
+	    $(if $(JOBS),--jobs $(JOBS))
+	$(PY) -m rift.report.readme README.md
 
 # The kit's own cells (their Magic views, extracted as ours are) on the same
 # benches, models and points, for reports/compare.md: lib/kit/.

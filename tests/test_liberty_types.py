@@ -20,6 +20,8 @@ falling-edge pin capacitance the characterizer integrates short, among
 others), so a rotation over the library would fail until the characterizer
 is mended and the library regenerated (README, "The Liberty").
 """
+import copy
+import os
 import re
 import threading
 import time
@@ -28,14 +30,21 @@ from pathlib import Path
 
 import pytest
 
-from conftest import progress, shared_case
+from conftest import commit_number, progress, shared_case
 
 from rift.cells import SHORT_NAMES, describe
+from rift.checks import liberty_record as LR
 from rift.checks import liberty_sim as LS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = "c-libtypes"
 ANCHOR = ("dff_1", "tt_025C_1v80")        # measured in full on every run (the filed case's cell)
+RECORD = ROOT / "reports" / "liberty_sim.tsv"
+SLOT_VARIABLE = "RIFT_LIBSIM_SLOT"       # another slot on demand, e.g. to run each once
+# A re-simulated entry must lie within this share of its tolerance of the
+# recorded value: the same decks on an extraction whose last printed digit
+# may differ (README, "The Liberty").
+REPRODUCE = 0.5
 CORNERS = sorted(p.name.split("__", 1)[1][:-4] for p in (ROOT / "lib").glob("rift12t__*.lib"))
 
 
@@ -54,9 +63,22 @@ def case_unit(path: Path):
 
 
 @pytest.fixture(scope="session")
-def measured(parasitics, batch, tmp_path_factory):
+def record():
+    return LR.read_record(RECORD)
+
+
+def this_slot(units: dict):
+    slots = LR.rotation_slots(units)
+    chosen = os.environ.get(SLOT_VARIABLE)
+    k = int(chosen) % len(slots) if chosen else commit_number() % len(slots)
+    return k, slots[k]
+
+
+@pytest.fixture(scope="session")
+def measured(parasitics, batch, tmp_path_factory, record):
     """{(short, corner, "full"): {Entry: simulated}} for the anchor and the
-    case's cells: every part, constraints searched."""
+    case's cells: every part, constraints searched; {(short, corner,
+    "slot"): ...} for the jobs of this commit's slot of the record."""
     work = tmp_path_factory.mktemp("libtypes")
     full_units = sorted({ANCHOR} | {case_unit(p) for p in case_files()})
     plans = {}                 # unit key -> [Job]
@@ -72,6 +94,13 @@ def measured(parasitics, batch, tmp_path_factory):
     for short, corner in full_units:
         s, lib = subject(short, corner, "full")
         plans[(short, corner, "full")] = LS.plan(s, lib)
+    k, slot = this_slot(record)
+    progress(f"[libtypes] record slot {k} of {len(LR.rotation_slots(record))}: "
+             + ", ".join(f"{short} {corner} {label}" for short, corner, label in slot))
+    for short, corner in sorted({(sh, c) for sh, c, _ in slot}):
+        labels = {label for sh, c, label in slot if (sh, c) == (short, corner)}
+        s, lib = subject(short, corner, "slot")
+        plans[(short, corner, "slot")] = [j for j in LS.plan(s, lib) if j.label in labels]
     keys = [(unit, n) for unit, jobs in plans.items() for n in range(len(jobs))]
     keys.sort(key=lambda k: -plans[k[0]][k[1]].weight)
     left = {unit: len(jobs) for unit, jobs in plans.items()}
@@ -313,3 +342,169 @@ def test_shares_no_code_with_the_characterizer():
                           cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     assert not proc.stdout.strip(), f"rift.checks.liberty_sim loads {proc.stdout.strip()}"
+
+
+# ---------------------------------------------------------------- (d) the whole library, through the record
+
+@pytest.fixture(scope="session")
+def committed_files(tmp_path_factory):
+    work = tmp_path_factory.mktemp("record_frames")
+    return [LR.open_file(p, work) + (p,) for p in LR.liberty_files(ROOT / "lib")]
+
+
+@pytest.fixture(scope="session")
+def inputs_now(built, committed_files):
+    return LR.inputs_of(committed_files, built / "mag")
+
+
+def test_library_agrees_with_record(committed_files, record, inputs_now):
+    """Every entry of every cell at every corner the independent simulation
+    measures agrees with its recorded value; the record is of this checker,
+    kit, tools, cell and header, at the tables' own index values."""
+    rows, problems = LR.check_files(committed_files, record, inputs_now)
+    units = {(sh, c) for sh, c, *_ in rows}
+    cells = {(LS.short_name(n), c) for lib, c, _ in committed_files for n in lib.cells()}
+    kinds = {r[2].kind for r in rows}
+    print(f"{len(rows)} entries of {len(units)} cells and corners held to {RECORD.name}")
+    assert not problems, f"{len(problems)} problems:\n" + "\n".join(problems[:60])
+    assert units == cells, f"cells and corners without entries: {sorted(cells - units)}"
+    assert kinds == set(LS.TOLERANCE), f"entry types the record lacks: {set(LS.TOLERANCE) - kinds}"
+
+
+def reproduced(sim: dict, unit) -> list[str]:
+    """Entries a re-simulation gives further than REPRODUCE of their
+    tolerance from the record, or that the record lacks."""
+    out = []
+    for e, v in sorted(sim.items(), key=lambda kv: kv[0].label()):
+        if e not in unit.entries:
+            out.append(f"{unit.short} {unit.corner} {e.label()}: simulated {v:.4g}, not in the record")
+            continue
+        rec = unit.entries[e][1]
+        a, b = LS.middle(v), LS.middle(rec)
+        tol = REPRODUCE * LS.tolerance(e.kind, b)
+        if abs(a - b) > tol:
+            out.append(f"{unit.short} {unit.corner} {e.label()}: simulated {v:.4g}, recorded {rec:.4g}, "
+                       f"apart {abs(a - b):.3g} > {tol:.3g}")
+    return out
+
+
+def test_slot_reproduces_record(measured, record, tmp_path):
+    """This commit's slot of the record's jobs, simulated again: each entry
+    as recorded, and the committed Liberty agrees with it."""
+    k, slot = this_slot(record)
+    wrong, compared = [], 0
+    for short, corner in sorted({(sh, c) for sh, c, _ in slot}):
+        sim = results(measured, (short, corner, "slot"))
+        compared += len(sim)
+        wrong += reproduced(sim, record[(short, corner)])
+        lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)
+        wrong += LS.compare(lib, describe(short).full_name, sim)[1]
+    print(f"slot {k}: {compared} entries re-simulated")
+    assert compared, f"slot {k}: nothing simulated"
+    assert not wrong, "\n".join(wrong)
+
+
+def test_anchor_reproduces_record(measured, record):
+    assert not (found := reproduced(results(measured, (*ANCHOR, "full")), record[ANCHOR])), "\n".join(found)
+
+
+def test_rotation_covers_every_job(record):
+    """Every recorded job is in exactly one slot; consecutive commits walk them."""
+    slots = LR.rotation_slots(record)
+    jobs = [j for slot in slots for j in slot]
+    every = [(u.short, u.corner, label) for u in record.values() for label in u.jobs]
+    assert sorted(jobs) == sorted(every) and len(set(jobs)) == len(jobs)
+    cost = [sum(record[(sh, c)].jobs[label][1] for sh, c, label in slot) for slot in slots]
+    heavy = [(c, s) for c, s in zip(cost, slots) if c > LR.SLOT_SECONDS and len(s) > 1]
+    assert not heavy, f"slots over {LR.SLOT_SECONDS} s with more than one job: {heavy[:3]}"
+    print(f"{len(slots)} slots, {min(cost):.0f} to {max(cost):.0f} recorded seconds each")
+
+
+# Damages of the parsed committed files, judged through the record (no simulation).
+
+def damaged(committed_files, fn):
+    files = copy.deepcopy(committed_files)
+    for lib, corner, path in files:
+        for name in lib.cells():
+            fn(lib, corner, lib.cell(name))
+    return files
+
+
+def test_hold_tables_swapped_everywhere_fail(committed_files, record, inputs_now):
+    """The issue's writer fault, on every cell at every corner: each hold
+    group's rise_constraint and fall_constraint exchanged. Every flop at
+    every corner fails, naming its hold tables, and nothing else fails."""
+    def swap(lib, corner, group):
+        for pin in LS.pins_of(group).values():
+            for t in pin.all("timing"):
+                if t.get("timing_type") in ("hold_rising", "hold_falling"):
+                    for g in t.groups:
+                        g.kind = {"rise_constraint": "fall_constraint",
+                                  "fall_constraint": "rise_constraint"}.get(g.kind, g.kind)
+    _, problems = LR.check_files(damaged(committed_files, swap), record, inputs_now)
+    flops = {(LS.short_name(n), c) for lib, c, _ in committed_files for n in lib.cells()
+             if LS.flop_of(describe(LS.short_name(n)))}
+    named = {(LS.short_name(re.search(r": (rift12t__\w+) ", p).group(1)), LS.corner_of(p, p))
+             for p in problems if re.search(r" hold_(rising|falling) (rise|fall)_constraint \[", p)}
+    others = [p for p in problems if not re.search(r" hold_(rising|falling) (rise|fall)_constraint \[", p)]
+    print(f"{len(problems)} hold entries named, {len(named)} of {len(flops)} flops and corners")
+    assert named == flops, f"flops whose swapped hold tables pass: {sorted(flops - named)}"
+    assert not others, "\n".join(others[:20])
+
+
+def test_every_recorded_entry_doubled_or_halved_fails(committed_files, record):
+    """Each entry of the library, doubled and halved, disagrees with its
+    record, except an entry within its tolerance's absolute floor of zero
+    (no scale moves it far enough), which is listed."""
+    libs = {corner: lib for lib, corner, _ in committed_files}
+    missed, floor, n = [], [], 0
+    for unit in record.values():
+        lib = libs[unit.corner]
+        group = lib.cell(describe(unit.short).full_name)
+        for e, (at, sim) in unit.entries.items():
+            value = LS.committed_value(lib, group, e)
+            for factor in (2.0, 0.5):
+                n += 1
+                if LR.entry_problem(e, value * factor, at, at, sim) is None:
+                    if abs(value) <= 2 * LS.TOLERANCE[e.kind][0]:
+                        floor.append(f"{unit.short} {unit.corner} {e.label()} {value:.3g} x{factor}")
+                    else:
+                        missed.append(f"{unit.short} {unit.corner} {e.label()} {value:.4g} x{factor}")
+    print(f"{n} damages; {len(floor)} within the absolute floor of zero, e.g.:\n" + "\n".join(floor[:10]))
+    assert not missed, f"{len(missed)} not caught:\n" + "\n".join(missed[:40])
+
+
+@pytest.mark.parametrize("what", ["cell", "code", "index", "missing", "uncovered"])
+def test_record_out_of_date_fails(committed_files, record, inputs_now, what):
+    """A record that no longer describes the files fails, saying what moved."""
+    units = copy.deepcopy(record)
+    files = committed_files
+    unit = units[("dffr_1", "ss_100C_1v60")]
+    if what == "cell":
+        unit.digests["cell"] = "0" * 12
+        want = "the cell's Magic view or description"
+    elif what == "code":
+        for u in units.values():
+            u.digests["code"] = "0" * 12
+        want = "the checker's code"
+    elif what == "index":
+        def shift(lib, corner, group):
+            if corner == "ss_100C_1v60" and group.name == "rift12t__dffr_1":
+                for pin in LS.pins_of(group).values():
+                    for t in pin.all("timing"):
+                        for g in t.groups:
+                            for k, (name, vals) in enumerate(g.complex):
+                                if name == "index_1":
+                                    first, rest = vals[0].split(",", 1)
+                                    g.complex[k] = (name, [f"{float(first) * 1.5:g},{rest}"])
+        files = damaged(committed_files, shift)
+        want = "the table's index is now"
+    elif what == "missing":
+        del units[("dffr_1", "ss_100C_1v60")]
+        want = "not in the record"
+    else:
+        unit.entries = {e: v for e, v in unit.entries.items() if e.group != "recovery_rising"}
+        want = "recovery_rising rise_constraint: no recorded simulation reaches it"
+    _, problems = LR.check_files(files, units, inputs_now)
+    print("\n".join(problems[:5]))
+    assert any(want in p for p in problems), f"{what}: {want!r} not said:\n" + "\n".join(problems[:10])

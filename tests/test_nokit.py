@@ -39,6 +39,8 @@ ENTRY_POINTS = {
     "rift.checks.models": [],
     "rift.checks.liberty_sim": ["lib/rift12t__tt_025C_1v80.lib", "--cell", "inv_1", "--build", "{tmp}/build",
                                 "--workdir", "{tmp}/ls"],
+    "rift.checks.liberty_record": ["run", "--cells", "inv_1", "--record", "{tmp}/record.tsv", "--summary",
+                                   "{tmp}/record.md", "--build", "{tmp}/build", "--workdir", "{tmp}/lr"],
     "rift.checks.pdk": [],
     "rift.checks.sim_support": ["{gds}", "--cells", "tie_1", "--workdir", "{tmp}/sim"],
     "rift.checks.sim_comb": ["schematics/rift12t__nand2_1.spice", "nand2_1", "--workdir", "{tmp}/sim"],

@@ -15,8 +15,9 @@ index points are the table's own.
 What is compared, per cell (tolerances in TOLERANCE below):
 - flops: every Q's cell_rise, cell_fall, rise_transition, fall_transition
   of each clock edge and of the clear arc, at the table's first, middle and
-  last diagonal point; setup and hold rise_constraint and fall_constraint,
-  recovery and removal, at the first and last index corner, each found by
+  last diagonal point and at its first slew and last load (table_points);
+  setup and hold rise_constraint and fall_constraint, recovery and
+  removal, at the first and last index corner, each found by
   bisection on the push-out criterion to RESOLUTION; min_pulse_width of the
   clock (high and low) and of RESET_B at both index points, by bisection;
   rise and fall capacitance of every input; leakage of every state and the
@@ -24,14 +25,16 @@ What is compared, per cell (tolerances in TOLERANCE below):
   point), and every input pin's own power groups (each `when`) at the first
   slew.
 - logic: every timing group's four tables (the worst over the side-input
-  vectors of its sense) at the same three points, every input's
+  vectors of its sense) at the same four points, every input's
   capacitance and own power (first slew), leakage of every input vector
   and the total, the internal power of every arc at the middle point.
 Where the library leaves a state open that moves a number (the value a flop
 holds while an input moves, floating stack nodes, the clock's level under
 RESET_B), a capacitance or energy is the Span of the states and a delay or
 constraint the worst of them.
-Not compared: an enable flop's DE setup and hold, rift_output_capacitance.
+Not compared: an enable flop's DE setup and hold, rift_output_capacitance,
+the other points of each table (a constraint table's [0,1] and [1,0] among
+them, so one written transposed passes).
 
 A constraint trial follows the header: the constrained pin moves x from the
 related edge (50 % to 50 %), and it passes when Q reaches the value the edge
@@ -95,6 +98,11 @@ LEAK_OPTIONS = ".option gmin=1e-18 abstol=1e-16"
 LEAK_HOLD_NS = 50000.0
 LEAK_WINDOW_NS = 10000.0
 LEAK_MAX_STEP_NS = 1000.0
+# A zero-ohm resistor of the extraction is simulated as this (ohm): 1e3 S
+# beside a supply node's other conductances keeps ten of double's sixteen
+# digits, and is a short beside any wire's resistance.
+SHORT_OHM = 1e-3
+ZERO_OHM = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)0(?:\.0*)?(?=\s*$)", re.I | re.M)
 
 # Tolerance per entry type: |table - simulated| <= absolute + relative * |simulated|.
 # Each must sit well inside what a factor of 2 (or 1/2), a rise/fall swap or
@@ -306,7 +314,7 @@ class Subject:
     @classmethod
     def of(cls, short: str, cond: Conditions, netlist: Path, workdir: Path) -> "Subject":
         cell = describe(short)
-        s = cls(cell, cond, Path(netlist), Path(workdir))
+        s = cls(cell, cond, finite_shorts(Path(netlist), Path(workdir)), Path(workdir))
         s.inputs = [p for p, d in cell.pins if d == "input"]
         s.outputs = [p for p, d in cell.pins if d == "output"]
         s.flop = flop_of(cell)
@@ -320,6 +328,24 @@ class Subject:
         with self._lock:
             self._count += 1
             return f"{tag}_{self._count}"
+
+
+def finite_shorts(netlist: Path, workdir: Path) -> Path:
+    """The netlist with every zero-ohm resistor (Magic's tap shorts, VPWR to
+    VPB and VNB to VGND) written as SHORT_OHM. ngspice makes a zero 1e-12
+    ohm, and its 1e12 S stamps, on a node both ends share, cancel to a
+    rounding error of everything else there: dffr8_1 at ff read 82 uA
+    flowing back into its supply in every state it held."""
+    text = netlist.read_text()
+    fixed = ZERO_OHM.sub(lambda m: f"{m.group(1)}{SHORT_OHM:g}", text)
+    if fixed == text:
+        return netlist
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / f"{netlist.stem}.shorts.spice"
+    part = out.with_suffix(f".{threading.get_ident()}.part")
+    part.write_text(fixed)
+    part.replace(out)
+    return out
 
 
 # ---------------------------------------------------------------- decks
@@ -381,10 +407,8 @@ class Deck:
         """A copy of the cell: inputs from `waves` ({pin: Wave or level}),
         every output loaded with `load` pF; its VPWR and VPB share one
         source of their own, as a row's taps join them (and as the
-        characterizer's benches do). Two sources close a loop through a
-        cell's own well tap (`R0 VPWR VPB 0` in dffr8_1's extraction, 1e-12
-        ohm to ngspice). dffr8_1 ff's leakage is still not credible with
-        one source (docs/liberty_check.md)."""
+        characterizer's benches do). Two sources would close a loop through
+        a cell's own well tap (`R0 VPWR VPB 0` in dffr8_1's extraction)."""
         s, k = self.s, self.copies
         self.copies += 1
         conn = {}
@@ -551,8 +575,12 @@ class Entry:
         return f"{where} {self.group}{extra} {self.table}{idx}"
 
 
-def diagonal(n: int, m: int) -> list:
-    pts = [(0, 0), ((n - 1) // 2, (m - 1) // 2), (n - 1, m - 1)]
+def table_points(n: int, m: int) -> list:
+    """The points of an n x m delay table compared: the first, middle and
+    last of its diagonal, and the fastest slew at the largest load, where a
+    table written transposed (slews for loads) differs from the slowest
+    slew at the smallest load by a factor of several."""
+    pts = [(0, 0), ((n - 1) // 2, (m - 1) // 2), (n - 1, m - 1), (0, m - 1)]
     return sorted(set(pts), key=pts.index)
 
 
@@ -935,7 +963,7 @@ def flop_jobs(s: Subject, lib: Library, group, verify: bool = False) -> list[Job
                               when=f.enable or "")] = got[("pin", e)]
             return out
         return run
-    for i, j in diagonal(len(slews), len(loads)):
+    for i, j in table_points(len(slews), len(loads)):
         jobs.append(Job(f"delays [{i},{j}]", "timing", delays(i, j), 2))
     load = loads[mid]
     setup = next(g for t in pins[f.bits[0][0]].all("timing") for g in t.groups)
@@ -1264,7 +1292,7 @@ def logic_jobs(s: Subject, lib: Library, group) -> list[Job]:
             return out
         return run
     for pin in s.inputs:
-        for i, j in diagonal(len(slews), len(loads)):
+        for i, j in table_points(len(slews), len(loads)):
             jobs.append(Job(f"{pin} arcs [{i},{j}]", "logic", arcs(pin, i, j), len(s.inputs)))
     jobs.append(Job("pin capacitance", "logic", lambda: logic_caps(s, slews[0], loads[0]), 1))
     jobs.append(Job("leakage", "logic", lambda: leakage(s, group), 1))
@@ -1387,6 +1415,9 @@ class Span(tuple):
 
     def __new__(cls, a: float, b: float):
         return super().__new__(cls, (min(a, b), max(a, b)))
+
+    def __getnewargs__(self):
+        return tuple(self)
 
     def __format__(self, spec):
         return f"{format(self[0], spec)}..{format(self[1], spec)}"

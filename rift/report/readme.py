@@ -7,7 +7,7 @@ through). Typed into prose they go stale the day the command is rerun, so
 they live in one generated section instead, between two marker lines, and
 the prose names the section rather than repeating the numbers:
 
-    python3 -m rift.report.readme README.md      (make report, make block, make gcd, make clusters)
+    python3 -m rift.report.readme README.md      (make report, block, gcd, clusters, libcheck)
 
 rewrites that section from the committed reports and the code, and
 tests/test_readme.py holds the committed README to what this writes.
@@ -104,6 +104,26 @@ def lanes_rows(root: Path) -> list[tuple[str, str, str]]:
     ]
 
 
+def record_rows(root: Path) -> list[tuple[str, str, str]]:
+    from rift.checks.liberty_record import RECORD, read_record, rotation_slots
+    from rift.checks.pdk import CheckError
+    rel = RECORD.relative_to(ROOT)
+    run = []
+    try:
+        units = read_record(root / rel, run)
+    except CheckError as err:
+        raise ReadmeError(str(err)) from None
+    cpu = sum(s for u in units.values() for _, s in u.jobs.values())
+    return [
+        ("Liberty entries held to the independent simulation's record (cells x corners)",
+         f"{sum(len(u.entries) for u in units.values())} ({len(units)})", str(rel)),
+        ("make libcheck: CPU-hours of simulation, wall hours, workers",
+         f"{cpu / 3600:.1f}, {run[1] / 3600:.1f}, {run[0]}" if run else "not run", str(rel)),
+        ("slots of CI's rotation over the record's jobs (one per commit)", f"{len(rotation_slots(units))}",
+         str(rel)),
+    ]
+
+
 def unmet_rows(root: Path) -> list[tuple[str, str, str]]:
     from rift.report import unmet
     path = root / UNMET
@@ -118,6 +138,7 @@ SOURCES = (("rift.cells", lambda root: library_rows()),
            (BLOCK_DATA, block_rows),
            (DATA_DIR / "gcd.json", gcd_rows),
            (DATA_DIR / "rift_lanes.json", lanes_rows),
+           (Path("reports") / "liberty_sim.tsv", record_rows),
            (UNMET, unmet_rows))
 
 
