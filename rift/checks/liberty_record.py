@@ -550,8 +550,9 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", nargs="+", help="run: only these cells, replaced in the record (the others kept)")
     ap.add_argument("--corners", nargs="+", help="run: only these corners, as --cells")
     a = ap.parse_args(argv)
-    mag = Path(a.build) / "mag"
-    workdir = Path(a.workdir)
+    # absolute: every deck runs in its own folder and includes the netlist by path
+    mag = (Path(a.build) / "mag").resolve()
+    workdir = Path(a.workdir).resolve()
     try:
         require_kit()
         if a.mode == "check":
