@@ -18,7 +18,8 @@ What is compared, per cell (tolerances in TOLERANCE below):
   last diagonal point and at its first slew and last load (table_points);
   setup and hold rise_constraint and fall_constraint, recovery and
   removal, at the first and last index corner, each found by
-  bisection on the push-out criterion to RESOLUTION; min_pulse_width of the
+  bisection on the push-out criterion to RESOLUTION, from a bracket of the
+  table's value and its tolerance when that holds the root (seeded); min_pulse_width of the
   clock (high and low) and of RESET_B at both index points, by bisection;
   rise and fall capacitance of every input; leakage of every state and the
   cell total; the internal power of the Q arcs and of the clock pin (middle
@@ -911,22 +912,36 @@ def settled(s: Subject, slews, loads, fast) -> float:
         return s._refs["settle"]
 
 
-def bracketed(s: Subject, p: Probe, load: float, fast: float, value: float, tol: float) -> float:
-    """Check a table value instead of measuring it: a trial at value - tol
-    must fail and one at value + tol pass (the margin rises with x), so the
-    boundary lies within tol of it; the value is returned. Where either
-    does not, the boundary is searched and returned."""
+def seeded(s: Subject, p: Probe, load: float, fast: float, value: float, tol: float) -> float:
+    """The constraint (time units), searched first between the table's
+    value less and plus its tolerance: when a trial at the lower end fails
+    and one at the upper end passes, bisection between them to RESOLUTION
+    gives the root, a value the simulation finds; otherwise (the table is
+    off by more than its tolerance) the wide search finds it. Where the
+    criterion's margin is flat, a latch near its balance point, it crosses
+    zero more than once within tens of ps and its crossings move with the
+    time step (dffr8_1 ss setup: trial margins scattered by 25 mV between
+    runs at 5, 10 and 20 ps, over a zone about 50 ps wide); this finds the
+    crossing nearest the table's value, so a value anywhere on such a zone
+    agrees, and one off it fails (docs/liberty_check.md)."""
     c = s.cond
-    low, high = (value - tol) * c.time_ns, (value + tol) * c.time_ns
-    fails_below = (p.kind.startswith("mpw") and low <= 0) or trial(s, p, low, load, fast) < 0
-    if fails_below and trial(s, p, high, load, fast) >= 0:
-        return value
+    lo, hi = (value - tol) * c.time_ns, (value + tol) * c.time_ns
+    # a pulse of no width is no pulse: it fails
+    fails_low = (p.kind.startswith("mpw") and lo <= 0) or trial(s, p, lo, load, fast) < 0
+    if fails_low and trial(s, p, hi, load, fast) >= 0:
+        while hi - lo > RESOLUTION:
+            x = (lo + hi) / 2
+            if trial(s, p, x, load, fast) >= 0:
+                hi = x
+            else:
+                lo = x
+        return (lo + hi) / 2 / c.time_ns
     return search(s, p, load, fast)
 
 
-def flop_jobs(s: Subject, lib: Library, group, verify: bool = False) -> list[Job]:
-    """The jobs of a flop. With `verify`, each constraint is checked against
-    the table's value by two trials (bracketed) instead of searched."""
+def flop_jobs(s: Subject, lib: Library, group) -> list[Job]:
+    """The jobs of a flop: each constraint searched from its table value
+    (seeded), or from scratch where the table has none."""
     f, c = s.flop, s.cond
     pins = pins_of(group)
     jobs = []
@@ -973,11 +988,11 @@ def flop_jobs(s: Subject, lib: Library, group, verify: bool = False) -> list[Job
     def constraint(p, entries):
         def run():
             settled(s, slews, loads, fast)
-            value = committed_value(lib, group, entries[0]) if verify else None
+            value = committed_value(lib, group, entries[0])
             if value is None:
                 v = search(s, p, load, fast)
             else:
-                v = bracketed(s, p, load, fast, value, tolerance(entries[0].kind, value))
+                v = seeded(s, p, load, fast, value, tolerance(entries[0].kind, value))
             return {e: v for e in entries}
         return run
     d_pins = [d for d, _ in f.bits]
@@ -1357,10 +1372,10 @@ def logic_caps(s: Subject, slew: float, load: float) -> dict:
     return out
 
 
-def plan(s: Subject, lib: Library, parts=None, verify: bool = False) -> list[Job]:
+def plan(s: Subject, lib: Library, parts=None) -> list[Job]:
     """The cell's jobs (of `parts` only, when given)."""
     group = lib.cell(s.cell.full_name)
-    jobs = flop_jobs(s, lib, group, verify) if s.flop else logic_jobs(s, lib, group)
+    jobs = flop_jobs(s, lib, group) if s.flop else logic_jobs(s, lib, group)
     return [j for j in jobs if parts is None or j.part in parts]
 
 
@@ -1487,8 +1502,6 @@ def main(argv=None) -> int:
     ap.add_argument("--workdir", default=str(ROOT / "build" / "liberty_sim"))
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--parts", help="comma-separated parts to run (timing,setup,hold,reset,pulse,logic)")
-    ap.add_argument("--verify", action="store_true",
-                    help="check each constraint by two trials around its table value instead of searching it")
     a = ap.parse_args(argv)
     try:
         require_kit()       # before any work folder: a wrong kit is named first
@@ -1501,7 +1514,7 @@ def main(argv=None) -> int:
         cond = conditions(lib, corner)
         raw = extract_parasitic(Path(a.build) / "mag", full, work / "pex")
         s = Subject.of(short, cond, sim_netlist(raw, work / "pex", full), work / corner)
-        measured = run_jobs(plan(s, lib, a.parts.split(',') if a.parts else None, a.verify), a.jobs, log=lambda text: print(f"{short} {corner}: {text}", flush=True))
+        measured = run_jobs(plan(s, lib, a.parts.split(',') if a.parts else None), a.jobs, log=lambda text: print(f"{short} {corner}: {text}", flush=True))
         rows, problems = compare(lib, full, measured)
     except (CheckError, LibertyError) as exc:
         print(f"error: {exc}", file=sys.stderr)
