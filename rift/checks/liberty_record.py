@@ -60,12 +60,10 @@ RECORD = ROOT / "reports" / "liberty_sim.tsv"
 SUMMARY = ROOT / "reports" / "liberty_sim.md"
 # Groups of a cell the independent simulation does not measure (README, "The
 # Liberty"): an enable flop's DE constraints and the output pin capacitance
-# (held to its own AC bench by tests/test_liberty.py); `capacitance` is the
-# mean of the rise and fall ones, which are compared.
+# (held to its own AC bench by tests/test_liberty.py).
 NOT_COMPARED = (
     re.compile(r"^pin DE related CLK (setup|hold)_rising "),
     re.compile(r"^pin \w+ capacitance rift_output_capacitance$"),
-    re.compile(r"^pin \w+ capacitance capacitance$"),
 )
 DIGITS = 6
 FIELDS = ("cell", "corner", "pin", "related", "group", "sense", "when", "table", "index", "kind", "at", "simulated")
@@ -449,8 +447,9 @@ def units_of(files) -> list[tuple[str, str]]:
 
 
 def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corners=None,
-        log=print) -> list[Unit]:
-    """Simulate every entry of the chosen cells and corners; the record's units."""
+        log=print, finished=None) -> list[Unit]:
+    """Simulate every entry of the chosen cells and corners; the record's units.
+    `finished(unit)` is called as each cell and corner completes."""
     from rift.checks.pex import extract_parasitic
     from rift.checks.sim_support import sim_netlist
     files = [open_file(p, workdir / "frames") + (p,) for p in liberty_files(lib_dir)]
@@ -471,7 +470,13 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
             s = LS.Subject.of(short, cond, netlists[short], workdir / short / corner)
             units[(short, corner)] = (Unit(short, corner, unit_digests(inputs, short, cond)), lib, path)
             work += [((short, corner), job) for job in LS.plan(s, lib)]
-    work.sort(key=lambda w: -w[1].weight)
+    # heaviest cell and corner first, each one's heaviest job first: units
+    # complete one after another (each is saved as it does) and the light
+    # ones fill the end
+    unit_weight = {}
+    for key, job in work:
+        unit_weight[key] = unit_weight.get(key, 0) + job.weight
+    work.sort(key=lambda w: (-unit_weight[w[0]], w[0], -w[1].weight))
     left = {k: sum(1 for w in work if w[0] == k) for k in units}
     lock, start = threading.Lock(), time.monotonic()
 
@@ -498,6 +503,8 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
                     unit.entries[e] = (index_values(lib, group, e), v)
                 left[key] -= 1
                 if not left[key]:
+                    if finished is not None:
+                        finished(unit)
                     log(f"[libcheck] {key[0]} {key[1]}: {len(unit.jobs)} jobs, "
                         f"{sum(s for _, s in unit.jobs.values()):.0f} s of simulation "
                         f"({time.monotonic() - start:.0f} s)")
@@ -567,19 +574,24 @@ def main(argv=None) -> int:
             problems = write_summary(Path(a.summary), units, Path(a.lib), workdir, *(run_line or [0, 0.0]))
         else:
             cells = [LS.short_name(c) for c in a.cells] if a.cells else None
+            partial = bool(cells or a.corners)
+            # a partial run replaces its own units in the record and keeps the others
+            run_line = []
+            kept = read_record(Path(a.record), run_line) if partial and Path(a.record).is_file() else {}
+            workers, wall_before = (run_line or [a.jobs, 0.0])
             start = time.monotonic()
-            units = run(Path(a.lib), mag, workdir, a.jobs, cells, a.corners)
-            wall = time.monotonic() - start
-            if cells or a.corners:
-                # a partial run replaces its own units in the record and keeps the others
-                run_line = []
-                kept = read_record(Path(a.record), run_line) if Path(a.record).is_file() else {}
-                for u in units:
-                    kept[(u.short, u.corner)] = u
-                units = list(kept.values())
-                workers, wall = (run_line or [a.jobs, 0.0])[0], (run_line or [0, 0.0])[1] + wall
-            else:
-                workers = a.jobs
+
+            def finished(unit):
+                # hours of simulation are not lost to an interrupted run:
+                # what has completed is in the record (--cells resumes it)
+                kept[(unit.short, unit.corner)] = unit
+                write_record(Path(a.record), list(kept.values()), workers,
+                             wall_before + time.monotonic() - start)
+            units = run(Path(a.lib), mag, workdir, a.jobs, cells, a.corners, finished=finished)
+            for u in units:
+                kept[(u.short, u.corner)] = u
+            units = list(kept.values())
+            wall = wall_before + time.monotonic() - start
             write_record(Path(a.record), units, workers, wall)
             problems = write_summary(Path(a.summary), units, Path(a.lib), workdir, workers, wall)
     except (CheckError, LibertyError) as exc:

@@ -17,7 +17,8 @@ What is compared, per cell (tolerances in TOLERANCE below):
   of each clock edge and of the clear arc, at the table's first, middle and
   last diagonal point and at its first slew and last load (table_points);
   setup and hold rise_constraint and fall_constraint, recovery and
-  removal, at the first and last index corner, each found by
+  removal, at the first and last index corner and at the first related
+  slew with the last constrained one (constraint_points), each found by
   bisection on the push-out criterion to RESOLUTION, from a bracket of the
   table's value and its tolerance when that holds the root (seeded); min_pulse_width of the
   clock (high and low) and of RESET_B at both index points, by bisection;
@@ -29,13 +30,15 @@ What is compared, per cell (tolerances in TOLERANCE below):
   vectors of its sense) at the same four points, every input's
   capacitance and own power (first slew), leakage of every input vector
   and the total, the internal power of every arc at the middle point.
+- both: a pin's plain `capacitance` against the span of its simulated rise
+  and fall ones.
 Where the library leaves a state open that moves a number (the value a flop
 holds while an input moves, floating stack nodes, the clock's level under
 RESET_B), a capacitance or energy is the Span of the states and a delay or
 constraint the worst of them.
-Not compared: an enable flop's DE setup and hold, rift_output_capacitance,
-the other points of each table (a constraint table's [0,1] and [1,0] among
-them, so one written transposed passes).
+Not compared: an enable flop's DE setup and hold, rift_output_capacitance
+(tests/test_liberty.py holds it to an AC bench), the other points of each
+table (a constraint table's [1,0] among them).
 
 A constraint trial follows the header: the constrained pin moves x from the
 related edge (50 % to 50 %), and it passes when Q reaches the value the edge
@@ -585,6 +588,15 @@ def table_points(n: int, m: int) -> list:
     return sorted(set(pts), key=pts.index)
 
 
+def constraint_points(n: int, m: int) -> list:
+    """The points of an n x m constraint table searched: both ends of its
+    diagonal, and the fastest clock with the slowest data, where a table
+    written transposed (the clock's slews for the data's) shows; each point
+    is a search of tens of decks, so not the four of a delay table."""
+    pts = [(0, 0), (n - 1, m - 1), (0, m - 1)]
+    return sorted(set(pts), key=pts.index)
+
+
 def timing_tables(lib: Library, cell_group):
     """(pin, timing group, table name, Table) of every timing table."""
     for pname, pin in pins_of(cell_group).items():
@@ -983,7 +995,7 @@ def flop_jobs(s: Subject, lib: Library, group) -> list[Job]:
     load = loads[mid]
     setup = next(g for t in pins[f.bits[0][0]].all("timing") for g in t.groups)
     rel_slews, con_slews = lib.table(setup).indices
-    corners = [(0, 0), (len(rel_slews) - 1, len(con_slews) - 1)]
+    corners = constraint_points(len(rel_slews), len(con_slews))
 
     def constraint(p, entries):
         def run():
@@ -1143,7 +1155,21 @@ def flop_caps(s: Subject, slew: float, load: float) -> dict:
         for p in pins:
             spans.setdefault(Entry(p, "", "internal_power", f"{w}_power", (0,), "pin_power", when=when),
                              []).append(energy / share)
-    return {e: Span(min(v), max(v)) for e, v in spans.items()}
+    return with_plain_capacitance({e: Span(min(v), max(v)) for e, v in spans.items()})
+
+
+def with_plain_capacitance(measured: dict) -> dict:
+    """`measured` and, per pin with a rise and a fall capacitance, the plain
+    `capacitance` (which a tool reads where it takes no rise or fall one):
+    the span of the two, since the library defines it as neither."""
+    out = dict(measured)
+    for e, v in measured.items():
+        if e.group == "capacitance" and e.table == "rise_capacitance":
+            fall = measured.get(replace(e, table="fall_capacitance"))
+            if fall is not None:
+                ends = [x for val in (v, fall) for x in (val if isinstance(val, Span) else (val,))]
+                out[replace(e, table="capacitance")] = Span(min(ends), max(ends))
+    return out
 
 
 def parse_when(when: str) -> dict:
@@ -1369,7 +1395,7 @@ def logic_caps(s: Subject, slew: float, load: float) -> dict:
             out[Entry(pin, "", "capacitance", f"{w}_capacitance", (), "capacitance")] = Span(*caps)
             if quiet:
                 out[Entry(pin, "", "internal_power", f"{w}_power", (0,), "pin_power")] = Span(*energies)
-    return out
+    return with_plain_capacitance(out)
 
 
 def plan(s: Subject, lib: Library, parts=None) -> list[Job]:
