@@ -19,6 +19,10 @@ from rift.checks.models import DEFAULT_SET, model_lines
 from rift.checks.sim_support import MARK, THREADS, PortMismatch, instance, ngspice
 
 POWER = {"VPWR", "VPB"}
+# The capacitor a source's current is integrated on: its voltage reads the
+# charge in fC, a scale at which ngspice's node tolerances are far below
+# the charges measured.
+INTEGRAL_FARAD = 1e-15
 GROUND = {"VGND", "VNB"}
 
 
@@ -93,6 +97,7 @@ class Bench:
         self.control: list[str] = []
         self.results: list[str] = []
         self.copies = 0
+        self._integrals: set[str] = set()
 
     @property
     def vdd(self) -> float:
@@ -160,13 +165,31 @@ class Bench:
         """Energy (J) the supply of copy k delivers between start and stop;
         the input sources' share charges the input pins, which belongs to
         the driving net."""
-        self.control.append(f"meas tran {name}_q integ i(vvp_{k}) from={ns(start)} to={ns(stop)}")
-        return self.let(name, f"-{name}_q * {self.vdd:g}")
+        return self.let(name, f"{self._delivered(name, f'vvp_{k}', start, stop)} * {self.vdd:g}")
 
     def charge(self, name: str, source: str, start: float, stop: float) -> str:
         """Charge (C) into the cell from one source between start and stop."""
-        self.control.append(f"meas tran {name}_q integ i({source}) from={ns(start)} to={ns(stop)}")
-        return self.let(name, f"-{name}_q")
+        return self.let(name, self._delivered(name, source, start, stop))
+
+    def _delivered(self, name: str, source: str, start: float, stop: float) -> str:
+        """An expression for the charge (C) `source` delivers between start
+        and stop. ngspice integrates the source's current itself, on a
+        capacitor fed by a copy of it, with the same integration formula and
+        at the same time points as the cell's own charges, so the result is
+        the charge the cell took. A trapezoidal sum of the current over the
+        printed points (`meas integ`) is not: ngspice takes a backward-Euler
+        step at every breakpoint of the sources, and with steps up to
+        max_step_ps the falling D edge of dff_1 at ss read 2.567 fC where
+        both a 2 ps run and this integral give 2.920."""
+        integral = f"qint_{source}"
+        if integral not in self._integrals:
+            self._integrals.add(integral)
+            self.elements += [f"F{integral} 0 {integral} {source} 1",
+                              f"C{integral} {integral} 0 {INTEGRAL_FARAD:g}",
+                              f".ic v({integral})=0"]
+        self.control.append(f"meas tran {name}_q0 find v({integral}) at={ns(start)}")
+        self.control.append(f"meas tran {name}_q1 find v({integral}) at={ns(stop)}")
+        return f"({name}_q0 - {name}_q1) * {INTEGRAL_FARAD:g}"
 
     def let(self, name: str, expr: str) -> str:
         """A result computed in ngspice from earlier ones (differences keep their digits)."""

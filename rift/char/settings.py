@@ -45,7 +45,6 @@ SETTINGS = {
     # KLU instead of ngspice's default sparse solver: 1.6x faster on a
     # parasitic flop, the same results to 0.06 %, and run to run identical.
     "solver": "klu",
-    "max_step_ps": 200,
     # Leakage of stateful cells: the state is set by a transient, held
     # `leak_settle`, and the power averaged over the last `leak_window`.
     # Stack nodes between two off devices drift for tens of us (dff_1 at tt:
