@@ -234,8 +234,9 @@ class Bench:
                           *self.elements, ".control", THREADS, analysis,
                           *self.control, *echo, f"echo \"{MARK} END\"", ".endc", ".end", ""])
 
-    def transient(self, stop: float, workdir: Path, name: str, leakage: bool = False) -> dict:
-        step = SETTINGS["leak_max_step_ps" if leakage else "max_step_ps"]
+    def transient(self, stop: float, workdir: Path, name: str, leakage: bool = False,
+                  max_step_ps: float | None = None) -> dict:
+        step = max_step_ps or SETTINGS["leak_max_step_ps" if leakage else "max_step_ps"]
         # the print step matters only to breakpoints: keep it at the table step
         return self._run(f"tran {SETTINGS['max_step_ps']:g}p {ns(stop)} 0 {step:g}p", workdir, name, leakage)
 

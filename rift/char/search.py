@@ -308,7 +308,7 @@ class Search:
                 else:
                     row.append(bench.extreme(f"t{n}_{m}_x", node(q, k), "min" if target else "max", begin, stop))
             names.append(row)
-        got = bench.transient(t, ctx.workdir, f"search_{tag}")
+        got = bench.transient(t, ctx.workdir, f"search_{tag}", max_step_ps=SETTINGS["search_max_step_ps"])
         half = SETTINGS["delay_threshold"] * ctx.vdd
         out = []
         for n, (checks, row) in enumerate(zip(recorded, names)):

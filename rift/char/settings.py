@@ -42,6 +42,14 @@ SETTINGS = {
     # points; ngspice's defaults: 165 %), and takes long steps where nothing moves.
     "tran_options": {"trtol": 2, "chgtol": 1e-16},
     "max_step_ps": 200,
+    # A constraint trial near its root leaves a node hanging near the
+    # latch's balance point, where ngspice's error estimate lets a slow,
+    # growing divergence pass in long steps: dffr8_1's setup at ss read
+    # 0.242 ns with 200 ps steps, the margin of that trial +2 mV, against
+    # -74 mV with 20 ps steps (-66 with 10, -84 with 5) and 0.274 ns
+    # from an independent deck. Trials take steps no longer than this, at
+    # 1.6 times the time of 200 ps.
+    "search_max_step_ps": 20,
     # KLU instead of ngspice's default sparse solver: 1.6x faster on a
     # parasitic flop, the same results to 0.06 %, and run to run identical.
     "solver": "klu",
