@@ -14,11 +14,9 @@ index points are the table's own.
 
 What is compared, per cell (tolerances in TOLERANCE below):
 - flops: every Q's cell_rise, cell_fall, rise_transition, fall_transition
-  of each clock edge and of the clear arc, at the table's first, middle and
-  last diagonal point and at its first slew and last load (table_points);
-  setup and hold rise_constraint and fall_constraint, recovery and
-  removal, at the first and last index corner and at the first related
-  slew with the last constrained one (constraint_points), each found by
+  of each clock edge and of the clear arc, at every point of the table
+  (every_point); setup and hold rise_constraint and fall_constraint,
+  recovery and removal, at every point, each found by
   bisection on the push-out criterion to RESOLUTION, from a bracket of the
   table's value and its tolerance when that holds the root (seeded); min_pulse_width of the
   clock (high and low) and of RESET_B at both index points, by bisection;
@@ -27,7 +25,7 @@ What is compared, per cell (tolerances in TOLERANCE below):
   point), and every input pin's own power groups (each `when`) at the first
   slew.
 - logic: every timing group's four tables (the worst over the side-input
-  vectors of its sense) at the same four points, every input's
+  vectors of its sense) at every point, every input's
   capacitance and own power (first slew), leakage of every input vector
   and the total, the internal power of every arc at the middle point.
 - both: a pin's plain `capacitance` against the span of its simulated rise
@@ -37,8 +35,8 @@ holds while an input moves, floating stack nodes, the clock's level under
 RESET_B), a capacitance or energy is the Span of the states and a delay or
 constraint the worst of them.
 Not compared: an enable flop's DE setup and hold, rift_output_capacitance
-(tests/test_liberty.py holds it to an AC bench), the other points of each
-table (a constraint table's [1,0] among them).
+(tests/test_liberty.py holds it to an AC bench), and the internal power
+tables at other points than the one named above.
 
 A constraint trial follows the header: the constrained pin moves x from the
 related edge (50 % to 50 %), and it passes when Q reaches the value the edge
@@ -579,22 +577,11 @@ class Entry:
         return f"{where} {self.group}{extra} {self.table}{idx}"
 
 
-def table_points(n: int, m: int) -> list:
-    """The points of an n x m delay table compared: the first, middle and
-    last of its diagonal, and the fastest slew at the largest load, where a
-    table written transposed (slews for loads) differs from the slowest
-    slew at the smallest load by a factor of several."""
-    pts = [(0, 0), ((n - 1) // 2, (m - 1) // 2), (n - 1, m - 1), (0, m - 1)]
-    return sorted(set(pts), key=pts.index)
-
-
-def constraint_points(n: int, m: int) -> list:
-    """The points of an n x m constraint table searched: both ends of its
-    diagonal, and the fastest clock with the slowest data, where a table
-    written transposed (the clock's slews for the data's) shows; each point
-    is a search of tens of decks, so not the four of a delay table."""
-    pts = [(0, 0), (n - 1, m - 1), (0, m - 1)]
-    return sorted(set(pts), key=pts.index)
+def every_point(n: int, m: int) -> list:
+    """Every (slew, load) or (related, constrained slew) point of an n x m
+    table: a writer fault may land on any one (a table written transposed
+    differs only off its diagonal)."""
+    return [(i, j) for i in range(n) for j in range(m)]
 
 
 def timing_tables(lib: Library, cell_group):
@@ -990,12 +977,12 @@ def flop_jobs(s: Subject, lib: Library, group) -> list[Job]:
                               when=f.enable or "")] = got[("pin", e)]
             return out
         return run
-    for i, j in table_points(len(slews), len(loads)):
+    for i, j in every_point(len(slews), len(loads)):
         jobs.append(Job(f"delays [{i},{j}]", "timing", delays(i, j), 2))
     load = loads[mid]
     setup = next(g for t in pins[f.bits[0][0]].all("timing") for g in t.groups)
     rel_slews, con_slews = lib.table(setup).indices
-    corners = constraint_points(len(rel_slews), len(con_slews))
+    corners = every_point(len(rel_slews), len(con_slews))
 
     def constraint(p, entries):
         def run():
@@ -1333,7 +1320,7 @@ def logic_jobs(s: Subject, lib: Library, group) -> list[Job]:
             return out
         return run
     for pin in s.inputs:
-        for i, j in table_points(len(slews), len(loads)):
+        for i, j in every_point(len(slews), len(loads)):
             jobs.append(Job(f"{pin} arcs [{i},{j}]", "logic", arcs(pin, i, j), len(s.inputs)))
     jobs.append(Job("pin capacitance", "logic", lambda: logic_caps(s, slews[0], loads[0]), 1))
     jobs.append(Job("leakage", "logic", lambda: leakage(s, group), 1))
