@@ -18,6 +18,7 @@ DAMAGES = {
     "liberty_edit": "a Liberty number of a cell outside the CI sample edited",
     "liberty_forged": "a Liberty delay halved outside the CI sample, its record rewritten to match",
     "liberty_stale": "a characterization input changed without make lib",
+    "liberty_hold_swap": "every hold group's rise and fall constraint tables exchanged (issue 19)",
     "gnd": "a floating substrate label 'gnd'",
     "ports": "one view with a permuted port order",
     "rail": "a rail left unstrapped in the routed block",

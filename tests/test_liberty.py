@@ -512,6 +512,13 @@ def forged(text: str, short: str) -> str:
     return text.replace(group, with_record(lines, {k: v for k, v in record.items() if k != TEXT}), 1)
 
 
+def held_to_liberty_record(path: Path, built, tmp_path) -> list[str]:
+    """Problems of one Liberty file against reports/liberty_sim.tsv."""
+    from rift.checks import liberty_record as LR
+    files = [LR.open_file(path, tmp_path / "frames") + (path,)]
+    return LR.check_files(files, LR.read_record(LR.RECORD), LR.inputs_of(files, built / "mag"))[1]
+
+
 def damaged_copy(text: str, corner, tmp_path) -> Path:
     path = tmp_path / "damaged" / CORNER_FILES[corner]
     path.parent.mkdir(exist_ok=True)
@@ -543,17 +550,23 @@ def test_halved_delay_in_the_sample_fails(sampled, extracted, parasitics, tmp_pa
 
 
 def outside_the_sample():
-    """(short, corner) of the first cell with a spot arc that this commit's sample leaves out."""
+    """(short, corner) of the first cell with a spot arc that this commit's
+    sample leaves out and the independent simulation's record holds."""
+    from rift.checks import liberty_record as LR
     units = set(sample()[1])
-    return next((s, c) for c in sorted(CORNER_FILES) for s in ARC_CELLS if (s, c) not in units)
+    recorded = {(short, LIB_CORNER[c]) for c in CORNER_FILES for short in ARC_CELLS} & set(LR.read_record(LR.RECORD))
+    return next((s, c) for c in sorted(CORNER_FILES) for s in ARC_CELLS
+                if (s, c) not in units and (s, LIB_CORNER[c]) in recorded)
 
 
-def test_edit_outside_the_sample(extracted, parasitics, tmp_path):
+def test_edit_outside_the_sample(built, extracted, parasitics, tmp_path):
     """A number of a cell this commit does not characterize, edited by hand:
     (i) names it by its text digest. With the record's digest rewritten to
-    match, (i) passes; a spot entry so edited fails the spot arc (iii); any
-    other number so edited passes every check until the cell's slot comes
-    round (README, "Liberty")."""
+    match, (i) passes; a spot entry so edited fails the spot arc (iii); a
+    transition so edited (not the spot entry) fails the independent
+    simulation's record (tests/test_liberty_types.py), which this module's
+    checks alone would pass until the cell's slot comes round (README,
+    "Liberty")."""
     from rift.char.run import stale
     short, corner = outside_the_sample()
     full = describe(short).full_name
@@ -567,9 +580,14 @@ def test_edit_outside_the_sample(extracted, parasitics, tmp_path):
     place = f"{CORNER_FILES[corner]}: {full} {name} x1.2, a cell outside the sample"
     record("liberty_edit", place, "recorded text digest", problems[0])
     assert spot_value(text, short) == spot_value(original, short)
-    # the same edit with its record rewritten: nothing of this commit sees it
+    # the same edit with its record rewritten: the characterizer's checks do
+    # not see it, the independent simulation's record does
     text = forged(text, short)
     assert not stale(damaged_copy(text, corner, tmp_path), LIB_CORNER[corner], current)
+    found = [p for p in held_to_liberty_record(damaged_copy(text, corner, tmp_path), built, tmp_path)
+             if f"{full} pin {spot_place(short, transition=True)[0]} " in p and f" {name} [" in p]
+    assert found, f"{place}, record rewritten: the independent simulation's record did not name it"
+    record("liberty_edit", f"{place}, its record rewritten", "independent simulation's record", found[0])
     # the spot entry halved with its record rewritten: the spot arc fails it
     text = forged(halved(original, short), short)
     assert not stale(damaged_copy(text, corner, tmp_path), LIB_CORNER[corner], current)

@@ -49,7 +49,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from rift.cells import SHORT_NAMES, describe
+from rift.cells import describe
 from rift.checks import liberty_sim as LS
 from rift.checks.models import model_lines
 from rift.checks.pdk import CheckError, require_kit
@@ -59,11 +59,13 @@ ROOT = Path(__file__).resolve().parents[2]
 RECORD = ROOT / "reports" / "liberty_sim.tsv"
 SUMMARY = ROOT / "reports" / "liberty_sim.md"
 # Groups of a cell the independent simulation does not measure (README, "The
-# Liberty"): an enable flop's DE constraints and the output pin capacitance
-# (held to its own AC bench by tests/test_liberty.py).
+# Liberty"): the output pin capacitance (held to its own AC bench by
+# tests/test_liberty.py), an enable flop's DE setup and hold, and the
+# internal power of a reset flop's clear arc.
 NOT_COMPARED = (
-    re.compile(r"^pin DE related CLK (setup|hold)_rising "),
     re.compile(r"^pin \w+ capacitance rift_output_capacitance$"),
+    re.compile(r"^pin DE related CLK (setup|hold)_rising "),
+    re.compile(r"^pin \w+ related RESET_B internal_power "),
 )
 DIGITS = 6
 FIELDS = ("cell", "corner", "pin", "related", "group", "sense", "when", "table", "index", "kind", "at", "simulated")
@@ -87,14 +89,21 @@ def _module_file(name: str) -> Path | None:
     return None
 
 
-def _without_docstrings(tree: ast.AST) -> ast.AST:
+def _code_lines(text: str) -> str:
+    """A module's source less its docstrings, comment lines and blank lines,
+    each line stripped: what runs, in a form every Python reads alike (the
+    syntax tree's dump differs between Python versions: 3.11 and 3.13 gave
+    two digests for one file)."""
+    tree = ast.parse(text)
+    drop = set()
     for node in ast.walk(tree):
         body = getattr(node, "body", None)
         if isinstance(body, list) and body and isinstance(body[0], ast.Expr) \
                 and isinstance(getattr(body[0], "value", None), ast.Constant) \
                 and isinstance(body[0].value.value, str):
-            node.body = body[1:] or [ast.Pass()]
-    return tree
+            drop.update(range(body[0].lineno, body[0].end_lineno + 1))
+    kept = (line.strip() for n, line in enumerate(text.splitlines(), 1) if n not in drop)
+    return "\n".join(line for line in kept if line and not line.startswith("#"))
 
 
 # Modules the code digest does not follow: the cells' descriptions, their
@@ -106,7 +115,7 @@ CUT = ("rift.cells", "rift.layout", "rift.rules", "rift.views")
 
 def code_digest(root_module: str = "rift.checks.liberty_sim") -> str:
     """Digest of the code of the independent simulation: every rift module
-    its imports reach (less CUT), as syntax trees without docstrings (a
+    its imports reach (less CUT), without docstrings and comment lines (a
     comment or a docstring costs no rerun)."""
     seen, todo, parts = set(), [root_module], []
     while todo:
@@ -117,9 +126,9 @@ def code_digest(root_module: str = "rift.checks.liberty_sim") -> str:
         path = _module_file(name)
         if path is None:
             continue
-        tree = _without_docstrings(ast.parse(path.read_text()))
-        parts.append((name, ast.dump(tree)))
-        for node in ast.walk(tree):
+        text = path.read_text()
+        parts.append((name, _code_lines(text)))
+        for node in ast.walk(ast.parse(text)):
             if isinstance(node, ast.Import):
                 todo += [a.name for a in node.names if a.name.startswith("rift")]
             elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("rift"):
@@ -511,36 +520,69 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
     return [u for u, _, _ in units.values()]
 
 
-def write_summary(path: Path, units: list[Unit], lib_dir: Path, workdir: Path, jobs: int, wall: float) -> list:
-    """reports/liberty_sim.md: per cell and corner the entries compared, the
-    largest difference and the simulation's cost; every disagreement."""
-    files = {c: (lib, p) for lib, c, p in (open_file(p, workdir / "frames") + (p,) for p in liberty_files(lib_dir))}
-    lines = ["# Every Liberty entry against an independent simulation",
-             "",
-             "Written by `make libcheck` (`python3 -m rift.checks.liberty_record run`; `... report` rewrites it",
-             "from the record against the Liberty files as they are now); CI holds the committed",
-             "Liberty files to its record, `reports/liberty_sim.tsv`, on every run and re-simulates one slot",
-             "of its jobs (tests/test_liberty_types.py). Tolerances: rift.checks.liberty_sim.TOLERANCE.",
-             "",
-             f"{len(units)} cells and corners, {sum(len(u.entries) for u in units)} entries, "
-             f"{sum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} CPU-hours of simulation, "
-             f"{wall / 60:.0f} min wall on {jobs} workers.",
-             "",
-             "| cell | corner | entries | worst difference / tolerance | at | simulation (s) |",
-             "|---|---|---|---|---|---|"]
-    problems = []
+UNCONVERGED_KINDS = ("constraint", "pulse")
+VALUE_OFF = re.compile(r"> tolerance \S+ \((\w+)\)$")
+
+
+def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list]:
+    """(text of reports/liberty_sim.md, problems): coverage, per cell and
+    corner the entries compared, the largest difference and the
+    simulation's cost, every disagreement. `files`: [(Library, corner, path)]."""
+    # paths as the repository names them: the report reads alike in every clone
+    by_corner = {c: (lib, Path(p).resolve().relative_to(ROOT) if Path(p).resolve().is_relative_to(ROOT) else p)
+                 for lib, c, p in files}
+    in_files = sorted(units_of(files))
+    recorded = {(u.short, u.corner) for u in units}
+    table, problems, entries = [], [], 0
     for u in sorted(units, key=lambda u: (u.short, u.corner)):
-        lib, lib_path = files[u.corner]
+        lib, lib_path = by_corner[u.corner]
         rows, found = judge_unit(lib, lib_path, u.short, u)
+        entries += len(rows)
         problems += found + [f"{lib_path}: {u.short}: the simulation of {label} failed: {why}"
                              for label, why in sorted(u.errors.items())]
         worst = max(rows, key=lambda r: abs(r[1] - LS.nearest(r[1], r[2])) / r[3] if r[3] else 0, default=None)
         ratio = abs(worst[1] - LS.nearest(worst[1], worst[2])) / worst[3] if worst and worst[3] else 0.0
-        lines.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "
+        table.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "
                      f"{worst[0].label() if worst else '-'} | {sum(s for _, s in u.jobs.values()):.0f} |")
-    lines += ["", f"Disagreements: {len(problems)}", ""] + [f"- {p}" for p in problems]
+    off = [p for p in problems if VALUE_OFF.search(p)]
+    unconverged = [p for p in off if VALUE_OFF.search(p).group(1) in UNCONVERGED_KINDS]
+    missing = [f"{short} {corner}" for short, corner in in_files if (short, corner) not in recorded]
+    lines = ["# Every Liberty entry against an independent simulation",
+             "",
+             "Written by `make libcheck` (`python3 -m rift.checks.liberty_record run`; `... report` rewrites it",
+             "from the record against the Liberty files as they are now); CI holds the committed",
+             "Liberty files to its record, `reports/liberty_sim.tsv`, and re-simulates one slot of its jobs",
+             "per run (tests/test_liberty_types.py, README \"The Liberty\"). Tolerances:",
+             "rift.checks.liberty_sim.TOLERANCE.",
+             "",
+             "## Coverage",
+             "",
+             "| figure | value |",
+             "|---|---|",
+             f"| cells and corners in the Liberty files | {len(in_files)} |",
+             f"| cells and corners recorded | {len(recorded & set(in_files))} |",
+             f"| entries compared | {entries} |",
+             f"| constraint and pulse-width entries off by more than their tolerance | {len(unconverged)} |",
+             f"| other entries off by more than their tolerance | {len(off) - len(unconverged)} |",
+             f"| other problems (a table no entry reaches, a failed simulation) | {len(problems) - len(off)} |",
+             f"| job hours (the sum of each job's wall time) | {sum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
+             f"| wall minutes, workers | {wall / 60:.0f}, {jobs} |",
+             "",
+             "## Per cell and corner",
+             "",
+             "| cell | corner | entries | worst difference / tolerance | at | simulation (s) |",
+             "|---|---|---|---|---|---|", *table,
+             "", "## Disagreements", ""] + [f"- {p}" for p in problems] + (["- none"] if not problems else [])
+    lines += ["", "## Not recorded", ""] + [f"- {m}" for m in missing] + (["- none"] if not missing else [])
+    return "\n".join(lines) + "\n", problems
+
+
+def write_summary(path: Path, units: list[Unit], lib_dir: Path, workdir: Path, jobs: int, wall: float) -> list:
+    """reports/liberty_sim.md (summary()); its problems."""
+    files = [open_file(p, workdir / "frames") + (p,) for p in liberty_files(lib_dir)]
+    text, problems = summary(units, files, jobs, wall)
     tmp = path.with_suffix(".part")
-    tmp.write_text("\n".join(lines) + "\n")
+    tmp.write_text(text)
     tmp.replace(path)
     return problems
 

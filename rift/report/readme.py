@@ -113,12 +113,12 @@ def record_rows(root: Path) -> list[tuple[str, str, str]]:
         units = read_record(root / rel, run)
     except CheckError as err:
         raise ReadmeError(str(err)) from None
-    cpu = sum(s for u in units.values() for _, s in u.jobs.values())
+    job_hours = sum(s for u in units.values() for _, s in u.jobs.values()) / 3600
     return [
-        ("Liberty entries held to the independent simulation's record (cells x corners)",
+        ("Liberty entries in the independent simulation's record (cells x corners)",
          f"{sum(len(u.entries) for u in units.values())} ({len(units)})", str(rel)),
-        ("make libcheck: CPU-hours of simulation, wall hours, workers",
-         f"{cpu / 3600:.1f}, {run[1] / 3600:.1f}, {run[0]}" if run else "not run", str(rel)),
+        ("make libcheck: job hours (each job's wall time, summed), wall hours, workers",
+         f"{job_hours:.1f}, {run[1] / 3600:.1f}, {run[0]}" if run else "not run", str(rel)),
         ("slots of CI's rotation over the record's jobs (one per commit)", f"{len(rotation_slots(units))}",
          str(rel)),
     ]

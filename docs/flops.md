@@ -54,8 +54,8 @@ gates on ck/ckb) +80 ps (+106 ps): DI's delay does not cover two clock
 inverters; with the transmission gates' late devices (the pfet of the
 negative latch's, the nfet of the positive latch's) on CLK itself -33 ps
 (-66 ps). The latch now closes one inverter after the edge and DI covers
-it. On the extraction, in the Liberty: D rising -69.5 / -136.9 / -41.6 ps
-and D falling -140.1 / -269.7 / -89.9 ps at tt / ss / ff (the kit's
+it. On the extraction, in the Liberty: D rising -68.1 / -133.2 / -41.8 ps
+and D falling -140.4 / -267.9 / -90.0 ps at tt / ss / ff (the kit's
 dfxtp_1 on the same bench: -46 / -95 / -28).
 
 **Which clocked gates of dedff_1 take CLK.** Moving the keepers and the mux onto CLK
@@ -252,7 +252,7 @@ What is left, and why:
    either end, both NOR2s on one side, spacer columns (up to 21 sites)
    and rst on a lane of its own, every placement tried kept 35 to 123
    conflicting nodes after 600 to 1000 passes. It keeps the single-row
-   C2MOS slices, its area (2.55 x dfrtp_1) and its hold (+107 ps at tt).
+   C2MOS slices, its area (2.55 x dfrtp_1) and its hold (+108 ps at tt).
 
 ## Timing and clock energy of the rebuilt flops (measured; reports/compare.md)
 
@@ -261,30 +261,30 @@ bench, Q rising / Q falling, and the worst hold of D rising and falling:
 
 | cell | CLK to Q tt (ps) | x kit | CLK to Q ss (ps) | x kit | hold tt / ss / ff (ps) | clock energy per bit tt, ss (x dfxtp_1) |
 |---|---|---|---|---|---|---|
-| dfxtp_1 (kit) | 362.6 / 348.1 | 1 | 693.2 / 637.2 | 1 | -46 / -95 / -28 | 1 |
-| dff_1 | 370.5 / 305.5 | 1.02 / 0.88 | 659.1 / 562.4 | 0.95 / 0.88 | -69 / -130 / -45 | 0.86, 0.84 |
-| dff2_1 | 371.1 / 304.7 | 1.02 / 0.88 | 659.8 / 561.7 | 0.95 / 0.88 | -69 / -132 / -45 | 0.85, 0.84 |
-| dff4_1 | 363.5 / 300.4 | 1.00 / 0.86 | 647.9 / 555.5 | 0.93 / 0.87 | -65 / -125 / -42 | 0.81, 0.80 |
-| dff8_1 | 365.5 / 302.1 | 1.01 / 0.87 | 650.8 / 557.5 | 0.94 / 0.87 | -65 / -124 / -42 | 0.81, 0.80 |
+| dfxtp_1 (kit) | 362.6 / 348.1 | 1 | 692.9 / 636.6 | 1 | -46 / -95 / -28 | 1 |
+| dff_1 | 370.5 / 305.5 | 1.02 / 0.88 | 659.0 / 562.1 | 0.95 / 0.88 | -70 / -131 / -45 | 0.86, 0.84 |
+| dff2_1 | 371.0 / 304.7 | 1.02 / 0.88 | 659.8 / 561.4 | 0.95 / 0.88 | -70 / -131 / -44 | 0.85, 0.84 |
+| dff4_1 | 363.6 / 299.9 | 1.00 / 0.86 | 647.5 / 555.4 | 0.93 / 0.87 | -65 / -124 / -42 | 0.81, 0.80 |
+| dff8_1 | 365.6 / 301.9 | 1.01 / 0.87 | 650.9 / 557.4 | 0.94 / 0.88 | -65 / -124 / -41 | 0.81, 0.80 |
 
-The reset family against dfrtp_1 on the same bench (389.5 / 413.1 ps at tt,
-731.2 / 799.4 ps at ss), Q rising / Q falling, the worst hold of D rising
+The reset family against dfrtp_1 on the same bench (389.4 / 412.9 ps at tt,
+731.4 / 799.6 ps at ss), Q rising / Q falling, the worst hold of D rising
 and falling, and RESET_B to Q falling at tt:
 
 | cell | CLK to Q tt (ps) | x kit | CLK to Q ss (ps) | x kit | hold tt / ss / ff (ps) | RESET_B to Q tt (ps) | clock energy per bit tt, ss (x dfrtp_1) |
 |---|---|---|---|---|---|---|---|
-| dfrtp_1 (kit) | 389.5 / 413.1 | 1 | 731.2 / 799.4 | 1 | -53 / -105 / -33 | 266.4 | 1 |
-| dffr_1 | 394.0 / 317.9 | 1.01 / 0.77 | 700.5 / 583.2 | 0.96 / 0.73 | -87 / -164 / -58 | 273.8 | 0.92, 0.91 |
-| dffr2_1 | 381.6 / 310.5 | 0.98 / 0.75 | 680.3 / 572.2 | 0.93 / 0.72 | -84 / -157 / -56 | 354.6 | 0.86, 0.85 |
-| dffr4_1 | 382.1 / 311.1 | 0.98 / 0.75 | 680.4 / 573.2 | 0.93 / 0.72 | -83 / -154 / -55 | 353.1 | 0.86, 0.84 |
-| dffr8_1 | 384.1 / 313.5 | 0.99 / 0.76 | 683.5 / 575.7 | 0.93 / 0.72 | -83 / -155 / -54 | 356.2 | 0.86, 0.84 |
+| dfrtp_1 (kit) | 389.4 / 412.9 | 1 | 731.4 / 799.6 | 1 | -53 / -105 / -33 | 266.5 | 1 |
+| dffr_1 | 394.2 / 317.8 | 1.01 / 0.77 | 700.0 / 583.3 | 0.96 / 0.73 | -86 / -161 / -58 | 273.8 | 0.92, 0.91 |
+| dffr2_1 | 381.6 / 310.4 | 0.98 / 0.75 | 680.2 / 572.6 | 0.93 / 0.72 | -85 / -154 / -55 | 354.7 | 0.86, 0.85 |
+| dffr4_1 | 382.0 / 311.0 | 0.98 / 0.75 | 680.1 / 573.2 | 0.93 / 0.72 | -84 / -155 / -55 | 353.1 | 0.86, 0.85 |
+| dffr8_1 | 384.4 / 313.1 | 0.99 / 0.76 | 683.4 / 575.9 | 0.93 / 0.72 | -83 / -155 / -54 | 356.3 | 0.85, 0.84 |
 
 The single-row reset flops were 1.10 to 1.70 x on Q rising at tt with
 holds up to +53 ps (tt) and +59 ps (ss). Setup is longer than dfrtp_1's
-(D rising 131 / 279 ps at tt / ss on dffr_1, against 87 / 176): D goes
+(D rising 133 / 277 ps at tt / ss on dffr_1, against 90 / 180): D goes
 through DI, TM and the NOR's series pfet before the master holds. RESET_B
 to Q includes the reset inverter, and in the banks its load (three rst
-gates per bit and the rst lane): 1.03 x dfrtp_1 on dffr_1, 1.33 x on the
+gates per bit and the rst lane): 1.03 x dfrtp_1 on dffr_1, 1.32 to 1.34 x on the
 banks.
 
 Before this change (main): dff_1 0.88 x, dff2_1 1.07 x, dff4_1 1.41 x at tt
@@ -300,21 +300,21 @@ eight clocked gates (four per clock column).
 
 | quantity | tt | ss | ff |
 |---|---|---|---|
-| CLK to Q, Q rising (ps) | 390.7 (1.08 x) | 681.5 (0.98 x) | 283.2 (1.24 x) |
-| CLK to Q, Q falling (ps) | 426.7 (1.23 x) | 766.9 (1.20 x) | 298.7 (1.34 x) |
-| hold, D rising / falling (ps) | -69.5 / -140.1 | -136.9 / -269.7 | -41.6 / -89.9 |
-| setup, D rising / falling (ps) | 158.2 / 270.3 (kit 74.2 / 152.4) | 314.2 / 500.4 | 84.1 / 186.6 |
-| CLK pin capacitance (fF) | 4.56 (2.34 x) | 4.45 | 4.56 |
-| clock energy per cycle per bit (fJ) | 35.21 (0.97 x) | 27.78 (0.96 x) | 42.42 (0.99 x) |
+| CLK to Q, Q rising (ps) | 390.8 (1.08 x) | 681.7 (0.98 x) | 283.2 (1.24 x) |
+| CLK to Q, Q falling (ps) | 427.0 (1.23 x) | 766.9 (1.20 x) | 298.7 (1.34 x) |
+| hold, D rising / falling (ps) | -68.1 / -140.4 | -133.2 / -267.9 | -41.8 / -90.0 |
+| setup, D rising / falling (ps) | 158.7 / 272.4 (kit 76.7 / 152.3) | 314.0 / 506.3 | 83.9 / 186.0 |
+| CLK pin capacitance (fF) | 4.56 (2.27 x) | 4.49 | 4.59 |
+| clock energy per cycle per bit (fJ) | 35.20 (0.97 x) | 27.76 (0.96 x) | 42.36 (0.99 x) |
 
 Before (the single-row dedff_1): CLK to Q 347.5 / 424.6 ps at tt (0.96 /
 1.22 x), 588.7 / 721.2 at ss (0.85 / 1.13 x), hold D rising +109.4 /
 +136.0 / +97.9 ps, clock energy 2.26 x. The worst CLK to Q is the falling
-edge's (Q rising 390.7, Q falling 426.7 ps at tt; the rising edge's 345.6 /
+edge's (Q rising 390.8, Q falling 427.0 ps at tt; the rising edge's 345.6 /
 401.6): y is a node of four mux drains, four output gates and the wire
 from the core to QO, pulled up through two minimum pfets in series, where
 the previous cell's devices were 0.58 / 0.625 um. Two output fingers per
-polarity (free in the outer tiers) brought Q rising from 407.5 to 390.7 ps
+polarity (free in the outer tiers) brought Q rising from 407.5 to 390.8 ps
 at tt and left Q falling at 421 to 427 ps. The setup is larger than the
 kit's: D passes DI, the transmission gate and IN before the edge that
 hands y to that latch. The CLK pin carries the clock driver's input
@@ -358,8 +358,8 @@ ckb = !ck), so ckb fell three stages after CLK.
 | hold DE rise / fall, schematic | -64.6 / -91.1 | -62.3 / 6.2 (-155.6 / 22.1) | -65.8 / -7.0 (-165.9 / 9.3) |
 | clock energy per cycle, DE high / low, schematic | 18.77 / 17.77 | 24.03 / 4.99 | 29.78 / 4.99 |
 | CLK pin capacitance (fF), schematic | 1.07 | 3.14 | 3.15 |
-| CLK to Q rise / fall, extraction | not laid out | 410.5 / 339.9 (746.7 / 635.7) | 396.8 / 459.2 |
-| hold D rise / fall, extraction | not laid out | -53.9 / -87.6 (-103.8 / -115.8) | +82.7 / -84.3 |
+| CLK to Q rise / fall, extraction | not laid out | 410.4 / 340.0 (747.1 / 635.6) | 396.8 / 459.2 |
+| hold D rise / fall, extraction | not laid out | -53.5 / -87.9 (-103.8 / -114.6) | +82.7 / -84.3 |
 | sites edff_1 / edff2_1 / edff4_1 / edff8_1 | about 19-20 / 32-34 / 62-67 / 122-133 (estimate) | 23 / 34 / 56 / 111 (drawn, signed off) | 21 / 32 / 54 / 101 (drawn, signed off) |
 
 Area of (a) is an estimate, not a layout: per bit the mux adds 6 devices,
@@ -375,11 +375,11 @@ the 30 ps bound: gating adds the NAND and an inverter before ckb, and ckb
 closes the master's transmission gate.
 
 Chosen: (b), NAND per finger. At 4 and 8 bits it is the smaller by 6 to 22
-sites; its clock energy with DE low is 0.05 to 0.23 x of DE high (the bits'
+sites; its clock energy with DE low is 0.06 to 0.23 x of DE high (the bits'
 clocks stand still; (a) clocks every bit whatever DE does); its CLK to Q
-is within 1.07 x edfxtp_1; all its holds are at most 20 ps. Its costs: CLK
-drives the latch and two gates per NAND finger (CLK pin 6.4 to 18.9 fF,
-edfxtp_1 2.0), DE drives the NAND fingers' en inputs (DE setup 174 to 327
+is within 1.07 x edfxtp_1; all its holds are at most 21 ps. Its costs: CLK
+drives the latch and two gates per NAND finger (CLK pin 6.5 to 19.0 fF,
+edfxtp_1 2.0), DE drives the NAND fingers' en inputs (DE setup 175 to 327
 ps at tt), and the single bit is larger than (a)'s estimate. A single-bit
 (a) (`edff_1` at about 19-20 sites, 1.19-1.25 x) is the open alternative
 (below, "What is left").
@@ -388,17 +388,17 @@ ps at tt), and the single bit is larger than (a)'s estimate. A single-bit
 
 | cell | sites | area/bit x edfxtp_1 | CLK to Q tt (ps) | x kit | CLK to Q ss (ps) | x kit | hold D tt / ss (ps) | hold DE tt / ss (ps) | clock energy per bit tt, DE high / low (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| edfxtp_1 (kit, same bench) | 24 (hd) | 1 | 384.1 / 420.5 | 1 | 706.3 / 877.2 | 1 | -120.5, -232.0 / -258.5, -449.4 | not characterized (held at 1) | 40.56 / - |
-| edff_1 | 23 | 1.44 | 410.5 / 339.9 | 1.07 / 0.81 | 746.7 / 635.7 | 1.06 / 0.72 | -53.9, -87.6 / -103.8, -115.8 | -108.4, 5.4 / -242.2, 19.8 | 41.55 / 9.20 |
-| edff2_1 | 34 | 1.06 | 398.3 / 330.9 | 1.04 / 0.79 | 722.5 / 619.2 | 1.02 / 0.71 | -51.4, -80.6 / -99.0, -107.2 | -115.9, 1.4 / -261.3, 13.0 | 35.06 / 5.00 |
-| edff4_1 | 56 | 0.88 | 396.2 / 331.1 | 1.03 / 0.79 | 716.3 / 618.3 | 1.01 / 0.70 | -52.0, -81.5 / -101.0, -111.1 | -134.8, -13.8 / -304.5, 0.4 | 32.30 / 2.94 |
-| edff8_1 | 111 | 0.87 | 403.3 / 334.1 | 1.05 / 0.79 | 730.5 / 622.4 | 1.03 / 0.71 | -50.2, -77.3 / -99.0, -104.1 | -186.4, -37.4 / -414.9, -33.5 | 32.31 / 1.95 |
+| edfxtp_1 (kit, same bench) | 24 (hd) | 1 | 384.2 / 420.5 | 1 | 706.3 / 876.9 | 1 | -120.6, -232.0 / -257.9, -446.8 | not characterized (held at 1) | 40.60 / - |
+| edff_1 | 23 | 1.44 | 410.4 / 340.0 | 1.07 / 0.81 | 747.1 / 635.6 | 1.06 / 0.72 | -53.5, -87.9 / -103.8, -114.6 | -108.6, 5.8 / -243.4, 20.6 | 41.54 / 9.22 |
+| edff2_1 | 34 | 1.06 | 398.4 / 331.0 | 1.04 / 0.79 | 723.1 / 619.2 | 1.02 / 0.71 | -51.6, -80.5 / -99.3, -106.0 | -116.0, -3.1 / -262.4, 14.3 | 35.09 / 5.01 |
+| edff4_1 | 56 | 0.88 | 396.1 / 331.0 | 1.03 / 0.79 | 716.8 / 618.8 | 1.01 / 0.71 | -52.0, -82.7 / -99.9, -110.6 | -134.9, -11.0 / -305.6, 4.5 | 32.30 / 2.95 |
+| edff8_1 | 111 | 0.87 | 403.3 / 334.1 | 1.05 / 0.79 | 730.3 / 622.4 | 1.03 / 0.71 | -50.2, -77.5 / -98.3, -103.2 | -187.9, -38.6 / -417.7, -34.8 | 32.33 / 1.96 |
 
 CLK to Q is Q rising / Q falling; holds are D (DE) rising, falling. These
-are a scratch characterization of the four cells with the characterizer as
-committed (`python -m rift.char.run --cells edff_1 edff2_1 edff4_1 edff8_1
---out /tmp/edff_lib --jobs 3`, 26 min wall, 61 CPU-min); reports/compare.md
-shows them once the Liberty is regenerated in full. Every CLK to Q and hold
+are reports/compare.md's, from the Liberty regenerated in full; they were
+first read from a scratch characterization of the four cells
+(`python -m rift.char.run --cells edff_1 edff2_1 edff4_1 edff8_1
+--out /tmp/edff_lib --jobs 3`, 26 min wall, 61 CPU-min). Every CLK to Q and hold
 target of issue 14 is met; no area target is (edff_1 1.44 x against 1.20,
 edff2_1 1.06 against 1.00, edff4_1 0.88 against 0.85, edff8_1 0.87 against
 0.75; reports/unmet.md).
@@ -510,8 +510,9 @@ and checked with OpenROAD 26Q2 on our cells:
   candidate trays and `ModifyPinConnections` creates every tray that got
   at least one flop, so a tray may hold fewer flops than bits; the spare
   slots' D and Q stay unconnected, and nothing in ORFS ties the D input
-  afterwards. Measured on gcd (`make clusters`, reports/blocks.md): one
-  `dff4_1` holds three flops, its D0 floating. A floating D input on
+  afterwards. Seen on gcd in an earlier run of `make clusters`: one
+  `dff4_1` held three flops, its D0 floating (the runs in reports/blocks.md
+  now put none of gcd's flops in a bank). A floating D input on
   silicon is a leakage and reliability fault; the report counts these bits
   (`bank bits left unconnected`) and `rift.block.clusters` keeps them out
   of the flop bits.
@@ -547,7 +548,7 @@ and checked with OpenROAD 26Q2 on our cells:
   dffr_1 per bit (dffr4_1 2.209 nW for 4 bits, dffr_1 1.196 nW) and was
   taken for 64 of rift_lanes' 128 bits; the two-tier reset flops leak 0.918
   (dffr2_1), 0.919 (dffr4_1) and 0.919 (dffr8_1) x dffr_1 per bit (0.0936
-  nW), and cluster_flops now takes 14 of those 64 bits. Checked
+  nW), and cluster_flops now takes 32 of those 64 bits. Checked
   by experiment: the same run on a copy of the tt Liberty with only the
   three dff banks' `cell_leakage_power` scaled by 0.8 put 60 of the 64
   flops in banks (16 two-bit, 7 four-bit), against 30 with the Liberty as
@@ -598,16 +599,16 @@ What was found on the way:
   `libs.ref/sky130_fd_sc_hd/spice` carry no wiring R or C. On them
   dfxtp_1's CLK to Q (Q rising, 0.2 ns clock, 5 fF) is 243.5 ps at tt and
   478.2 ps at ss; on its Magic view extracted as ours are, 362.6 and
-  693.2 ps, where the kit's Liberty says 366.6 and 709.3. So the same bench
+  692.9 ps, where the kit's Liberty says 366.6 and 709.3. So the same bench
   extracts the kit's `mag/` views (`--source netlist` keeps the other
   figure reproducible). Extracted, the five kit flops' CLK to Q land within
-  4 % of the kit's Liberty at every corner and their clock energy 3 to 11 %
+  4 % of the kit's Liberty at every corner and their clock energy 3 to 10 %
   below it (logic cells differ more: up to 27 % on an inverter delay at
   ff): for flops our bench is the kit's to that accuracy.
 - **The D pin energy (was about 8 x the kit's).** It depends on the clock
   level: with CLK low the master latch is open and D drives its nodes; with
-  CLK high only D's input stage switches. dfxtp_1 extracted, tt: 11.8 /
-  17.5 fJ (rise / fall) with CLK low, -0.6 / 5.3 fJ with CLK high; the kit's
+  CLK high only D's input stage switches. dfxtp_1 extracted, tt: 11.7 /
+  17.5 fJ (rise / fall) with CLK low, -0.6 / 5.4 fJ with CLK high; the kit's
   Liberty, one group with no `when`, gives -0.5 / 5.4 fJ: its clock-high
   figure. Ours was the clock-low figure. Our Liberty now gives the D pin one
   group per clock level (`when "!CLK"`, `"CLK"`), which OpenSTA weighs by

@@ -1,64 +1,137 @@
-# Committed Liberty entries an independent simulation disagrees with
+# The Liberty against an independent simulation (issue 19)
 
-Written by hand from runs of `tests/test_liberty_types.py` and of
-`rift.checks.liberty_sim` (issue 19), 2026-12-17. Nothing here is excused.
-CI compares every entry type of dff_1 at tt (and the filed groups) on every
-run; it does not yet run the other cells and corners, because the entries
-below would fail that run until the characterizer is mended and the library
-regenerated. Run any cell by hand:
-`python3 -m rift.checks.liberty_sim lib/rift12t__ss_100C_1v60.lib --cell dff_1`.
+`rift/checks/liberty_sim.py` re-measures Liberty entries with decks of its
+own: its own sources and `.meas` lines, the cell's own Magic RC extraction,
+every definition (thresholds, units, the 10 % push-out of a constraint) read
+from the Liberty header, and nothing of `rift.char` (a test checks that it
+loads none of it). `rift/checks/liberty_record.py` runs it over every cell
+at every corner and records what it found.
 
-## 1. Falling-edge pin capacitance integrated short at ss (characterizer fault)
+## What runs where
 
-Definition (rift/char/measure.py, the Liberty header's measure): the charge
-the input source delivers over a transition that switches no output, over
-VDD, at the smallest slew and load. The characterizer measures it in its
-clock-to-Q (flops) or delay (logic) bench, `.option klu trtol=2
-chgtol=1e-16`, `tran 200p ... 0 200p`. Run again with steps of at most 2 ps,
-the same bench (its own .cir, nothing else changed) gives the checker's
-value; the falling edge's charge was integrated about 10 % short, the
-rising edge's within 0.5 %:
+| what | command | when |
+|---|---|---|
+| one cell at one corner, every entry type | `python3 -m rift.checks.liberty_sim lib/rift12t__ss_100C_1v60.lib --cell dff_1` | by hand |
+| every cell at every corner, recorded in `reports/liberty_sim.tsv`, summary `reports/liberty_sim.md` | `make libcheck` (`python3 -m rift.checks.liberty_record run`) | after `make lib`; hours of CPU |
+| the committed Liberty files against the record | `python3 -m rift.checks.liberty_record check` | CI, every run |
+| one slot of the record's jobs simulated again, held to the record and to the Liberty | `tests/test_liberty_types.py::test_slot_reproduces_record` | CI, a slot per commit |
+| the filed case `c-libtypes` and damages of dff_1's tt group, against the record of dff_1 at tt | `tests/test_liberty_types.py` | CI, every run |
 
-| cell, corner, pin, entry | committed | characterizer's bench at 2 ps | liberty_sim |
-|---|---|---|---|
-| dff_1 ss_100C_1v60 D fall_capacitance | 0.001630 pF | 0.001820 (2.9127 fC / 1.6 V) | 0.001836 (Q held 0 or 1; 0.001824 with 1 ps steps) |
-| dff_1 ss_100C_1v60 D rise_capacitance | 0.001824 | 0.001825 | 0.001824 |
-| dff_1 ss_100C_1v60 CLK fall_capacitance | 0.001773 | 0.001830 | 0.001836 (3.4 %: within 5 %) |
-| mux2_1 ss_100C_1v60 A1 fall_capacitance | 0.002101 | 0.002254 ((3.7999 + 3.4133) / 2 fC / 1.6 V) | 0.002253..0.002254 |
-| mux2_1 ss_100C_1v60 A1 rise_capacitance | 0.002243 | 0.002259 | 0.002242..0.002252 |
+The record holds, per cell and corner, the digests of what the simulation
+read: the checker's code (the import closure of `rift.checks.liberty_sim`,
+comments and docstrings left out, the cells' descriptions cut), ngspice's and
+Magic's versions, the kit's model files, the cell's Magic view, pins and
+Verilog, and the conditions of the Liberty header. `check` fails, saying
+what moved, when any of these differs from today's; it fails on a cell of a
+Liberty file that has no record, on a table or capacitance or leakage group
+no recorded entry reaches (except `NOT_COMPARED`: an enable flop's DE
+constraints and the output pin capacitance), on an
+entry recorded at other index values than the committed table has, and on
+every committed value off its simulated one by more than the tolerance. Each
+failure names the file, the cell, the pin, the group, the table and the
+index. So a writer or characterizer fault that reaches the committed files
+fails CI wherever it lands, without re-simulating: in CI the issue's
+swapped hold tables, applied to every cell of all three files, fail at every
+flop and corner and nowhere else (`test_hold_tables_swapped_everywhere_fail`),
+each entry of the library doubled or halved fails
+(`test_every_recorded_entry_doubled_or_halved_fails`), and every timing
+table written transposed fails where two entries so exchanged lie more than
+twice the tolerance apart (`test_timing_tables_transposed_fail`).
 
-Tolerance: 5 % of the simulated value. A pin's rise and fall charge over a
-cycle are equal in every simulation here; in the committed ss file 54 of
-127 pins' rise and fall capacitance differ by more than 5 % (tt: 4, ff: 2),
-the fall lower in 52 of them, e.g. dff2_1 D0 11.6 %, dffr_1 D 11.3 %, the
-dff8_1 D pins 10.9 %, nand2_1 A 9.1 %, diode_2 8.7 %. Each would fail the
-comparison of its cell at ss. Mend: a charge's bench needs steps short enough for
-the charge (the settings' 200 ps was validated on delays only), then `make
-lib FULL=1` (80 CPU-minutes).
+What is compared, per cell: every clock-to-Q (and clear) `cell_rise`,
+`cell_fall`, `rise_transition`, `fall_transition` and every logic arc's four
+tables at every point of the table; setup, hold, recovery and removal, rise
+and fall, at every point, and the minimum pulse widths at both index points; every input's
+rise and fall capacitance, its plain `capacitance` against the span of the
+two, and its own internal power for each `when` at the first slew; the
+arcs' internal power at the middle point; leakage per state and the cell's total. Tolerances
+(`TOLERANCE` in liberty_sim): delay 2 ps + 4 %, transition 2 ps + 5 %,
+constraint and pulse width 10 ps + 5 %, capacitance 5 %, leakage 10 %, arc
+power 1 fJ + 10 %, pin power 0.2 fJ + 10 %.
 
-## 2. dffr8_1 ss setup_rising rise_constraint [0,0] (not yet explained)
+Not compared: an internal power table's other points, an enable flop's DE
+setup and hold, `rift_output_capacitance` (held to its own AC bench by
+`tests/test_liberty.py`).
 
-Committed 0.2422 ns; liberty_sim 0.2743 ns (searched after the bracket
-0.2422 +- 0.0237 failed), every D pin alike; the other 15 setup entries of
-its slot agree. Not investigated further: which of the two is right is open.
+## What the comparison found, and what was mended
 
-## 3. dffr8_1 ff leakage (checker deck not credible yet)
+### 1. Pin charge and energy integrated short (characterizer; mended)
 
-liberty_sim's leakage deck for dffr8_1 at ff reads 82.35 uA flowing back
-into VPWR (-161 uW) in every one of its 12 states (committed: 0.93 to 2.2 nW);
-before VPB was joined to VPWR's source it read 53.8 uW. ngspice needed
-dynamic gmin stepping there; the extraction holds `R0 VPWR VPB 0` and
-`R1 VNB VGND 0` (the cell's own taps). This is the checker's problem until
-shown otherwise; the dffr8_1 ff timing part fails on it, and every cell with
-taps inside (dffr4_1, dffr8_1 ...) is suspect at every corner.
+The characterizer measured a charge or an energy as `meas tran ... integ
+i(source)`, a trapezoidal sum of the current over ngspice's printed time
+points. ngspice takes a backward-Euler step at each breakpoint of the PWL
+sources, which that sum does not reproduce, and with steps up to 200 ps the
+error reached 12 %: dff_1's D falling edge at ss read 2.567 fC where a 2 ps
+run gives 2.920. The committed ss file had 54 of 127 pins with rise and
+fall capacitance more than 5 % apart (tt: 4, ff: 2), the fall lower in 52.
 
-## What has been run beyond dff_1 at tt
+Mended in `rift/char/bench.py`: a source's charge is now ngspice's own
+integral of its current, a 1 fF capacitor fed by a current-controlled copy
+of it, integrated with the same formula at the same time points as the
+cell's charges. On the dff_1 ss bench with 200 ps steps it gives 2.92004
+and 2.92001 fC for the rising and falling D edge (2 ps run: 2.92003 and
+2.92001), and every supply energy of that bench within 0.6 % of the 2 ps
+run. After `make lib FULL=1`, one pin in each of the tt and ss files has
+rise and fall capacitance more than 5 % apart, none at ff (ss before: 54 of
+127): nor3_1's B, the middle input of a three-high stack, 5.5 % at tt and
+6.3 % at ss, the fall the lower; the independent simulation agrees with
+both (`reports/liberty_sim.md`).
 
-By hand, 22 (cell, corner, part) units, constraints checked by two trials
-around the table value (at the table value +- its tolerance) rather than
-searched: dffr8_1 ss setup [0,0] fails (section 2); dff_1 ss timing and
-mux2_1 ss logic fail (section 1); dffr8_1 ff timing fails on the leakage
-deck (section 3); the rest pass, among them dff4_1 ss setup [0,0], edff4_1
-ss pulse width [1], dedff_1 tt setup [0,0], dffr8_1 ff hold [0,0] and its
-recovery and removal, and inv_8 ss. From section 1's scan, most ss timing
-parts of the flops and many ss logic parts are expected to fail as well.
+### 2. Constraint trials in 200 ps steps (characterizer; mended)
+
+dffr8_1's setup_rising rise_constraint [0,0] at ss was 0.242 ns committed
+against 0.274 ns from the checker. The characterizer's trial at 0.243 ns
+had a margin of +2 mV with 200 ps steps; the same deck gives -25 mV with
+50 ps, -74 with 20, -66 with 10 and -84 with 5 ps steps. A trial near its
+root leaves the master latch near its balance point, where ngspice's error
+estimate allows long steps through a slow divergence. Mended: constraint
+trials take steps of at most 20 ps (`search_max_step_ps`), about 1.6 times
+the time of 200 ps on that deck.
+
+The same runs show what no step size removes. Near such a root the margin
+is flat (the characterizer's trace: +2, +36, +48, +192 mV at 0.243, 0.258,
+0.286, 0.344 ns) and the trials' margins scatter by about 25 mV between
+step sizes and between `reltol` 1e-3 and 1e-4 (5 trials of one deck: -84 to
++3 mV at 5 ps, -79 to -28 mV at 10 ps with reltol 1e-4): the criterion
+crosses zero more than once over a zone about 50 ps wide. The checker
+therefore searches a constraint first between the table's value and its
+tolerance either side (two trials, then bisection to 5 ps); when that
+bracket holds a crossing, that crossing is the simulated value, otherwise
+its wide search finds one. A constraint on such a zone agrees when the
+table's value is one of its crossings; the zone's width, not the 5 ps
+resolution, is then the accuracy of that number.
+
+### 3. Zero-ohm resistors in the checker's decks (checker; mended)
+
+Magic writes the taps' VPWR-VPB and VNB-VGND shorts as `R0 VPWR VPB 0`.
+ngspice makes that 1e-12 ohm; on a node both ends share, its 1e12 S stamps
+cancel to a rounding error of everything else on it, and the checker's
+leakage deck read 82 uA flowing back into the supply of dffr8_1 at ff in
+every state (committed 0.93 to 2.2 nW). The checker now simulates a zero
+resistor as 1 milliohm: dffr8_1 ff total leakage 1.598 nW against 1.601
+committed. (The characterizer merges such nodes, rift/char/netlist.py.)
+
+### 4. Constraint trials not converged at 20 ps (characterizer; not mended)
+
+A probe of an enable flop's DE setup and hold written for the checker (DE
+moves with D the complement of Q; Q must take D where DE counts as 1 at the
+edge and keep its value where DE counts as 0; the worse of Q = 0 and 1),
+run on edff_1 at tt, agreed with 15 of the 16 committed DE entries and not
+with `hold_rising fall_constraint [0,1]` (fast clock, DE falling in 1 ns):
+committed 0.182 ns, checker 0.208 ns. The margin of its trials at one
+offset moves with the time step far beyond the criterion's resolution: at
+0.18 ns, Q holding 1, it is +164 mV with steps of at most 20 ps (the
+characterizer's), -44 mV at 10 ps (the checker's), -76 mV at 5 ps and -69 mV
+at 2 ps; the root is 0.21 ns at 10 ps, 0.23 at 5 and 0.226 at 2 ps. No
+tolerance option moved the 20 ps result (`trtol=1`, `reltol=1e-4`, gear:
++95 to +157 mV). So the committed value is about 45 ps short of a
+converged simulation there, and the checker's 10 ps steps carry up to about
+17 ps of their own error on such a point. Converging both (5 ps or less on
+the trials near a root) costs a regeneration and a record beyond what was
+run here; until then the DE constraints are not compared (the probe is not
+in the checker), and the constraints the record finds off by more than
+their tolerance are listed below.
+
+## The record's figures
+
+RECORD_FIGURES

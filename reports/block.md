@@ -11,7 +11,7 @@ Written by `make block` (`python3 -m rift.block.flow`) from the figures in `repo
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| worst setup slack (ns) | 1.181 | 0.710 | 1.190 |
-| worst hold slack (ns) | 0.300 | 0.401 | 0.195 |
-| worst slew over its limit | 0.523 | 0.901 | 0.384 |
-| worst capacitance over its limit | 0.859 | 0.856 | 0.861 |
+| worst setup slack (ns) | 1.177 | 0.719 | 1.196 |
+| worst hold slack (ns) | 0.302 | 0.401 | 0.196 |
+| worst slew over its limit | 0.531 | 0.915 | 0.390 |
+| worst capacitance over its limit | 0.811 | 0.808 | 0.810 |

@@ -39,28 +39,28 @@ OpenROAD-flow-scripts' gcd (`designs/src/gcd/gcd.v`: a 16-bit GCD unit) at the c
 
 | figure | rift12t | sky130hd |
 |---|---|---|
-| standard-cell area, fill excluded (um^2) | 5621.0 | 5211.2 |
+| standard-cell area, fill excluded (um^2) | 5495.3 | 5211.2 |
 | core area (um^2) | 7843.1 | 5540.3 |
-| cell area over core area (%) | 71.7 | 94.1 |
-| instances, fill excluded | 508 | 543 |
+| cell area over core area (%) | 70.1 | 94.1 |
+| instances, fill excluded | 496 | 543 |
 | flops | 35 | 35 |
-| worst setup slack, tt (ns) | -1.378 | -1.531 |
-| worst hold slack, tt (ns) | 0.542 | 0.582 |
-| total power, data and register outputs at 0.1 (mW) | 5.008 | 6.088 |
+| worst setup slack, tt (ns) | -1.274 | -1.531 |
+| worst hold slack, tt (ns) | 0.534 | 0.582 |
+| total power, data and register outputs at 0.1 (mW) | 4.891 | 6.088 |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) errors, merged GDS | 0 | not run |
 | KLayout deck items, merged GDS | 0 | not run |
 | netgen LVS | match | not run |
 | rail-fold proof: rails joined only by name | 0 | not run |
-| ORFS run time, sum of stages (s) | 345 | 378 |
+| ORFS run time, sum of stages (s) | 168 | 378 |
 
 | rift12t against sky130hd | value |
 |---|---|
-| standard-cell area ratio (x) | 1.079 |
+| standard-cell area ratio (x) | 1.055 |
 | core area ratio (x) | 1.416 |
-| instance ratio (x) | 0.936 |
-| total power ratio (x) | 0.823 |
-| worst setup slack, rift12t minus sky130hd (ns) | +0.153 |
+| instance ratio (x) | 0.913 |
+| total power ratio (x) | 0.803 |
+| worst setup slack, rift12t minus sky130hd (ns) | +0.257 |
 
 Block sign-off (DRC, LVS, rail fold) is ours and applies to rift12t cells only. Tools: OpenROAD 26Q2, Yosys 0.69+post.
 
@@ -76,21 +76,21 @@ OpenROAD-flow-scripts' gcd (a 16-bit GCD unit) as `make gcd` runs it on rift12t 
 | flop bits in banks (%) | 0.0 | 0.0 |
 | clock sinks | 35 | 35 |
 | CTS buffers | 5 | 5 |
-| CTS dummy loads | 3 | 3 |
-| clock power, data still (mW) | 4.1917 | 4.1924 |
-| clock tree power, OpenSTA Clock group (mW) | 1.4686 | 1.4685 |
-| total power, data activity 0.1 (mW) | 5.0973 | 5.0981 |
+| CTS dummy loads | 2 | 2 |
+| clock power, data still (mW) | 4.0736 | 4.0736 |
+| clock tree power, OpenSTA Clock group (mW) | 1.4624 | 1.4624 |
+| total power, data activity 0.1 (mW) | 4.9634 | 4.9634 |
 | flop area (um^2) | 1460.2 | 1460.2 |
-| cell area, no taps or fillers (um^2) | 5512.2 | 5512.2 |
-| tap cells | 86 | 86 |
-| worst setup slack, tt (ns) | -1.46 | -1.46 |
+| cell area, no taps or fillers (um^2) | 5422.1 | 5422.1 |
+| tap cells | 89 | 89 |
+| worst setup slack, tt (ns) | -1.67 | -1.67 |
 | worst hold slack, tt (ns) | 0.55 | 0.55 |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout deck items, merged GDS | 0 | 0 |
 | netgen LVS | match | match |
 | rail-fold proof: rails joined only by name | 0 | 0 |
-| ORFS run time, sum of stages (s) | 130 | 123 |
+| ORFS run time, sum of stages (s) | 113 | 221 |
 
 With clustering: clock power +0.0 %, flop area +0.0 %, total power +0.0 %, cell area +0.0 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.
 
@@ -101,20 +101,19 @@ Two 16-lane, 4-stage pipelines on one clock (64 D flops, 64 with asynchronous re
 | figure | CLUSTER_FLOPS=0 | CLUSTER_FLOPS=1 |
 |---|---|---|
 | flop bits, synthesized | 128 | 128 |
-| single-bit flops after clustering | 128 | 114 |
-| 2-bit banks | 0 | 5 |
-| 4-bit banks | 0 | 1 |
+| single-bit flops after clustering | 128 | 96 |
+| 2-bit banks | 0 | 16 |
 | bank bits left unconnected (D floating) | 0 | 0 |
-| flop bits in banks (%) | 0.0 | 10.9 |
-| clock sinks | 128 | 120 |
-| CTS buffers | 17 | 17 |
-| CTS dummy loads | 15 | 15 |
-| clock power, data still (mW) | 1.6713 | 1.6466 |
-| clock tree power, OpenSTA Clock group (mW) | 0.8257 | 0.8079 |
-| total power, data activity 0.1 (mW) | 1.7999 | 1.7750 |
-| flop area (um^2) | 4083.9 | 4010.7 |
-| cell area, no taps or fillers (um^2) | 5883.8 | 5803.1 |
-| tap cells | 144 | 140 |
+| flop bits in banks (%) | 0.0 | 25.0 |
+| clock sinks | 128 | 112 |
+| CTS buffers | 17 | 9 |
+| CTS dummy loads | 15 | 7 |
+| clock power, data still (mW) | 1.7168 | 1.3935 |
+| clock tree power, OpenSTA Clock group (mW) | 0.8714 | 0.5640 |
+| total power, data activity 0.1 (mW) | 1.8460 | 1.5215 |
+| flop area (um^2) | 4083.9 | 3933.8 |
+| cell area, no taps or fillers (um^2) | 5902.5 | 5493.4 |
+| tap cells | 147 | 133 |
 | worst setup slack, tt (ns) | 2.60 | 2.60 |
 | worst hold slack, tt (ns) | 0.33 | 0.33 |
 | detailed-route violations | 0 | 0 |
@@ -122,6 +121,6 @@ Two 16-lane, 4-stage pipelines on one clock (64 D flops, 64 with asynchronous re
 | KLayout deck items, merged GDS | 0 | 0 |
 | netgen LVS | match | match |
 | rail-fold proof: rails joined only by name | 0 | 0 |
-| ORFS run time, sum of stages (s) | 76 | 86 |
+| ORFS run time, sum of stages (s) | 97 | 92 |
 
-With clustering: clock power -1.5 %, flop area -1.8 %, total power -1.4 %, cell area -1.4 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.
+With clustering: clock power -18.8 %, flop area -3.7 %, total power -17.6 %, cell area -6.9 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.

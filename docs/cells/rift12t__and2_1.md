@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.24 | 2.24 | 2.14 |  |
-| B | input | 2.63 | 2.65 | 2.56 |  |
+| A | input | 2.27 | 2.37 | 2.17 |  |
+| B | input | 2.69 | 2.75 | 2.63 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -58,22 +58,22 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 130.8 | 236.0 | 73.2 |
+| A to X (combinational): delay, output rising (ps) | 130.8 | 236.1 | 73.2 |
 | A to X (combinational): delay, output falling (ps) | 134.7 | 205.0 | 96.0 |
-| A to X (combinational): transition, output rising (ps) | 59.8 | 93.1 | 44.9 |
-| A to X (combinational): transition, output falling (ps) | 36.8 | 60.3 | 28.3 |
-| B to X (combinational): delay, output rising (ps) | 132.9 | 238.4 | 76.6 |
-| B to X (combinational): delay, output falling (ps) | 146.9 | 217.7 | 106.0 |
-| B to X (combinational): transition, output rising (ps) | 59.6 | 92.9 | 45.1 |
-| B to X (combinational): transition, output falling (ps) | 36.3 | 60.8 | 28.6 |
-| internal energy, A rise, no output change (fJ) | -4.37 | -3.64 | -4.91 |
-| internal energy, A fall, no output change (fJ) | 4.36 | 3.65 | 4.84 |
-| internal energy, B rise, no output change (fJ) | -3.82 | -3.27 | -4.15 |
-| internal energy, B fall, no output change (fJ) | 3.80 | 3.23 | 4.17 |
-| internal energy, X rise from A (fJ) | 6.16 | 5.09 | 8.69 |
-| internal energy, X fall from A (fJ) | 15.63 | 12.52 | 20.24 |
-| internal energy, X rise from B (fJ) | 6.04 | 5.23 | 7.80 |
-| internal energy, X fall from B (fJ) | 18.24 | 14.61 | 23.35 |
+| A to X (combinational): transition, output rising (ps) | 59.9 | 93.1 | 45.1 |
+| A to X (combinational): transition, output falling (ps) | 36.9 | 60.6 | 28.3 |
+| B to X (combinational): delay, output rising (ps) | 132.8 | 238.3 | 76.5 |
+| B to X (combinational): delay, output falling (ps) | 146.9 | 217.8 | 106.1 |
+| B to X (combinational): transition, output rising (ps) | 59.6 | 93.1 | 45.2 |
+| B to X (combinational): transition, output falling (ps) | 36.4 | 60.7 | 28.7 |
+| internal energy, A rise, no output change (fJ) | -4.36 | -3.63 | -4.84 |
+| internal energy, A fall, no output change (fJ) | 4.40 | 3.67 | 4.87 |
+| internal energy, B rise, no output change (fJ) | -3.82 | -3.23 | -4.17 |
+| internal energy, B fall, no output change (fJ) | 3.83 | 3.24 | 4.17 |
+| internal energy, X rise from A (fJ) | 6.16 | 5.09 | 8.71 |
+| internal energy, X fall from A (fJ) | 15.63 | 12.52 | 20.27 |
+| internal energy, X rise from B (fJ) | 6.05 | 5.22 | 7.86 |
+| internal energy, X fall from B (fJ) | 18.29 | 14.62 | 23.35 |
 | leakage, mean over states (nW) | 0.6306 | 0.2875 | 0.5379 |
 
 ## Sign-off

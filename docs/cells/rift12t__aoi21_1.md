@@ -29,9 +29,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 2.85 | 2.95 | 2.71 |  |
-| A2 | input | 3.02 | 3.12 | 2.92 |  |
-| B1 | input | 2.25 | 2.33 | 2.19 |  |
+| A1 | input | 2.87 | 3.01 | 2.72 |  |
+| A2 | input | 3.12 | 3.25 | 2.98 |  |
+| B1 | input | 2.27 | 2.33 | 2.19 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -63,30 +63,30 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A1 to Y (combinational): delay, output rising (ps) | 144.4 | 196.5 | 109.6 |
+| A1 to Y (combinational): delay, output rising (ps) | 144.1 | 196.5 | 109.5 |
 | A1 to Y (combinational): delay, output falling (ps) | 153.8 | 262.7 | 96.2 |
-| A1 to Y (combinational): transition, output rising (ps) | 104.2 | 140.9 | 85.7 |
-| A1 to Y (combinational): transition, output falling (ps) | 105.4 | 189.8 | 84.6 |
-| A2 to Y (combinational): delay, output rising (ps) | 150.4 | 204.0 | 114.6 |
-| A2 to Y (combinational): delay, output falling (ps) | 150.4 | 266.1 | 97.8 |
-| A2 to Y (combinational): transition, output rising (ps) | 103.0 | 141.3 | 85.2 |
-| A2 to Y (combinational): transition, output falling (ps) | 100.0 | 190.0 | 77.3 |
-| B1 to Y (combinational): delay, output rising (ps) | 135.0 | 175.5 | 105.9 |
-| B1 to Y (combinational): delay, output falling (ps) | 102.4 | 159.8 | 61.6 |
-| B1 to Y (combinational): transition, output rising (ps) | 115.6 | 147.1 | 96.2 |
-| B1 to Y (combinational): transition, output falling (ps) | 78.2 | 96.6 | 70.6 |
-| internal energy, A1 rise, no output change (fJ) | -5.74 | -4.90 | -6.13 |
-| internal energy, A1 fall, no output change (fJ) | 5.75 | 4.94 | 6.15 |
-| internal energy, A2 rise, no output change (fJ) | -5.62 | -4.84 | -5.94 |
-| internal energy, A2 fall, no output change (fJ) | 5.65 | 4.83 | 5.98 |
+| A1 to Y (combinational): transition, output rising (ps) | 103.9 | 140.6 | 86.0 |
+| A1 to Y (combinational): transition, output falling (ps) | 105.4 | 189.9 | 84.8 |
+| A2 to Y (combinational): delay, output rising (ps) | 150.4 | 203.9 | 114.6 |
+| A2 to Y (combinational): delay, output falling (ps) | 150.3 | 266.1 | 97.8 |
+| A2 to Y (combinational): transition, output rising (ps) | 103.1 | 141.2 | 85.2 |
+| A2 to Y (combinational): transition, output falling (ps) | 100.3 | 190.2 | 77.2 |
+| B1 to Y (combinational): delay, output rising (ps) | 135.0 | 175.5 | 105.8 |
+| B1 to Y (combinational): delay, output falling (ps) | 102.2 | 159.8 | 61.6 |
+| B1 to Y (combinational): transition, output rising (ps) | 115.7 | 147.4 | 96.2 |
+| B1 to Y (combinational): transition, output falling (ps) | 78.7 | 96.5 | 70.7 |
+| internal energy, A1 rise, no output change (fJ) | -5.74 | -4.92 | -6.14 |
+| internal energy, A1 fall, no output change (fJ) | 5.75 | 4.93 | 6.15 |
+| internal energy, A2 rise, no output change (fJ) | -5.61 | -4.83 | -5.98 |
+| internal energy, A2 fall, no output change (fJ) | 5.62 | 4.83 | 5.98 |
 | internal energy, B1 rise, no output change (fJ) | -2.52 | -2.20 | -2.63 |
-| internal energy, B1 fall, no output change (fJ) | 2.57 | 2.25 | 2.68 |
-| internal energy, Y rise from A1 (fJ) | 17.13 | 14.51 | 19.08 |
-| internal energy, Y fall from A1 (fJ) | 2.35 | 2.20 | 2.94 |
-| internal energy, Y rise from A2 (fJ) | 19.57 | 16.34 | 22.03 |
-| internal energy, Y fall from A2 (fJ) | 2.36 | 2.25 | 2.69 |
-| internal energy, Y rise from B1 (fJ) | 13.74 | 11.35 | 16.69 |
-| internal energy, Y fall from B1 (fJ) | -1.94 | -1.69 | -1.34 |
+| internal energy, B1 fall, no output change (fJ) | 2.57 | 2.25 | 2.67 |
+| internal energy, Y rise from A1 (fJ) | 17.14 | 14.51 | 19.11 |
+| internal energy, Y fall from A1 (fJ) | 2.35 | 2.20 | 2.97 |
+| internal energy, Y rise from A2 (fJ) | 19.58 | 16.35 | 22.04 |
+| internal energy, Y fall from A2 (fJ) | 2.35 | 2.26 | 2.69 |
+| internal energy, Y rise from B1 (fJ) | 13.75 | 11.35 | 16.70 |
+| internal energy, Y fall from B1 (fJ) | -1.93 | -1.69 | -1.33 |
 | leakage, mean over states (nW) | 0.1206 | 0.04661 | 0.1719 |
 
 ## Sign-off

@@ -37,10 +37,10 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 2.49 | 2.61 | 2.39 |  |
-| A2 | input | 2.78 | 2.87 | 2.73 |  |
-| B1 | input | 2.35 | 2.43 | 2.26 |  |
-| B2 | input | 2.60 | 2.64 | 2.53 |  |
+| A1 | input | 2.53 | 2.63 | 2.42 |  |
+| A2 | input | 2.88 | 2.96 | 2.78 |  |
+| B1 | input | 2.38 | 2.46 | 2.28 |  |
+| B2 | input | 2.66 | 2.73 | 2.59 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -74,38 +74,38 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A1 to Y (combinational): delay, output rising (ps) | 186.1 | 274.7 | 138.8 |
-| A1 to Y (combinational): delay, output falling (ps) | 166.2 | 288.6 | 106.2 |
-| A1 to Y (combinational): transition, output rising (ps) | 133.1 | 206.9 | 103.3 |
-| A1 to Y (combinational): transition, output falling (ps) | 115.9 | 211.1 | 92.7 |
-| A2 to Y (combinational): delay, output rising (ps) | 193.1 | 286.2 | 144.4 |
-| A2 to Y (combinational): delay, output falling (ps) | 163.1 | 292.0 | 107.0 |
-| A2 to Y (combinational): transition, output rising (ps) | 133.8 | 212.5 | 103.3 |
-| A2 to Y (combinational): transition, output falling (ps) | 110.7 | 211.1 | 84.4 |
-| B1 to Y (combinational): delay, output rising (ps) | 167.6 | 232.8 | 131.5 |
-| B1 to Y (combinational): delay, output falling (ps) | 128.9 | 213.5 | 77.7 |
-| B1 to Y (combinational): transition, output rising (ps) | 138.6 | 206.9 | 112.9 |
-| B1 to Y (combinational): transition, output falling (ps) | 102.6 | 168.1 | 84.1 |
-| B2 to Y (combinational): delay, output rising (ps) | 171.6 | 241.8 | 133.7 |
-| B2 to Y (combinational): delay, output falling (ps) | 125.8 | 215.2 | 80.0 |
-| B2 to Y (combinational): transition, output rising (ps) | 140.0 | 211.9 | 113.0 |
-| B2 to Y (combinational): transition, output falling (ps) | 94.6 | 168.0 | 76.0 |
-| internal energy, A1 rise, no output change (fJ) | -4.85 | -4.12 | -5.26 |
-| internal energy, A1 fall, no output change (fJ) | 4.89 | 4.13 | 5.31 |
-| internal energy, A2 rise, no output change (fJ) | -4.58 | -3.88 | -4.92 |
-| internal energy, A2 fall, no output change (fJ) | 4.60 | 3.90 | 4.95 |
+| A1 to Y (combinational): delay, output rising (ps) | 186.1 | 274.8 | 138.8 |
+| A1 to Y (combinational): delay, output falling (ps) | 166.7 | 289.0 | 106.3 |
+| A1 to Y (combinational): transition, output rising (ps) | 134.0 | 208.1 | 103.3 |
+| A1 to Y (combinational): transition, output falling (ps) | 115.4 | 211.2 | 92.7 |
+| A2 to Y (combinational): delay, output rising (ps) | 193.2 | 286.4 | 144.5 |
+| A2 to Y (combinational): delay, output falling (ps) | 163.2 | 291.8 | 107.0 |
+| A2 to Y (combinational): transition, output rising (ps) | 133.9 | 210.7 | 103.4 |
+| A2 to Y (combinational): transition, output falling (ps) | 110.3 | 211.0 | 84.1 |
+| B1 to Y (combinational): delay, output rising (ps) | 167.5 | 232.7 | 131.5 |
+| B1 to Y (combinational): delay, output falling (ps) | 129.1 | 213.3 | 77.9 |
+| B1 to Y (combinational): transition, output rising (ps) | 138.8 | 205.3 | 112.5 |
+| B1 to Y (combinational): transition, output falling (ps) | 102.3 | 168.4 | 83.8 |
+| B2 to Y (combinational): delay, output rising (ps) | 171.5 | 242.0 | 133.7 |
+| B2 to Y (combinational): delay, output falling (ps) | 125.8 | 215.1 | 79.8 |
+| B2 to Y (combinational): transition, output rising (ps) | 139.5 | 211.8 | 113.0 |
+| B2 to Y (combinational): transition, output falling (ps) | 94.5 | 167.9 | 75.9 |
+| internal energy, A1 rise, no output change (fJ) | -4.88 | -4.11 | -5.30 |
+| internal energy, A1 fall, no output change (fJ) | 4.90 | 4.13 | 5.31 |
+| internal energy, A2 rise, no output change (fJ) | -4.58 | -3.90 | -4.93 |
+| internal energy, A2 fall, no output change (fJ) | 4.59 | 3.91 | 4.94 |
 | internal energy, B1 rise, no output change (fJ) | -3.99 | -3.37 | -4.34 |
 | internal energy, B1 fall, no output change (fJ) | 4.03 | 3.41 | 4.37 |
-| internal energy, B2 rise, no output change (fJ) | -3.63 | -3.10 | -3.88 |
-| internal energy, B2 fall, no output change (fJ) | 3.66 | 3.12 | 3.92 |
+| internal energy, B2 rise, no output change (fJ) | -3.64 | -3.11 | -3.90 |
+| internal energy, B2 fall, no output change (fJ) | 3.66 | 3.13 | 3.92 |
 | internal energy, Y rise from A1 (fJ) | 18.47 | 15.42 | 20.75 |
-| internal energy, Y fall from A1 (fJ) | 3.83 | 3.46 | 4.38 |
-| internal energy, Y rise from A2 (fJ) | 20.83 | 17.19 | 23.65 |
-| internal energy, Y fall from A2 (fJ) | 3.85 | 3.55 | 4.26 |
+| internal energy, Y fall from A1 (fJ) | 3.79 | 3.47 | 4.37 |
+| internal energy, Y rise from A2 (fJ) | 20.85 | 17.19 | 23.64 |
+| internal energy, Y fall from A2 (fJ) | 3.84 | 3.54 | 4.26 |
 | internal energy, Y rise from B1 (fJ) | 13.70 | 11.38 | 16.14 |
-| internal energy, Y fall from B1 (fJ) | -1.10 | -0.88 | -0.73 |
+| internal energy, Y fall from B1 (fJ) | -1.12 | -0.87 | -0.74 |
 | internal energy, Y rise from B2 (fJ) | 16.00 | 13.09 | 18.93 |
-| internal energy, Y fall from B2 (fJ) | -1.14 | -0.80 | -0.99 |
+| internal energy, Y fall from B2 (fJ) | -1.14 | -0.81 | -0.96 |
 | leakage, mean over states (nW) | 0.05092 | 0.02672 | 0.06828 |
 
 ## Sign-off

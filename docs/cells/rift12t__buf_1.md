@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.72 | 2.74 | 2.65 |  |
+| A | input | 2.74 | 2.80 | 2.68 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -53,12 +53,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 112.5 | 198.1 | 62.0 |
-| A to X (combinational): delay, output falling (ps) | 132.1 | 201.9 | 94.6 |
-| A to X (combinational): transition, output rising (ps) | 58.3 | 88.6 | 44.5 |
-| A to X (combinational): transition, output falling (ps) | 36.7 | 60.4 | 28.0 |
-| internal energy, X rise from A (fJ) | 6.19 | 5.17 | 8.83 |
-| internal energy, X fall from A (fJ) | 15.05 | 12.01 | 19.61 |
+| A to X (combinational): delay, output rising (ps) | 112.5 | 198.0 | 62.1 |
+| A to X (combinational): delay, output falling (ps) | 132.1 | 201.7 | 94.6 |
+| A to X (combinational): transition, output rising (ps) | 58.3 | 88.2 | 44.6 |
+| A to X (combinational): transition, output falling (ps) | 36.9 | 60.4 | 28.0 |
+| internal energy, X rise from A (fJ) | 6.20 | 5.18 | 8.76 |
+| internal energy, X fall from A (fJ) | 15.07 | 12.06 | 19.64 |
 | leakage, mean over states (nW) | 0.5046 | 0.232 | 0.4303 |
 
 ## Sign-off

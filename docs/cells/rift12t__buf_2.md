@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.71 | 2.72 | 2.66 |  |
+| A | input | 2.74 | 2.80 | 2.69 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -56,11 +56,11 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A to X (combinational): delay, output rising (ps) | 113.3 | 193.3 | 63.8 |
-| A to X (combinational): delay, output falling (ps) | 142.1 | 211.1 | 101.1 |
-| A to X (combinational): transition, output rising (ps) | 38.8 | 56.5 | 30.5 |
-| A to X (combinational): transition, output falling (ps) | 28.4 | 43.5 | 23.2 |
-| internal energy, X rise from A (fJ) | 11.47 | 9.56 | 14.96 |
-| internal energy, X fall from A (fJ) | 20.11 | 15.94 | 26.20 |
+| A to X (combinational): delay, output falling (ps) | 142.1 | 211.1 | 101.0 |
+| A to X (combinational): transition, output rising (ps) | 38.7 | 56.5 | 30.3 |
+| A to X (combinational): transition, output falling (ps) | 28.3 | 43.5 | 23.2 |
+| internal energy, X rise from A (fJ) | 11.46 | 9.56 | 14.97 |
+| internal energy, X fall from A (fJ) | 20.12 | 15.96 | 26.28 |
 | leakage, mean over states (nW) | 0.7569 | 0.3434 | 0.6455 |
 
 ## Sign-off

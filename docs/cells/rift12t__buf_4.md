@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.72 | 2.77 | 2.65 |  |
+| A | input | 2.74 | 2.80 | 2.68 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -59,12 +59,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 135.8 | 220.5 | 83.0 |
-| A to X (combinational): delay, output falling (ps) | 174.0 | 258.8 | 124.6 |
-| A to X (combinational): transition, output rising (ps) | 34.0 | 49.8 | 26.2 |
-| A to X (combinational): transition, output falling (ps) | 29.0 | 46.5 | 24.5 |
-| internal energy, X rise from A (fJ) | 24.68 | 20.32 | 31.04 |
-| internal energy, X fall from A (fJ) | 31.88 | 24.91 | 42.66 |
+| A to X (combinational): delay, output rising (ps) | 135.9 | 220.5 | 82.9 |
+| A to X (combinational): delay, output falling (ps) | 173.9 | 258.9 | 124.8 |
+| A to X (combinational): transition, output rising (ps) | 34.0 | 49.9 | 26.4 |
+| A to X (combinational): transition, output falling (ps) | 29.0 | 46.5 | 24.6 |
+| internal energy, X rise from A (fJ) | 24.61 | 20.33 | 31.14 |
+| internal energy, X fall from A (fJ) | 31.87 | 24.89 | 42.71 |
 | leakage, mean over states (nW) | 1.261 | 0.5721 | 1.076 |
 
 ## Sign-off

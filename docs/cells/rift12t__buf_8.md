@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.27 | 5.36 | 5.16 |  |
+| A | input | 5.29 | 5.40 | 5.17 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -69,12 +69,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 129.8 | 210.2 | 79.6 |
-| A to X (combinational): delay, output falling (ps) | 168.5 | 247.6 | 121.8 |
-| A to X (combinational): transition, output rising (ps) | 29.6 | 42.8 | 23.1 |
-| A to X (combinational): transition, output falling (ps) | 26.8 | 42.3 | 22.8 |
-| internal energy, X rise from A (fJ) | 47.28 | 38.64 | 61.52 |
-| internal energy, X fall from A (fJ) | 61.20 | 47.24 | 85.12 |
+| A to X (combinational): delay, output rising (ps) | 129.9 | 210.2 | 79.5 |
+| A to X (combinational): delay, output falling (ps) | 168.5 | 247.5 | 121.7 |
+| A to X (combinational): transition, output rising (ps) | 29.8 | 42.5 | 22.9 |
+| A to X (combinational): transition, output falling (ps) | 26.9 | 42.1 | 23.0 |
+| internal energy, X rise from A (fJ) | 47.28 | 38.67 | 61.48 |
+| internal energy, X fall from A (fJ) | 61.21 | 47.24 | 85.19 |
 | leakage, mean over states (nW) | 2.523 | 1.139 | 2.152 |
 
 ## Sign-off

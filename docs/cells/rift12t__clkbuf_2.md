@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.67 | 2.67 | 2.58 |  |
+| A | input | 2.69 | 2.77 | 2.61 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -55,12 +55,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 131.9 | 216.0 | 80.8 |
+| A to X (combinational): delay, output rising (ps) | 132.0 | 215.9 | 80.8 |
 | A to X (combinational): delay, output falling (ps) | 144.3 | 217.5 | 102.8 |
-| A to X (combinational): transition, output rising (ps) | 35.8 | 54.1 | 28.3 |
-| A to X (combinational): transition, output falling (ps) | 33.0 | 53.1 | 25.7 |
-| internal energy, X rise from A (fJ) | 11.53 | 9.67 | 14.11 |
-| internal energy, X fall from A (fJ) | 18.65 | 15.14 | 23.01 |
+| A to X (combinational): transition, output rising (ps) | 35.6 | 54.3 | 28.4 |
+| A to X (combinational): transition, output falling (ps) | 32.7 | 53.0 | 25.8 |
+| internal energy, X rise from A (fJ) | 11.49 | 9.68 | 14.11 |
+| internal energy, X fall from A (fJ) | 18.61 | 15.12 | 22.99 |
 | leakage, mean over states (nW) | 0.1349 | 0.05821 | 0.1873 |
 
 ## Sign-off

@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.64 | 2.75 | 2.59 |  |
+| A | input | 2.69 | 2.77 | 2.61 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -59,12 +59,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 159.3 | 253.1 | 104.1 |
-| A to X (combinational): delay, output falling (ps) | 173.2 | 259.9 | 125.1 |
-| A to X (combinational): transition, output rising (ps) | 33.1 | 53.9 | 26.6 |
-| A to X (combinational): transition, output falling (ps) | 30.0 | 49.2 | 25.0 |
-| internal energy, X rise from A (fJ) | 25.08 | 20.94 | 30.47 |
-| internal energy, X fall from A (fJ) | 28.95 | 23.08 | 36.12 |
+| A to X (combinational): delay, output rising (ps) | 159.2 | 252.9 | 104.1 |
+| A to X (combinational): delay, output falling (ps) | 173.1 | 260.2 | 125.1 |
+| A to X (combinational): transition, output rising (ps) | 33.2 | 53.6 | 26.9 |
+| A to X (combinational): transition, output falling (ps) | 29.9 | 49.2 | 25.0 |
+| internal energy, X rise from A (fJ) | 25.16 | 20.93 | 30.46 |
+| internal energy, X fall from A (fJ) | 28.91 | 23.19 | 36.08 |
 | leakage, mean over states (nW) | 0.2248 | 0.09596 | 0.3121 |
 
 ## Sign-off

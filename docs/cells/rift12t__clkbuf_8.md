@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.14 | 5.30 | 4.95 |  |
+| A | input | 5.19 | 5.34 | 5.02 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -69,12 +69,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 152.5 | 240.2 | 99.9 |
-| A to X (combinational): delay, output falling (ps) | 168.0 | 249.5 | 122.1 |
-| A to X (combinational): transition, output rising (ps) | 30.2 | 47.6 | 24.1 |
-| A to X (combinational): transition, output falling (ps) | 27.1 | 44.1 | 22.5 |
-| internal energy, X rise from A (fJ) | 47.81 | 39.46 | 59.95 |
-| internal energy, X fall from A (fJ) | 55.39 | 43.79 | 69.99 |
+| A to X (combinational): delay, output rising (ps) | 152.5 | 240.2 | 100.1 |
+| A to X (combinational): delay, output falling (ps) | 167.9 | 249.5 | 122.1 |
+| A to X (combinational): transition, output rising (ps) | 30.1 | 47.4 | 24.2 |
+| A to X (combinational): transition, output falling (ps) | 27.4 | 43.6 | 22.6 |
+| internal energy, X rise from A (fJ) | 47.80 | 39.45 | 59.63 |
+| internal energy, X fall from A (fJ) | 55.59 | 43.76 | 70.01 |
 | leakage, mean over states (nW) | 0.4496 | 0.1883 | 0.6243 |
 
 ## Sign-off

@@ -24,8 +24,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 4.56 | 4.45 | 4.56 |  |
-| D | input | 2.18 | 2.08 | 2.17 |  |
+| CLK | input | 4.56 | 4.49 | 4.59 |  |
+| D | input | 2.17 | 2.12 | 2.21 |  |
 | Q | output | 2.38 | 2.54 | 2.23 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
@@ -86,32 +86,32 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 345.6 | 620.0 | 228.6 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 401.6 | 749.1 | 256.5 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 81.2 | 146.2 | 56.5 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 67.2 | 123.2 | 47.6 |
-| CLK to Q (falling_edge): delay, output rising (ps) | 390.7 | 681.5 | 283.2 |
-| CLK to Q (falling_edge): delay, output falling (ps) | 426.7 | 766.9 | 298.7 |
-| CLK to Q (falling_edge): transition, output rising (ps) | 79.7 | 143.4 | 56.3 |
-| CLK to Q (falling_edge): transition, output falling (ps) | 66.5 | 123.1 | 46.0 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 143.4 | 283.2 | 71.4 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 315.2 | 556.0 | 228.6 |
-| setup_rising of D to CLK, D rise (ps) | 98.1 | 187.3 | 64.2 |
-| setup_rising of D to CLK, D fall (ps) | 270.3 | 500.4 | 186.6 |
-| hold_rising of D to CLK, D rise (ps) | -69.5 | -136.9 | -41.6 |
-| hold_rising of D to CLK, D fall (ps) | -236.7 | -447.1 | -156.8 |
-| setup_falling of D to CLK, D rise (ps) | 158.2 | 314.2 | 84.1 |
-| setup_falling of D to CLK, D fall (ps) | 173.5 | 345.1 | 110.3 |
-| hold_falling of D to CLK, D rise (ps) | -152.7 | -300.3 | -79.4 |
-| hold_falling of D to CLK, D fall (ps) | -140.1 | -269.7 | -89.9 |
-| internal energy, CLK rise, no output change (fJ) | 8.82 | 7.05 | 10.80 |
-| internal energy, CLK fall, no output change (fJ) | 26.39 | 20.73 | 31.62 |
-| internal energy, D rise, no output change, when !CLK (fJ) | 13.32 | 10.49 | 16.03 |
-| internal energy, D fall, no output change, when !CLK (fJ) | 24.67 | 19.50 | 29.47 |
-| internal energy, D rise, no output change, when CLK (fJ) | 12.75 | 10.44 | 14.88 |
-| internal energy, D fall, no output change, when CLK (fJ) | 25.33 | 20.09 | 30.12 |
-| internal energy, Q rise from CLK (fJ) | 27.34 | 21.04 | 33.12 |
-| internal energy, Q fall from CLK (fJ) | 49.83 | 38.37 | 60.47 |
+| CLK to Q (rising_edge): delay, output rising (ps) | 345.7 | 619.7 | 228.6 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 401.9 | 749.0 | 256.5 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 81.2 | 145.5 | 56.7 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 67.0 | 123.4 | 47.7 |
+| CLK to Q (falling_edge): delay, output rising (ps) | 390.8 | 681.7 | 283.2 |
+| CLK to Q (falling_edge): delay, output falling (ps) | 427.0 | 766.9 | 298.7 |
+| CLK to Q (falling_edge): transition, output rising (ps) | 79.7 | 142.5 | 56.3 |
+| CLK to Q (falling_edge): transition, output falling (ps) | 66.5 | 123.2 | 46.0 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 143.6 | 290.9 | 71.0 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 317.1 | 558.1 | 228.7 |
+| setup_rising of D to CLK, D rise (ps) | 98.1 | 187.4 | 64.0 |
+| setup_rising of D to CLK, D fall (ps) | 272.4 | 506.3 | 186.0 |
+| hold_rising of D to CLK, D rise (ps) | -68.1 | -133.2 | -41.8 |
+| hold_rising of D to CLK, D fall (ps) | -237.7 | -447.5 | -155.5 |
+| setup_falling of D to CLK, D rise (ps) | 158.7 | 314.0 | 83.9 |
+| setup_falling of D to CLK, D fall (ps) | 174.3 | 348.2 | 110.3 |
+| hold_falling of D to CLK, D rise (ps) | -152.9 | -299.6 | -79.5 |
+| hold_falling of D to CLK, D fall (ps) | -140.4 | -267.9 | -90.0 |
+| internal energy, CLK rise, no output change (fJ) | 8.81 | 7.04 | 10.72 |
+| internal energy, CLK fall, no output change (fJ) | 26.39 | 20.72 | 31.64 |
+| internal energy, D rise, no output change, when !CLK (fJ) | 13.28 | 10.49 | 16.06 |
+| internal energy, D fall, no output change, when !CLK (fJ) | 24.72 | 19.53 | 29.47 |
+| internal energy, D rise, no output change, when CLK (fJ) | 12.73 | 10.45 | 14.88 |
+| internal energy, D fall, no output change, when CLK (fJ) | 25.35 | 20.14 | 30.12 |
+| internal energy, Q rise from CLK (fJ) | 27.32 | 21.05 | 33.09 |
+| internal energy, Q fall from CLK (fJ) | 49.81 | 38.41 | 60.38 |
 | leakage, mean over states (nW) | 0.1194 | 0.03784 | 0.2803 |
 
 ## Sign-off
@@ -169,6 +169,6 @@ The reset family (issue 11) moved onto the same tiers with the same master and s
 
 The dual-edge flop is a pair of latches and a mux rather than a pulsed latch: it needs no delay chain whose width varies with corner, and it holds data statically on both clock levels.
 
-**Where dedff_1's hold came from (measured).** The hold that missed was D rising at the falling edge (+109 ps at tt on the extraction): the positive latch's input closes when its nfet's gate falls, and that gate was ck, two inverters after CLK; D reached the latch node through one device. Measured with the characterizer on the schematics at tt (ss), compare.md's point: the previous circuit +51 ps (schematic); the same two latches rebuilt as the dff master (input inverter DI, transmission gates from db, all clocked gates on ck/ckb) +80 ps (+106 ps): DI's delay does not cover two clock inverters; with the transmission gates' late devices (the pfet of the negative latch's, the nfet of the positive latch's) on CLK itself -33 ps (-66 ps). The latch now closes one inverter after the edge and DI covers it. On the extraction, in the Liberty: D rising -69.5 / -136.9 / -41.6 ps and D falling -140.1 / -269.7 / -89.9 ps at tt / ss / ff (the kit's dfxtp_1 on the same bench: -46 / -95 / -28).
+**Where dedff_1's hold came from (measured).** The hold that missed was D rising at the falling edge (+109 ps at tt on the extraction): the positive latch's input closes when its nfet's gate falls, and that gate was ck, two inverters after CLK; D reached the latch node through one device. Measured with the characterizer on the schematics at tt (ss), compare.md's point: the previous circuit +51 ps (schematic); the same two latches rebuilt as the dff master (input inverter DI, transmission gates from db, all clocked gates on ck/ckb) +80 ps (+106 ps): DI's delay does not cover two clock inverters; with the transmission gates' late devices (the pfet of the negative latch's, the nfet of the positive latch's) on CLK itself -33 ps (-66 ps). The latch now closes one inverter after the edge and DI covers it. On the extraction, in the Liberty: D rising -68.1 / -133.2 / -41.8 ps and D falling -140.4 / -267.9 / -90.0 ps at tt / ss / ff (the kit's dfxtp_1 on the same bench: -46 / -95 / -28).
 
 **Which clocked gates of dedff_1 take CLK.** Moving the keepers and the mux onto CLK as well (and dropping ck) made CLK to Q 208 / 223 ps on the schematic at tt, but then a clock pulse that only grazes mid-rail (the characterizer's pulse-width search, 1 ns slew, ff) flipped the positive latch: the search passed at zero width and no Liberty could be written. With the nfets of KN and MN on ck and the pfets of KP and MP on CLK the search finds a width at every corner, and y rises one inverter after a falling edge instead of two. On the schematic the same circuit with one clock-inverter pfet also passed at zero width at ff (two pfet fingers fixed it there); the extraction's parasitics slow the latch enough that one finger passes, and the layout has one.

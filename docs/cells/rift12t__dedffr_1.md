@@ -25,10 +25,10 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 3.07 | 3.16 | 2.99 |  |
-| D | input | 7.53 | 7.17 | 7.29 |  |
+| CLK | input | 3.11 | 3.18 | 3.04 |  |
+| D | input | 7.34 | 7.33 | 7.34 |  |
 | Q | output | 1.79 | 1.98 | 1.63 | 30.0 |
-| RESET_B | input | 2.28 | 2.16 | 2.27 |  |
+| RESET_B | input | 2.27 | 2.27 | 2.27 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -99,42 +99,42 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 358.0 | 605.1 | 238.0 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 274.1 | 487.6 | 177.4 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 99.7 | 166.2 | 75.2 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 58.0 | 105.7 | 40.3 |
-| CLK to Q (falling_edge): delay, output rising (ps) | 330.2 | 538.9 | 235.9 |
-| CLK to Q (falling_edge): delay, output falling (ps) | 433.0 | 734.3 | 299.3 |
-| CLK to Q (falling_edge): transition, output rising (ps) | 101.3 | 167.9 | 76.0 |
-| CLK to Q (falling_edge): transition, output falling (ps) | 58.2 | 102.8 | 41.8 |
-| RESET_B to Q (clear): delay, output falling (ps) | 422.6 | 737.5 | 294.3 |
-| RESET_B to Q (clear): transition, output falling (ps) | 58.1 | 102.4 | 42.5 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 163.0 | 310.7 | 83.3 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 268.1 | 450.8 | 187.7 |
-| setup_rising of D to CLK, D rise (ps) | 78.4 | 182.2 | 45.2 |
-| setup_rising of D to CLK, D fall (ps) | 169.6 | 315.4 | 132.9 |
-| hold_rising of D to CLK, D rise (ps) | -48.3 | -105.6 | -26.1 |
-| hold_rising of D to CLK, D fall (ps) | -71.0 | -121.2 | -67.7 |
-| setup_falling of D to CLK, D rise (ps) | 56.7 | 192.0 | 12.0 |
-| setup_falling of D to CLK, D fall (ps) | 131.0 | 251.1 | 89.0 |
-| hold_falling of D to CLK, D rise (ps) | 106.8 | 129.7 | 96.3 |
-| hold_falling of D to CLK, D fall (ps) | -117.2 | -222.9 | -80.9 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 63.1 | 154.0 | 36.4 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -39.1 | -84.3 | -20.4 |
-| recovery_falling of RESET_B to CLK, RESET_B rise (ps) | 54.9 | 170.8 | 15.7 |
-| removal_falling of RESET_B to CLK, RESET_B rise (ps) | 122.4 | 152.3 | 106.0 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 225.3 | 377.5 | 175.6 |
-| internal energy, CLK rise, no output change (fJ) | 38.97 | 31.87 | 45.08 |
-| internal energy, CLK fall, no output change (fJ) | 47.81 | 38.80 | 56.13 |
-| internal energy, D rise, no output change, when !CLK (fJ) | 14.40 | 11.65 | 16.98 |
+| CLK to Q (rising_edge): delay, output rising (ps) | 357.8 | 605.0 | 238.0 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 274.1 | 487.4 | 177.4 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 99.8 | 166.1 | 75.2 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 58.0 | 105.6 | 40.3 |
+| CLK to Q (falling_edge): delay, output rising (ps) | 330.1 | 538.9 | 235.9 |
+| CLK to Q (falling_edge): delay, output falling (ps) | 433.0 | 734.2 | 299.2 |
+| CLK to Q (falling_edge): transition, output rising (ps) | 101.1 | 167.8 | 76.0 |
+| CLK to Q (falling_edge): transition, output falling (ps) | 58.2 | 102.9 | 41.9 |
+| RESET_B to Q (clear): delay, output falling (ps) | 422.6 | 737.4 | 294.3 |
+| RESET_B to Q (clear): transition, output falling (ps) | 58.4 | 103.1 | 42.4 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 162.7 | 312.8 | 82.8 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 267.3 | 451.7 | 187.9 |
+| setup_rising of D to CLK, D rise (ps) | 78.7 | 182.6 | 44.3 |
+| setup_rising of D to CLK, D fall (ps) | 170.6 | 321.9 | 131.1 |
+| hold_rising of D to CLK, D rise (ps) | -48.8 | -102.3 | -25.9 |
+| hold_rising of D to CLK, D fall (ps) | -71.5 | -121.4 | -67.7 |
+| setup_falling of D to CLK, D rise (ps) | 60.8 | 205.6 | 10.9 |
+| setup_falling of D to CLK, D fall (ps) | 130.7 | 251.7 | 89.2 |
+| hold_falling of D to CLK, D rise (ps) | 108.0 | 132.7 | 96.4 |
+| hold_falling of D to CLK, D fall (ps) | -117.2 | -219.6 | -80.7 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 62.5 | 156.7 | 35.4 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -39.1 | -84.8 | -20.4 |
+| recovery_falling of RESET_B to CLK, RESET_B rise (ps) | 60.6 | 183.8 | 13.7 |
+| removal_falling of RESET_B to CLK, RESET_B rise (ps) | 122.1 | 152.1 | 106.0 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 226.1 | 378.7 | 175.3 |
+| internal energy, CLK rise, no output change (fJ) | 38.98 | 31.87 | 45.07 |
+| internal energy, CLK fall, no output change (fJ) | 47.84 | 38.81 | 56.14 |
+| internal energy, D rise, no output change, when !CLK (fJ) | 14.38 | 11.65 | 16.96 |
 | internal energy, D fall, no output change, when !CLK (fJ) | 26.93 | 21.97 | 31.08 |
-| internal energy, D rise, no output change, when CLK (fJ) | 15.86 | 12.81 | 18.67 |
-| internal energy, D fall, no output change, when CLK (fJ) | 27.35 | 22.31 | 31.60 |
-| internal energy, Q rise from CLK (fJ) | 33.19 | 26.66 | 38.54 |
-| internal energy, Q fall from CLK (fJ) | 31.77 | 25.94 | 36.19 |
-| internal energy, Q fall from RESET_B (fJ) | 36.68 | 30.35 | 41.44 |
-| internal energy, RESET_B rise, no output change (fJ) | 18.79 | 15.26 | 22.17 |
-| internal energy, RESET_B fall, no output change (fJ) | 25.96 | 20.88 | 30.94 |
+| internal energy, D rise, no output change, when CLK (fJ) | 15.85 | 12.81 | 18.66 |
+| internal energy, D fall, no output change, when CLK (fJ) | 27.36 | 22.32 | 31.66 |
+| internal energy, Q rise from CLK (fJ) | 33.22 | 26.67 | 38.39 |
+| internal energy, Q fall from CLK (fJ) | 31.77 | 25.95 | 36.22 |
+| internal energy, Q fall from RESET_B (fJ) | 36.74 | 30.38 | 41.40 |
+| internal energy, RESET_B rise, no output change (fJ) | 18.79 | 15.27 | 22.12 |
+| internal energy, RESET_B fall, no output change (fJ) | 25.93 | 20.86 | 30.94 |
 | leakage, mean over states (nW) | 1.481 | 0.672 | 1.91 |
 
 ## Sign-off
@@ -193,6 +193,6 @@ The reset family (issue 11) moved onto the same tiers with the same master and s
 
 The dual-edge flop is a pair of latches and a mux rather than a pulsed latch: it needs no delay chain whose width varies with corner, and it holds data statically on both clock levels.
 
-**Where dedff_1's hold came from (measured).** The hold that missed was D rising at the falling edge (+109 ps at tt on the extraction): the positive latch's input closes when its nfet's gate falls, and that gate was ck, two inverters after CLK; D reached the latch node through one device. Measured with the characterizer on the schematics at tt (ss), compare.md's point: the previous circuit +51 ps (schematic); the same two latches rebuilt as the dff master (input inverter DI, transmission gates from db, all clocked gates on ck/ckb) +80 ps (+106 ps): DI's delay does not cover two clock inverters; with the transmission gates' late devices (the pfet of the negative latch's, the nfet of the positive latch's) on CLK itself -33 ps (-66 ps). The latch now closes one inverter after the edge and DI covers it. On the extraction, in the Liberty: D rising -69.5 / -136.9 / -41.6 ps and D falling -140.1 / -269.7 / -89.9 ps at tt / ss / ff (the kit's dfxtp_1 on the same bench: -46 / -95 / -28).
+**Where dedff_1's hold came from (measured).** The hold that missed was D rising at the falling edge (+109 ps at tt on the extraction): the positive latch's input closes when its nfet's gate falls, and that gate was ck, two inverters after CLK; D reached the latch node through one device. Measured with the characterizer on the schematics at tt (ss), compare.md's point: the previous circuit +51 ps (schematic); the same two latches rebuilt as the dff master (input inverter DI, transmission gates from db, all clocked gates on ck/ckb) +80 ps (+106 ps): DI's delay does not cover two clock inverters; with the transmission gates' late devices (the pfet of the negative latch's, the nfet of the positive latch's) on CLK itself -33 ps (-66 ps). The latch now closes one inverter after the edge and DI covers it. On the extraction, in the Liberty: D rising -68.1 / -133.2 / -41.8 ps and D falling -140.4 / -267.9 / -90.0 ps at tt / ss / ff (the kit's dfxtp_1 on the same bench: -46 / -95 / -28).
 
 **Which clocked gates of dedff_1 take CLK.** Moving the keepers and the mux onto CLK as well (and dropping ck) made CLK to Q 208 / 223 ps on the schematic at tt, but then a clock pulse that only grazes mid-rail (the characterizer's pulse-width search, 1 ns slew, ff) flipped the positive latch: the search passed at zero width and no Liberty could be written. With the nfets of KN and MN on ck and the pfets of KP and MP on CLK the search finds a width at every corner, and y rises one inverter after a falling edge instead of two. On the schematic the same circuit with one clock-inverter pfet also passed at zero width at ff (two pfet fingers fixed it there); the extraction's parasitics slow the latch enough that one finger passes, and the layout has one.

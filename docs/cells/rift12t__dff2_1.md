@@ -24,9 +24,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 3.17 | 3.08 | 3.18 |  |
-| D0 | input | 1.83 | 1.74 | 1.88 |  |
-| D1 | input | 1.84 | 1.75 | 1.89 |  |
+| CLK | input | 3.21 | 3.11 | 3.28 |  |
+| D0 | input | 1.87 | 1.82 | 1.91 |  |
+| D1 | input | 1.88 | 1.83 | 1.92 |  |
 | Q0 | output | 3.32 | 3.38 | 3.24 | 30.0 |
 | Q1 | output | 3.31 | 3.38 | 3.23 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
@@ -102,38 +102,38 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 370.4 | 658.8 | 248.5 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 304.7 | 561.7 | 193.0 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.7 | 285.0 | 123.9 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 81.1 | 146.4 | 56.9 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 371.1 | 659.8 | 248.9 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 303.9 | 561.0 | 192.4 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.8 | 285.4 | 124.0 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.3 | 147.1 | 56.9 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 150.1 | 312.6 | 71.2 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 232.9 | 405.7 | 174.6 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 86.3 | 167.9 | 55.4 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 180.7 | 330.2 | 135.3 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -68.8 | -131.1 | -44.7 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -118.4 | -186.3 | -100.9 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 86.3 | 167.9 | 55.4 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 180.7 | 330.2 | 135.3 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -68.8 | -131.1 | -44.7 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -118.4 | -186.3 | -100.9 |
-| internal energy, CLK rise, no output change (fJ) | 27.75 | 21.76 | 33.66 |
-| internal energy, CLK fall, no output change (fJ) | 33.98 | 26.64 | 41.18 |
-| internal energy, D0 rise, no output change, when !CLK (fJ) | 14.96 | 12.07 | 17.74 |
-| internal energy, D0 fall, no output change, when !CLK (fJ) | 20.79 | 16.58 | 24.73 |
-| internal energy, D0 rise, no output change, when CLK (fJ) | 0.52 | 0.51 | 1.08 |
-| internal energy, D0 fall, no output change, when CLK (fJ) | 7.41 | 5.92 | 9.14 |
-| internal energy, D1 rise, no output change, when !CLK (fJ) | 14.96 | 12.07 | 17.74 |
-| internal energy, D1 fall, no output change, when !CLK (fJ) | 20.79 | 16.58 | 24.73 |
-| internal energy, D1 rise, no output change, when CLK (fJ) | 0.52 | 0.51 | 1.08 |
-| internal energy, D1 fall, no output change, when CLK (fJ) | 7.41 | 5.92 | 9.14 |
-| internal energy, Q0 rise from CLK (fJ) | 12.10 | 9.50 | 14.32 |
-| internal energy, Q0 fall from CLK (fJ) | 12.24 | 9.72 | 14.32 |
-| internal energy, Q1 rise from CLK (fJ) | 12.10 | 9.50 | 14.32 |
-| internal energy, Q1 fall from CLK (fJ) | 12.24 | 9.72 | 14.32 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 370.2 | 658.7 | 248.5 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 304.7 | 561.4 | 193.0 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.6 | 285.3 | 124.1 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.9 | 146.4 | 56.8 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 371.0 | 659.8 | 248.9 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 303.9 | 560.8 | 192.3 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.7 | 285.7 | 124.1 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.1 | 147.1 | 56.8 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 148.7 | 312.4 | 68.9 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 233.1 | 405.6 | 174.8 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 86.5 | 167.4 | 55.4 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 183.0 | 334.9 | 135.0 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -69.5 | -130.9 | -44.4 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -119.2 | -187.1 | -101.1 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 86.5 | 167.4 | 55.4 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 183.0 | 334.9 | 135.0 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -69.5 | -130.9 | -44.4 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -119.2 | -187.1 | -101.1 |
+| internal energy, CLK rise, no output change (fJ) | 27.75 | 21.75 | 33.66 |
+| internal energy, CLK fall, no output change (fJ) | 33.99 | 26.64 | 41.24 |
+| internal energy, D0 rise, no output change, when !CLK (fJ) | 14.98 | 12.06 | 17.73 |
+| internal energy, D0 fall, no output change, when !CLK (fJ) | 20.79 | 16.59 | 24.72 |
+| internal energy, D0 rise, no output change, when CLK (fJ) | 0.54 | 0.51 | 1.07 |
+| internal energy, D0 fall, no output change, when CLK (fJ) | 7.40 | 5.91 | 9.11 |
+| internal energy, D1 rise, no output change, when !CLK (fJ) | 14.98 | 12.06 | 17.73 |
+| internal energy, D1 fall, no output change, when !CLK (fJ) | 20.79 | 16.59 | 24.72 |
+| internal energy, D1 rise, no output change, when CLK (fJ) | 0.54 | 0.51 | 1.07 |
+| internal energy, D1 fall, no output change, when CLK (fJ) | 7.40 | 5.91 | 9.11 |
+| internal energy, Q0 rise from CLK (fJ) | 12.10 | 9.51 | 14.30 |
+| internal energy, Q0 fall from CLK (fJ) | 12.25 | 9.73 | 14.29 |
+| internal energy, Q1 rise from CLK (fJ) | 12.10 | 9.51 | 14.30 |
+| internal energy, Q1 fall from CLK (fJ) | 12.25 | 9.73 | 14.29 |
 | leakage, mean over states (nW) | 0.1673 | 0.05221 | 0.3915 |
 
 ## Sign-off

@@ -24,11 +24,11 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 6.71 | 6.52 | 6.87 |  |
-| D0 | input | 1.83 | 1.78 | 1.85 |  |
-| D1 | input | 1.84 | 1.79 | 1.86 |  |
-| D2 | input | 1.84 | 1.79 | 1.86 |  |
-| D3 | input | 1.84 | 1.78 | 1.85 |  |
+| CLK | input | 6.75 | 6.55 | 6.90 |  |
+| D0 | input | 1.85 | 1.80 | 1.88 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| D2 | input | 1.86 | 1.81 | 1.89 |  |
+| D3 | input | 1.85 | 1.80 | 1.89 |  |
 | Q0 | output | 3.26 | 3.32 | 3.18 | 30.0 |
 | Q1 | output | 3.26 | 3.32 | 3.17 | 30.0 |
 | Q2 | output | 3.24 | 3.30 | 3.16 | 30.0 |
@@ -159,66 +159,66 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 362.7 | 646.9 | 242.9 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 300.4 | 555.3 | 189.5 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 166.0 | 282.6 | 123.1 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 362.8 | 646.6 | 242.9 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 299.9 | 555.2 | 189.4 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 166.1 | 282.4 | 123.0 |
 | CLK to Q0 (rising_edge): transition, output falling (ps) | 80.8 | 145.3 | 56.8 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 363.2 | 647.9 | 243.1 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 300.4 | 555.5 | 189.4 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 166.2 | 282.9 | 123.2 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 363.2 | 647.5 | 243.1 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 299.9 | 555.4 | 189.3 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 166.3 | 282.7 | 123.2 |
 | CLK to Q1 (rising_edge): transition, output falling (ps) | 81.0 | 145.7 | 56.8 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 362.7 | 646.7 | 242.8 |
-| CLK to Q2 (rising_edge): delay, output falling (ps) | 300.1 | 554.5 | 189.3 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 165.7 | 281.9 | 122.9 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.6 | 144.8 | 56.6 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 363.5 | 647.5 | 243.4 |
-| CLK to Q3 (rising_edge): delay, output falling (ps) | 299.6 | 554.2 | 189.1 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 166.2 | 282.8 | 123.4 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 80.7 | 145.7 | 56.6 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 146.6 | 310.4 | 67.8 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 225.1 | 391.0 | 169.6 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 82.5 | 158.9 | 52.9 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 172.1 | 302.9 | 129.3 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -65.3 | -125.4 | -42.1 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -108.2 | -167.5 | -93.8 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 82.5 | 158.9 | 52.9 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 172.1 | 302.9 | 129.3 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -65.3 | -125.4 | -42.1 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -108.2 | -167.5 | -93.8 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 82.5 | 158.9 | 52.9 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 172.1 | 302.9 | 129.3 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -65.3 | -125.4 | -42.1 |
-| hold_rising of D2 to CLK, D2 fall (ps) | -108.2 | -167.5 | -93.8 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 82.5 | 158.9 | 52.9 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 172.1 | 302.9 | 129.3 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -65.3 | -125.4 | -42.1 |
-| hold_rising of D3 to CLK, D3 fall (ps) | -108.2 | -167.5 | -93.8 |
-| internal energy, CLK rise, no output change (fJ) | 53.36 | 41.86 | 65.02 |
-| internal energy, CLK fall, no output change (fJ) | 64.42 | 50.47 | 78.38 |
-| internal energy, D0 rise, no output change, when !CLK (fJ) | 14.85 | 11.97 | 17.63 |
-| internal energy, D0 fall, no output change, when !CLK (fJ) | 19.12 | 15.25 | 22.71 |
-| internal energy, D0 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.16 |
-| internal energy, D0 fall, no output change, when CLK (fJ) | 6.06 | 4.83 | 7.81 |
-| internal energy, D1 rise, no output change, when !CLK (fJ) | 14.85 | 11.97 | 17.63 |
-| internal energy, D1 fall, no output change, when !CLK (fJ) | 19.12 | 15.25 | 22.71 |
-| internal energy, D1 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.16 |
-| internal energy, D1 fall, no output change, when CLK (fJ) | 6.06 | 4.83 | 7.81 |
-| internal energy, D2 rise, no output change, when !CLK (fJ) | 14.85 | 11.97 | 17.63 |
-| internal energy, D2 fall, no output change, when !CLK (fJ) | 19.12 | 15.25 | 22.71 |
-| internal energy, D2 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.16 |
-| internal energy, D2 fall, no output change, when CLK (fJ) | 6.06 | 4.83 | 7.81 |
-| internal energy, D3 rise, no output change, when !CLK (fJ) | 14.85 | 11.97 | 17.63 |
-| internal energy, D3 fall, no output change, when !CLK (fJ) | 19.12 | 15.25 | 22.71 |
-| internal energy, D3 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.16 |
-| internal energy, D3 fall, no output change, when CLK (fJ) | 6.06 | 4.83 | 7.81 |
-| internal energy, Q0 rise from CLK (fJ) | 11.86 | 9.29 | 14.00 |
-| internal energy, Q0 fall from CLK (fJ) | 12.18 | 9.67 | 14.18 |
-| internal energy, Q1 rise from CLK (fJ) | 11.86 | 9.29 | 14.00 |
-| internal energy, Q1 fall from CLK (fJ) | 12.18 | 9.67 | 14.18 |
-| internal energy, Q2 rise from CLK (fJ) | 11.86 | 9.29 | 14.00 |
-| internal energy, Q2 fall from CLK (fJ) | 12.18 | 9.67 | 14.18 |
-| internal energy, Q3 rise from CLK (fJ) | 11.86 | 9.29 | 14.00 |
-| internal energy, Q3 fall from CLK (fJ) | 12.18 | 9.67 | 14.18 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 362.7 | 646.4 | 242.8 |
+| CLK to Q2 (rising_edge): delay, output falling (ps) | 299.6 | 554.4 | 189.3 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 165.8 | 281.8 | 122.8 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.5 | 144.8 | 56.6 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 363.6 | 647.2 | 243.4 |
+| CLK to Q3 (rising_edge): delay, output falling (ps) | 299.1 | 554.2 | 189.0 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 166.3 | 282.6 | 123.3 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 80.7 | 145.7 | 56.5 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 144.8 | 311.5 | 68.4 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 225.5 | 391.9 | 169.6 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 82.7 | 160.3 | 52.6 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 170.5 | 309.7 | 128.7 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -65.3 | -124.3 | -41.8 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -108.1 | -168.1 | -94.0 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 82.7 | 160.3 | 52.6 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 170.5 | 309.7 | 128.7 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -65.3 | -124.3 | -41.8 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -108.1 | -168.1 | -94.0 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 82.7 | 160.3 | 52.6 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 170.5 | 309.7 | 128.7 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -65.3 | -124.3 | -41.8 |
+| hold_rising of D2 to CLK, D2 fall (ps) | -108.1 | -168.1 | -94.0 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 82.7 | 160.3 | 52.6 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 170.5 | 309.7 | 128.7 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -65.3 | -124.3 | -41.8 |
+| hold_rising of D3 to CLK, D3 fall (ps) | -108.1 | -168.1 | -94.0 |
+| internal energy, CLK rise, no output change (fJ) | 53.33 | 41.85 | 64.96 |
+| internal energy, CLK fall, no output change (fJ) | 64.47 | 50.45 | 78.25 |
+| internal energy, D0 rise, no output change, when !CLK (fJ) | 14.86 | 11.97 | 17.62 |
+| internal energy, D0 fall, no output change, when !CLK (fJ) | 19.13 | 15.26 | 22.75 |
+| internal energy, D0 rise, no output change, when CLK (fJ) | 0.54 | 0.49 | 1.20 |
+| internal energy, D0 fall, no output change, when CLK (fJ) | 6.07 | 4.83 | 7.60 |
+| internal energy, D1 rise, no output change, when !CLK (fJ) | 14.86 | 11.97 | 17.62 |
+| internal energy, D1 fall, no output change, when !CLK (fJ) | 19.13 | 15.26 | 22.75 |
+| internal energy, D1 rise, no output change, when CLK (fJ) | 0.54 | 0.49 | 1.20 |
+| internal energy, D1 fall, no output change, when CLK (fJ) | 6.07 | 4.83 | 7.60 |
+| internal energy, D2 rise, no output change, when !CLK (fJ) | 14.86 | 11.97 | 17.62 |
+| internal energy, D2 fall, no output change, when !CLK (fJ) | 19.13 | 15.26 | 22.75 |
+| internal energy, D2 rise, no output change, when CLK (fJ) | 0.54 | 0.49 | 1.20 |
+| internal energy, D2 fall, no output change, when CLK (fJ) | 6.07 | 4.83 | 7.60 |
+| internal energy, D3 rise, no output change, when !CLK (fJ) | 14.86 | 11.97 | 17.62 |
+| internal energy, D3 fall, no output change, when !CLK (fJ) | 19.13 | 15.26 | 22.75 |
+| internal energy, D3 rise, no output change, when CLK (fJ) | 0.54 | 0.49 | 1.20 |
+| internal energy, D3 fall, no output change, when CLK (fJ) | 6.07 | 4.83 | 7.60 |
+| internal energy, Q0 rise from CLK (fJ) | 11.87 | 9.30 | 13.99 |
+| internal energy, Q0 fall from CLK (fJ) | 12.23 | 9.67 | 14.22 |
+| internal energy, Q1 rise from CLK (fJ) | 11.87 | 9.30 | 13.99 |
+| internal energy, Q1 fall from CLK (fJ) | 12.23 | 9.67 | 14.22 |
+| internal energy, Q2 rise from CLK (fJ) | 11.87 | 9.30 | 13.99 |
+| internal energy, Q2 fall from CLK (fJ) | 12.23 | 9.67 | 14.22 |
+| internal energy, Q3 rise from CLK (fJ) | 11.87 | 9.30 | 13.99 |
+| internal energy, Q3 fall from CLK (fJ) | 12.23 | 9.67 | 14.22 |
 | leakage, mean over states (nW) | 0.3347 | 0.1044 | 0.7831 |
 
 ## Sign-off

@@ -24,15 +24,15 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 13.94 | 13.53 | 14.23 |  |
-| D0 | input | 1.81 | 1.69 | 1.87 |  |
-| D1 | input | 1.82 | 1.69 | 1.88 |  |
-| D2 | input | 1.82 | 1.69 | 1.88 |  |
-| D3 | input | 1.81 | 1.69 | 1.88 |  |
-| D4 | input | 1.82 | 1.69 | 1.88 |  |
-| D5 | input | 1.82 | 1.69 | 1.88 |  |
-| D6 | input | 1.81 | 1.69 | 1.88 |  |
-| D7 | input | 1.82 | 1.70 | 1.88 |  |
+| CLK | input | 14.02 | 13.63 | 14.32 |  |
+| D0 | input | 1.85 | 1.80 | 1.88 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| D2 | input | 1.86 | 1.81 | 1.89 |  |
+| D3 | input | 1.85 | 1.80 | 1.89 |  |
+| D4 | input | 1.86 | 1.81 | 1.89 |  |
+| D5 | input | 1.86 | 1.81 | 1.89 |  |
+| D6 | input | 1.85 | 1.80 | 1.89 |  |
+| D7 | input | 1.86 | 1.81 | 1.90 |  |
 | Q0 | output | 3.25 | 3.32 | 3.18 | 30.0 |
 | Q1 | output | 3.25 | 3.32 | 3.18 | 30.0 |
 | Q2 | output | 3.24 | 3.30 | 3.16 | 30.0 |
@@ -263,122 +263,122 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 364.5 | 649.3 | 244.6 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 301.5 | 556.6 | 190.7 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 166.2 | 282.8 | 123.1 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.9 | 145.5 | 56.8 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 365.0 | 650.3 | 244.8 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 301.7 | 557.0 | 190.7 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 166.5 | 283.2 | 123.3 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.1 | 145.9 | 57.0 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 364.5 | 649.2 | 244.5 |
-| CLK to Q2 (rising_edge): delay, output falling (ps) | 301.5 | 556.1 | 190.7 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 166.1 | 282.3 | 123.1 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.7 | 145.0 | 56.8 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 364.9 | 650.0 | 244.8 |
-| CLK to Q3 (rising_edge): delay, output falling (ps) | 301.9 | 557.2 | 190.9 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 166.6 | 283.4 | 123.4 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 81.2 | 146.0 | 57.1 |
-| CLK to Q4 (rising_edge): delay, output rising (ps) | 365.2 | 650.8 | 245.0 |
-| CLK to Q4 (rising_edge): delay, output falling (ps) | 302.0 | 557.5 | 191.0 |
-| CLK to Q4 (rising_edge): transition, output rising (ps) | 166.7 | 283.6 | 123.5 |
-| CLK to Q4 (rising_edge): transition, output falling (ps) | 81.4 | 146.3 | 57.2 |
-| CLK to Q5 (rising_edge): delay, output rising (ps) | 364.7 | 649.5 | 244.7 |
-| CLK to Q5 (rising_edge): delay, output falling (ps) | 301.9 | 556.6 | 191.1 |
-| CLK to Q5 (rising_edge): transition, output rising (ps) | 166.3 | 282.7 | 123.3 |
-| CLK to Q5 (rising_edge): transition, output falling (ps) | 81.0 | 145.4 | 57.0 |
-| CLK to Q6 (rising_edge): delay, output rising (ps) | 365.2 | 650.2 | 245.0 |
-| CLK to Q6 (rising_edge): delay, output falling (ps) | 302.1 | 557.3 | 191.2 |
-| CLK to Q6 (rising_edge): transition, output rising (ps) | 166.8 | 283.5 | 123.7 |
-| CLK to Q6 (rising_edge): transition, output falling (ps) | 81.3 | 146.3 | 57.1 |
-| CLK to Q7 (rising_edge): delay, output rising (ps) | 365.5 | 650.5 | 245.3 |
-| CLK to Q7 (rising_edge): delay, output falling (ps) | 301.8 | 557.3 | 190.9 |
-| CLK to Q7 (rising_edge): transition, output rising (ps) | 166.8 | 283.6 | 123.8 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 364.6 | 649.5 | 244.6 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 301.4 | 556.5 | 190.6 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.1 | 282.8 | 123.1 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.8 | 145.4 | 56.8 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 365.1 | 650.5 | 244.8 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 301.5 | 556.9 | 190.6 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.4 | 283.2 | 123.3 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.0 | 145.9 | 57.0 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 364.6 | 649.4 | 244.5 |
+| CLK to Q2 (rising_edge): delay, output falling (ps) | 301.4 | 556.0 | 190.7 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 166.9 | 282.3 | 123.1 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.7 | 144.9 | 56.8 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 364.9 | 650.2 | 244.8 |
+| CLK to Q3 (rising_edge): delay, output falling (ps) | 301.7 | 557.1 | 190.8 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 167.5 | 283.3 | 123.4 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 81.2 | 146.1 | 57.1 |
+| CLK to Q4 (rising_edge): delay, output rising (ps) | 365.3 | 650.9 | 245.0 |
+| CLK to Q4 (rising_edge): delay, output falling (ps) | 301.9 | 557.4 | 190.9 |
+| CLK to Q4 (rising_edge): transition, output rising (ps) | 167.7 | 283.5 | 123.5 |
+| CLK to Q4 (rising_edge): transition, output falling (ps) | 81.3 | 146.4 | 57.2 |
+| CLK to Q5 (rising_edge): delay, output rising (ps) | 364.8 | 649.7 | 244.7 |
+| CLK to Q5 (rising_edge): delay, output falling (ps) | 301.8 | 556.5 | 191.0 |
+| CLK to Q5 (rising_edge): transition, output rising (ps) | 167.2 | 282.6 | 123.3 |
+| CLK to Q5 (rising_edge): transition, output falling (ps) | 80.9 | 145.4 | 57.0 |
+| CLK to Q6 (rising_edge): delay, output rising (ps) | 365.2 | 650.3 | 245.0 |
+| CLK to Q6 (rising_edge): delay, output falling (ps) | 301.9 | 557.2 | 191.1 |
+| CLK to Q6 (rising_edge): transition, output rising (ps) | 167.7 | 283.5 | 123.7 |
+| CLK to Q6 (rising_edge): transition, output falling (ps) | 81.2 | 146.3 | 57.1 |
+| CLK to Q7 (rising_edge): delay, output rising (ps) | 365.6 | 650.6 | 245.2 |
+| CLK to Q7 (rising_edge): delay, output falling (ps) | 301.6 | 557.2 | 190.8 |
+| CLK to Q7 (rising_edge): transition, output rising (ps) | 167.8 | 283.5 | 123.8 |
 | CLK to Q7 (rising_edge): transition, output falling (ps) | 81.4 | 146.5 | 57.2 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 146.4 | 307.1 | 69.6 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 226.1 | 392.3 | 169.4 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D2 to CLK, D2 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D3 to CLK, D3 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D4 to CLK, D4 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D4 to CLK, D4 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D4 to CLK, D4 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D4 to CLK, D4 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D5 to CLK, D5 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D5 to CLK, D5 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D5 to CLK, D5 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D5 to CLK, D5 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D6 to CLK, D6 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D6 to CLK, D6 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D6 to CLK, D6 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D6 to CLK, D6 fall (ps) | -107.0 | -165.7 | -92.9 |
-| setup_rising of D7 to CLK, D7 rise (ps) | 82.9 | 160.3 | 53.1 |
-| setup_rising of D7 to CLK, D7 fall (ps) | 170.7 | 304.9 | 132.2 |
-| hold_rising of D7 to CLK, D7 rise (ps) | -65.0 | -123.2 | -41.5 |
-| hold_rising of D7 to CLK, D7 fall (ps) | -107.0 | -165.7 | -92.9 |
-| internal energy, CLK rise, no output change (fJ) | 106.40 | 83.53 | 129.40 |
-| internal energy, CLK fall, no output change (fJ) | 129.80 | 101.70 | 157.50 |
-| internal energy, D0 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D0 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D0 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D0 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D1 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D1 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D1 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D1 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D2 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D2 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D2 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D2 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D3 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D3 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D3 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D3 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D4 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D4 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D4 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D4 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D5 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D5 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D5 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D5 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D6 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D6 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D6 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D6 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, D7 rise, no output change, when !CLK (fJ) | 14.89 | 12.00 | 17.70 |
-| internal energy, D7 fall, no output change, when !CLK (fJ) | 19.15 | 15.27 | 22.79 |
-| internal energy, D7 rise, no output change, when CLK (fJ) | 0.53 | 0.48 | 1.12 |
-| internal energy, D7 fall, no output change, when CLK (fJ) | 6.08 | 4.83 | 7.67 |
-| internal energy, Q0 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q0 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q1 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q1 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q2 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q2 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q3 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q3 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q4 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q4 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q5 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q5 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q6 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q6 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
-| internal energy, Q7 rise from CLK (fJ) | 11.86 | 9.28 | 13.95 |
-| internal energy, Q7 fall from CLK (fJ) | 12.17 | 9.65 | 14.15 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 145.9 | 313.4 | 68.4 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 226.1 | 392.7 | 169.5 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D2 to CLK, D2 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D3 to CLK, D3 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D4 to CLK, D4 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D4 to CLK, D4 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D4 to CLK, D4 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D4 to CLK, D4 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D5 to CLK, D5 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D5 to CLK, D5 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D5 to CLK, D5 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D5 to CLK, D5 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D6 to CLK, D6 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D6 to CLK, D6 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D6 to CLK, D6 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D6 to CLK, D6 fall (ps) | -106.9 | -165.6 | -92.9 |
+| setup_rising of D7 to CLK, D7 rise (ps) | 84.1 | 161.2 | 53.1 |
+| setup_rising of D7 to CLK, D7 fall (ps) | 176.5 | 306.9 | 130.4 |
+| hold_rising of D7 to CLK, D7 rise (ps) | -65.0 | -124.2 | -41.1 |
+| hold_rising of D7 to CLK, D7 fall (ps) | -106.9 | -165.6 | -92.9 |
+| internal energy, CLK rise, no output change (fJ) | 106.50 | 83.49 | 129.50 |
+| internal energy, CLK fall, no output change (fJ) | 129.80 | 101.70 | 157.40 |
+| internal energy, D0 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D0 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D0 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D0 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D1 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D1 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D1 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D1 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D2 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D2 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D2 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D2 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D3 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D3 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D3 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D3 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D4 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D4 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D4 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D4 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D5 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D5 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D5 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D5 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D6 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D6 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D6 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D6 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, D7 rise, no output change, when !CLK (fJ) | 14.92 | 12.00 | 17.69 |
+| internal energy, D7 fall, no output change, when !CLK (fJ) | 19.17 | 15.27 | 22.71 |
+| internal energy, D7 rise, no output change, when CLK (fJ) | 0.52 | 0.50 | 1.20 |
+| internal energy, D7 fall, no output change, when CLK (fJ) | 6.08 | 4.84 | 7.71 |
+| internal energy, Q0 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q0 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q1 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q1 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q2 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q2 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q3 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q3 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q4 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q4 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q5 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q5 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q6 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q6 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
+| internal energy, Q7 rise from CLK (fJ) | 11.84 | 9.28 | 13.94 |
+| internal energy, Q7 fall from CLK (fJ) | 12.17 | 9.66 | 14.18 |
 | leakage, mean over states (nW) | 0.6696 | 0.2091 | 1.567 |
 
 ## Sign-off

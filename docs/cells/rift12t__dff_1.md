@@ -24,8 +24,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 1.87 | 1.80 | 1.89 |  |
-| D | input | 1.83 | 1.73 | 1.89 |  |
+| CLK | input | 1.89 | 1.83 | 1.92 |  |
+| D | input | 1.87 | 1.82 | 1.91 |  |
 | Q | output | 3.32 | 3.38 | 3.24 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
@@ -76,24 +76,24 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 370.5 | 659.1 | 248.9 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 305.5 | 562.4 | 193.7 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 168.3 | 284.6 | 123.8 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 81.1 | 146.2 | 56.9 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 149.4 | 311.9 | 70.4 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 232.6 | 405.3 | 173.0 |
-| setup_rising of D to CLK, D rise (ps) | 84.1 | 162.8 | 54.1 |
-| setup_rising of D to CLK, D fall (ps) | 180.9 | 311.9 | 134.2 |
-| hold_rising of D to CLK, D rise (ps) | -69.5 | -130.0 | -44.8 |
-| hold_rising of D to CLK, D fall (ps) | -118.2 | -187.0 | -101.3 |
-| internal energy, CLK rise, no output change (fJ) | 13.51 | 10.58 | 16.34 |
-| internal energy, CLK fall, no output change (fJ) | 17.60 | 13.81 | 21.24 |
-| internal energy, D rise, no output change, when !CLK (fJ) | 14.75 | 11.89 | 17.48 |
-| internal energy, D fall, no output change, when !CLK (fJ) | 20.72 | 16.52 | 24.67 |
-| internal energy, D rise, no output change, when CLK (fJ) | 0.59 | 0.53 | 1.09 |
-| internal energy, D fall, no output change, when CLK (fJ) | 7.37 | 5.90 | 9.16 |
-| internal energy, Q rise from CLK (fJ) | 12.03 | 9.46 | 14.26 |
-| internal energy, Q fall from CLK (fJ) | 12.17 | 9.69 | 14.26 |
+| CLK to Q (rising_edge): delay, output rising (ps) | 370.5 | 659.0 | 248.8 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 305.5 | 562.1 | 193.7 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 168.6 | 285.0 | 124.2 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 80.9 | 145.9 | 56.9 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 147.8 | 313.7 | 70.0 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 233.3 | 406.2 | 173.7 |
+| setup_rising of D to CLK, D rise (ps) | 83.7 | 163.0 | 54.0 |
+| setup_rising of D to CLK, D fall (ps) | 180.4 | 316.8 | 134.7 |
+| hold_rising of D to CLK, D rise (ps) | -69.7 | -131.3 | -44.6 |
+| hold_rising of D to CLK, D fall (ps) | -119.5 | -185.9 | -101.8 |
+| internal energy, CLK rise, no output change (fJ) | 13.49 | 10.57 | 16.31 |
+| internal energy, CLK fall, no output change (fJ) | 17.60 | 13.80 | 21.30 |
+| internal energy, D rise, no output change, when !CLK (fJ) | 14.74 | 11.89 | 17.48 |
+| internal energy, D fall, no output change, when !CLK (fJ) | 20.69 | 16.52 | 24.56 |
+| internal energy, D rise, no output change, when CLK (fJ) | 0.52 | 0.52 | 1.13 |
+| internal energy, D fall, no output change, when CLK (fJ) | 7.40 | 5.89 | 9.23 |
+| internal energy, Q rise from CLK (fJ) | 12.06 | 9.46 | 14.28 |
+| internal energy, Q fall from CLK (fJ) | 12.20 | 9.71 | 14.27 |
 | leakage, mean over states (nW) | 0.08369 | 0.02613 | 0.1958 |
 
 ## Sign-off

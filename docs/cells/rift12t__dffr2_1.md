@@ -25,12 +25,12 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 3.00 | 2.88 | 3.06 |  |
-| D0 | input | 1.84 | 1.70 | 1.84 |  |
-| D1 | input | 1.84 | 1.71 | 1.85 |  |
+| CLK | input | 3.05 | 2.95 | 3.12 |  |
+| D0 | input | 1.85 | 1.80 | 1.89 |  |
+| D1 | input | 1.85 | 1.80 | 1.89 |  |
 | Q0 | output | 3.81 | 3.88 | 3.73 | 30.0 |
 | Q1 | output | 3.82 | 3.89 | 3.73 | 30.0 |
-| RESET_B | input | 1.78 | 1.67 | 1.80 |  |
+| RESET_B | input | 1.78 | 1.73 | 1.81 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -117,49 +117,49 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 381.3 | 679.9 | 256.3 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 310.3 | 572.0 | 196.6 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 177.8 | 301.5 | 131.2 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 84.8 | 153.0 | 59.5 |
-| RESET_B to Q0 (clear): delay, output falling (ps) | 354.6 | 599.1 | 260.3 |
-| RESET_B to Q0 (clear): transition, output falling (ps) | 165.4 | 301.1 | 116.2 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 381.6 | 680.3 | 256.5 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 310.5 | 572.2 | 196.7 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 178.0 | 301.6 | 131.3 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 84.8 | 152.8 | 59.6 |
-| RESET_B to Q1 (clear): delay, output falling (ps) | 353.3 | 596.9 | 259.6 |
-| RESET_B to Q1 (clear): transition, output falling (ps) | 164.4 | 300.0 | 115.6 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 151.1 | 318.7 | 74.0 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 271.2 | 507.7 | 190.7 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 129.6 | 267.2 | 77.5 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 199.7 | 368.7 | 153.3 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -83.8 | -157.0 | -55.5 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -130.9 | -215.1 | -109.1 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 129.6 | 267.2 | 77.5 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 199.7 | 368.7 | 153.3 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -83.8 | -157.0 | -55.5 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -130.9 | -215.1 | -109.1 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 78.2 | 174.0 | 52.4 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -13.4 | -14.9 | -12.4 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 429.3 | 746.4 | 307.7 |
-| internal energy, CLK rise, no output change (fJ) | 29.50 | 23.20 | 35.72 |
-| internal energy, CLK fall, no output change (fJ) | 34.87 | 27.43 | 42.05 |
-| internal energy, D0 rise, no output change, when !CLK (fJ) | 18.61 | 14.97 | 21.86 |
-| internal energy, D0 fall, no output change, when !CLK (fJ) | 22.62 | 18.06 | 26.69 |
-| internal energy, D0 rise, no output change, when CLK (fJ) | 1.38 | 1.30 | 2.00 |
-| internal energy, D0 fall, no output change, when CLK (fJ) | 7.42 | 5.91 | 9.12 |
-| internal energy, D1 rise, no output change, when !CLK (fJ) | 18.61 | 14.97 | 21.86 |
-| internal energy, D1 fall, no output change, when !CLK (fJ) | 22.62 | 18.06 | 26.69 |
-| internal energy, D1 rise, no output change, when CLK (fJ) | 1.38 | 1.30 | 2.00 |
-| internal energy, D1 fall, no output change, when CLK (fJ) | 7.42 | 5.91 | 9.12 |
-| internal energy, Q0 rise from CLK (fJ) | 13.55 | 10.59 | 16.01 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 381.3 | 679.8 | 256.4 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 310.2 | 572.3 | 196.6 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 177.9 | 300.5 | 131.0 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 84.8 | 153.4 | 59.5 |
+| RESET_B to Q0 (clear): delay, output falling (ps) | 354.7 | 599.7 | 260.2 |
+| RESET_B to Q0 (clear): transition, output falling (ps) | 165.2 | 301.2 | 116.2 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 381.6 | 680.2 | 256.6 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 310.4 | 572.6 | 196.8 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 178.0 | 300.6 | 131.1 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 84.8 | 153.2 | 59.5 |
+| RESET_B to Q1 (clear): delay, output falling (ps) | 353.4 | 597.5 | 259.5 |
+| RESET_B to Q1 (clear): transition, output falling (ps) | 164.2 | 300.1 | 115.7 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 152.3 | 325.1 | 75.4 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 272.9 | 505.4 | 191.0 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 131.8 | 279.0 | 78.7 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 204.3 | 375.9 | 149.5 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -84.6 | -153.6 | -55.4 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -131.5 | -209.8 | -108.8 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 131.8 | 279.0 | 78.7 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 204.3 | 375.9 | 149.5 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -84.6 | -153.6 | -55.4 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -131.5 | -209.8 | -108.8 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 81.6 | 181.3 | 52.1 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -13.2 | -13.5 | -12.4 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 427.0 | 750.5 | 307.7 |
+| internal energy, CLK rise, no output change (fJ) | 29.51 | 23.19 | 35.67 |
+| internal energy, CLK fall, no output change (fJ) | 34.86 | 27.42 | 42.09 |
+| internal energy, D0 rise, no output change, when !CLK (fJ) | 18.59 | 14.99 | 21.82 |
+| internal energy, D0 fall, no output change, when !CLK (fJ) | 22.56 | 18.05 | 26.70 |
+| internal energy, D0 rise, no output change, when CLK (fJ) | 1.39 | 1.29 | 1.92 |
+| internal energy, D0 fall, no output change, when CLK (fJ) | 7.42 | 5.92 | 9.13 |
+| internal energy, D1 rise, no output change, when !CLK (fJ) | 18.59 | 14.99 | 21.82 |
+| internal energy, D1 fall, no output change, when !CLK (fJ) | 22.56 | 18.05 | 26.70 |
+| internal energy, D1 rise, no output change, when CLK (fJ) | 1.39 | 1.29 | 1.92 |
+| internal energy, D1 fall, no output change, when CLK (fJ) | 7.42 | 5.92 | 9.13 |
+| internal energy, Q0 rise from CLK (fJ) | 13.54 | 10.59 | 16.01 |
 | internal energy, Q0 fall from CLK (fJ) | 12.71 | 10.07 | 14.84 |
-| internal energy, Q0 fall from RESET_B (fJ) | 39.29 | 32.75 | 44.20 |
-| internal energy, Q1 rise from CLK (fJ) | 13.55 | 10.59 | 16.01 |
+| internal energy, Q0 fall from RESET_B (fJ) | 39.28 | 32.75 | 44.24 |
+| internal energy, Q1 rise from CLK (fJ) | 13.54 | 10.59 | 16.01 |
 | internal energy, Q1 fall from CLK (fJ) | 12.71 | 10.07 | 14.84 |
-| internal energy, Q1 fall from RESET_B (fJ) | 39.29 | 32.75 | 44.20 |
-| internal energy, RESET_B rise, no output change (fJ) | 24.50 | 19.51 | 28.87 |
-| internal energy, RESET_B fall, no output change (fJ) | 33.02 | 25.81 | 39.67 |
+| internal energy, Q1 fall from RESET_B (fJ) | 39.28 | 32.75 | 44.24 |
+| internal energy, RESET_B rise, no output change (fJ) | 24.44 | 19.52 | 28.87 |
+| internal energy, RESET_B fall, no output change (fJ) | 33.04 | 25.81 | 39.75 |
 | leakage, mean over states (nW) | 0.172 | 0.05819 | 0.4003 |
 
 ## Sign-off

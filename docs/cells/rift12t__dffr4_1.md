@@ -25,16 +25,16 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 6.33 | 6.14 | 6.51 |  |
-| D0 | input | 1.81 | 1.70 | 1.87 |  |
-| D1 | input | 1.81 | 1.70 | 1.88 |  |
-| D2 | input | 1.81 | 1.70 | 1.88 |  |
-| D3 | input | 1.81 | 1.70 | 1.88 |  |
+| CLK | input | 6.40 | 6.20 | 6.55 |  |
+| D0 | input | 1.85 | 1.80 | 1.89 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| D2 | input | 1.85 | 1.80 | 1.89 |  |
+| D3 | input | 1.85 | 1.80 | 1.89 |  |
 | Q0 | output | 3.81 | 3.88 | 3.73 | 30.0 |
 | Q1 | output | 3.81 | 3.89 | 3.73 | 30.0 |
 | Q2 | output | 3.81 | 3.88 | 3.73 | 30.0 |
 | Q3 | output | 3.82 | 3.89 | 3.74 | 30.0 |
-| RESET_B | input | 3.03 | 2.90 | 3.14 |  |
+| RESET_B | input | 3.08 | 2.98 | 3.15 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -177,83 +177,83 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 381.5 | 679.6 | 256.6 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 381.3 | 679.2 | 256.4 |
 | CLK to Q0 (rising_edge): delay, output falling (ps) | 310.8 | 572.8 | 197.0 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 178.2 | 301.6 | 131.1 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 84.8 | 153.4 | 59.5 |
-| RESET_B to Q0 (clear): delay, output falling (ps) | 352.5 | 594.8 | 258.7 |
-| RESET_B to Q0 (clear): transition, output falling (ps) | 164.8 | 300.1 | 115.8 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 381.8 | 680.0 | 256.7 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 311.1 | 573.1 | 197.2 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 178.3 | 301.6 | 131.2 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 84.8 | 153.3 | 59.6 |
-| RESET_B to Q1 (clear): delay, output falling (ps) | 351.5 | 593.0 | 258.3 |
-| RESET_B to Q1 (clear): transition, output falling (ps) | 164.0 | 299.0 | 115.4 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 381.8 | 680.1 | 256.8 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 177.9 | 300.5 | 131.1 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 84.7 | 153.3 | 59.5 |
+| RESET_B to Q0 (clear): delay, output falling (ps) | 352.5 | 594.9 | 258.8 |
+| RESET_B to Q0 (clear): transition, output falling (ps) | 164.9 | 299.7 | 115.7 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 381.7 | 679.7 | 256.6 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 311.0 | 573.1 | 197.3 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 178.0 | 300.4 | 131.2 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 84.7 | 153.2 | 59.6 |
+| RESET_B to Q1 (clear): delay, output falling (ps) | 351.5 | 593.2 | 258.3 |
+| RESET_B to Q1 (clear): transition, output falling (ps) | 164.1 | 298.6 | 115.3 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 381.7 | 679.7 | 256.7 |
 | CLK to Q2 (rising_edge): delay, output falling (ps) | 310.8 | 573.0 | 197.1 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 178.4 | 301.9 | 131.2 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 85.0 | 153.9 | 59.7 |
-| RESET_B to Q2 (clear): delay, output falling (ps) | 353.1 | 596.1 | 259.0 |
-| RESET_B to Q2 (clear): transition, output falling (ps) | 165.8 | 301.7 | 116.4 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 382.1 | 680.4 | 257.0 |
-| CLK to Q3 (rising_edge): delay, output falling (ps) | 310.8 | 573.2 | 197.0 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 178.6 | 302.1 | 131.4 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 85.1 | 153.9 | 59.7 |
-| RESET_B to Q3 (clear): delay, output falling (ps) | 351.7 | 593.9 | 258.3 |
-| RESET_B to Q3 (clear): transition, output falling (ps) | 165.0 | 300.6 | 115.9 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 151.7 | 320.9 | 75.1 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 271.5 | 505.4 | 191.1 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 134.7 | 265.0 | 77.6 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 203.0 | 373.4 | 152.8 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -83.4 | -153.7 | -55.0 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -131.1 | -209.4 | -109.3 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 134.7 | 265.0 | 77.6 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 203.0 | 373.4 | 152.8 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -83.4 | -153.7 | -55.0 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -131.1 | -209.4 | -109.3 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 134.7 | 265.0 | 77.6 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 203.0 | 373.4 | 152.8 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -83.4 | -153.7 | -55.0 |
-| hold_rising of D2 to CLK, D2 fall (ps) | -131.1 | -209.4 | -109.3 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 134.7 | 265.0 | 77.6 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 203.0 | 373.4 | 152.8 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -83.4 | -153.7 | -55.0 |
-| hold_rising of D3 to CLK, D3 fall (ps) | -131.1 | -209.4 | -109.3 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 85.8 | 173.2 | 51.7 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -13.2 | -13.2 | -12.7 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 426.1 | 739.8 | 306.1 |
-| internal energy, CLK rise, no output change (fJ) | 58.64 | 46.03 | 70.82 |
-| internal energy, CLK fall, no output change (fJ) | 69.78 | 54.92 | 84.22 |
-| internal energy, D0 rise, no output change, when !CLK (fJ) | 18.62 | 15.00 | 21.84 |
-| internal energy, D0 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.66 |
-| internal energy, D0 rise, no output change, when CLK (fJ) | 1.37 | 1.31 | 1.95 |
-| internal energy, D0 fall, no output change, when CLK (fJ) | 7.44 | 5.92 | 9.17 |
-| internal energy, D1 rise, no output change, when !CLK (fJ) | 18.62 | 15.00 | 21.84 |
-| internal energy, D1 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.66 |
-| internal energy, D1 rise, no output change, when CLK (fJ) | 1.37 | 1.31 | 1.95 |
-| internal energy, D1 fall, no output change, when CLK (fJ) | 7.44 | 5.92 | 9.17 |
-| internal energy, D2 rise, no output change, when !CLK (fJ) | 18.62 | 15.00 | 21.84 |
-| internal energy, D2 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.66 |
-| internal energy, D2 rise, no output change, when CLK (fJ) | 1.37 | 1.31 | 1.95 |
-| internal energy, D2 fall, no output change, when CLK (fJ) | 7.44 | 5.92 | 9.17 |
-| internal energy, D3 rise, no output change, when !CLK (fJ) | 18.62 | 15.00 | 21.84 |
-| internal energy, D3 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.66 |
-| internal energy, D3 rise, no output change, when CLK (fJ) | 1.37 | 1.31 | 1.95 |
-| internal energy, D3 fall, no output change, when CLK (fJ) | 7.44 | 5.92 | 9.17 |
-| internal energy, Q0 rise from CLK (fJ) | 13.53 | 10.61 | 15.98 |
-| internal energy, Q0 fall from CLK (fJ) | 12.67 | 10.06 | 14.84 |
-| internal energy, Q0 fall from RESET_B (fJ) | 39.12 | 32.64 | 44.14 |
-| internal energy, Q1 rise from CLK (fJ) | 13.53 | 10.61 | 15.98 |
-| internal energy, Q1 fall from CLK (fJ) | 12.67 | 10.06 | 14.84 |
-| internal energy, Q1 fall from RESET_B (fJ) | 39.12 | 32.64 | 44.14 |
-| internal energy, Q2 rise from CLK (fJ) | 13.53 | 10.61 | 15.98 |
-| internal energy, Q2 fall from CLK (fJ) | 12.67 | 10.06 | 14.84 |
-| internal energy, Q2 fall from RESET_B (fJ) | 39.12 | 32.64 | 44.14 |
-| internal energy, Q3 rise from CLK (fJ) | 13.53 | 10.61 | 15.98 |
-| internal energy, Q3 fall from CLK (fJ) | 12.67 | 10.06 | 14.84 |
-| internal energy, Q3 fall from RESET_B (fJ) | 39.12 | 32.64 | 44.14 |
-| internal energy, RESET_B rise, no output change (fJ) | 49.65 | 39.50 | 58.48 |
-| internal energy, RESET_B fall, no output change (fJ) | 64.89 | 50.64 | 78.00 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 178.1 | 300.9 | 131.3 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 84.9 | 153.8 | 59.7 |
+| RESET_B to Q2 (clear): delay, output falling (ps) | 353.1 | 596.3 | 259.1 |
+| RESET_B to Q2 (clear): transition, output falling (ps) | 166.0 | 301.4 | 116.4 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 382.0 | 680.1 | 256.9 |
+| CLK to Q3 (rising_edge): delay, output falling (ps) | 310.7 | 573.2 | 197.0 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 178.3 | 301.1 | 131.4 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 85.0 | 153.8 | 59.7 |
+| RESET_B to Q3 (clear): delay, output falling (ps) | 351.7 | 594.1 | 258.3 |
+| RESET_B to Q3 (clear): transition, output falling (ps) | 165.1 | 300.2 | 115.8 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 152.7 | 326.2 | 75.8 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 268.4 | 509.4 | 189.7 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 133.6 | 277.5 | 77.9 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 203.6 | 375.0 | 151.6 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -83.5 | -155.1 | -54.9 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -131.8 | -211.0 | -109.3 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 133.6 | 277.5 | 77.9 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 203.6 | 375.0 | 151.6 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -83.5 | -155.1 | -54.9 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -131.8 | -211.0 | -109.3 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 133.6 | 277.5 | 77.9 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 203.6 | 375.0 | 151.6 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -83.5 | -155.1 | -54.9 |
+| hold_rising of D2 to CLK, D2 fall (ps) | -131.8 | -211.0 | -109.3 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 133.6 | 277.5 | 77.9 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 203.6 | 375.0 | 151.6 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -83.5 | -155.1 | -54.9 |
+| hold_rising of D3 to CLK, D3 fall (ps) | -131.8 | -211.0 | -109.3 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 83.6 | 182.0 | 52.1 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -13.2 | -13.5 | -12.4 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 424.8 | 744.6 | 305.1 |
+| internal energy, CLK rise, no output change (fJ) | 58.61 | 46.06 | 70.79 |
+| internal energy, CLK fall, no output change (fJ) | 69.80 | 54.91 | 84.20 |
+| internal energy, D0 rise, no output change, when !CLK (fJ) | 18.64 | 15.00 | 21.84 |
+| internal energy, D0 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.71 |
+| internal energy, D0 rise, no output change, when CLK (fJ) | 1.39 | 1.30 | 1.93 |
+| internal energy, D0 fall, no output change, when CLK (fJ) | 7.47 | 5.92 | 9.32 |
+| internal energy, D1 rise, no output change, when !CLK (fJ) | 18.64 | 15.00 | 21.84 |
+| internal energy, D1 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.71 |
+| internal energy, D1 rise, no output change, when CLK (fJ) | 1.39 | 1.30 | 1.93 |
+| internal energy, D1 fall, no output change, when CLK (fJ) | 7.47 | 5.92 | 9.32 |
+| internal energy, D2 rise, no output change, when !CLK (fJ) | 18.64 | 15.00 | 21.84 |
+| internal energy, D2 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.71 |
+| internal energy, D2 rise, no output change, when CLK (fJ) | 1.39 | 1.30 | 1.93 |
+| internal energy, D2 fall, no output change, when CLK (fJ) | 7.47 | 5.92 | 9.32 |
+| internal energy, D3 rise, no output change, when !CLK (fJ) | 18.64 | 15.00 | 21.84 |
+| internal energy, D3 fall, no output change, when !CLK (fJ) | 22.60 | 18.05 | 26.71 |
+| internal energy, D3 rise, no output change, when CLK (fJ) | 1.39 | 1.30 | 1.93 |
+| internal energy, D3 fall, no output change, when CLK (fJ) | 7.47 | 5.92 | 9.32 |
+| internal energy, Q0 rise from CLK (fJ) | 13.54 | 10.60 | 16.04 |
+| internal energy, Q0 fall from CLK (fJ) | 12.69 | 10.06 | 14.83 |
+| internal energy, Q0 fall from RESET_B (fJ) | 39.15 | 32.65 | 44.01 |
+| internal energy, Q1 rise from CLK (fJ) | 13.54 | 10.60 | 16.04 |
+| internal energy, Q1 fall from CLK (fJ) | 12.69 | 10.06 | 14.83 |
+| internal energy, Q1 fall from RESET_B (fJ) | 39.15 | 32.65 | 44.01 |
+| internal energy, Q2 rise from CLK (fJ) | 13.54 | 10.60 | 16.04 |
+| internal energy, Q2 fall from CLK (fJ) | 12.69 | 10.06 | 14.83 |
+| internal energy, Q2 fall from RESET_B (fJ) | 39.15 | 32.65 | 44.01 |
+| internal energy, Q3 rise from CLK (fJ) | 13.54 | 10.60 | 16.04 |
+| internal energy, Q3 fall from CLK (fJ) | 12.69 | 10.06 | 14.83 |
+| internal energy, Q3 fall from RESET_B (fJ) | 39.15 | 32.65 | 44.01 |
+| internal energy, RESET_B rise, no output change (fJ) | 49.51 | 39.55 | 58.49 |
+| internal energy, RESET_B fall, no output change (fJ) | 64.85 | 50.63 | 77.93 |
 | leakage, mean over states (nW) | 0.3443 | 0.1165 | 0.8008 |
 
 ## Sign-off

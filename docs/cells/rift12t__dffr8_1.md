@@ -25,15 +25,15 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 12.90 | 12.52 | 13.18 |  |
-| D0 | input | 1.83 | 1.72 | 1.87 |  |
-| D1 | input | 1.84 | 1.73 | 1.88 |  |
-| D2 | input | 1.83 | 1.72 | 1.87 |  |
-| D3 | input | 1.84 | 1.73 | 1.88 |  |
-| D4 | input | 1.83 | 1.72 | 1.87 |  |
-| D5 | input | 1.84 | 1.73 | 1.88 |  |
-| D6 | input | 1.83 | 1.72 | 1.87 |  |
-| D7 | input | 1.84 | 1.72 | 1.88 |  |
+| CLK | input | 12.94 | 12.54 | 13.23 |  |
+| D0 | input | 1.85 | 1.80 | 1.89 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| D2 | input | 1.85 | 1.80 | 1.89 |  |
+| D3 | input | 1.86 | 1.81 | 1.89 |  |
+| D4 | input | 1.85 | 1.80 | 1.89 |  |
+| D5 | input | 1.86 | 1.81 | 1.89 |  |
+| D6 | input | 1.85 | 1.80 | 1.89 |  |
+| D7 | input | 1.85 | 1.80 | 1.89 |  |
 | Q0 | output | 3.81 | 3.88 | 3.73 | 30.0 |
 | Q1 | output | 3.81 | 3.89 | 3.73 | 30.0 |
 | Q2 | output | 3.81 | 3.88 | 3.73 | 30.0 |
@@ -42,7 +42,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 | Q5 | output | 3.82 | 3.89 | 3.74 | 30.0 |
 | Q6 | output | 3.81 | 3.88 | 3.73 | 30.0 |
 | Q7 | output | 3.82 | 3.89 | 3.75 | 30.0 |
-| RESET_B | input | 6.13 | 5.89 | 6.26 |  |
+| RESET_B | input | 6.13 | 5.93 | 6.28 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -297,151 +297,151 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 383.1 | 682.2 | 258.3 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 312.3 | 574.3 | 198.5 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 177.0 | 301.2 | 131.3 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 85.0 | 153.3 | 59.6 |
-| RESET_B to Q0 (clear): delay, output falling (ps) | 355.4 | 600.2 | 261.0 |
-| RESET_B to Q0 (clear): transition, output falling (ps) | 166.7 | 302.5 | 117.1 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 383.5 | 682.8 | 258.6 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 312.7 | 574.8 | 198.9 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 177.2 | 301.4 | 131.5 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 85.1 | 153.3 | 59.8 |
-| RESET_B to Q1 (clear): delay, output falling (ps) | 354.5 | 598.6 | 260.6 |
-| RESET_B to Q1 (clear): transition, output falling (ps) | 166.0 | 301.6 | 116.8 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 383.6 | 682.9 | 258.6 |
-| CLK to Q2 (rising_edge): delay, output falling (ps) | 312.9 | 575.1 | 198.9 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 177.4 | 301.9 | 131.6 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 85.4 | 153.9 | 60.0 |
-| RESET_B to Q2 (clear): delay, output falling (ps) | 356.2 | 601.7 | 261.5 |
-| RESET_B to Q2 (clear): transition, output falling (ps) | 167.7 | 303.8 | 117.8 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 383.8 | 683.1 | 258.7 |
-| CLK to Q3 (rising_edge): delay, output falling (ps) | 313.2 | 575.4 | 199.3 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 177.4 | 301.8 | 131.7 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 85.3 | 153.6 | 60.0 |
-| RESET_B to Q3 (clear): delay, output falling (ps) | 354.7 | 599.0 | 260.8 |
-| RESET_B to Q3 (clear): transition, output falling (ps) | 166.3 | 302.0 | 117.1 |
-| CLK to Q4 (rising_edge): delay, output rising (ps) | 383.7 | 683.1 | 258.7 |
-| CLK to Q4 (rising_edge): delay, output falling (ps) | 313.2 | 575.5 | 199.2 |
-| CLK to Q4 (rising_edge): transition, output rising (ps) | 177.6 | 302.3 | 131.8 |
-| CLK to Q4 (rising_edge): transition, output falling (ps) | 85.5 | 154.1 | 60.1 |
-| RESET_B to Q4 (clear): delay, output falling (ps) | 356.1 | 601.6 | 261.4 |
-| RESET_B to Q4 (clear): transition, output falling (ps) | 167.8 | 304.0 | 117.9 |
-| CLK to Q5 (rising_edge): delay, output rising (ps) | 383.8 | 683.2 | 258.8 |
-| CLK to Q5 (rising_edge): delay, output falling (ps) | 313.5 | 575.7 | 199.5 |
-| CLK to Q5 (rising_edge): transition, output rising (ps) | 177.6 | 302.1 | 131.9 |
-| CLK to Q5 (rising_edge): transition, output falling (ps) | 85.5 | 153.8 | 60.2 |
-| RESET_B to Q5 (clear): delay, output falling (ps) | 354.5 | 598.9 | 260.6 |
-| RESET_B to Q5 (clear): transition, output falling (ps) | 166.5 | 302.2 | 117.2 |
-| CLK to Q6 (rising_edge): delay, output rising (ps) | 383.9 | 683.2 | 258.8 |
-| CLK to Q6 (rising_edge): delay, output falling (ps) | 313.2 | 575.6 | 199.3 |
-| CLK to Q6 (rising_edge): transition, output rising (ps) | 177.8 | 302.5 | 132.0 |
-| CLK to Q6 (rising_edge): transition, output falling (ps) | 85.7 | 154.5 | 60.2 |
-| RESET_B to Q6 (clear): delay, output falling (ps) | 356.0 | 601.7 | 261.3 |
-| RESET_B to Q6 (clear): transition, output falling (ps) | 168.2 | 304.9 | 118.2 |
-| CLK to Q7 (rising_edge): delay, output rising (ps) | 384.1 | 683.5 | 259.0 |
-| CLK to Q7 (rising_edge): delay, output falling (ps) | 313.2 | 575.6 | 199.2 |
-| CLK to Q7 (rising_edge): transition, output rising (ps) | 177.9 | 302.7 | 132.2 |
-| CLK to Q7 (rising_edge): transition, output falling (ps) | 85.8 | 154.5 | 60.3 |
-| RESET_B to Q7 (clear): delay, output falling (ps) | 354.5 | 599.3 | 260.5 |
-| RESET_B to Q7 (clear): transition, output falling (ps) | 167.3 | 303.8 | 117.7 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 156.1 | 331.2 | 76.7 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 275.7 | 512.0 | 193.6 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D2 to CLK, D2 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D3 to CLK, D3 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D4 to CLK, D4 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D4 to CLK, D4 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D4 to CLK, D4 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D4 to CLK, D4 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D5 to CLK, D5 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D5 to CLK, D5 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D5 to CLK, D5 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D5 to CLK, D5 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D6 to CLK, D6 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D6 to CLK, D6 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D6 to CLK, D6 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D6 to CLK, D6 fall (ps) | -130.1 | -209.4 | -107.3 |
-| setup_rising of D7 to CLK, D7 rise (ps) | 130.6 | 263.2 | 80.7 |
-| setup_rising of D7 to CLK, D7 fall (ps) | 209.5 | 369.0 | 151.6 |
-| hold_rising of D7 to CLK, D7 rise (ps) | -83.1 | -155.1 | -53.6 |
-| hold_rising of D7 to CLK, D7 fall (ps) | -130.1 | -209.4 | -107.3 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 87.1 | 187.5 | 54.9 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -14.1 | -15.7 | -13.0 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 430.7 | 746.6 | 309.0 |
-| internal energy, CLK rise, no output change (fJ) | 117.20 | 92.07 | 141.80 |
-| internal energy, CLK fall, no output change (fJ) | 139.20 | 109.60 | 168.00 |
-| internal energy, D0 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D0 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D0 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D0 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D1 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D1 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D1 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D1 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D2 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D2 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D2 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D2 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D3 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D3 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D3 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D3 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D4 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D4 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D4 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D4 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D5 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D5 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D5 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D5 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D6 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D6 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D6 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D6 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, D7 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.85 |
-| internal energy, D7 fall, no output change, when !CLK (fJ) | 22.57 | 18.05 | 26.64 |
-| internal energy, D7 rise, no output change, when CLK (fJ) | 1.40 | 1.30 | 1.94 |
-| internal energy, D7 fall, no output change, when CLK (fJ) | 7.40 | 5.92 | 9.12 |
-| internal energy, Q0 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q0 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q0 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q1 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q1 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q1 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q2 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q2 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q2 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q3 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q3 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q3 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q4 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q4 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q4 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q5 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q5 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q5 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q6 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q6 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q6 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, Q7 rise from CLK (fJ) | 13.52 | 10.58 | 15.92 |
-| internal energy, Q7 fall from CLK (fJ) | 12.64 | 10.05 | 14.73 |
-| internal energy, Q7 fall from RESET_B (fJ) | 39.14 | 32.65 | 43.99 |
-| internal energy, RESET_B rise, no output change (fJ) | 99.15 | 79.06 | 117.30 |
-| internal energy, RESET_B fall, no output change (fJ) | 130.40 | 101.80 | 156.70 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 383.3 | 682.0 | 258.2 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 311.9 | 574.4 | 198.4 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 178.0 | 300.9 | 130.8 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 85.0 | 153.7 | 59.6 |
+| RESET_B to Q0 (clear): delay, output falling (ps) | 355.5 | 599.9 | 261.0 |
+| RESET_B to Q0 (clear): transition, output falling (ps) | 166.7 | 302.6 | 117.2 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 383.7 | 682.6 | 258.5 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 312.4 | 574.9 | 198.8 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 178.3 | 301.0 | 131.0 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 85.1 | 153.6 | 59.8 |
+| RESET_B to Q1 (clear): delay, output falling (ps) | 354.6 | 598.3 | 260.6 |
+| RESET_B to Q1 (clear): transition, output falling (ps) | 165.9 | 301.8 | 116.8 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 383.8 | 682.8 | 258.6 |
+| CLK to Q2 (rising_edge): delay, output falling (ps) | 312.5 | 575.2 | 198.9 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 178.6 | 301.4 | 131.1 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 85.4 | 154.2 | 60.0 |
+| RESET_B to Q2 (clear): delay, output falling (ps) | 356.3 | 601.4 | 261.5 |
+| RESET_B to Q2 (clear): transition, output falling (ps) | 167.7 | 303.7 | 117.9 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 384.0 | 683.0 | 258.7 |
+| CLK to Q3 (rising_edge): delay, output falling (ps) | 312.8 | 575.5 | 199.2 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 178.6 | 301.3 | 131.2 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 85.3 | 153.9 | 60.0 |
+| RESET_B to Q3 (clear): delay, output falling (ps) | 354.8 | 598.7 | 260.8 |
+| RESET_B to Q3 (clear): transition, output falling (ps) | 166.3 | 302.2 | 117.1 |
+| CLK to Q4 (rising_edge): delay, output rising (ps) | 383.9 | 682.9 | 258.6 |
+| CLK to Q4 (rising_edge): delay, output falling (ps) | 312.8 | 575.7 | 199.2 |
+| CLK to Q4 (rising_edge): transition, output rising (ps) | 178.8 | 301.7 | 131.3 |
+| CLK to Q4 (rising_edge): transition, output falling (ps) | 85.5 | 154.4 | 60.1 |
+| RESET_B to Q4 (clear): delay, output falling (ps) | 356.3 | 601.3 | 261.4 |
+| RESET_B to Q4 (clear): transition, output falling (ps) | 167.8 | 303.9 | 118.0 |
+| CLK to Q5 (rising_edge): delay, output rising (ps) | 384.0 | 683.1 | 258.7 |
+| CLK to Q5 (rising_edge): delay, output falling (ps) | 313.1 | 575.9 | 199.4 |
+| CLK to Q5 (rising_edge): transition, output rising (ps) | 178.9 | 301.6 | 131.4 |
+| CLK to Q5 (rising_edge): transition, output falling (ps) | 85.5 | 154.1 | 60.2 |
+| RESET_B to Q5 (clear): delay, output falling (ps) | 354.7 | 598.6 | 260.6 |
+| RESET_B to Q5 (clear): transition, output falling (ps) | 166.5 | 302.4 | 117.2 |
+| CLK to Q6 (rising_edge): delay, output rising (ps) | 384.1 | 683.1 | 258.7 |
+| CLK to Q6 (rising_edge): delay, output falling (ps) | 312.9 | 575.7 | 199.3 |
+| CLK to Q6 (rising_edge): transition, output rising (ps) | 179.0 | 301.9 | 131.4 |
+| CLK to Q6 (rising_edge): transition, output falling (ps) | 85.7 | 154.7 | 60.2 |
+| RESET_B to Q6 (clear): delay, output falling (ps) | 356.1 | 601.4 | 261.3 |
+| RESET_B to Q6 (clear): transition, output falling (ps) | 168.3 | 304.8 | 118.3 |
+| CLK to Q7 (rising_edge): delay, output rising (ps) | 384.4 | 683.4 | 258.9 |
+| CLK to Q7 (rising_edge): delay, output falling (ps) | 312.8 | 575.8 | 199.2 |
+| CLK to Q7 (rising_edge): transition, output rising (ps) | 179.2 | 302.0 | 131.6 |
+| CLK to Q7 (rising_edge): transition, output falling (ps) | 85.8 | 154.7 | 60.3 |
+| RESET_B to Q7 (clear): delay, output falling (ps) | 354.7 | 599.0 | 260.5 |
+| RESET_B to Q7 (clear): transition, output falling (ps) | 167.4 | 303.9 | 117.7 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 160.0 | 332.8 | 76.2 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 270.4 | 506.6 | 193.1 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D2 to CLK, D2 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D3 to CLK, D3 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D4 to CLK, D4 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D4 to CLK, D4 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D4 to CLK, D4 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D4 to CLK, D4 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D5 to CLK, D5 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D5 to CLK, D5 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D5 to CLK, D5 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D5 to CLK, D5 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D6 to CLK, D6 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D6 to CLK, D6 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D6 to CLK, D6 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D6 to CLK, D6 fall (ps) | -130.3 | -208.9 | -107.5 |
+| setup_rising of D7 to CLK, D7 rise (ps) | 131.6 | 280.0 | 79.7 |
+| setup_rising of D7 to CLK, D7 fall (ps) | 207.5 | 375.4 | 151.5 |
+| hold_rising of D7 to CLK, D7 rise (ps) | -83.0 | -154.5 | -54.4 |
+| hold_rising of D7 to CLK, D7 fall (ps) | -130.3 | -208.9 | -107.5 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 85.0 | 182.0 | 51.0 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | -13.9 | -15.9 | -13.2 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 430.4 | 753.9 | 309.0 |
+| internal energy, CLK rise, no output change (fJ) | 117.30 | 92.10 | 141.70 |
+| internal energy, CLK fall, no output change (fJ) | 139.30 | 109.60 | 168.10 |
+| internal energy, D0 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D0 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D0 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D0 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D1 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D1 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D1 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D1 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D2 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D2 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D2 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D2 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D3 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D3 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D3 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D3 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D4 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D4 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D4 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D4 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D5 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D5 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D5 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D5 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D6 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D6 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D6 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D6 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, D7 rise, no output change, when !CLK (fJ) | 18.62 | 15.01 | 21.86 |
+| internal energy, D7 fall, no output change, when !CLK (fJ) | 22.57 | 18.06 | 26.59 |
+| internal energy, D7 rise, no output change, when CLK (fJ) | 1.43 | 1.29 | 1.95 |
+| internal energy, D7 fall, no output change, when CLK (fJ) | 7.46 | 5.92 | 9.13 |
+| internal energy, Q0 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q0 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q0 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q1 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q1 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q1 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q2 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q2 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q2 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q3 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q3 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q3 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q4 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q4 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q4 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q5 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q5 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q5 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q6 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q6 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q6 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, Q7 rise from CLK (fJ) | 13.47 | 10.57 | 15.91 |
+| internal energy, Q7 fall from CLK (fJ) | 12.66 | 10.05 | 14.74 |
+| internal energy, Q7 fall from RESET_B (fJ) | 39.14 | 32.68 | 43.93 |
+| internal energy, RESET_B rise, no output change (fJ) | 99.07 | 79.14 | 117.00 |
+| internal energy, RESET_B fall, no output change (fJ) | 130.40 | 101.80 | 157.00 |
 | leakage, mean over states (nW) | 0.6881 | 0.2327 | 1.601 |
 
 ## Sign-off

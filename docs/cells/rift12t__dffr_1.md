@@ -25,10 +25,10 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 1.69 | 1.61 | 1.72 |  |
-| D | input | 1.83 | 1.70 | 1.91 |  |
+| CLK | input | 1.72 | 1.67 | 1.76 |  |
+| D | input | 1.87 | 1.82 | 1.91 |  |
 | Q | output | 3.90 | 3.97 | 3.82 | 30.0 |
-| RESET_B | input | 1.76 | 1.70 | 1.82 |  |
+| RESET_B | input | 1.79 | 1.75 | 1.83 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -83,32 +83,32 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 394.0 | 700.5 | 265.8 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 317.9 | 583.2 | 203.0 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 178.4 | 304.6 | 132.3 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 85.4 | 154.9 | 60.0 |
-| RESET_B to Q (clear): delay, output falling (ps) | 273.8 | 446.3 | 204.4 |
-| RESET_B to Q (clear): transition, output falling (ps) | 136.2 | 253.5 | 95.6 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 160.0 | 334.0 | 78.9 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 279.6 | 519.3 | 200.0 |
-| setup_rising of D to CLK, D rise (ps) | 131.2 | 278.8 | 77.9 |
-| setup_rising of D to CLK, D fall (ps) | 211.2 | 377.0 | 161.0 |
-| hold_rising of D to CLK, D rise (ps) | -87.3 | -163.6 | -57.7 |
-| hold_rising of D to CLK, D fall (ps) | -140.1 | -224.8 | -115.2 |
-| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 39.4 | 97.5 | 20.8 |
-| removal_rising of RESET_B to CLK, RESET_B rise (ps) | 25.9 | 47.1 | 16.8 |
-| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 327.5 | 571.7 | 240.3 |
-| internal energy, CLK rise, no output change (fJ) | 15.27 | 12.04 | 18.40 |
+| CLK to Q (rising_edge): delay, output rising (ps) | 394.2 | 700.0 | 265.8 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 317.8 | 583.3 | 203.0 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 179.7 | 304.9 | 132.6 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 85.2 | 154.7 | 60.0 |
+| RESET_B to Q (clear): delay, output falling (ps) | 273.8 | 446.2 | 204.5 |
+| RESET_B to Q (clear): transition, output falling (ps) | 136.5 | 253.4 | 95.6 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 159.7 | 337.4 | 77.0 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 282.5 | 529.2 | 198.9 |
+| setup_rising of D to CLK, D rise (ps) | 132.9 | 277.3 | 79.6 |
+| setup_rising of D to CLK, D fall (ps) | 219.2 | 396.7 | 154.9 |
+| hold_rising of D to CLK, D rise (ps) | -85.9 | -160.8 | -58.0 |
+| hold_rising of D to CLK, D fall (ps) | -138.8 | -224.8 | -114.7 |
+| recovery_rising of RESET_B to CLK, RESET_B rise (ps) | 41.3 | 113.3 | 16.2 |
+| removal_rising of RESET_B to CLK, RESET_B rise (ps) | 26.0 | 47.2 | 16.5 |
+| min_pulse_width of RESET_B to RESET_B, RESET_B fall (ps) | 326.7 | 573.8 | 241.7 |
+| internal energy, CLK rise, no output change (fJ) | 15.28 | 12.03 | 18.43 |
 | internal energy, CLK fall, no output change (fJ) | 19.33 | 15.23 | 23.22 |
-| internal energy, D rise, no output change, when !CLK (fJ) | 19.53 | 15.71 | 22.84 |
-| internal energy, D fall, no output change, when !CLK (fJ) | 24.45 | 19.49 | 28.67 |
-| internal energy, D rise, no output change, when CLK (fJ) | 1.41 | 1.30 | 1.87 |
-| internal energy, D fall, no output change, when CLK (fJ) | 8.75 | 7.01 | 10.64 |
-| internal energy, Q rise from CLK (fJ) | 13.88 | 10.85 | 16.42 |
-| internal energy, Q fall from CLK (fJ) | 12.76 | 10.10 | 14.92 |
-| internal energy, Q fall from RESET_B (fJ) | 36.75 | 30.77 | 41.57 |
-| internal energy, RESET_B rise, no output change (fJ) | 12.71 | 10.14 | 15.17 |
-| internal energy, RESET_B fall, no output change (fJ) | 19.45 | 15.20 | 23.45 |
+| internal energy, D rise, no output change, when !CLK (fJ) | 19.50 | 15.71 | 22.83 |
+| internal energy, D fall, no output change, when !CLK (fJ) | 24.42 | 19.50 | 28.71 |
+| internal energy, D rise, no output change, when CLK (fJ) | 1.40 | 1.32 | 1.88 |
+| internal energy, D fall, no output change, when CLK (fJ) | 8.76 | 7.01 | 10.69 |
+| internal energy, Q rise from CLK (fJ) | 13.87 | 10.86 | 16.39 |
+| internal energy, Q fall from CLK (fJ) | 12.77 | 10.10 | 14.88 |
+| internal energy, Q fall from RESET_B (fJ) | 36.79 | 30.78 | 41.55 |
+| internal energy, RESET_B rise, no output change (fJ) | 12.67 | 10.14 | 15.15 |
+| internal energy, RESET_B fall, no output change (fJ) | 19.41 | 15.22 | 23.46 |
 | leakage, mean over states (nW) | 0.09363 | 0.03097 | 0.218 |
 
 ## Sign-off

@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.72 | 2.71 | 2.66 |  |
+| A | input | 2.77 | 2.83 | 2.71 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -58,11 +58,11 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A to X (combinational): delay, output rising (ps) | 759.9 | 1341.0 | 499.4 |
-| A to X (combinational): delay, output falling (ps) | 677.9 | 1230.0 | 445.1 |
-| A to X (combinational): transition, output rising (ps) | 78.7 | 133.5 | 53.8 |
-| A to X (combinational): transition, output falling (ps) | 77.5 | 145.5 | 53.2 |
-| internal energy, X rise from A (fJ) | 27.28 | 20.75 | 34.91 |
-| internal energy, X fall from A (fJ) | 37.25 | 28.28 | 48.25 |
+| A to X (combinational): delay, output falling (ps) | 677.9 | 1229.0 | 445.1 |
+| A to X (combinational): transition, output rising (ps) | 78.7 | 133.2 | 53.8 |
+| A to X (combinational): transition, output falling (ps) | 77.1 | 144.4 | 53.0 |
+| internal energy, X rise from A (fJ) | 27.26 | 20.75 | 34.93 |
+| internal energy, X fall from A (fJ) | 37.27 | 28.32 | 48.22 |
 | leakage, mean over states (nW) | 0.506 | 0.2367 | 0.4353 |
 
 ## Sign-off

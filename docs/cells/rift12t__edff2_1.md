@@ -24,10 +24,10 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 7.77 | 7.55 | 7.95 |  |
-| D0 | input | 1.83 | 1.71 | 1.87 |  |
-| D1 | input | 1.84 | 1.72 | 1.88 |  |
-| DE | input | 9.18 | 9.06 | 9.24 |  |
+| CLK | input | 7.83 | 7.64 | 7.97 |  |
+| D0 | input | 1.85 | 1.80 | 1.88 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| DE | input | 9.19 | 9.08 | 9.25 |  |
 | Q0 | output | 3.26 | 3.33 | 3.18 | 30.0 |
 | Q1 | output | 3.25 | 3.33 | 3.17 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
@@ -122,52 +122,52 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 398.2 | 722.5 | 264.2 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 330.9 | 619.2 | 208.0 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 166.5 | 282.6 | 123.2 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.5 | 146.1 | 56.7 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 398.3 | 722.5 | 264.2 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 330.4 | 618.3 | 207.6 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 166.4 | 282.6 | 123.2 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 80.5 | 146.0 | 56.7 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 178.2 | 382.0 | 88.1 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 227.2 | 389.5 | 170.5 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 66.3 | 128.1 | 42.4 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 141.4 | 228.8 | 114.1 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -51.4 | -99.0 | -32.7 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -80.6 | -107.2 | -77.6 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 66.3 | 128.1 | 42.4 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 141.4 | 228.8 | 114.1 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -51.4 | -99.0 | -32.7 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -80.6 | -107.2 | -77.6 |
-| setup_rising of DE to CLK, DE rise (ps) | 186.4 | 318.3 | 140.8 |
-| setup_rising of DE to CLK, DE fall (ps) | 88.2 | 123.8 | 81.0 |
-| hold_rising of DE to CLK, DE rise (ps) | -115.9 | -261.3 | -58.4 |
-| hold_rising of DE to CLK, DE fall (ps) | 1.4 | 13.0 | -11.4 |
-| internal energy, CLK rise, no output change, when DE (fJ) | 26.48 | 20.69 | 32.75 |
-| internal energy, CLK fall, no output change, when DE (fJ) | 43.63 | 34.18 | 53.10 |
-| internal energy, CLK rise, no output change, when !DE (fJ) | -4.19 | -3.08 | -4.50 |
-| internal energy, CLK fall, no output change, when !DE (fJ) | 14.18 | 11.03 | 17.37 |
-| internal energy, D0 rise, no output change, when !CLK&DE (fJ) | 14.77 | 11.91 | 17.53 |
-| internal energy, D0 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.23 | 22.74 |
-| internal energy, D0 rise, no output change, when CLK&DE (fJ) | 0.54 | 0.49 | 1.13 |
-| internal energy, D0 fall, no output change, when CLK&DE (fJ) | 6.09 | 4.84 | 7.60 |
-| internal energy, D0 rise, no output change, when !DE (fJ) | 14.82 | 11.91 | 17.55 |
-| internal energy, D0 fall, no output change, when !DE (fJ) | 19.57 | 15.52 | 23.35 |
-| internal energy, D1 rise, no output change, when !CLK&DE (fJ) | 14.77 | 11.91 | 17.53 |
-| internal energy, D1 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.23 | 22.74 |
-| internal energy, D1 rise, no output change, when CLK&DE (fJ) | 0.54 | 0.49 | 1.13 |
-| internal energy, D1 fall, no output change, when CLK&DE (fJ) | 6.09 | 4.84 | 7.60 |
-| internal energy, D1 rise, no output change, when !DE (fJ) | 14.82 | 11.91 | 17.55 |
-| internal energy, D1 fall, no output change, when !DE (fJ) | 19.57 | 15.52 | 23.35 |
-| internal energy, DE rise, no output change, when !CLK (fJ) | -6.32 | -5.12 | -6.40 |
-| internal energy, DE fall, no output change, when !CLK (fJ) | 15.45 | 12.14 | 18.46 |
-| internal energy, DE rise, no output change, when CLK (fJ) | -1.55 | -1.27 | -1.75 |
-| internal energy, DE fall, no output change, when CLK (fJ) | 1.54 | 1.27 | 1.73 |
-| internal energy, Q0 rise from CLK (fJ) | 11.88 | 9.29 | 14.00 |
-| internal energy, Q0 fall from CLK (fJ) | 12.14 | 9.61 | 14.20 |
-| internal energy, Q1 rise from CLK (fJ) | 11.88 | 9.29 | 14.00 |
-| internal energy, Q1 fall from CLK (fJ) | 12.14 | 9.61 | 14.20 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 398.3 | 723.1 | 264.2 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 331.0 | 619.2 | 208.0 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.1 | 282.6 | 123.2 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.7 | 146.2 | 56.8 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 398.4 | 723.1 | 264.2 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 330.4 | 618.3 | 207.5 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.1 | 282.5 | 123.2 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 80.8 | 146.2 | 56.8 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 180.0 | 386.5 | 88.5 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 227.1 | 390.2 | 170.9 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 66.2 | 128.0 | 42.5 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 140.9 | 239.8 | 113.2 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -51.6 | -99.3 | -32.8 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -80.5 | -106.0 | -77.6 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 66.2 | 128.0 | 42.5 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 140.9 | 239.8 | 113.2 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -51.6 | -99.3 | -32.8 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -80.5 | -106.0 | -77.6 |
+| setup_rising of DE to CLK, DE rise (ps) | 187.4 | 326.2 | 137.3 |
+| setup_rising of DE to CLK, DE fall (ps) | 88.1 | 123.7 | 81.0 |
+| hold_rising of DE to CLK, DE rise (ps) | -116.0 | -262.4 | -58.6 |
+| hold_rising of DE to CLK, DE fall (ps) | -3.1 | 14.3 | -11.6 |
+| internal energy, CLK rise, no output change, when DE (fJ) | 26.56 | 20.68 | 32.85 |
+| internal energy, CLK fall, no output change, when DE (fJ) | 43.62 | 34.18 | 53.12 |
+| internal energy, CLK rise, no output change, when !DE (fJ) | -4.19 | -3.08 | -4.51 |
+| internal energy, CLK fall, no output change, when !DE (fJ) | 14.20 | 11.01 | 17.36 |
+| internal energy, D0 rise, no output change, when !CLK&DE (fJ) | 14.81 | 11.90 | 17.50 |
+| internal energy, D0 fall, no output change, when !CLK&DE (fJ) | 19.06 | 15.24 | 22.64 |
+| internal energy, D0 rise, no output change, when CLK&DE (fJ) | 0.52 | 0.50 | 1.19 |
+| internal energy, D0 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.61 |
+| internal energy, D0 rise, no output change, when !DE (fJ) | 14.80 | 11.91 | 17.54 |
+| internal energy, D0 fall, no output change, when !DE (fJ) | 19.57 | 15.54 | 23.39 |
+| internal energy, D1 rise, no output change, when !CLK&DE (fJ) | 14.81 | 11.90 | 17.50 |
+| internal energy, D1 fall, no output change, when !CLK&DE (fJ) | 19.06 | 15.24 | 22.64 |
+| internal energy, D1 rise, no output change, when CLK&DE (fJ) | 0.52 | 0.50 | 1.19 |
+| internal energy, D1 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.61 |
+| internal energy, D1 rise, no output change, when !DE (fJ) | 14.80 | 11.91 | 17.54 |
+| internal energy, D1 fall, no output change, when !DE (fJ) | 19.57 | 15.54 | 23.39 |
+| internal energy, DE rise, no output change, when !CLK (fJ) | -6.33 | -5.11 | -6.40 |
+| internal energy, DE fall, no output change, when !CLK (fJ) | 15.46 | 12.14 | 18.43 |
+| internal energy, DE rise, no output change, when CLK (fJ) | -1.54 | -1.27 | -1.74 |
+| internal energy, DE fall, no output change, when CLK (fJ) | 1.55 | 1.27 | 1.75 |
+| internal energy, Q0 rise from CLK (fJ) | 11.81 | 9.28 | 13.93 |
+| internal energy, Q0 fall from CLK (fJ) | 12.10 | 9.62 | 14.17 |
+| internal energy, Q1 rise from CLK (fJ) | 11.81 | 9.28 | 13.93 |
+| internal energy, Q1 fall from CLK (fJ) | 12.10 | 9.62 | 14.17 |
 | leakage, mean over states (nW) | 0.2245 | 0.06576 | 0.5257 |
 
 ## Sign-off

@@ -24,12 +24,12 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 11.22 | 10.92 | 11.44 |  |
-| D0 | input | 1.80 | 1.67 | 1.88 |  |
-| D1 | input | 1.81 | 1.68 | 1.89 |  |
-| D2 | input | 1.81 | 1.68 | 1.89 |  |
-| D3 | input | 1.81 | 1.67 | 1.88 |  |
-| DE | input | 11.64 | 11.43 | 11.74 |  |
+| CLK | input | 11.26 | 10.97 | 11.47 |  |
+| D0 | input | 1.85 | 1.80 | 1.88 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| D2 | input | 1.86 | 1.81 | 1.89 |  |
+| D3 | input | 1.85 | 1.80 | 1.89 |  |
+| DE | input | 11.65 | 11.46 | 11.77 |  |
 | Q0 | output | 3.25 | 3.33 | 3.18 | 30.0 |
 | Q1 | output | 3.25 | 3.33 | 3.18 | 30.0 |
 | Q2 | output | 3.24 | 3.31 | 3.16 | 30.0 |
@@ -178,84 +178,84 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 395.1 | 714.6 | 262.8 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 330.3 | 617.4 | 207.7 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.0 | 282.6 | 123.2 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.7 | 145.4 | 56.8 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 395.5 | 715.6 | 263.0 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 330.4 | 617.7 | 207.6 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.2 | 282.9 | 123.3 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 80.9 | 145.8 | 56.9 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 395.0 | 714.5 | 262.7 |
-| CLK to Q2 (rising_edge): delay, output falling (ps) | 330.1 | 616.6 | 207.6 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 166.7 | 281.9 | 123.0 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.4 | 144.9 | 56.6 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 396.2 | 716.3 | 263.4 |
-| CLK to Q3 (rising_edge): delay, output falling (ps) | 331.1 | 618.3 | 208.2 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 167.6 | 283.4 | 123.6 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 80.7 | 145.5 | 56.8 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 180.8 | 384.2 | 89.0 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 228.3 | 390.5 | 171.8 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 67.5 | 130.4 | 42.4 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 144.3 | 244.1 | 113.2 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -52.0 | -101.0 | -32.9 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -81.5 | -111.1 | -78.2 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 67.5 | 130.4 | 42.4 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 144.3 | 244.1 | 113.2 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -52.0 | -101.0 | -32.9 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -81.5 | -111.1 | -78.2 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 67.5 | 130.4 | 42.4 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 144.3 | 244.1 | 113.2 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -52.0 | -101.0 | -32.9 |
-| hold_rising of D2 to CLK, D2 fall (ps) | -81.5 | -111.1 | -78.2 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 67.5 | 130.4 | 42.4 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 144.3 | 244.1 | 113.2 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -52.0 | -101.0 | -32.9 |
-| hold_rising of D3 to CLK, D3 fall (ps) | -81.5 | -111.1 | -78.2 |
-| setup_rising of DE to CLK, DE rise (ps) | 228.6 | 401.6 | 162.8 |
-| setup_rising of DE to CLK, DE fall (ps) | 106.6 | 154.0 | 93.9 |
-| hold_rising of DE to CLK, DE rise (ps) | -134.8 | -304.5 | -66.9 |
-| hold_rising of DE to CLK, DE fall (ps) | -13.8 | 0.4 | -23.5 |
-| internal energy, CLK rise, no output change, when DE (fJ) | 52.98 | 41.27 | 65.18 |
-| internal energy, CLK fall, no output change, when DE (fJ) | 76.24 | 59.70 | 93.00 |
-| internal energy, CLK rise, no output change, when !DE (fJ) | -7.10 | -5.23 | -8.00 |
-| internal energy, CLK fall, no output change, when !DE (fJ) | 18.87 | 14.67 | 22.91 |
-| internal energy, D0 rise, no output change, when !CLK&DE (fJ) | 14.87 | 11.96 | 17.65 |
-| internal energy, D0 fall, no output change, when !CLK&DE (fJ) | 19.14 | 15.27 | 22.78 |
-| internal energy, D0 rise, no output change, when CLK&DE (fJ) | 0.54 | 0.48 | 1.12 |
-| internal energy, D0 fall, no output change, when CLK&DE (fJ) | 6.06 | 4.84 | 7.60 |
-| internal energy, D0 rise, no output change, when !DE (fJ) | 14.91 | 11.97 | 17.63 |
-| internal energy, D0 fall, no output change, when !DE (fJ) | 19.58 | 15.57 | 23.41 |
-| internal energy, D1 rise, no output change, when !CLK&DE (fJ) | 14.87 | 11.96 | 17.65 |
-| internal energy, D1 fall, no output change, when !CLK&DE (fJ) | 19.14 | 15.27 | 22.78 |
-| internal energy, D1 rise, no output change, when CLK&DE (fJ) | 0.54 | 0.48 | 1.12 |
-| internal energy, D1 fall, no output change, when CLK&DE (fJ) | 6.06 | 4.84 | 7.60 |
-| internal energy, D1 rise, no output change, when !DE (fJ) | 14.91 | 11.97 | 17.63 |
-| internal energy, D1 fall, no output change, when !DE (fJ) | 19.58 | 15.57 | 23.41 |
-| internal energy, D2 rise, no output change, when !CLK&DE (fJ) | 14.87 | 11.96 | 17.65 |
-| internal energy, D2 fall, no output change, when !CLK&DE (fJ) | 19.14 | 15.27 | 22.78 |
-| internal energy, D2 rise, no output change, when CLK&DE (fJ) | 0.54 | 0.48 | 1.12 |
-| internal energy, D2 fall, no output change, when CLK&DE (fJ) | 6.06 | 4.84 | 7.60 |
-| internal energy, D2 rise, no output change, when !DE (fJ) | 14.91 | 11.97 | 17.63 |
-| internal energy, D2 fall, no output change, when !DE (fJ) | 19.58 | 15.57 | 23.41 |
-| internal energy, D3 rise, no output change, when !CLK&DE (fJ) | 14.87 | 11.96 | 17.65 |
-| internal energy, D3 fall, no output change, when !CLK&DE (fJ) | 19.14 | 15.27 | 22.78 |
-| internal energy, D3 rise, no output change, when CLK&DE (fJ) | 0.54 | 0.48 | 1.12 |
-| internal energy, D3 fall, no output change, when CLK&DE (fJ) | 6.06 | 4.84 | 7.60 |
-| internal energy, D3 rise, no output change, when !DE (fJ) | 14.91 | 11.97 | 17.63 |
-| internal energy, D3 fall, no output change, when !DE (fJ) | 19.58 | 15.57 | 23.41 |
-| internal energy, DE rise, no output change, when !CLK (fJ) | -9.19 | -7.42 | -9.49 |
-| internal energy, DE fall, no output change, when !CLK (fJ) | 18.37 | 14.43 | 21.82 |
-| internal energy, DE rise, no output change, when CLK (fJ) | -1.56 | -1.28 | -1.75 |
-| internal energy, DE fall, no output change, when CLK (fJ) | 1.55 | 1.28 | 1.75 |
-| internal energy, Q0 rise from CLK (fJ) | 11.83 | 9.28 | 14.00 |
-| internal energy, Q0 fall from CLK (fJ) | 12.16 | 9.65 | 14.24 |
-| internal energy, Q1 rise from CLK (fJ) | 11.83 | 9.28 | 14.00 |
-| internal energy, Q1 fall from CLK (fJ) | 12.16 | 9.65 | 14.24 |
-| internal energy, Q2 rise from CLK (fJ) | 11.83 | 9.28 | 14.00 |
-| internal energy, Q2 fall from CLK (fJ) | 12.16 | 9.65 | 14.24 |
-| internal energy, Q3 rise from CLK (fJ) | 11.83 | 9.28 | 14.00 |
-| internal energy, Q3 fall from CLK (fJ) | 12.16 | 9.65 | 14.24 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 395.0 | 715.0 | 262.8 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 330.3 | 618.0 | 207.7 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.1 | 283.1 | 123.1 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.8 | 145.5 | 56.8 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 395.4 | 716.0 | 263.0 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 330.3 | 618.2 | 207.6 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.2 | 283.4 | 123.2 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.0 | 145.8 | 56.9 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 394.9 | 714.9 | 262.7 |
+| CLK to Q2 (rising_edge): delay, output falling (ps) | 330.0 | 617.1 | 207.6 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 166.7 | 282.4 | 122.8 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.6 | 144.8 | 56.6 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 396.1 | 716.8 | 263.4 |
+| CLK to Q3 (rising_edge): delay, output falling (ps) | 331.0 | 618.8 | 208.2 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 167.6 | 284.0 | 123.6 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 80.9 | 145.6 | 56.8 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 179.8 | 387.2 | 89.3 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 228.8 | 390.7 | 172.0 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 67.5 | 131.5 | 42.5 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 143.8 | 236.0 | 113.6 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -52.0 | -99.9 | -32.2 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -82.7 | -110.6 | -78.0 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 67.5 | 131.5 | 42.5 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 143.8 | 236.0 | 113.6 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -52.0 | -99.9 | -32.2 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -82.7 | -110.6 | -78.0 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 67.5 | 131.5 | 42.5 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 143.8 | 236.0 | 113.6 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -52.0 | -99.9 | -32.2 |
+| hold_rising of D2 to CLK, D2 fall (ps) | -82.7 | -110.6 | -78.0 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 67.5 | 131.5 | 42.5 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 143.8 | 236.0 | 113.6 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -52.0 | -99.9 | -32.2 |
+| hold_rising of D3 to CLK, D3 fall (ps) | -82.7 | -110.6 | -78.0 |
+| setup_rising of DE to CLK, DE rise (ps) | 229.6 | 401.0 | 161.9 |
+| setup_rising of DE to CLK, DE fall (ps) | 106.6 | 154.3 | 93.8 |
+| hold_rising of DE to CLK, DE rise (ps) | -134.9 | -305.6 | -66.9 |
+| hold_rising of DE to CLK, DE fall (ps) | -11.0 | 4.5 | -19.9 |
+| internal energy, CLK rise, no output change, when DE (fJ) | 52.96 | 41.29 | 65.19 |
+| internal energy, CLK fall, no output change, when DE (fJ) | 76.25 | 59.69 | 93.01 |
+| internal energy, CLK rise, no output change, when !DE (fJ) | -7.11 | -5.23 | -7.99 |
+| internal energy, CLK fall, no output change, when !DE (fJ) | 18.89 | 14.67 | 22.87 |
+| internal energy, D0 rise, no output change, when !CLK&DE (fJ) | 14.86 | 11.96 | 17.62 |
+| internal energy, D0 fall, no output change, when !CLK&DE (fJ) | 19.12 | 15.27 | 22.73 |
+| internal energy, D0 rise, no output change, when CLK&DE (fJ) | 0.52 | 0.49 | 1.12 |
+| internal energy, D0 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.62 |
+| internal energy, D0 rise, no output change, when !DE (fJ) | 14.86 | 11.97 | 17.63 |
+| internal energy, D0 fall, no output change, when !DE (fJ) | 19.62 | 15.56 | 23.37 |
+| internal energy, D1 rise, no output change, when !CLK&DE (fJ) | 14.86 | 11.96 | 17.62 |
+| internal energy, D1 fall, no output change, when !CLK&DE (fJ) | 19.12 | 15.27 | 22.73 |
+| internal energy, D1 rise, no output change, when CLK&DE (fJ) | 0.52 | 0.49 | 1.12 |
+| internal energy, D1 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.62 |
+| internal energy, D1 rise, no output change, when !DE (fJ) | 14.86 | 11.97 | 17.63 |
+| internal energy, D1 fall, no output change, when !DE (fJ) | 19.62 | 15.56 | 23.37 |
+| internal energy, D2 rise, no output change, when !CLK&DE (fJ) | 14.86 | 11.96 | 17.62 |
+| internal energy, D2 fall, no output change, when !CLK&DE (fJ) | 19.12 | 15.27 | 22.73 |
+| internal energy, D2 rise, no output change, when CLK&DE (fJ) | 0.52 | 0.49 | 1.12 |
+| internal energy, D2 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.62 |
+| internal energy, D2 rise, no output change, when !DE (fJ) | 14.86 | 11.97 | 17.63 |
+| internal energy, D2 fall, no output change, when !DE (fJ) | 19.62 | 15.56 | 23.37 |
+| internal energy, D3 rise, no output change, when !CLK&DE (fJ) | 14.86 | 11.96 | 17.62 |
+| internal energy, D3 fall, no output change, when !CLK&DE (fJ) | 19.12 | 15.27 | 22.73 |
+| internal energy, D3 rise, no output change, when CLK&DE (fJ) | 0.52 | 0.49 | 1.12 |
+| internal energy, D3 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.62 |
+| internal energy, D3 rise, no output change, when !DE (fJ) | 14.86 | 11.97 | 17.63 |
+| internal energy, D3 fall, no output change, when !DE (fJ) | 19.62 | 15.56 | 23.37 |
+| internal energy, DE rise, no output change, when !CLK (fJ) | -9.18 | -7.42 | -9.50 |
+| internal energy, DE fall, no output change, when !CLK (fJ) | 18.37 | 14.44 | 21.81 |
+| internal energy, DE rise, no output change, when CLK (fJ) | -1.56 | -1.28 | -1.76 |
+| internal energy, DE fall, no output change, when CLK (fJ) | 1.56 | 1.28 | 1.76 |
+| internal energy, Q0 rise from CLK (fJ) | 11.85 | 9.27 | 13.99 |
+| internal energy, Q0 fall from CLK (fJ) | 12.18 | 9.64 | 14.24 |
+| internal energy, Q1 rise from CLK (fJ) | 11.85 | 9.27 | 13.99 |
+| internal energy, Q1 fall from CLK (fJ) | 12.18 | 9.64 | 14.24 |
+| internal energy, Q2 rise from CLK (fJ) | 11.85 | 9.27 | 13.99 |
+| internal energy, Q2 fall from CLK (fJ) | 12.18 | 9.64 | 14.24 |
+| internal energy, Q3 rise from CLK (fJ) | 11.85 | 9.27 | 13.99 |
+| internal energy, Q3 fall from CLK (fJ) | 12.18 | 9.64 | 14.24 |
 | leakage, mean over states (nW) | 0.415 | 0.1162 | 0.9713 |
 
 ## Sign-off

@@ -24,16 +24,16 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 18.90 | 18.51 | 19.31 |  |
-| D0 | input | 1.83 | 1.72 | 1.86 |  |
-| D1 | input | 1.84 | 1.73 | 1.87 |  |
-| D2 | input | 1.84 | 1.73 | 1.87 |  |
-| D3 | input | 1.84 | 1.72 | 1.86 |  |
-| D4 | input | 1.84 | 1.73 | 1.87 |  |
-| D5 | input | 1.84 | 1.73 | 1.87 |  |
-| D6 | input | 1.84 | 1.72 | 1.86 |  |
-| D7 | input | 1.84 | 1.73 | 1.87 |  |
-| DE | input | 17.98 | 17.59 | 18.24 |  |
+| CLK | input | 19.04 | 18.55 | 19.39 |  |
+| D0 | input | 1.85 | 1.80 | 1.88 |  |
+| D1 | input | 1.86 | 1.81 | 1.89 |  |
+| D2 | input | 1.86 | 1.81 | 1.89 |  |
+| D3 | input | 1.85 | 1.80 | 1.89 |  |
+| D4 | input | 1.86 | 1.81 | 1.89 |  |
+| D5 | input | 1.86 | 1.81 | 1.89 |  |
+| D6 | input | 1.85 | 1.80 | 1.89 |  |
+| D7 | input | 1.86 | 1.81 | 1.90 |  |
+| DE | input | 18.02 | 17.66 | 18.25 |  |
 | Q0 | output | 3.26 | 3.33 | 3.18 | 30.0 |
 | Q1 | output | 3.25 | 3.32 | 3.18 | 30.0 |
 | Q2 | output | 3.25 | 3.31 | 3.16 | 30.0 |
@@ -290,148 +290,148 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q0 (rising_edge): delay, output rising (ps) | 402.6 | 729.1 | 268.0 |
-| CLK to Q0 (rising_edge): delay, output falling (ps) | 333.4 | 621.4 | 210.6 |
-| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.2 | 282.8 | 123.2 |
-| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.8 | 145.4 | 56.9 |
-| CLK to Q1 (rising_edge): delay, output rising (ps) | 403.0 | 730.1 | 268.2 |
-| CLK to Q1 (rising_edge): delay, output falling (ps) | 333.6 | 621.8 | 210.6 |
-| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.4 | 283.2 | 123.4 |
-| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.0 | 145.9 | 57.1 |
-| CLK to Q2 (rising_edge): delay, output rising (ps) | 402.5 | 729.0 | 268.0 |
-| CLK to Q2 (rising_edge): delay, output falling (ps) | 333.4 | 620.9 | 210.6 |
-| CLK to Q2 (rising_edge): transition, output rising (ps) | 167.0 | 282.3 | 123.2 |
-| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.7 | 145.1 | 56.9 |
-| CLK to Q3 (rising_edge): delay, output rising (ps) | 402.9 | 729.7 | 268.2 |
+| CLK to Q0 (rising_edge): delay, output rising (ps) | 402.6 | 728.9 | 268.0 |
+| CLK to Q0 (rising_edge): delay, output falling (ps) | 333.4 | 621.5 | 210.5 |
+| CLK to Q0 (rising_edge): transition, output rising (ps) | 167.2 | 283.3 | 123.1 |
+| CLK to Q0 (rising_edge): transition, output falling (ps) | 80.9 | 145.8 | 56.8 |
+| CLK to Q1 (rising_edge): delay, output rising (ps) | 403.1 | 729.9 | 268.2 |
+| CLK to Q1 (rising_edge): delay, output falling (ps) | 333.5 | 621.9 | 210.6 |
+| CLK to Q1 (rising_edge): transition, output rising (ps) | 167.4 | 283.8 | 123.3 |
+| CLK to Q1 (rising_edge): transition, output falling (ps) | 81.2 | 146.2 | 57.0 |
+| CLK to Q2 (rising_edge): delay, output rising (ps) | 402.6 | 728.8 | 268.0 |
+| CLK to Q2 (rising_edge): delay, output falling (ps) | 333.4 | 621.0 | 210.6 |
+| CLK to Q2 (rising_edge): transition, output rising (ps) | 167.0 | 282.8 | 123.1 |
+| CLK to Q2 (rising_edge): transition, output falling (ps) | 80.8 | 145.4 | 56.8 |
+| CLK to Q3 (rising_edge): delay, output rising (ps) | 403.0 | 729.6 | 268.2 |
 | CLK to Q3 (rising_edge): delay, output falling (ps) | 333.8 | 622.1 | 210.8 |
-| CLK to Q3 (rising_edge): transition, output rising (ps) | 167.6 | 283.3 | 123.5 |
-| CLK to Q3 (rising_edge): transition, output falling (ps) | 81.1 | 146.0 | 57.2 |
-| CLK to Q4 (rising_edge): delay, output rising (ps) | 403.3 | 730.5 | 268.4 |
-| CLK to Q4 (rising_edge): delay, output falling (ps) | 334.0 | 622.4 | 210.9 |
-| CLK to Q4 (rising_edge): transition, output rising (ps) | 167.7 | 283.5 | 123.6 |
-| CLK to Q4 (rising_edge): transition, output falling (ps) | 81.3 | 146.2 | 57.3 |
-| CLK to Q5 (rising_edge): delay, output rising (ps) | 402.8 | 729.3 | 268.1 |
-| CLK to Q5 (rising_edge): delay, output falling (ps) | 333.8 | 621.4 | 211.0 |
-| CLK to Q5 (rising_edge): transition, output rising (ps) | 167.3 | 282.6 | 123.4 |
-| CLK to Q5 (rising_edge): transition, output falling (ps) | 80.9 | 145.4 | 57.1 |
-| CLK to Q6 (rising_edge): delay, output rising (ps) | 403.2 | 729.9 | 268.4 |
+| CLK to Q3 (rising_edge): transition, output rising (ps) | 167.6 | 284.0 | 123.4 |
+| CLK to Q3 (rising_edge): transition, output falling (ps) | 81.3 | 146.3 | 57.1 |
+| CLK to Q4 (rising_edge): delay, output rising (ps) | 403.3 | 730.3 | 268.4 |
+| CLK to Q4 (rising_edge): delay, output falling (ps) | 333.9 | 622.4 | 210.9 |
+| CLK to Q4 (rising_edge): transition, output rising (ps) | 167.7 | 284.2 | 123.6 |
+| CLK to Q4 (rising_edge): transition, output falling (ps) | 81.5 | 146.5 | 57.3 |
+| CLK to Q5 (rising_edge): delay, output rising (ps) | 402.8 | 729.1 | 268.1 |
+| CLK to Q5 (rising_edge): delay, output falling (ps) | 333.8 | 621.5 | 210.9 |
+| CLK to Q5 (rising_edge): transition, output rising (ps) | 167.3 | 283.2 | 123.3 |
+| CLK to Q5 (rising_edge): transition, output falling (ps) | 81.1 | 145.6 | 57.1 |
+| CLK to Q6 (rising_edge): delay, output rising (ps) | 403.2 | 729.8 | 268.4 |
 | CLK to Q6 (rising_edge): delay, output falling (ps) | 334.1 | 622.3 | 211.1 |
-| CLK to Q6 (rising_edge): transition, output rising (ps) | 167.8 | 283.5 | 123.7 |
-| CLK to Q6 (rising_edge): transition, output falling (ps) | 81.2 | 146.2 | 57.3 |
-| CLK to Q7 (rising_edge): delay, output rising (ps) | 403.2 | 729.7 | 268.4 |
-| CLK to Q7 (rising_edge): delay, output falling (ps) | 333.3 | 621.2 | 210.6 |
-| CLK to Q7 (rising_edge): transition, output rising (ps) | 167.7 | 283.3 | 123.7 |
-| CLK to Q7 (rising_edge): transition, output falling (ps) | 81.2 | 146.2 | 57.2 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 184.7 | 394.4 | 91.0 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 230.1 | 394.2 | 172.6 |
-| setup_rising of D0 to CLK, D0 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D0 to CLK, D0 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D0 to CLK, D0 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D0 to CLK, D0 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D1 to CLK, D1 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D1 to CLK, D1 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D1 to CLK, D1 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D1 to CLK, D1 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D2 to CLK, D2 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D2 to CLK, D2 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D2 to CLK, D2 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D2 to CLK, D2 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D3 to CLK, D3 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D3 to CLK, D3 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D3 to CLK, D3 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D3 to CLK, D3 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D4 to CLK, D4 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D4 to CLK, D4 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D4 to CLK, D4 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D4 to CLK, D4 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D5 to CLK, D5 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D5 to CLK, D5 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D5 to CLK, D5 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D5 to CLK, D5 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D6 to CLK, D6 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D6 to CLK, D6 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D6 to CLK, D6 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D6 to CLK, D6 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of D7 to CLK, D7 rise (ps) | 66.0 | 128.9 | 41.4 |
-| setup_rising of D7 to CLK, D7 fall (ps) | 140.9 | 243.7 | 110.9 |
-| hold_rising of D7 to CLK, D7 rise (ps) | -50.2 | -99.0 | -30.9 |
-| hold_rising of D7 to CLK, D7 fall (ps) | -77.3 | -104.1 | -75.3 |
-| setup_rising of DE to CLK, DE rise (ps) | 327.1 | 572.6 | 233.1 |
-| setup_rising of DE to CLK, DE fall (ps) | 148.8 | 223.3 | 123.0 |
-| hold_rising of DE to CLK, DE rise (ps) | -186.4 | -414.9 | -90.2 |
-| hold_rising of DE to CLK, DE fall (ps) | -37.4 | -33.5 | -36.6 |
-| internal energy, CLK rise, no output change, when DE (fJ) | 109.20 | 85.78 | 132.90 |
-| internal energy, CLK fall, no output change, when DE (fJ) | 149.30 | 117.20 | 181.20 |
-| internal energy, CLK rise, no output change, when !DE (fJ) | -14.07 | -10.48 | -16.44 |
-| internal energy, CLK fall, no output change, when !DE (fJ) | 29.69 | 23.13 | 35.63 |
-| internal energy, D0 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D0 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D0 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D0 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D0 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D0 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D1 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D1 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D1 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D1 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D1 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D1 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D2 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D2 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D2 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D2 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D2 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D2 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D3 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D3 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D3 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D3 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D3 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D3 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D4 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D4 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D4 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D4 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D4 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D4 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D5 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D5 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D5 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D5 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D5 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D5 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D6 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D6 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D6 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D6 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D6 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D6 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, D7 rise, no output change, when !CLK&DE (fJ) | 14.89 | 11.99 | 17.67 |
-| internal energy, D7 fall, no output change, when !CLK&DE (fJ) | 19.13 | 15.25 | 22.79 |
-| internal energy, D7 rise, no output change, when CLK&DE (fJ) | 0.57 | 0.50 | 1.18 |
-| internal energy, D7 fall, no output change, when CLK&DE (fJ) | 6.07 | 4.84 | 7.79 |
-| internal energy, D7 rise, no output change, when !DE (fJ) | 14.89 | 12.00 | 17.66 |
-| internal energy, D7 fall, no output change, when !DE (fJ) | 19.60 | 15.55 | 23.39 |
-| internal energy, DE rise, no output change, when !CLK (fJ) | -14.96 | -11.92 | -15.92 |
-| internal energy, DE fall, no output change, when !CLK (fJ) | 24.21 | 19.01 | 28.63 |
-| internal energy, DE rise, no output change, when CLK (fJ) | -1.55 | -1.28 | -1.76 |
-| internal energy, DE fall, no output change, when CLK (fJ) | 1.55 | 1.28 | 1.75 |
-| internal energy, Q0 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q0 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q1 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q1 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q2 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q2 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q3 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q3 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q4 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q4 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q5 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q5 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q6 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q6 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
-| internal energy, Q7 rise from CLK (fJ) | 11.83 | 9.25 | 13.95 |
-| internal energy, Q7 fall from CLK (fJ) | 12.12 | 9.61 | 14.15 |
+| CLK to Q6 (rising_edge): transition, output rising (ps) | 167.8 | 284.2 | 123.7 |
+| CLK to Q6 (rising_edge): transition, output falling (ps) | 81.4 | 146.5 | 57.2 |
+| CLK to Q7 (rising_edge): delay, output rising (ps) | 403.3 | 729.6 | 268.4 |
+| CLK to Q7 (rising_edge): delay, output falling (ps) | 333.3 | 621.3 | 210.6 |
+| CLK to Q7 (rising_edge): transition, output rising (ps) | 167.7 | 283.9 | 123.7 |
+| CLK to Q7 (rising_edge): transition, output falling (ps) | 81.4 | 146.5 | 57.1 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 184.1 | 395.1 | 90.4 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 230.0 | 394.2 | 172.8 |
+| setup_rising of D0 to CLK, D0 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D0 to CLK, D0 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D0 to CLK, D0 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D0 to CLK, D0 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D1 to CLK, D1 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D1 to CLK, D1 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D1 to CLK, D1 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D1 to CLK, D1 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D2 to CLK, D2 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D2 to CLK, D2 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D2 to CLK, D2 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D2 to CLK, D2 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D3 to CLK, D3 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D3 to CLK, D3 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D3 to CLK, D3 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D3 to CLK, D3 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D4 to CLK, D4 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D4 to CLK, D4 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D4 to CLK, D4 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D4 to CLK, D4 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D5 to CLK, D5 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D5 to CLK, D5 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D5 to CLK, D5 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D5 to CLK, D5 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D6 to CLK, D6 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D6 to CLK, D6 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D6 to CLK, D6 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D6 to CLK, D6 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of D7 to CLK, D7 rise (ps) | 66.1 | 129.2 | 41.3 |
+| setup_rising of D7 to CLK, D7 fall (ps) | 143.2 | 237.5 | 111.8 |
+| hold_rising of D7 to CLK, D7 rise (ps) | -50.2 | -98.3 | -30.7 |
+| hold_rising of D7 to CLK, D7 fall (ps) | -77.5 | -103.2 | -75.1 |
+| setup_rising of DE to CLK, DE rise (ps) | 327.5 | 576.2 | 232.2 |
+| setup_rising of DE to CLK, DE fall (ps) | 148.6 | 223.9 | 123.1 |
+| hold_rising of DE to CLK, DE rise (ps) | -187.9 | -417.7 | -90.4 |
+| hold_rising of DE to CLK, DE fall (ps) | -38.6 | -34.8 | -34.8 |
+| internal energy, CLK rise, no output change, when DE (fJ) | 109.20 | 85.83 | 132.80 |
+| internal energy, CLK fall, no output change, when DE (fJ) | 149.40 | 117.20 | 181.10 |
+| internal energy, CLK rise, no output change, when !DE (fJ) | -14.07 | -10.47 | -16.44 |
+| internal energy, CLK fall, no output change, when !DE (fJ) | 29.74 | 23.11 | 35.66 |
+| internal energy, D0 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D0 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D0 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D0 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D0 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D0 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D1 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D1 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D1 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D1 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D1 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D1 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D2 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D2 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D2 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D2 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D2 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D2 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D3 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D3 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D3 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D3 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D3 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D3 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D4 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D4 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D4 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D4 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D4 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D4 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D5 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D5 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D5 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D5 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D5 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D5 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D6 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D6 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D6 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D6 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D6 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D6 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, D7 rise, no output change, when !CLK&DE (fJ) | 14.93 | 11.99 | 17.62 |
+| internal energy, D7 fall, no output change, when !CLK&DE (fJ) | 19.11 | 15.26 | 22.76 |
+| internal energy, D7 rise, no output change, when CLK&DE (fJ) | 0.53 | 0.49 | 1.12 |
+| internal energy, D7 fall, no output change, when CLK&DE (fJ) | 6.12 | 4.84 | 7.65 |
+| internal energy, D7 rise, no output change, when !DE (fJ) | 14.90 | 11.99 | 17.70 |
+| internal energy, D7 fall, no output change, when !DE (fJ) | 19.61 | 15.56 | 23.41 |
+| internal energy, DE rise, no output change, when !CLK (fJ) | -14.97 | -11.93 | -15.95 |
+| internal energy, DE fall, no output change, when !CLK (fJ) | 24.22 | 19.00 | 28.64 |
+| internal energy, DE rise, no output change, when CLK (fJ) | -1.55 | -1.28 | -1.75 |
+| internal energy, DE fall, no output change, when CLK (fJ) | 1.56 | 1.28 | 1.76 |
+| internal energy, Q0 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q0 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q1 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q1 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q2 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q2 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q3 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q3 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q4 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q4 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q5 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q5 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q6 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q6 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
+| internal energy, Q7 rise from CLK (fJ) | 11.81 | 9.25 | 13.95 |
+| internal energy, Q7 fall from CLK (fJ) | 12.12 | 9.60 | 14.18 |
 | leakage, mean over states (nW) | 0.7942 | 0.2288 | 1.86 |
 
 ## Sign-off

@@ -24,9 +24,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 6.40 | 6.27 | 6.49 |  |
-| D | input | 1.86 | 1.73 | 1.88 |  |
-| DE | input | 8.41 | 8.35 | 8.45 |  |
+| CLK | input | 6.46 | 6.33 | 6.56 |  |
+| D | input | 1.87 | 1.82 | 1.91 |  |
+| DE | input | 8.43 | 8.36 | 8.47 |  |
 | Q | output | 3.32 | 3.39 | 3.24 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
@@ -89,36 +89,36 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q (rising_edge): delay, output rising (ps) | 410.5 | 746.7 | 272.7 |
-| CLK to Q (rising_edge): delay, output falling (ps) | 339.9 | 635.7 | 214.6 |
-| CLK to Q (rising_edge): transition, output rising (ps) | 168.2 | 284.9 | 124.1 |
-| CLK to Q (rising_edge): transition, output falling (ps) | 80.9 | 146.5 | 57.0 |
-| min_pulse_width of CLK to CLK, CLK rise (ps) | 189.2 | 399.9 | 94.2 |
-| min_pulse_width of CLK to CLK, CLK fall (ps) | 238.6 | 409.6 | 178.3 |
-| setup_rising of D to CLK, D rise (ps) | 66.0 | 128.1 | 42.0 |
-| setup_rising of D to CLK, D fall (ps) | 138.2 | 222.9 | 116.9 |
-| hold_rising of D to CLK, D rise (ps) | -53.9 | -103.8 | -34.3 |
-| hold_rising of D to CLK, D fall (ps) | -87.6 | -115.8 | -83.1 |
-| setup_rising of DE to CLK, DE rise (ps) | 174.0 | 293.4 | 129.8 |
-| setup_rising of DE to CLK, DE fall (ps) | 79.9 | 109.5 | 75.7 |
-| hold_rising of DE to CLK, DE rise (ps) | -108.4 | -242.2 | -56.3 |
-| hold_rising of DE to CLK, DE fall (ps) | 5.4 | 19.8 | -12.3 |
-| internal energy, CLK rise, no output change, when DE (fJ) | 12.79 | 9.94 | 16.14 |
-| internal energy, CLK fall, no output change, when DE (fJ) | 28.76 | 22.60 | 34.99 |
-| internal energy, CLK rise, no output change, when !DE (fJ) | -3.25 | -2.44 | -3.33 |
-| internal energy, CLK fall, no output change, when !DE (fJ) | 12.45 | 9.69 | 15.32 |
-| internal energy, D rise, no output change, when !CLK&DE (fJ) | 14.75 | 11.89 | 17.48 |
-| internal energy, D fall, no output change, when !CLK&DE (fJ) | 20.70 | 16.52 | 24.66 |
-| internal energy, D rise, no output change, when CLK&DE (fJ) | 0.60 | 0.53 | 1.12 |
-| internal energy, D fall, no output change, when CLK&DE (fJ) | 7.36 | 5.89 | 9.10 |
-| internal energy, D rise, no output change, when !DE (fJ) | 14.77 | 11.91 | 17.53 |
-| internal energy, D fall, no output change, when !DE (fJ) | 21.18 | 16.84 | 25.28 |
-| internal energy, DE rise, no output change, when !CLK (fJ) | -4.87 | -3.99 | -4.74 |
-| internal energy, DE fall, no output change, when !CLK (fJ) | 14.38 | 11.29 | 17.19 |
-| internal energy, DE rise, no output change, when CLK (fJ) | -1.54 | -1.27 | -1.75 |
-| internal energy, DE fall, no output change, when CLK (fJ) | 1.54 | 1.27 | 1.73 |
-| internal energy, Q rise from CLK (fJ) | 12.05 | 9.44 | 14.28 |
-| internal energy, Q fall from CLK (fJ) | 12.15 | 9.62 | 14.24 |
+| CLK to Q (rising_edge): delay, output rising (ps) | 410.4 | 747.1 | 272.7 |
+| CLK to Q (rising_edge): delay, output falling (ps) | 340.0 | 635.6 | 214.7 |
+| CLK to Q (rising_edge): transition, output rising (ps) | 167.9 | 284.9 | 124.1 |
+| CLK to Q (rising_edge): transition, output falling (ps) | 80.9 | 146.0 | 57.0 |
+| min_pulse_width of CLK to CLK, CLK rise (ps) | 188.9 | 404.6 | 94.0 |
+| min_pulse_width of CLK to CLK, CLK fall (ps) | 239.1 | 410.6 | 178.3 |
+| setup_rising of D to CLK, D rise (ps) | 65.9 | 128.2 | 41.9 |
+| setup_rising of D to CLK, D fall (ps) | 143.4 | 243.0 | 117.2 |
+| hold_rising of D to CLK, D rise (ps) | -53.5 | -103.8 | -33.5 |
+| hold_rising of D to CLK, D fall (ps) | -87.9 | -114.6 | -82.9 |
+| setup_rising of DE to CLK, DE rise (ps) | 174.6 | 297.1 | 127.0 |
+| setup_rising of DE to CLK, DE fall (ps) | 79.5 | 109.6 | 75.7 |
+| hold_rising of DE to CLK, DE rise (ps) | -108.6 | -243.4 | -56.3 |
+| hold_rising of DE to CLK, DE fall (ps) | 5.8 | 20.6 | -8.1 |
+| internal energy, CLK rise, no output change, when DE (fJ) | 12.77 | 9.94 | 16.15 |
+| internal energy, CLK fall, no output change, when DE (fJ) | 28.77 | 22.59 | 35.00 |
+| internal energy, CLK rise, no output change, when !DE (fJ) | -3.25 | -2.44 | -3.34 |
+| internal energy, CLK fall, no output change, when !DE (fJ) | 12.47 | 9.69 | 15.32 |
+| internal energy, D rise, no output change, when !CLK&DE (fJ) | 14.74 | 11.88 | 17.45 |
+| internal energy, D fall, no output change, when !CLK&DE (fJ) | 20.69 | 16.53 | 24.59 |
+| internal energy, D rise, no output change, when CLK&DE (fJ) | 0.53 | 0.52 | 1.07 |
+| internal energy, D fall, no output change, when CLK&DE (fJ) | 7.40 | 5.92 | 9.10 |
+| internal energy, D rise, no output change, when !DE (fJ) | 14.81 | 11.91 | 17.49 |
+| internal energy, D fall, no output change, when !DE (fJ) | 21.23 | 16.86 | 25.30 |
+| internal energy, DE rise, no output change, when !CLK (fJ) | -4.87 | -3.99 | -4.75 |
+| internal energy, DE fall, no output change, when !CLK (fJ) | 14.38 | 11.30 | 17.18 |
+| internal energy, DE rise, no output change, when CLK (fJ) | -1.54 | -1.27 | -1.74 |
+| internal energy, DE fall, no output change, when CLK (fJ) | 1.54 | 1.27 | 1.74 |
+| internal energy, Q rise from CLK (fJ) | 12.11 | 9.44 | 14.26 |
+| internal energy, Q fall from CLK (fJ) | 12.18 | 9.63 | 14.23 |
 | leakage, mean over states (nW) | 0.1295 | 0.03854 | 0.3032 |
 
 ## Sign-off

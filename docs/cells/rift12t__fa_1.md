@@ -29,9 +29,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 11.01 | 11.16 | 10.78 |  |
-| B | input | 11.25 | 11.41 | 11.04 |  |
-| CIN | input | 8.61 | 8.72 | 8.47 |  |
+| A | input | 11.02 | 11.20 | 10.83 |  |
+| B | input | 11.30 | 11.47 | 11.10 |  |
+| CIN | input | 8.65 | 8.77 | 8.51 |  |
 | COUT | output | 1.82 | 1.99 | 1.68 | 30.0 |
 | SUM | output | 1.79 | 1.95 | 1.66 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
@@ -86,54 +86,54 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to COUT (combinational): delay, output rising (ps) | 213.9 | 373.7 | 139.9 |
-| A to COUT (combinational): delay, output falling (ps) | 276.3 | 451.1 | 189.9 |
-| A to COUT (combinational): transition, output rising (ps) | 74.2 | 122.3 | 54.4 |
-| A to COUT (combinational): transition, output falling (ps) | 64.4 | 109.4 | 47.8 |
-| B to COUT (combinational): delay, output rising (ps) | 223.1 | 385.8 | 143.1 |
-| B to COUT (combinational): delay, output falling (ps) | 270.8 | 443.0 | 192.4 |
-| B to COUT (combinational): transition, output rising (ps) | 77.3 | 126.9 | 56.9 |
-| B to COUT (combinational): transition, output falling (ps) | 70.8 | 122.3 | 51.5 |
+| A to COUT (combinational): delay, output rising (ps) | 213.8 | 373.8 | 139.9 |
+| A to COUT (combinational): delay, output falling (ps) | 276.2 | 451.2 | 189.9 |
+| A to COUT (combinational): transition, output rising (ps) | 74.0 | 123.2 | 54.4 |
+| A to COUT (combinational): transition, output falling (ps) | 64.2 | 109.2 | 48.0 |
+| B to COUT (combinational): delay, output rising (ps) | 223.1 | 385.7 | 143.2 |
+| B to COUT (combinational): delay, output falling (ps) | 270.9 | 443.1 | 192.3 |
+| B to COUT (combinational): transition, output rising (ps) | 77.3 | 127.4 | 56.9 |
+| B to COUT (combinational): transition, output falling (ps) | 70.9 | 122.2 | 51.4 |
 | CIN to COUT (combinational): delay, output rising (ps) | 213.7 | 364.1 | 137.8 |
 | CIN to COUT (combinational): delay, output falling (ps) | 258.6 | 423.7 | 183.5 |
-| CIN to COUT (combinational): transition, output rising (ps) | 77.4 | 127.9 | 57.6 |
-| CIN to COUT (combinational): transition, output falling (ps) | 72.3 | 124.3 | 52.7 |
-| A to SUM (combinational): delay, output rising (ps) | 218.8 | 396.7 | 134.1 |
-| A to SUM (combinational): delay, output falling (ps) | 268.8 | 446.5 | 190.7 |
-| A to SUM (combinational): transition, output rising (ps) | 74.1 | 126.5 | 54.1 |
-| A to SUM (combinational): transition, output falling (ps) | 67.2 | 116.8 | 48.5 |
-| A to SUM (combinational): delay, output rising (ps) | 372.1 | 633.1 | 250.4 |
-| A to SUM (combinational): delay, output falling (ps) | 318.7 | 574.7 | 203.3 |
-| A to SUM (combinational): transition, output rising (ps) | 71.7 | 116.9 | 52.1 |
-| A to SUM (combinational): transition, output falling (ps) | 57.8 | 99.9 | 41.9 |
-| B to SUM (combinational): delay, output rising (ps) | 214.6 | 394.3 | 133.4 |
-| B to SUM (combinational): delay, output falling (ps) | 286.1 | 478.3 | 196.1 |
-| B to SUM (combinational): transition, output rising (ps) | 74.7 | 125.9 | 54.2 |
-| B to SUM (combinational): transition, output falling (ps) | 67.5 | 116.9 | 48.9 |
-| B to SUM (combinational): delay, output rising (ps) | 373.1 | 634.3 | 256.7 |
-| B to SUM (combinational): delay, output falling (ps) | 332.1 | 593.4 | 208.9 |
-| B to SUM (combinational): transition, output rising (ps) | 72.7 | 119.5 | 52.1 |
-| B to SUM (combinational): transition, output falling (ps) | 61.4 | 110.1 | 42.5 |
-| CIN to SUM (combinational): delay, output rising (ps) | 210.4 | 399.1 | 129.4 |
-| CIN to SUM (combinational): delay, output falling (ps) | 292.9 | 498.0 | 192.9 |
-| CIN to SUM (combinational): transition, output rising (ps) | 75.2 | 126.8 | 53.8 |
-| CIN to SUM (combinational): transition, output falling (ps) | 67.3 | 117.3 | 49.0 |
-| CIN to SUM (combinational): delay, output rising (ps) | 352.1 | 596.2 | 242.3 |
-| CIN to SUM (combinational): delay, output falling (ps) | 311.3 | 552.6 | 196.1 |
-| CIN to SUM (combinational): transition, output rising (ps) | 72.9 | 120.9 | 52.0 |
-| CIN to SUM (combinational): transition, output falling (ps) | 62.1 | 110.1 | 42.9 |
-| internal energy, COUT rise from A (fJ) | 9.26 | 7.69 | 10.84 |
-| internal energy, COUT fall from A (fJ) | 25.54 | 21.13 | 29.08 |
-| internal energy, COUT rise from B (fJ) | 8.79 | 7.31 | 10.38 |
-| internal energy, COUT fall from B (fJ) | 24.14 | 19.91 | 27.78 |
-| internal energy, COUT rise from CIN (fJ) | 9.00 | 7.41 | 10.84 |
-| internal energy, COUT fall from CIN (fJ) | 21.68 | 17.74 | 25.34 |
-| internal energy, SUM rise from A (fJ) | 12.39 | 10.34 | 14.46 |
-| internal energy, SUM fall from A (fJ) | 19.36 | 16.03 | 22.40 |
+| CIN to COUT (combinational): transition, output rising (ps) | 77.5 | 128.1 | 57.4 |
+| CIN to COUT (combinational): transition, output falling (ps) | 72.4 | 124.2 | 52.8 |
+| A to SUM (combinational): delay, output rising (ps) | 218.8 | 396.8 | 134.1 |
+| A to SUM (combinational): delay, output falling (ps) | 269.1 | 446.7 | 190.7 |
+| A to SUM (combinational): transition, output rising (ps) | 74.4 | 126.5 | 54.1 |
+| A to SUM (combinational): transition, output falling (ps) | 66.9 | 117.0 | 48.6 |
+| A to SUM (combinational): delay, output rising (ps) | 372.0 | 633.3 | 250.4 |
+| A to SUM (combinational): delay, output falling (ps) | 318.6 | 574.8 | 203.3 |
+| A to SUM (combinational): transition, output rising (ps) | 72.0 | 116.8 | 52.0 |
+| A to SUM (combinational): transition, output falling (ps) | 58.2 | 100.4 | 41.6 |
+| B to SUM (combinational): delay, output rising (ps) | 214.6 | 394.0 | 133.4 |
+| B to SUM (combinational): delay, output falling (ps) | 286.1 | 478.2 | 196.1 |
+| B to SUM (combinational): transition, output rising (ps) | 75.0 | 126.2 | 54.3 |
+| B to SUM (combinational): transition, output falling (ps) | 67.1 | 116.9 | 48.9 |
+| B to SUM (combinational): delay, output rising (ps) | 373.2 | 634.4 | 256.5 |
+| B to SUM (combinational): delay, output falling (ps) | 332.0 | 593.3 | 209.0 |
+| B to SUM (combinational): transition, output rising (ps) | 72.6 | 119.5 | 52.1 |
+| B to SUM (combinational): transition, output falling (ps) | 61.6 | 109.1 | 42.7 |
+| CIN to SUM (combinational): delay, output rising (ps) | 210.4 | 399.2 | 129.3 |
+| CIN to SUM (combinational): delay, output falling (ps) | 292.7 | 497.9 | 192.8 |
+| CIN to SUM (combinational): transition, output rising (ps) | 75.1 | 127.0 | 53.8 |
+| CIN to SUM (combinational): transition, output falling (ps) | 67.6 | 117.1 | 48.9 |
+| CIN to SUM (combinational): delay, output rising (ps) | 352.1 | 596.3 | 242.4 |
+| CIN to SUM (combinational): delay, output falling (ps) | 311.3 | 552.6 | 196.0 |
+| CIN to SUM (combinational): transition, output rising (ps) | 72.9 | 120.7 | 52.2 |
+| CIN to SUM (combinational): transition, output falling (ps) | 62.1 | 110.1 | 42.8 |
+| internal energy, COUT rise from A (fJ) | 9.25 | 7.69 | 10.83 |
+| internal energy, COUT fall from A (fJ) | 25.55 | 21.13 | 29.07 |
+| internal energy, COUT rise from B (fJ) | 8.79 | 7.30 | 10.39 |
+| internal energy, COUT fall from B (fJ) | 24.14 | 19.91 | 27.75 |
+| internal energy, COUT rise from CIN (fJ) | 9.01 | 7.41 | 10.83 |
+| internal energy, COUT fall from CIN (fJ) | 21.69 | 17.74 | 25.37 |
+| internal energy, SUM rise from A (fJ) | 12.39 | 10.33 | 14.45 |
+| internal energy, SUM fall from A (fJ) | 19.37 | 16.04 | 22.39 |
 | internal energy, SUM rise from B (fJ) | 12.35 | 10.26 | 14.44 |
-| internal energy, SUM fall from B (fJ) | 19.33 | 16.01 | 22.23 |
-| internal energy, SUM rise from CIN (fJ) | 12.60 | 10.45 | 14.76 |
-| internal energy, SUM fall from CIN (fJ) | 19.39 | 15.94 | 22.45 |
+| internal energy, SUM fall from B (fJ) | 19.34 | 16.01 | 22.22 |
+| internal energy, SUM rise from CIN (fJ) | 12.60 | 10.45 | 14.77 |
+| internal energy, SUM fall from CIN (fJ) | 19.38 | 15.94 | 22.45 |
 | leakage, mean over states (nW) | 1.566 | 0.7112 | 1.86 |
 
 ## Sign-off

@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.30 | 5.41 | 5.17 |  |
-| B | input | 5.24 | 5.30 | 5.13 |  |
+| A | input | 5.34 | 5.45 | 5.23 |  |
+| B | input | 5.30 | 5.41 | 5.18 |  |
 | COUT | output | 2.04 | 2.23 | 1.89 | 30.0 |
 | SUM | output | 2.06 | 2.26 | 1.89 | 30.0 |
 | VGND | supply (primary_ground) |  |  |  |  |
@@ -67,38 +67,38 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to COUT (combinational): delay, output rising (ps) | 161.0 | 287.2 | 98.4 |
-| A to COUT (combinational): delay, output falling (ps) | 176.5 | 260.6 | 127.9 |
-| A to COUT (combinational): transition, output rising (ps) | 64.0 | 103.2 | 47.6 |
-| A to COUT (combinational): transition, output falling (ps) | 40.5 | 68.3 | 32.8 |
-| B to COUT (combinational): delay, output rising (ps) | 161.7 | 284.5 | 95.4 |
+| A to COUT (combinational): delay, output rising (ps) | 161.0 | 287.2 | 98.3 |
+| A to COUT (combinational): delay, output falling (ps) | 176.5 | 260.7 | 127.9 |
+| A to COUT (combinational): transition, output rising (ps) | 64.0 | 103.4 | 47.7 |
+| A to COUT (combinational): transition, output falling (ps) | 40.3 | 68.1 | 32.8 |
+| B to COUT (combinational): delay, output rising (ps) | 161.6 | 284.3 | 95.4 |
 | B to COUT (combinational): delay, output falling (ps) | 166.2 | 248.6 | 118.6 |
-| B to COUT (combinational): transition, output rising (ps) | 64.5 | 103.4 | 47.8 |
-| B to COUT (combinational): transition, output falling (ps) | 40.4 | 66.8 | 32.4 |
-| A to SUM (combinational): delay, output rising (ps) | 165.6 | 297.2 | 100.8 |
-| A to SUM (combinational): delay, output falling (ps) | 222.4 | 359.0 | 153.5 |
-| A to SUM (combinational): transition, output rising (ps) | 62.9 | 100.8 | 46.9 |
-| A to SUM (combinational): transition, output falling (ps) | 47.4 | 84.0 | 36.2 |
-| A to SUM (combinational): delay, output rising (ps) | 244.4 | 392.0 | 171.4 |
-| A to SUM (combinational): delay, output falling (ps) | 196.3 | 363.6 | 118.7 |
-| A to SUM (combinational): transition, output rising (ps) | 61.8 | 100.0 | 45.2 |
-| A to SUM (combinational): transition, output falling (ps) | 36.3 | 65.3 | 26.4 |
-| B to SUM (combinational): delay, output rising (ps) | 153.4 | 274.2 | 91.5 |
-| B to SUM (combinational): delay, output falling (ps) | 214.2 | 338.5 | 155.5 |
-| B to SUM (combinational): transition, output rising (ps) | 63.1 | 99.2 | 47.2 |
-| B to SUM (combinational): transition, output falling (ps) | 47.5 | 84.2 | 37.1 |
+| B to COUT (combinational): transition, output rising (ps) | 64.5 | 103.6 | 47.9 |
+| B to COUT (combinational): transition, output falling (ps) | 40.3 | 66.9 | 32.3 |
+| A to SUM (combinational): delay, output rising (ps) | 165.7 | 297.3 | 100.8 |
+| A to SUM (combinational): delay, output falling (ps) | 222.4 | 358.9 | 153.5 |
+| A to SUM (combinational): transition, output rising (ps) | 62.9 | 100.9 | 46.8 |
+| A to SUM (combinational): transition, output falling (ps) | 47.3 | 84.3 | 36.0 |
+| A to SUM (combinational): delay, output rising (ps) | 244.4 | 392.1 | 171.4 |
+| A to SUM (combinational): delay, output falling (ps) | 196.3 | 363.6 | 118.6 |
+| A to SUM (combinational): transition, output rising (ps) | 61.8 | 99.5 | 45.3 |
+| A to SUM (combinational): transition, output falling (ps) | 36.3 | 65.5 | 26.4 |
+| B to SUM (combinational): delay, output rising (ps) | 153.4 | 274.3 | 91.5 |
+| B to SUM (combinational): delay, output falling (ps) | 214.2 | 338.6 | 155.4 |
+| B to SUM (combinational): transition, output rising (ps) | 63.1 | 99.3 | 47.0 |
+| B to SUM (combinational): transition, output falling (ps) | 47.5 | 84.5 | 37.2 |
 | B to SUM (combinational): delay, output rising (ps) | 239.1 | 391.9 | 164.7 |
-| B to SUM (combinational): delay, output falling (ps) | 196.7 | 360.8 | 115.5 |
-| B to SUM (combinational): transition, output rising (ps) | 62.3 | 100.9 | 45.6 |
-| B to SUM (combinational): transition, output falling (ps) | 36.3 | 65.3 | 26.3 |
-| internal energy, COUT rise from A (fJ) | 9.94 | 8.27 | 11.88 |
-| internal energy, COUT fall from A (fJ) | 19.72 | 16.12 | 23.57 |
-| internal energy, COUT rise from B (fJ) | 10.84 | 8.95 | 13.09 |
-| internal energy, COUT fall from B (fJ) | 18.55 | 15.38 | 22.03 |
-| internal energy, SUM rise from A (fJ) | 13.88 | 11.43 | 16.68 |
-| internal energy, SUM fall from A (fJ) | 17.91 | 14.80 | 21.07 |
-| internal energy, SUM rise from B (fJ) | 12.09 | 10.05 | 14.64 |
-| internal energy, SUM fall from B (fJ) | 17.79 | 14.50 | 21.61 |
+| B to SUM (combinational): delay, output falling (ps) | 196.7 | 360.7 | 115.5 |
+| B to SUM (combinational): transition, output rising (ps) | 62.2 | 101.0 | 45.5 |
+| B to SUM (combinational): transition, output falling (ps) | 36.3 | 65.3 | 26.4 |
+| internal energy, COUT rise from A (fJ) | 9.94 | 8.27 | 11.89 |
+| internal energy, COUT fall from A (fJ) | 19.68 | 16.12 | 23.59 |
+| internal energy, COUT rise from B (fJ) | 10.81 | 8.95 | 13.10 |
+| internal energy, COUT fall from B (fJ) | 18.56 | 15.39 | 22.03 |
+| internal energy, SUM rise from A (fJ) | 13.86 | 11.43 | 16.68 |
+| internal energy, SUM fall from A (fJ) | 17.92 | 14.82 | 21.08 |
+| internal energy, SUM rise from B (fJ) | 12.09 | 10.06 | 14.66 |
+| internal energy, SUM fall from B (fJ) | 17.79 | 14.51 | 21.63 |
 | leakage, mean over states (nW) | 1.315 | 0.6042 | 1.115 |
 
 ## Sign-off

@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.85 | 2.89 | 2.80 |  |
+| A | input | 2.87 | 2.92 | 2.81 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -51,12 +51,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 114.2 | 151.0 | 88.5 |
-| A to Y (combinational): delay, output falling (ps) | 75.8 | 135.0 | 36.6 |
-| A to Y (combinational): transition, output rising (ps) | 91.2 | 110.0 | 75.0 |
-| A to Y (combinational): transition, output falling (ps) | 62.1 | 74.3 | 55.5 |
-| internal energy, Y rise from A (fJ) | 8.63 | 6.91 | 11.92 |
-| internal energy, Y fall from A (fJ) | -1.21 | -1.07 | 0.08 |
+| A to Y (combinational): delay, output rising (ps) | 114.3 | 151.0 | 88.5 |
+| A to Y (combinational): delay, output falling (ps) | 75.8 | 135.1 | 36.6 |
+| A to Y (combinational): transition, output rising (ps) | 91.2 | 109.7 | 74.5 |
+| A to Y (combinational): transition, output falling (ps) | 62.3 | 74.3 | 55.5 |
+| internal energy, Y rise from A (fJ) | 8.63 | 6.91 | 11.90 |
+| internal energy, Y fall from A (fJ) | -1.20 | -1.08 | 0.09 |
 | leakage, mean over states (nW) | 0.2523 | 0.1157 | 0.2152 |
 
 ## Sign-off

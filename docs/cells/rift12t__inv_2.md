@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.48 | 5.58 | 5.36 |  |
+| A | input | 5.49 | 5.61 | 5.38 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -53,12 +53,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 80.7 | 108.4 | 65.1 |
-| A to Y (combinational): delay, output falling (ps) | 50.2 | 102.3 | 17.2 |
-| A to Y (combinational): transition, output rising (ps) | 66.9 | 81.3 | 53.7 |
-| A to Y (combinational): transition, output falling (ps) | 46.1 | 55.8 | 42.5 |
-| internal energy, Y rise from A (fJ) | 15.33 | 11.82 | 22.60 |
-| internal energy, Y fall from A (fJ) | -3.56 | -3.60 | 0.88 |
+| A to Y (combinational): delay, output rising (ps) | 80.8 | 108.6 | 65.1 |
+| A to Y (combinational): delay, output falling (ps) | 50.1 | 102.5 | 17.1 |
+| A to Y (combinational): transition, output rising (ps) | 66.9 | 81.6 | 53.7 |
+| A to Y (combinational): transition, output falling (ps) | 46.3 | 55.4 | 42.8 |
+| internal energy, Y rise from A (fJ) | 15.33 | 11.81 | 22.63 |
+| internal energy, Y fall from A (fJ) | -3.54 | -3.62 | 0.96 |
 | leakage, mean over states (nW) | 0.5046 | 0.228 | 0.4303 |
 
 ## Sign-off

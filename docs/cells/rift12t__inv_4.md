@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 10.79 | 11.01 | 10.57 |  |
+| A | input | 10.82 | 11.04 | 10.59 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -59,10 +59,10 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 |---|---|---|---|
 | A to Y (combinational): delay, output rising (ps) | 67.7 | 91.7 | 56.1 |
 | A to Y (combinational): delay, output falling (ps) | 40.5 | 89.9 | 10.4 |
-| A to Y (combinational): transition, output rising (ps) | 56.6 | 70.9 | 44.3 |
-| A to Y (combinational): transition, output falling (ps) | 40.3 | 47.7 | 37.1 |
-| internal energy, Y rise from A (fJ) | 30.90 | 23.48 | 46.20 |
-| internal energy, Y fall from A (fJ) | -6.68 | -7.48 | 3.59 |
+| A to Y (combinational): transition, output rising (ps) | 56.6 | 70.8 | 44.4 |
+| A to Y (combinational): transition, output falling (ps) | 40.0 | 46.9 | 36.9 |
+| internal energy, Y rise from A (fJ) | 30.89 | 23.49 | 46.18 |
+| internal energy, Y fall from A (fJ) | -6.65 | -7.47 | 3.48 |
 | leakage, mean over states (nW) | 1.009 | 0.4557 | 0.8607 |
 
 ## Sign-off

@@ -23,7 +23,7 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 21.52 | 21.98 | 21.08 |  |
+| A | input | 21.55 | 22.00 | 21.10 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -65,12 +65,12 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 63.2 | 84.7 | 54.4 |
-| A to Y (combinational): delay, output falling (ps) | 38.7 | 85.7 | 9.7 |
-| A to Y (combinational): transition, output rising (ps) | 51.5 | 65.3 | 40.6 |
-| A to Y (combinational): transition, output falling (ps) | 37.4 | 44.7 | 34.8 |
-| internal energy, Y rise from A (fJ) | 62.29 | 46.85 | 94.52 |
-| internal energy, Y fall from A (fJ) | -13.66 | -15.11 | 8.66 |
+| A to Y (combinational): delay, output rising (ps) | 63.1 | 84.7 | 54.2 |
+| A to Y (combinational): delay, output falling (ps) | 38.7 | 85.9 | 9.7 |
+| A to Y (combinational): transition, output rising (ps) | 50.9 | 66.1 | 40.3 |
+| A to Y (combinational): transition, output falling (ps) | 37.1 | 43.9 | 35.2 |
+| internal energy, Y rise from A (fJ) | 62.25 | 46.85 | 94.47 |
+| internal energy, Y fall from A (fJ) | -13.61 | -15.23 | 9.27 |
 | leakage, mean over states (nW) | 2.018 | 0.9113 | 1.721 |
 
 ## Sign-off

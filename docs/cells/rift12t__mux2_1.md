@@ -29,9 +29,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A0 | input | 2.26 | 2.28 | 2.20 |  |
-| A1 | input | 2.17 | 2.17 | 2.07 |  |
-| S | input | 5.51 | 5.53 | 5.42 |  |
+| A0 | input | 2.27 | 2.31 | 2.22 |  |
+| A1 | input | 2.21 | 2.26 | 2.16 |  |
+| S | input | 5.59 | 5.67 | 5.49 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -69,34 +69,34 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A0 to X (combinational): delay, output rising (ps) | 174.7 | 293.1 | 107.2 |
-| A0 to X (combinational): delay, output falling (ps) | 202.1 | 313.5 | 145.2 |
-| A0 to X (combinational): transition, output rising (ps) | 70.8 | 110.8 | 52.9 |
-| A0 to X (combinational): transition, output falling (ps) | 60.8 | 103.6 | 45.4 |
-| A1 to X (combinational): delay, output rising (ps) | 173.8 | 291.6 | 106.3 |
-| A1 to X (combinational): delay, output falling (ps) | 201.1 | 312.3 | 144.2 |
-| A1 to X (combinational): transition, output rising (ps) | 71.0 | 111.1 | 53.0 |
-| A1 to X (combinational): transition, output falling (ps) | 60.5 | 103.8 | 45.9 |
-| S to X (combinational): delay, output rising (ps) | 171.1 | 292.6 | 108.0 |
-| S to X (combinational): delay, output falling (ps) | 215.2 | 339.0 | 150.9 |
-| S to X (combinational): transition, output rising (ps) | 67.5 | 105.7 | 50.7 |
-| S to X (combinational): transition, output falling (ps) | 52.5 | 90.1 | 39.4 |
-| S to X (combinational): delay, output rising (ps) | 223.2 | 371.4 | 153.3 |
-| S to X (combinational): delay, output falling (ps) | 227.1 | 399.4 | 137.1 |
-| S to X (combinational): transition, output rising (ps) | 66.3 | 105.7 | 48.4 |
-| S to X (combinational): transition, output falling (ps) | 52.2 | 90.1 | 37.7 |
-| internal energy, A0 rise, no output change (fJ) | -2.82 | -2.34 | -3.13 |
-| internal energy, A0 fall, no output change (fJ) | 2.84 | 2.36 | 3.14 |
-| internal energy, A1 rise, no output change (fJ) | -2.87 | -2.39 | -3.17 |
-| internal energy, A1 fall, no output change (fJ) | 2.88 | 2.40 | 3.18 |
-| internal energy, S rise, no output change (fJ) | -1.87 | -1.58 | -0.63 |
-| internal energy, S fall, no output change (fJ) | 15.33 | 12.19 | 19.46 |
-| internal energy, X rise from A0 (fJ) | 6.86 | 5.82 | 8.61 |
-| internal energy, X fall from A0 (fJ) | 17.35 | 13.93 | 21.31 |
-| internal energy, X rise from A1 (fJ) | 6.59 | 5.67 | 8.06 |
-| internal energy, X fall from A1 (fJ) | 17.21 | 13.89 | 21.12 |
-| internal energy, X rise from S (fJ) | 17.79 | 14.74 | 21.79 |
-| internal energy, X fall from S (fJ) | 22.27 | 17.92 | 27.54 |
+| A0 to X (combinational): delay, output rising (ps) | 175.1 | 293.0 | 107.5 |
+| A0 to X (combinational): delay, output falling (ps) | 202.0 | 313.9 | 145.2 |
+| A0 to X (combinational): transition, output rising (ps) | 70.7 | 110.7 | 53.0 |
+| A0 to X (combinational): transition, output falling (ps) | 60.6 | 103.5 | 45.4 |
+| A1 to X (combinational): delay, output rising (ps) | 173.8 | 291.5 | 106.3 |
+| A1 to X (combinational): delay, output falling (ps) | 201.1 | 312.4 | 144.2 |
+| A1 to X (combinational): transition, output rising (ps) | 70.9 | 111.1 | 52.9 |
+| A1 to X (combinational): transition, output falling (ps) | 60.7 | 103.7 | 46.0 |
+| S to X (combinational): delay, output rising (ps) | 171.0 | 292.7 | 108.0 |
+| S to X (combinational): delay, output falling (ps) | 215.1 | 339.0 | 150.9 |
+| S to X (combinational): transition, output rising (ps) | 67.2 | 106.5 | 50.7 |
+| S to X (combinational): transition, output falling (ps) | 52.5 | 90.1 | 39.3 |
+| S to X (combinational): delay, output rising (ps) | 223.2 | 371.4 | 153.4 |
+| S to X (combinational): delay, output falling (ps) | 227.1 | 399.3 | 137.1 |
+| S to X (combinational): transition, output rising (ps) | 66.2 | 106.0 | 48.7 |
+| S to X (combinational): transition, output falling (ps) | 52.1 | 90.3 | 37.5 |
+| internal energy, A0 rise, no output change (fJ) | -2.82 | -2.34 | -3.12 |
+| internal energy, A0 fall, no output change (fJ) | 2.85 | 2.37 | 3.14 |
+| internal energy, A1 rise, no output change (fJ) | -2.87 | -2.39 | -3.16 |
+| internal energy, A1 fall, no output change (fJ) | 2.89 | 2.41 | 3.18 |
+| internal energy, S rise, no output change (fJ) | -1.83 | -1.59 | -0.61 |
+| internal energy, S fall, no output change (fJ) | 15.32 | 12.19 | 19.47 |
+| internal energy, X rise from A0 (fJ) | 6.87 | 5.83 | 8.47 |
+| internal energy, X fall from A0 (fJ) | 17.36 | 13.95 | 21.32 |
+| internal energy, X rise from A1 (fJ) | 6.62 | 5.68 | 8.06 |
+| internal energy, X fall from A1 (fJ) | 17.22 | 13.91 | 21.16 |
+| internal energy, X rise from S (fJ) | 17.84 | 14.75 | 21.75 |
+| internal energy, X fall from S (fJ) | 22.31 | 17.94 | 27.56 |
 | leakage, mean over states (nW) | 1.117 | 0.4972 | 1.346 |
 
 ## Sign-off

@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.04 | 2.98 | 2.92 |  |
-| B | input | 2.56 | 2.61 | 2.41 |  |
+| A | input | 3.08 | 3.17 | 2.99 |  |
+| B | input | 2.58 | 2.70 | 2.47 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -56,22 +56,22 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 136.4 | 177.5 | 105.1 |
-| A to Y (combinational): delay, output falling (ps) | 82.0 | 130.8 | 48.9 |
-| A to Y (combinational): transition, output rising (ps) | 96.8 | 121.3 | 83.9 |
-| A to Y (combinational): transition, output falling (ps) | 55.6 | 71.7 | 50.7 |
+| A to Y (combinational): delay, output rising (ps) | 136.4 | 177.5 | 105.0 |
+| A to Y (combinational): delay, output falling (ps) | 81.9 | 131.0 | 48.9 |
+| A to Y (combinational): transition, output rising (ps) | 96.9 | 120.6 | 84.1 |
+| A to Y (combinational): transition, output falling (ps) | 55.8 | 71.5 | 50.7 |
 | B to Y (combinational): delay, output rising (ps) | 121.1 | 159.8 | 92.4 |
-| B to Y (combinational): delay, output falling (ps) | 79.3 | 130.1 | 44.5 |
-| B to Y (combinational): transition, output rising (ps) | 94.1 | 114.4 | 79.0 |
-| B to Y (combinational): transition, output falling (ps) | 65.1 | 80.3 | 56.0 |
-| internal energy, A rise, no output change (fJ) | -4.09 | -3.41 | -4.45 |
-| internal energy, A fall, no output change (fJ) | 4.05 | 3.40 | 4.41 |
-| internal energy, B rise, no output change (fJ) | -4.96 | -4.11 | -5.50 |
-| internal energy, B fall, no output change (fJ) | 4.95 | 4.13 | 5.63 |
-| internal energy, Y rise from A (fJ) | 15.07 | 12.21 | 18.69 |
-| internal energy, Y fall from A (fJ) | -0.78 | -0.57 | -0.32 |
-| internal energy, Y rise from B (fJ) | 10.71 | 8.68 | 13.78 |
-| internal energy, Y fall from B (fJ) | -0.79 | -0.71 | 0.04 |
+| B to Y (combinational): delay, output falling (ps) | 79.1 | 130.1 | 44.4 |
+| B to Y (combinational): transition, output rising (ps) | 94.1 | 114.2 | 79.6 |
+| B to Y (combinational): transition, output falling (ps) | 65.4 | 80.1 | 56.6 |
+| internal energy, A rise, no output change (fJ) | -4.08 | -3.44 | -4.48 |
+| internal energy, A fall, no output change (fJ) | 4.09 | 3.45 | 4.48 |
+| internal energy, B rise, no output change (fJ) | -4.95 | -4.11 | -5.53 |
+| internal energy, B fall, no output change (fJ) | 4.98 | 4.13 | 5.55 |
+| internal energy, Y rise from A (fJ) | 15.07 | 12.21 | 18.67 |
+| internal energy, Y fall from A (fJ) | -0.78 | -0.58 | -0.32 |
+| internal energy, Y rise from B (fJ) | 10.71 | 8.67 | 13.79 |
+| internal energy, Y fall from B (fJ) | -0.76 | -0.73 | 0.09 |
 | leakage, mean over states (nW) | 0.2524 | 0.1173 | 0.2152 |
 
 ## Sign-off

@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 6.48 | 6.62 | 6.30 |  |
-| B | input | 4.96 | 5.06 | 4.70 |  |
+| A | input | 6.56 | 6.73 | 6.38 |  |
+| B | input | 4.98 | 5.21 | 4.75 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -60,22 +60,22 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 113.8 | 149.9 | 86.8 |
-| A to Y (combinational): delay, output falling (ps) | 64.4 | 109.7 | 33.8 |
-| A to Y (combinational): transition, output rising (ps) | 78.5 | 94.9 | 66.8 |
-| A to Y (combinational): transition, output falling (ps) | 44.4 | 53.4 | 41.7 |
-| B to Y (combinational): delay, output rising (ps) | 96.4 | 128.5 | 74.5 |
-| B to Y (combinational): delay, output falling (ps) | 59.2 | 104.0 | 28.9 |
-| B to Y (combinational): transition, output rising (ps) | 75.9 | 93.1 | 62.4 |
-| B to Y (combinational): transition, output falling (ps) | 51.2 | 62.8 | 45.2 |
-| internal energy, A rise, no output change (fJ) | -8.58 | -7.17 | -9.37 |
-| internal energy, A fall, no output change (fJ) | 8.52 | 7.17 | 9.38 |
-| internal energy, B rise, no output change (fJ) | -9.84 | -8.12 | -10.87 |
-| internal energy, B fall, no output change (fJ) | 9.82 | 8.17 | 10.92 |
-| internal energy, Y rise from A (fJ) | 29.11 | 23.26 | 36.93 |
-| internal energy, Y fall from A (fJ) | -1.96 | -1.65 | -0.24 |
-| internal energy, Y rise from B (fJ) | 20.01 | 15.80 | 26.62 |
-| internal energy, Y fall from B (fJ) | -1.62 | -1.64 | 1.28 |
+| A to Y (combinational): delay, output rising (ps) | 113.8 | 149.8 | 86.9 |
+| A to Y (combinational): delay, output falling (ps) | 64.5 | 109.7 | 33.9 |
+| A to Y (combinational): transition, output rising (ps) | 79.1 | 95.3 | 66.7 |
+| A to Y (combinational): transition, output falling (ps) | 44.4 | 53.6 | 41.5 |
+| B to Y (combinational): delay, output rising (ps) | 96.4 | 128.6 | 74.5 |
+| B to Y (combinational): delay, output falling (ps) | 58.9 | 104.1 | 28.8 |
+| B to Y (combinational): transition, output rising (ps) | 75.8 | 92.2 | 62.6 |
+| B to Y (combinational): transition, output falling (ps) | 51.9 | 62.7 | 45.3 |
+| internal energy, A rise, no output change (fJ) | -8.52 | -7.16 | -9.37 |
+| internal energy, A fall, no output change (fJ) | 8.53 | 7.17 | 9.37 |
+| internal energy, B rise, no output change (fJ) | -9.78 | -8.11 | -10.90 |
+| internal energy, B fall, no output change (fJ) | 9.83 | 8.17 | 10.94 |
+| internal energy, Y rise from A (fJ) | 29.09 | 23.27 | 36.92 |
+| internal energy, Y fall from A (fJ) | -2.00 | -1.65 | -0.18 |
+| internal energy, Y rise from B (fJ) | 20.00 | 15.77 | 26.60 |
+| internal energy, Y fall from B (fJ) | -1.42 | -1.66 | 1.71 |
 | leakage, mean over states (nW) | 0.5048 | 0.2318 | 0.4303 |
 
 ## Sign-off

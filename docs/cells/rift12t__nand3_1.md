@@ -29,9 +29,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.85 | 2.88 | 2.76 |  |
-| B | input | 2.75 | 2.87 | 2.65 |  |
-| C | input | 2.42 | 2.56 | 2.33 |  |
+| A | input | 2.91 | 2.98 | 2.82 |  |
+| B | input | 2.83 | 2.94 | 2.73 |  |
+| C | input | 2.47 | 2.58 | 2.37 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -63,30 +63,30 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 150.2 | 194.5 | 116.5 |
-| A to Y (combinational): delay, output falling (ps) | 105.8 | 180.1 | 66.1 |
-| A to Y (combinational): transition, output rising (ps) | 106.6 | 136.9 | 93.4 |
-| A to Y (combinational): transition, output falling (ps) | 73.3 | 118.0 | 59.4 |
-| B to Y (combinational): delay, output rising (ps) | 139.9 | 182.4 | 107.2 |
-| B to Y (combinational): delay, output falling (ps) | 109.8 | 179.5 | 68.8 |
-| B to Y (combinational): transition, output rising (ps) | 101.5 | 129.2 | 89.0 |
-| B to Y (combinational): transition, output falling (ps) | 79.4 | 119.8 | 64.9 |
+| A to Y (combinational): delay, output rising (ps) | 150.2 | 194.5 | 116.4 |
+| A to Y (combinational): delay, output falling (ps) | 105.6 | 180.1 | 66.0 |
+| A to Y (combinational): transition, output rising (ps) | 106.4 | 137.1 | 93.3 |
+| A to Y (combinational): transition, output falling (ps) | 73.7 | 118.1 | 59.5 |
+| B to Y (combinational): delay, output rising (ps) | 139.9 | 182.5 | 107.2 |
+| B to Y (combinational): delay, output falling (ps) | 110.1 | 179.7 | 68.8 |
+| B to Y (combinational): transition, output rising (ps) | 101.6 | 128.4 | 89.1 |
+| B to Y (combinational): transition, output falling (ps) | 78.9 | 120.2 | 65.0 |
 | C to Y (combinational): delay, output rising (ps) | 126.8 | 167.4 | 96.2 |
-| C to Y (combinational): delay, output falling (ps) | 105.7 | 169.6 | 63.3 |
-| C to Y (combinational): transition, output rising (ps) | 98.9 | 121.5 | 84.6 |
-| C to Y (combinational): transition, output falling (ps) | 85.4 | 122.3 | 69.5 |
-| internal energy, A rise, no output change (fJ) | -3.87 | -3.28 | -4.24 |
-| internal energy, A fall, no output change (fJ) | 3.91 | 3.30 | 4.26 |
-| internal energy, B rise, no output change (fJ) | -3.96 | -3.29 | -4.31 |
-| internal energy, B fall, no output change (fJ) | 4.02 | 3.38 | 4.39 |
-| internal energy, C rise, no output change (fJ) | -4.73 | -3.93 | -5.27 |
-| internal energy, C fall, no output change (fJ) | 4.73 | 3.96 | 5.30 |
-| internal energy, Y rise from A (fJ) | 18.68 | 15.16 | 22.60 |
-| internal energy, Y fall from A (fJ) | 1.48 | 1.36 | 1.83 |
-| internal energy, Y rise from B (fJ) | 15.01 | 12.26 | 18.38 |
-| internal energy, Y fall from B (fJ) | 1.50 | 1.35 | 1.93 |
-| internal energy, Y rise from C (fJ) | 11.10 | 9.09 | 13.94 |
-| internal energy, Y fall from C (fJ) | 1.43 | 1.23 | 2.29 |
+| C to Y (combinational): delay, output falling (ps) | 105.8 | 169.4 | 63.3 |
+| C to Y (combinational): transition, output rising (ps) | 98.9 | 121.7 | 84.7 |
+| C to Y (combinational): transition, output falling (ps) | 85.7 | 122.9 | 69.1 |
+| internal energy, A rise, no output change (fJ) | -3.88 | -3.28 | -4.24 |
+| internal energy, A fall, no output change (fJ) | 3.90 | 3.30 | 4.25 |
+| internal energy, B rise, no output change (fJ) | -3.95 | -3.33 | -4.32 |
+| internal energy, B fall, no output change (fJ) | 4.01 | 3.39 | 4.38 |
+| internal energy, C rise, no output change (fJ) | -4.73 | -3.92 | -5.28 |
+| internal energy, C fall, no output change (fJ) | 4.79 | 3.98 | 5.32 |
+| internal energy, Y rise from A (fJ) | 18.69 | 15.16 | 22.60 |
+| internal energy, Y fall from A (fJ) | 1.48 | 1.36 | 1.84 |
+| internal energy, Y rise from B (fJ) | 15.01 | 12.24 | 18.38 |
+| internal energy, Y fall from B (fJ) | 1.49 | 1.35 | 1.93 |
+| internal energy, Y rise from C (fJ) | 11.10 | 9.10 | 13.94 |
+| internal energy, Y fall from C (fJ) | 1.42 | 1.25 | 2.23 |
 | leakage, mean over states (nW) | 0.1892 | 0.08957 | 0.1614 |
 
 ## Sign-off

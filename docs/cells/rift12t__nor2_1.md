@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.11 | 3.18 | 2.99 |  |
-| B | input | 2.36 | 2.44 | 2.28 |  |
+| A | input | 3.15 | 3.28 | 3.01 |  |
+| B | input | 2.38 | 2.45 | 2.30 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -56,22 +56,22 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 133.6 | 181.2 | 103.3 |
-| A to Y (combinational): delay, output falling (ps) | 96.6 | 160.6 | 52.6 |
-| A to Y (combinational): transition, output rising (ps) | 97.9 | 131.2 | 80.7 |
-| A to Y (combinational): transition, output falling (ps) | 67.3 | 82.5 | 60.9 |
-| B to Y (combinational): delay, output rising (ps) | 124.8 | 163.3 | 99.9 |
-| B to Y (combinational): delay, output falling (ps) | 82.4 | 143.2 | 41.6 |
-| B to Y (combinational): transition, output rising (ps) | 107.7 | 138.1 | 87.6 |
-| B to Y (combinational): transition, output falling (ps) | 63.5 | 75.6 | 56.5 |
-| internal energy, A rise, no output change (fJ) | -5.51 | -4.73 | -5.87 |
-| internal energy, A fall, no output change (fJ) | 5.62 | 4.81 | 5.99 |
-| internal energy, B rise, no output change (fJ) | -2.58 | -2.24 | -2.69 |
-| internal energy, B fall, no output change (fJ) | 2.61 | 2.26 | 2.73 |
-| internal energy, Y rise from A (fJ) | 14.71 | 12.53 | 16.74 |
-| internal energy, Y fall from A (fJ) | 1.14 | 1.04 | 2.17 |
-| internal energy, Y rise from B (fJ) | 11.87 | 9.73 | 15.20 |
-| internal energy, Y fall from B (fJ) | -1.60 | -1.52 | -0.51 |
+| A to Y (combinational): delay, output rising (ps) | 133.6 | 181.0 | 103.3 |
+| A to Y (combinational): delay, output falling (ps) | 96.6 | 160.6 | 52.7 |
+| A to Y (combinational): transition, output rising (ps) | 98.1 | 131.5 | 80.3 |
+| A to Y (combinational): transition, output falling (ps) | 67.3 | 82.4 | 61.0 |
+| B to Y (combinational): delay, output rising (ps) | 124.8 | 163.3 | 99.8 |
+| B to Y (combinational): delay, output falling (ps) | 82.5 | 143.3 | 41.6 |
+| B to Y (combinational): transition, output rising (ps) | 108.2 | 137.5 | 88.1 |
+| B to Y (combinational): transition, output falling (ps) | 63.0 | 75.9 | 56.7 |
+| internal energy, A rise, no output change (fJ) | -5.55 | -4.73 | -5.94 |
+| internal energy, A fall, no output change (fJ) | 5.60 | 4.81 | 5.97 |
+| internal energy, B rise, no output change (fJ) | -2.58 | -2.25 | -2.70 |
+| internal energy, B fall, no output change (fJ) | 2.61 | 2.27 | 2.73 |
+| internal energy, Y rise from A (fJ) | 14.71 | 12.53 | 16.78 |
+| internal energy, Y fall from A (fJ) | 1.15 | 1.04 | 2.13 |
+| internal energy, Y rise from B (fJ) | 11.89 | 9.73 | 15.19 |
+| internal energy, Y fall from B (fJ) | -1.65 | -1.53 | -0.47 |
 | leakage, mean over states (nW) | 0.09081 | 0.03572 | 0.1293 |
 
 ## Sign-off

@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 6.47 | 6.69 | 6.18 |  |
-| B | input | 4.35 | 4.50 | 4.20 |  |
+| A | input | 6.47 | 6.72 | 6.20 |  |
+| B | input | 4.37 | 4.50 | 4.23 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -60,22 +60,22 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 103.4 | 142.5 | 78.0 |
-| A to Y (combinational): delay, output falling (ps) | 95.1 | 151.9 | 54.5 |
-| A to Y (combinational): transition, output rising (ps) | 73.3 | 93.3 | 62.1 |
-| A to Y (combinational): transition, output falling (ps) | 61.1 | 75.1 | 55.1 |
-| B to Y (combinational): delay, output rising (ps) | 90.2 | 120.0 | 71.2 |
-| B to Y (combinational): delay, output falling (ps) | 76.5 | 127.3 | 41.3 |
-| B to Y (combinational): transition, output rising (ps) | 81.1 | 102.6 | 66.3 |
-| B to Y (combinational): transition, output falling (ps) | 56.1 | 67.7 | 50.8 |
-| internal energy, A rise, no output change (fJ) | -11.30 | -9.61 | -12.10 |
-| internal energy, A fall, no output change (fJ) | 11.40 | 9.78 | 12.16 |
-| internal energy, B rise, no output change (fJ) | -5.11 | -4.46 | -5.35 |
+| A to Y (combinational): delay, output rising (ps) | 103.4 | 142.5 | 77.9 |
+| A to Y (combinational): delay, output falling (ps) | 95.3 | 151.8 | 54.3 |
+| A to Y (combinational): transition, output rising (ps) | 73.4 | 93.1 | 61.6 |
+| A to Y (combinational): transition, output falling (ps) | 61.1 | 74.7 | 54.9 |
+| B to Y (combinational): delay, output rising (ps) | 90.1 | 120.0 | 71.2 |
+| B to Y (combinational): delay, output falling (ps) | 76.6 | 127.4 | 41.3 |
+| B to Y (combinational): transition, output rising (ps) | 80.7 | 102.5 | 66.2 |
+| B to Y (combinational): transition, output falling (ps) | 56.0 | 67.4 | 50.8 |
+| internal energy, A rise, no output change (fJ) | -11.31 | -9.62 | -12.10 |
+| internal energy, A fall, no output change (fJ) | 11.40 | 9.77 | 12.17 |
+| internal energy, B rise, no output change (fJ) | -5.11 | -4.46 | -5.34 |
 | internal energy, B fall, no output change (fJ) | 5.17 | 4.51 | 5.39 |
-| internal energy, Y rise from A (fJ) | 27.95 | 23.74 | 31.77 |
-| internal energy, Y fall from A (fJ) | -0.01 | 0.14 | 1.48 |
-| internal energy, Y rise from B (fJ) | 21.96 | 17.86 | 27.72 |
-| internal energy, Y fall from B (fJ) | -5.45 | -5.02 | -3.37 |
+| internal energy, Y rise from A (fJ) | 27.94 | 23.72 | 31.77 |
+| internal energy, Y fall from A (fJ) | -0.06 | 0.08 | 1.46 |
+| internal energy, Y rise from B (fJ) | 21.95 | 17.85 | 27.72 |
+| internal energy, Y fall from B (fJ) | -5.53 | -5.08 | -3.39 |
 | leakage, mean over states (nW) | 0.1816 | 0.06655 | 0.2585 |
 
 ## Sign-off

@@ -29,9 +29,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.92 | 3.05 | 2.80 |  |
-| B | input | 2.75 | 2.89 | 2.65 |  |
-| C | input | 2.25 | 2.31 | 2.18 |  |
+| A | input | 2.95 | 3.07 | 2.81 |  |
+| B | input | 2.81 | 2.92 | 2.70 |  |
+| C | input | 2.25 | 2.32 | 2.18 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -63,30 +63,30 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 178.9 | 256.5 | 130.5 |
-| A to Y (combinational): delay, output falling (ps) | 128.8 | 193.0 | 83.5 |
-| A to Y (combinational): transition, output rising (ps) | 139.7 | 204.4 | 105.8 |
-| A to Y (combinational): transition, output falling (ps) | 83.5 | 115.2 | 75.6 |
-| B to Y (combinational): delay, output rising (ps) | 172.4 | 240.3 | 130.2 |
-| B to Y (combinational): delay, output falling (ps) | 120.2 | 182.4 | 75.2 |
-| B to Y (combinational): transition, output rising (ps) | 142.8 | 208.1 | 111.5 |
-| B to Y (combinational): transition, output falling (ps) | 77.8 | 102.0 | 70.6 |
-| C to Y (combinational): delay, output rising (ps) | 150.8 | 199.9 | 118.7 |
-| C to Y (combinational): delay, output falling (ps) | 104.1 | 161.9 | 62.3 |
-| C to Y (combinational): transition, output rising (ps) | 147.2 | 205.3 | 115.7 |
-| C to Y (combinational): transition, output falling (ps) | 73.1 | 90.0 | 65.9 |
-| internal energy, A rise, no output change (fJ) | -5.46 | -4.66 | -5.83 |
-| internal energy, A fall, no output change (fJ) | 5.53 | 4.72 | 5.87 |
-| internal energy, B rise, no output change (fJ) | -4.04 | -3.46 | -4.30 |
-| internal energy, B fall, no output change (fJ) | 4.15 | 3.56 | 4.41 |
-| internal energy, C rise, no output change (fJ) | -2.57 | -2.24 | -2.69 |
-| internal energy, C fall, no output change (fJ) | 2.62 | 2.29 | 2.74 |
-| internal energy, Y rise from A (fJ) | 19.19 | 16.27 | 21.07 |
-| internal energy, Y fall from A (fJ) | 4.04 | 3.67 | 4.58 |
-| internal energy, Y rise from B (fJ) | 16.24 | 13.76 | 18.09 |
-| internal energy, Y fall from B (fJ) | 1.46 | 1.40 | 2.05 |
-| internal energy, Y rise from C (fJ) | 13.27 | 11.02 | 15.95 |
-| internal energy, Y fall from C (fJ) | -1.53 | -1.29 | -0.93 |
+| A to Y (combinational): delay, output rising (ps) | 178.8 | 256.5 | 130.5 |
+| A to Y (combinational): delay, output falling (ps) | 129.0 | 193.0 | 83.6 |
+| A to Y (combinational): transition, output rising (ps) | 139.6 | 205.1 | 105.6 |
+| A to Y (combinational): transition, output falling (ps) | 83.4 | 115.2 | 75.5 |
+| B to Y (combinational): delay, output rising (ps) | 172.5 | 240.1 | 130.2 |
+| B to Y (combinational): delay, output falling (ps) | 120.3 | 182.5 | 75.4 |
+| B to Y (combinational): transition, output rising (ps) | 143.0 | 207.4 | 111.4 |
+| B to Y (combinational): transition, output falling (ps) | 77.7 | 101.8 | 70.5 |
+| C to Y (combinational): delay, output rising (ps) | 150.9 | 200.0 | 118.7 |
+| C to Y (combinational): delay, output falling (ps) | 103.9 | 161.9 | 62.3 |
+| C to Y (combinational): transition, output rising (ps) | 147.1 | 204.7 | 115.7 |
+| C to Y (combinational): transition, output falling (ps) | 73.2 | 90.2 | 65.6 |
+| internal energy, A rise, no output change (fJ) | -5.46 | -4.66 | -5.84 |
+| internal energy, A fall, no output change (fJ) | 5.52 | 4.71 | 5.89 |
+| internal energy, B rise, no output change (fJ) | -4.05 | -3.46 | -4.30 |
+| internal energy, B fall, no output change (fJ) | 4.15 | 3.56 | 4.42 |
+| internal energy, C rise, no output change (fJ) | -2.57 | -2.24 | -2.70 |
+| internal energy, C fall, no output change (fJ) | 2.63 | 2.29 | 2.74 |
+| internal energy, Y rise from A (fJ) | 19.20 | 16.27 | 21.06 |
+| internal energy, Y fall from A (fJ) | 4.03 | 3.69 | 4.56 |
+| internal energy, Y rise from B (fJ) | 16.23 | 13.76 | 18.02 |
+| internal energy, Y fall from B (fJ) | 1.44 | 1.40 | 1.97 |
+| internal energy, Y rise from C (fJ) | 13.28 | 11.02 | 15.94 |
+| internal energy, Y fall from C (fJ) | -1.48 | -1.29 | -0.98 |
 | leakage, mean over states (nW) | 0.05833 | 0.02644 | 0.08227 |
 
 ## Sign-off

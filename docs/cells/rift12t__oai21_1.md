@@ -29,9 +29,9 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 2.65 | 2.72 | 2.50 |  |
-| A2 | input | 3.00 | 3.19 | 2.90 |  |
-| B1 | input | 2.72 | 2.88 | 2.56 |  |
+| A1 | input | 2.69 | 2.80 | 2.58 |  |
+| A2 | input | 3.11 | 3.24 | 2.98 |  |
+| B1 | input | 2.75 | 2.91 | 2.58 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -64,29 +64,29 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A1 to Y (combinational): delay, output rising (ps) | 144.4 | 188.1 | 113.0 |
-| A1 to Y (combinational): delay, output falling (ps) | 134.3 | 232.4 | 85.2 |
-| A1 to Y (combinational): transition, output rising (ps) | 120.7 | 157.5 | 101.2 |
-| A1 to Y (combinational): transition, output falling (ps) | 92.6 | 165.0 | 73.3 |
-| A2 to Y (combinational): delay, output rising (ps) | 152.7 | 205.8 | 117.0 |
-| A2 to Y (combinational): delay, output falling (ps) | 152.5 | 269.4 | 98.7 |
-| A2 to Y (combinational): transition, output rising (ps) | 111.8 | 154.6 | 90.6 |
-| A2 to Y (combinational): transition, output falling (ps) | 99.5 | 190.6 | 77.4 |
-| B1 to Y (combinational): delay, output rising (ps) | 101.0 | 131.6 | 78.0 |
-| B1 to Y (combinational): delay, output falling (ps) | 152.4 | 259.9 | 95.2 |
-| B1 to Y (combinational): transition, output rising (ps) | 96.0 | 111.6 | 83.3 |
-| B1 to Y (combinational): transition, output falling (ps) | 105.1 | 189.8 | 84.2 |
-| internal energy, A1 rise, no output change (fJ) | -4.59 | -3.97 | -4.88 |
-| internal energy, A1 fall, no output change (fJ) | 4.62 | 3.97 | 4.90 |
-| internal energy, A2 rise, no output change (fJ) | -5.60 | -4.79 | -5.99 |
-| internal energy, A2 fall, no output change (fJ) | 5.64 | 4.85 | 6.01 |
-| internal energy, B1 rise, no output change (fJ) | -6.27 | -5.33 | -6.75 |
-| internal energy, B1 fall, no output change (fJ) | 6.29 | 5.38 | 6.86 |
-| internal energy, Y rise from A1 (fJ) | 15.38 | 12.59 | 18.45 |
-| internal energy, Y fall from A1 (fJ) | 1.25 | 1.20 | 1.64 |
-| internal energy, Y rise from A2 (fJ) | 18.48 | 15.39 | 20.93 |
+| A1 to Y (combinational): delay, output falling (ps) | 134.4 | 232.6 | 85.2 |
+| A1 to Y (combinational): transition, output rising (ps) | 121.0 | 158.5 | 101.5 |
+| A1 to Y (combinational): transition, output falling (ps) | 92.7 | 164.8 | 73.4 |
+| A2 to Y (combinational): delay, output rising (ps) | 152.7 | 205.9 | 117.0 |
+| A2 to Y (combinational): delay, output falling (ps) | 152.4 | 269.4 | 98.7 |
+| A2 to Y (combinational): transition, output rising (ps) | 111.9 | 155.0 | 90.7 |
+| A2 to Y (combinational): transition, output falling (ps) | 99.7 | 190.7 | 77.4 |
+| B1 to Y (combinational): delay, output rising (ps) | 101.0 | 131.5 | 78.0 |
+| B1 to Y (combinational): delay, output falling (ps) | 152.5 | 259.7 | 95.3 |
+| B1 to Y (combinational): transition, output rising (ps) | 96.1 | 112.3 | 83.2 |
+| B1 to Y (combinational): transition, output falling (ps) | 104.5 | 190.1 | 83.8 |
+| internal energy, A1 rise, no output change (fJ) | -4.62 | -3.97 | -4.91 |
+| internal energy, A1 fall, no output change (fJ) | 4.63 | 3.98 | 4.92 |
+| internal energy, A2 rise, no output change (fJ) | -5.63 | -4.82 | -6.01 |
+| internal energy, A2 fall, no output change (fJ) | 5.65 | 4.85 | 6.02 |
+| internal energy, B1 rise, no output change (fJ) | -6.27 | -5.32 | -6.78 |
+| internal energy, B1 fall, no output change (fJ) | 6.32 | 5.38 | 6.82 |
+| internal energy, Y rise from A1 (fJ) | 15.38 | 12.59 | 18.44 |
+| internal energy, Y fall from A1 (fJ) | 1.25 | 1.20 | 1.65 |
+| internal energy, Y rise from A2 (fJ) | 18.48 | 15.39 | 20.92 |
 | internal energy, Y fall from A2 (fJ) | 4.12 | 3.72 | 4.59 |
-| internal energy, Y rise from B1 (fJ) | 12.85 | 10.66 | 15.70 |
-| internal energy, Y fall from B1 (fJ) | 2.07 | 1.77 | 2.91 |
+| internal energy, Y rise from B1 (fJ) | 12.84 | 10.66 | 15.71 |
+| internal energy, Y fall from B1 (fJ) | 2.06 | 1.78 | 2.94 |
 | leakage, mean over states (nW) | 0.1402 | 0.05152 | 0.2015 |
 
 ## Sign-off

@@ -37,10 +37,10 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 2.28 | 2.31 | 2.20 |  |
-| A2 | input | 2.80 | 2.91 | 2.72 |  |
-| B1 | input | 2.30 | 2.34 | 2.22 |  |
-| B2 | input | 2.73 | 2.80 | 2.63 |  |
+| A1 | input | 2.31 | 2.37 | 2.25 |  |
+| A2 | input | 2.88 | 2.96 | 2.79 |  |
+| B1 | input | 2.31 | 2.39 | 2.24 |  |
+| B2 | input | 2.77 | 2.87 | 2.67 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -74,38 +74,38 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A1 to Y (combinational): delay, output rising (ps) | 181.8 | 259.3 | 141.4 |
-| A1 to Y (combinational): delay, output falling (ps) | 154.6 | 272.0 | 100.1 |
-| A1 to Y (combinational): transition, output rising (ps) | 164.4 | 256.2 | 128.9 |
-| A1 to Y (combinational): transition, output falling (ps) | 102.1 | 192.1 | 78.9 |
-| A2 to Y (combinational): delay, output rising (ps) | 189.2 | 279.8 | 142.0 |
-| A2 to Y (combinational): delay, output falling (ps) | 167.2 | 297.8 | 109.7 |
-| A2 to Y (combinational): transition, output rising (ps) | 160.4 | 256.1 | 121.2 |
-| A2 to Y (combinational): transition, output falling (ps) | 106.9 | 209.3 | 81.2 |
+| A1 to Y (combinational): delay, output rising (ps) | 181.8 | 259.4 | 141.4 |
+| A1 to Y (combinational): delay, output falling (ps) | 154.6 | 272.4 | 100.1 |
+| A1 to Y (combinational): transition, output rising (ps) | 164.8 | 256.6 | 128.3 |
+| A1 to Y (combinational): transition, output falling (ps) | 102.2 | 192.1 | 78.9 |
+| A2 to Y (combinational): delay, output rising (ps) | 189.1 | 279.8 | 142.1 |
+| A2 to Y (combinational): delay, output falling (ps) | 167.1 | 298.1 | 109.7 |
+| A2 to Y (combinational): transition, output rising (ps) | 160.6 | 256.0 | 120.4 |
+| A2 to Y (combinational): transition, output falling (ps) | 106.9 | 209.4 | 81.3 |
 | B1 to Y (combinational): delay, output rising (ps) | 157.1 | 219.8 | 121.2 |
-| B1 to Y (combinational): delay, output falling (ps) | 154.9 | 258.2 | 99.4 |
-| B1 to Y (combinational): transition, output rising (ps) | 153.2 | 232.3 | 119.9 |
-| B1 to Y (combinational): transition, output falling (ps) | 108.6 | 191.2 | 87.8 |
-| B2 to Y (combinational): delay, output rising (ps) | 163.5 | 239.5 | 122.6 |
-| B2 to Y (combinational): delay, output falling (ps) | 163.1 | 281.3 | 103.6 |
-| B2 to Y (combinational): transition, output rising (ps) | 146.0 | 230.9 | 110.9 |
+| B1 to Y (combinational): delay, output falling (ps) | 155.0 | 257.6 | 99.3 |
+| B1 to Y (combinational): transition, output rising (ps) | 153.0 | 232.7 | 120.0 |
+| B1 to Y (combinational): transition, output falling (ps) | 108.4 | 191.3 | 88.1 |
+| B2 to Y (combinational): delay, output rising (ps) | 163.5 | 239.6 | 122.6 |
+| B2 to Y (combinational): delay, output falling (ps) | 163.2 | 281.2 | 103.6 |
+| B2 to Y (combinational): transition, output rising (ps) | 145.8 | 231.1 | 110.6 |
 | B2 to Y (combinational): transition, output falling (ps) | 111.6 | 208.6 | 88.8 |
-| internal energy, A1 rise, no output change (fJ) | -3.13 | -2.67 | -3.34 |
-| internal energy, A1 fall, no output change (fJ) | 3.14 | 2.68 | 3.36 |
-| internal energy, A2 rise, no output change (fJ) | -4.56 | -3.86 | -4.93 |
-| internal energy, A2 fall, no output change (fJ) | 4.62 | 3.90 | 4.96 |
-| internal energy, B1 rise, no output change (fJ) | -3.42 | -2.88 | -3.71 |
-| internal energy, B1 fall, no output change (fJ) | 3.45 | 2.93 | 3.74 |
-| internal energy, B2 rise, no output change (fJ) | -4.72 | -3.96 | -5.11 |
-| internal energy, B2 fall, no output change (fJ) | 4.76 | 4.02 | 5.17 |
+| internal energy, A1 rise, no output change (fJ) | -3.12 | -2.67 | -3.34 |
+| internal energy, A1 fall, no output change (fJ) | 3.15 | 2.69 | 3.36 |
+| internal energy, A2 rise, no output change (fJ) | -4.58 | -3.86 | -4.94 |
+| internal energy, A2 fall, no output change (fJ) | 4.61 | 3.90 | 4.96 |
+| internal energy, B1 rise, no output change (fJ) | -3.41 | -2.88 | -3.70 |
+| internal energy, B1 fall, no output change (fJ) | 3.46 | 2.92 | 3.74 |
+| internal energy, B2 rise, no output change (fJ) | -4.72 | -3.96 | -5.12 |
+| internal energy, B2 fall, no output change (fJ) | 4.76 | 4.02 | 5.16 |
 | internal energy, Y rise from A1 (fJ) | 17.64 | 14.34 | 20.83 |
-| internal energy, Y fall from A1 (fJ) | 2.20 | 2.07 | 2.50 |
-| internal energy, Y rise from A2 (fJ) | 20.18 | 16.54 | 23.02 |
-| internal energy, Y fall from A2 (fJ) | 4.38 | 3.94 | 4.80 |
-| internal energy, Y rise from B1 (fJ) | 12.43 | 10.31 | 14.70 |
-| internal energy, Y fall from B1 (fJ) | 2.14 | 1.96 | 2.72 |
-| internal energy, Y rise from B2 (fJ) | 14.72 | 12.36 | 16.54 |
-| internal energy, Y fall from B2 (fJ) | 4.43 | 3.93 | 5.11 |
+| internal energy, Y fall from A1 (fJ) | 2.19 | 2.07 | 2.50 |
+| internal energy, Y rise from A2 (fJ) | 20.18 | 16.55 | 23.04 |
+| internal energy, Y fall from A2 (fJ) | 4.38 | 3.94 | 4.81 |
+| internal energy, Y rise from B1 (fJ) | 12.42 | 10.30 | 14.69 |
+| internal energy, Y fall from B1 (fJ) | 2.15 | 1.96 | 2.75 |
+| internal energy, Y rise from B2 (fJ) | 14.71 | 12.36 | 16.53 |
+| internal energy, Y fall from B2 (fJ) | 4.42 | 3.93 | 5.11 |
 | leakage, mean over states (nW) | 0.05209 | 0.02848 | 0.06993 |
 
 ## Sign-off

@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.19 | 2.17 | 2.10 |  |
-| B | input | 2.84 | 2.94 | 2.64 |  |
+| A | input | 2.20 | 2.25 | 2.15 |  |
+| B | input | 2.90 | 2.98 | 2.81 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -58,22 +58,22 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 113.8 | 201.8 | 62.3 |
+| A to X (combinational): delay, output rising (ps) | 113.9 | 201.7 | 62.2 |
 | A to X (combinational): delay, output falling (ps) | 165.3 | 262.9 | 118.5 |
-| A to X (combinational): transition, output rising (ps) | 49.0 | 78.6 | 36.3 |
-| A to X (combinational): transition, output falling (ps) | 42.5 | 73.5 | 31.5 |
-| B to X (combinational): delay, output rising (ps) | 126.9 | 218.1 | 72.0 |
-| B to X (combinational): delay, output falling (ps) | 172.8 | 283.4 | 120.3 |
-| B to X (combinational): transition, output rising (ps) | 48.9 | 79.4 | 36.3 |
-| B to X (combinational): transition, output falling (ps) | 42.0 | 73.6 | 31.2 |
-| internal energy, A rise, no output change (fJ) | -2.21 | -1.95 | -2.26 |
-| internal energy, A fall, no output change (fJ) | 2.17 | 1.89 | 2.38 |
-| internal energy, B rise, no output change (fJ) | -4.64 | -3.85 | -4.95 |
-| internal energy, B fall, no output change (fJ) | 4.66 | 3.98 | 5.10 |
-| internal energy, X rise from A (fJ) | 6.68 | 5.60 | 8.68 |
-| internal energy, X fall from A (fJ) | 16.79 | 13.70 | 20.73 |
-| internal energy, X rise from B (fJ) | 8.66 | 7.56 | 10.52 |
-| internal energy, X fall from B (fJ) | 19.09 | 15.97 | 22.00 |
+| A to X (combinational): transition, output rising (ps) | 49.1 | 78.6 | 36.4 |
+| A to X (combinational): transition, output falling (ps) | 42.2 | 73.4 | 31.5 |
+| B to X (combinational): delay, output rising (ps) | 127.0 | 218.3 | 72.0 |
+| B to X (combinational): delay, output falling (ps) | 172.9 | 283.4 | 120.3 |
+| B to X (combinational): transition, output rising (ps) | 49.0 | 79.3 | 36.2 |
+| B to X (combinational): transition, output falling (ps) | 42.1 | 73.5 | 31.2 |
+| internal energy, A rise, no output change (fJ) | -2.19 | -1.89 | -2.32 |
+| internal energy, A fall, no output change (fJ) | 2.22 | 1.91 | 2.35 |
+| internal energy, B rise, no output change (fJ) | -4.64 | -3.91 | -5.02 |
+| internal energy, B fall, no output change (fJ) | 4.67 | 3.95 | 5.04 |
+| internal energy, X rise from A (fJ) | 6.65 | 5.60 | 8.65 |
+| internal energy, X fall from A (fJ) | 16.82 | 13.71 | 20.75 |
+| internal energy, X rise from B (fJ) | 8.69 | 7.54 | 10.46 |
+| internal energy, X fall from B (fJ) | 19.12 | 15.98 | 22.01 |
 | leakage, mean over states (nW) | 0.05735 | 0.03044 | 0.07786 |
 
 ## Sign-off

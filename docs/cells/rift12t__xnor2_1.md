@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.34 | 5.40 | 5.24 |  |
-| B | input | 5.28 | 5.38 | 5.18 |  |
+| A | input | 5.36 | 5.47 | 5.25 |  |
+| B | input | 5.33 | 5.44 | 5.21 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -62,26 +62,26 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to Y (combinational): delay, output rising (ps) | 144.5 | 255.5 | 85.4 |
+| A to Y (combinational): delay, output rising (ps) | 144.4 | 255.6 | 85.4 |
 | A to Y (combinational): delay, output falling (ps) | 170.1 | 272.4 | 120.3 |
-| A to Y (combinational): transition, output rising (ps) | 72.7 | 111.9 | 54.5 |
-| A to Y (combinational): transition, output falling (ps) | 60.8 | 125.9 | 40.4 |
-| A to Y (combinational): delay, output rising (ps) | 198.6 | 287.2 | 147.0 |
-| A to Y (combinational): delay, output falling (ps) | 118.9 | 217.5 | 70.0 |
-| A to Y (combinational): transition, output rising (ps) | 159.4 | 242.5 | 122.7 |
-| A to Y (combinational): transition, output falling (ps) | 78.3 | 141.4 | 65.4 |
-| B to Y (combinational): delay, output rising (ps) | 141.4 | 252.5 | 80.5 |
-| B to Y (combinational): delay, output falling (ps) | 158.4 | 261.5 | 110.0 |
-| B to Y (combinational): transition, output rising (ps) | 72.5 | 112.3 | 54.1 |
-| B to Y (combinational): transition, output falling (ps) | 67.0 | 141.2 | 42.5 |
-| B to Y (combinational): delay, output rising (ps) | 189.7 | 267.2 | 149.4 |
-| B to Y (combinational): delay, output falling (ps) | 108.6 | 198.0 | 61.9 |
-| B to Y (combinational): transition, output rising (ps) | 162.5 | 243.0 | 128.6 |
-| B to Y (combinational): transition, output falling (ps) | 73.8 | 126.8 | 62.1 |
-| internal energy, Y rise from A (fJ) | 11.44 | 9.58 | 13.75 |
-| internal energy, Y fall from A (fJ) | 13.29 | 10.73 | 16.61 |
-| internal energy, Y rise from B (fJ) | 11.70 | 9.58 | 14.68 |
-| internal energy, Y fall from B (fJ) | 10.67 | 8.67 | 13.61 |
+| A to Y (combinational): transition, output rising (ps) | 72.5 | 111.9 | 54.5 |
+| A to Y (combinational): transition, output falling (ps) | 60.5 | 125.9 | 40.5 |
+| A to Y (combinational): delay, output rising (ps) | 198.5 | 287.1 | 147.0 |
+| A to Y (combinational): delay, output falling (ps) | 118.8 | 217.1 | 70.1 |
+| A to Y (combinational): transition, output rising (ps) | 158.6 | 241.4 | 122.7 |
+| A to Y (combinational): transition, output falling (ps) | 78.5 | 141.3 | 65.5 |
+| B to Y (combinational): delay, output rising (ps) | 141.5 | 252.2 | 80.5 |
+| B to Y (combinational): delay, output falling (ps) | 158.4 | 261.6 | 110.0 |
+| B to Y (combinational): transition, output rising (ps) | 72.5 | 112.1 | 54.3 |
+| B to Y (combinational): transition, output falling (ps) | 66.9 | 141.4 | 42.8 |
+| B to Y (combinational): delay, output rising (ps) | 189.7 | 267.1 | 149.4 |
+| B to Y (combinational): delay, output falling (ps) | 108.7 | 198.1 | 62.0 |
+| B to Y (combinational): transition, output rising (ps) | 162.7 | 242.7 | 129.0 |
+| B to Y (combinational): transition, output falling (ps) | 73.6 | 126.3 | 62.2 |
+| internal energy, Y rise from A (fJ) | 11.45 | 9.57 | 13.74 |
+| internal energy, Y fall from A (fJ) | 13.29 | 10.72 | 16.58 |
+| internal energy, Y rise from B (fJ) | 11.68 | 9.58 | 14.68 |
+| internal energy, Y fall from B (fJ) | 10.68 | 8.67 | 13.59 |
 | leakage, mean over states (nW) | 0.6839 | 0.3168 | 0.5774 |
 
 ## Sign-off

@@ -25,8 +25,8 @@ In the one ASCII order every view carries, from the Liberty files. Capacitance: 
 
 | pin | direction | capacitance tt_025C_1v80 (fF) | capacitance ss_100C_1v60 (fF) | capacitance ff_n40C_1v95 (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.32 | 5.32 | 5.23 |  |
-| B | input | 5.26 | 5.29 | 5.19 |  |
+| A | input | 5.36 | 5.47 | 5.25 |  |
+| B | input | 5.33 | 5.45 | 5.21 |  |
 | VGND | supply (primary_ground) |  |  |  |  |
 | VNB | supply (pwell) |  |  |  |  |
 | VPB | supply (nwell) |  |  |  |  |
@@ -62,26 +62,26 @@ From the Liberty files (`lib/`) at input transition 0.200 ns and output load 0.0
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A to X (combinational): delay, output rising (ps) | 181.0 | 307.5 | 108.9 |
-| A to X (combinational): delay, output falling (ps) | 187.3 | 302.8 | 128.9 |
-| A to X (combinational): transition, output rising (ps) | 140.1 | 222.1 | 101.2 |
-| A to X (combinational): transition, output falling (ps) | 49.6 | 86.9 | 36.7 |
-| A to X (combinational): delay, output rising (ps) | 202.4 | 293.7 | 148.6 |
-| A to X (combinational): delay, output falling (ps) | 116.0 | 210.9 | 68.8 |
-| A to X (combinational): transition, output rising (ps) | 158.9 | 241.2 | 123.5 |
-| A to X (combinational): transition, output falling (ps) | 78.7 | 142.6 | 65.9 |
-| B to X (combinational): delay, output rising (ps) | 175.1 | 302.4 | 103.7 |
-| B to X (combinational): delay, output falling (ps) | 178.5 | 281.5 | 128.6 |
-| B to X (combinational): transition, output rising (ps) | 148.5 | 240.2 | 105.4 |
-| B to X (combinational): transition, output falling (ps) | 50.4 | 87.3 | 37.4 |
-| B to X (combinational): delay, output rising (ps) | 185.8 | 269.7 | 136.0 |
-| B to X (combinational): delay, output falling (ps) | 118.1 | 208.8 | 65.5 |
-| B to X (combinational): transition, output rising (ps) | 147.6 | 222.6 | 115.6 |
-| B to X (combinational): transition, output falling (ps) | 87.7 | 143.4 | 72.5 |
-| internal energy, X rise from A (fJ) | 15.32 | 12.76 | 18.03 |
-| internal energy, X fall from A (fJ) | 9.84 | 8.29 | 11.75 |
-| internal energy, X rise from B (fJ) | 12.76 | 10.66 | 15.23 |
-| internal energy, X fall from B (fJ) | 10.10 | 8.22 | 12.73 |
+| A to X (combinational): delay, output rising (ps) | 181.0 | 307.2 | 109.0 |
+| A to X (combinational): delay, output falling (ps) | 187.2 | 302.9 | 128.9 |
+| A to X (combinational): transition, output rising (ps) | 140.6 | 223.3 | 101.2 |
+| A to X (combinational): transition, output falling (ps) | 49.5 | 87.1 | 36.7 |
+| A to X (combinational): delay, output rising (ps) | 202.4 | 293.7 | 148.7 |
+| A to X (combinational): delay, output falling (ps) | 116.1 | 210.9 | 68.7 |
+| A to X (combinational): transition, output rising (ps) | 159.0 | 241.0 | 123.3 |
+| A to X (combinational): transition, output falling (ps) | 78.7 | 142.5 | 65.6 |
+| B to X (combinational): delay, output rising (ps) | 175.1 | 302.3 | 103.7 |
+| B to X (combinational): delay, output falling (ps) | 178.3 | 281.5 | 128.8 |
+| B to X (combinational): transition, output rising (ps) | 149.0 | 240.2 | 105.4 |
+| B to X (combinational): transition, output falling (ps) | 50.5 | 87.3 | 37.4 |
+| B to X (combinational): delay, output rising (ps) | 185.8 | 269.7 | 135.9 |
+| B to X (combinational): delay, output falling (ps) | 118.1 | 208.9 | 65.3 |
+| B to X (combinational): transition, output rising (ps) | 148.0 | 222.6 | 114.9 |
+| B to X (combinational): transition, output falling (ps) | 87.2 | 143.4 | 73.0 |
+| internal energy, X rise from A (fJ) | 15.33 | 12.77 | 18.04 |
+| internal energy, X fall from A (fJ) | 9.84 | 8.28 | 11.76 |
+| internal energy, X rise from B (fJ) | 12.78 | 10.66 | 15.23 |
+| internal energy, X fall from B (fJ) | 10.10 | 8.23 | 12.79 |
 | leakage, mean over states (nW) | 0.4067 | 0.2007 | 0.3312 |
 
 ## Sign-off
