@@ -644,3 +644,16 @@ def test_record_out_of_date_fails(committed_files, record, inputs_now, judged, w
     print("\n".join(problems[:5]))
     assert any(f" {full}" in p and want in p for p in problems), \
         f"{what}: {full} {want!r} not said:\n" + "\n".join(problems[:10])
+
+
+def test_cell_digest_follows_the_view_not_its_timestamp(built, tmp_path):
+    """A view Magic rewrites unchanged (a new timestamp line) keeps its cell's
+    record; a changed view does not."""
+    full = describe(ANCHOR[0]).full_name
+    text = (built / "mag" / f"{full}.mag").read_text()
+    assert re.search(r"^timestamp \d+$", text, re.M), "the view has no timestamp line to test with"
+    restamped = re.sub(r"^timestamp \d+$", "timestamp 1", text, flags=re.M)
+    (tmp_path / f"{full}.mag").write_text(restamped)
+    assert LR.cell_digest(ANCHOR[0], tmp_path) == LR.cell_digest(ANCHOR[0], built / "mag")
+    (tmp_path / f"{full}.mag").write_text(restamped.replace("<< checkpaint >>", "<< checkpaint >>\nrect 0 0 1 1", 1))
+    assert LR.cell_digest(ANCHOR[0], tmp_path) != LR.cell_digest(ANCHOR[0], built / "mag")

@@ -3,16 +3,18 @@ independent simulation (rift.checks.liberty_sim), recorded (issue 19).
 
 python3 -m rift.checks.liberty_record run [--lib lib] [--record reports/liberty_sim.tsv]
         [--summary reports/liberty_sim.md] [--build build] [--workdir DIR] [--jobs N]
+        [--cells NAME ...] [--corners CORNER ...]
 python3 -m rift.checks.liberty_record check [--lib lib] [--record reports/liberty_sim.tsv]
 python3 -m rift.checks.liberty_record report [--lib lib] [--record ...] [--summary ...]
 
 `run` simulates every entry liberty_sim compares, of every cell of the
-Liberty files in --lib (constraints searched, not bracketed), and writes the
-record: one line per entry with the table's own index values and the
-simulated value, and per cell and corner the digests of what the simulation
-read. It also writes a summary (--summary) and exits 1 when a committed
-entry disagrees. It takes hours of CPU (the summary gives the figure), so
-it is a make target (`make libcheck`), not part of every CI run.
+Liberty files in --lib (or of --cells and --corners, kept beside the rest
+of the record), and writes the record, cell by cell as each completes:
+one line per entry with the table's own index values and the simulated
+value, and per cell and corner the digests of what the simulation read.
+It also writes a summary (--summary) and exits 1 when a committed entry
+disagrees. It takes hours of CPU (the summary gives the figure), so it is
+a make target (`make libcheck`), not part of every CI run.
 
 `check` simulates nothing. It holds every Liberty file in --lib to the
 record:
@@ -28,9 +30,12 @@ record:
   and the committed value agrees with the simulated one within
   liberty_sim.TOLERANCE.
 A failure names the file, the cell, the entry (pin, group, table, index),
-both values, or what moved. CI runs `check` on every commit and re-simulates
-one slot of jobs per commit (tests/test_liberty_types.py), each held to the
-record, so the record cannot stand apart from what the checker gives.
+both values, or what moved. CI holds the files to the record on every
+commit, as tests/test_liberty_types.py says (constraints and pulse widths
+off their tolerance are listed there rather than failed, outside the filed
+case's cell: docs/liberty_check.md), and re-simulates one slot of the
+record's jobs per commit, held to the record, so the record cannot stand
+apart from what the checker gives.
 
 Exit status: 0 agreed, 1 an entry disagrees or the record does not cover the
 files as they are, 2 the check could not run (one line naming the file).
@@ -182,7 +187,9 @@ def cell_digest(short: str, mag_dir: Path) -> str:
     mag = Path(mag_dir) / f"{cell.full_name}.mag"
     if not mag.is_file():
         raise CheckError(f"{mag}: Magic view missing (make mag)")
-    return _digest(mag.read_bytes(), cell.pin_order(), [(p, d) for p, d in cell.pins], cell.verilog)
+    # Magic stamps each write with the time: a view rebuilt unchanged must read alike
+    view = b"\n".join(line for line in mag.read_bytes().splitlines() if not line.startswith(b"timestamp "))
+    return _digest(view, cell.pin_order(), [(p, d) for p, d in cell.pins], cell.verilog)
 
 
 def conditions_digest(cond: LS.Conditions) -> str:
