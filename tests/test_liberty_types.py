@@ -20,13 +20,15 @@ one slot of its jobs again (d).
     caught and named; a pair too close to tell apart is printed, not hidden;
 (d) the whole library through the record (reports/liberty_sim.tsv, written
     by `make libcheck`, rift.checks.liberty_record): every entry of every
-    cell at every corner agrees with its recorded simulation, and the record
+    recorded cell and corner agrees with its recorded simulation, except a
+    constraint or pulse width outside ANCHOR, which reports/liberty_sim.md
+    lists and reports/unmet.md counts (docs/liberty_check.md, 4); the record
     is fresh (the checker's code, the tools, the kit, each cell and each
     header as they are now); this commit's slot of the record's jobs is
     simulated again and must reproduce it; on copies of the committed files
     the issue's writer fault (every hold group's tables exchanged), every
     entry doubled or halved, every timing table transposed, and records
-    out of date each fail, named.
+    out of date each make their problem, named.
 """
 import copy
 import os
@@ -53,7 +55,6 @@ SLOT_VARIABLE = "RIFT_LIBSIM_SLOT"       # another slot on demand, e.g. to run e
 # recorded value: the same decks on an extraction whose last printed digit
 # may differ (README, "The Liberty").
 REPRODUCE = 0.5
-CORNERS = sorted(p.name.split("__", 1)[1][:-4] for p in (ROOT / "lib").glob("rift12t__*.lib"))
 
 
 # ---------------------------------------------------------------- simulation

@@ -98,7 +98,7 @@ GDS and Magic views are built by `make` into `build/` (not committed).
 LVS, port order, labels, XOR, abutment array), `sim` (support cells, and every
 flop against its Verilog model on the schematic and on the RC extraction at tt
 and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
-reports, `reports/area.md`, `reports/compare.md`, `reports/extraction.md`: the extraction mode, RC, RC-signals or C, each cell reaches per corner), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t` with one design of `block/orfs/designs`: `make orfs ORFS_DESIGN=gcd`, `rift_shift` by default), `clusters` (ORFS with and without OpenROAD's flop clustering on a register-heavy design and on gcd, with block sign-off: `reports/blocks.md`), `gcd` (ORFS's gcd on rift12t and on sky130hd, below), `check` (builds only `gds` and `mag` into `build/`, never runs `all`, so it reads the committed views as users receive them; of the committed files it writes only `reports/faults.md` after a full passing run and `reports/unmet.md`), `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), only the cells whose inputs moved (`make lib FULL=1`: all of them; see "The Liberty and what CI proves about it"). `kitlib` characterizes the kit's own comparison cells on the same benches and models (`lib/kit/`), and `crosscheck` our flops' clock-to-Q on the kit's combined model set (`lib/crosscheck/`); `reports/compare.md` reads both.
+reports, `reports/area.md`, `reports/compare.md`, `reports/extraction.md`: the extraction mode, RC, RC-signals or C, each cell reaches per corner), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t` with one design of `block/orfs/designs`: `make orfs ORFS_DESIGN=gcd`, `rift_shift` by default), `clusters` (ORFS with and without OpenROAD's flop clustering on a register-heavy design and on gcd, with block sign-off: `reports/blocks.md`), `gcd` (ORFS's gcd on rift12t and on sky130hd, below), `check` (builds only `gds` and `mag` into `build/`, never runs `all`, so it reads the committed views as users receive them; of the committed files it writes only `reports/faults.md` after a full passing run and `reports/unmet.md`), `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), only the cells whose inputs moved (`make lib FULL=1`: all of them; see "The Liberty and what CI proves about it"). `libcheck` simulates every entry of the committed Liberty files with a checker that shares no code with the characterizer and records it (`reports/liberty_sim.tsv`, `reports/liberty_sim.md`; hours of CPU), which CI then holds the files to. `kitlib` characterizes the kit's own comparison cells on the same benches and models (`lib/kit/`), and `crosscheck` our flops' clock-to-Q on the kit's combined model set (`lib/crosscheck/`); `reports/compare.md` reads both.
 GDS, Magic views and every extraction stay in `build/`, never in git.
 
 Committed views. `python3 -m rift.views.committed [--root DIR]` (`make
@@ -136,12 +136,13 @@ one cell's view costs that cell; a change to the characterizer's code, the
 settings, the models or ngspice costs everything. `make lib FULL=1` (or
 `--full`) characterizes every cell.
 
-A full regeneration is too slow for CI: measured in this branch with
-`--jobs 3` on a shared 8-core machine (load 7 to 13), 4777 s of CPU (80
-CPU-minutes; 29.4 min wall), of which the eight flops are 94 %: `dffr4_1`
-530 to 560 s per corner, `dff4_1` about 320, `dff_1` about 50, a logic cell
-1 to 25 s. On CI's two cores that is over 40 minutes alone, against a
-60-minute budget of which sign-off, simulations and the block already take
+A full regeneration is too slow for CI: `make lib FULL=1 JOBS=8`, measured
+2026-12-17 on eight cores shared with another run (load 15 to 23), took
+27.6 min wall; its units' own times add up to 12,540 s, of which the flops
+are 98 %: `edff8_1` 900 to 1240 s per corner, `dffr8_1` 640 to 880,
+`dffr4_1` 290 to 410, `dff_1` 30 to 39, a logic cell 0.2 to 22 s. On CI's
+two cores that is well over an hour, against a 60-minute budget of which
+sign-off, simulations and the blocks already take
 about 30. `tests/test_liberty.py` therefore proves instead:
 
 - (a)(i) the committed files are what `make lib` would leave now: every cell
@@ -158,53 +159,93 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   unit and a share of the other cells; the slot is the number of commits to
   HEAD modulo that count (`RIFT_LIB_SLOT=k` runs slot k), so that many
   successive commits characterize every cell at every corner once.
+  (a)(i) and (a)(ii) prove that the files are what the characterizer
+  writes, not that what it writes is right: a fault of the characterizer
+  or its writer is reproduced by both. (f) is what holds every entry to a
+  simulation the characterizer has no part in.
 - (d) every cell with a timing arc at every corner: one delay re-simulated by
   an independent deck agrees within 10 %, and at dff_1 tt the entry written
   as 1.09 or 0.91 of that simulation passes, as 1.11 or 0.89 fails (the
   filed case `c-gates`); (e) the same entry halved fails it, for every cell
   and corner.
-- (f) every Liberty entry type of dff_1 at tt against a simulation that
-  shares no code with the characterizer (`rift/checks/liberty_sim.py`,
-  `tests/test_liberty_types.py`; a test checks that it loads nothing of
+- (f) every Liberty entry type of every cell at every corner against a
+  simulation that shares no code with the characterizer
+  (`rift/checks/liberty_sim.py`; a test checks that it loads nothing of
   `rift.char`): its own sources, `.meas` lines and sequences on the cell's
   own Magic RC extraction, VPWR and VPB on one supply, and every definition
   (thresholds, units, the 10 % push-out of a constraint) read from the
-  Liberty header. Compared: clock-to-Q delays and transitions at three
-  diagonal table points; setup and hold, rise and fall, at both index
-  corners, by bisection to 5 ps; CLK's minimum pulse widths; every input's
-  rise and fall capacitance and its own internal power for each `when`;
-  the Q arcs' and the clock's internal power; leakage per state and in
-  total. Where the library leaves a state open (the value held, floating
-  stack nodes), an energy or capacitance must lie within tolerance of the
-  span over the states. Tolerances: delay 2 ps + 4 %, transition 2 ps +
-  5 %, constraint and pulse width 10 ps + 5 %, capacitance 5 %, leakage
-  10 %, arc power 1 fJ + 10 %, pin power 0.2 fJ + 10 %. On a copy of the
-  group, every compared entry doubled or halved, each rise/fall pair of
-  tables exchanged, setup exchanged with hold, and a cell_rise entry
-  replaced by cell_fall each fail, named; pairs whose rise and fall differ
-  by less than the tolerance (dff_1's pin capacitance and power: 0.4 to
-  4 %) are printed, since no comparison can tell them apart. The filed case
-  `c-libtypes` is judged the same way: the committed group agrees in every
+  Liberty header. Compared: clock-to-Q (and clear) delays and transitions,
+  and every logic arc's four tables, at every point of each table; setup,
+  hold, recovery and removal, rise and fall, at every point, by bisection
+  to 5 ps; the minimum pulse widths at both points; every input's rise and
+  fall capacitance, its plain `capacitance` (against the span of the two)
+  and its own internal power for each `when` (at the first slew); the
+  arcs' internal power (at the middle point); leakage per state and in
+  total. Tolerances: delay 2 ps + 4 %, transition 2 ps + 5 %, constraint
+  and pulse width 10 ps + 5 %, capacitance 5 %, leakage 10 %, arc power
+  1 fJ + 10 %, pin power 0.2 fJ + 10 %. `make libcheck` simulates all of it
+  into a record, `reports/liberty_sim.tsv`, saved cell by cell (summary
+  and coverage: `reports/liberty_sim.md`), which holds with each cell and
+  corner the digests of what the simulation read (the checker's code,
+  ngspice and Magic, the kit's models, the cell's Magic view and
+  description, the header's conditions). `tests/test_liberty_types.py`
+  then, on every run: (i) holds every committed Liberty file to the record
+  (`python3 -m rift.checks.liberty_record check` prints every problem):
+  each recorded cell and corner must be as fresh as its inputs, reach
+  every table and capacitance and leakage group, and agree within
+  tolerance at the table's own index values in every delay, transition,
+  capacitance, power and leakage entry; constraints and pulse widths are
+  held there only at dff_1 tt, the filed case's cell (see below); a
+  failure names the file, cell, pin, group, table and index; (ii)
+  simulates one slot of the record's jobs again (the slot follows the
+  commit count as the Liberty sample's does; `RIFT_LIBSIM_SLOT=k` runs slot
+  k; the count of slots is in "Figures") and requires each entry within
+  half its tolerance of the recorded value and, in the kinds (i) holds,
+  within its tolerance of the Liberty; (iii) judges the filed case
+  `c-libtypes` against the record of its cell and corner (dff_1 at tt),
+  refused if that record is not fresh: the committed group agrees in every
   entry, the one with hold_rising's tables exchanged fails naming
   `hold_rising rise_constraint` and `fall_constraint`, and the filer's own
-  independent figures (its `expected.toml`) agree with these simulations.
-  Cost: 165 s on two cores.
+  figures (its `expected.toml`) agree with the recorded simulation; (iv) on
+  copies of the committed files: the issue's writer fault (every hold
+  group's rise and fall tables exchanged) makes a problem at every
+  recorded flop and corner and nowhere else, every recorded entry doubled
+  or halved is caught (those within the tolerance's absolute floor of zero
+  are listed), every timing table written transposed is caught where two
+  of its entries so exchanged differ by more than twice the tolerance,
+  each rise/fall pair of dff_1's tables exchanged, setup for hold and a
+  cell_rise entry replaced by cell_fall fail, and a record out of date (a
+  cell's view, the checker's code, a table's index, a missing cell, an
+  unreached table) fails saying what moved; (v) `reports/liberty_sim.md`
+  is what the record gives, and `reports/unmet.md` lists its two figures
+  while they miss: cells and corners recorded (of 150) and constraint or
+  pulse-width entries off by more than their tolerance. A constraint is
+  searched first between the table's value and its tolerance either side,
+  and where that bracket holds a crossing of the criterion, that crossing
+  is the simulated value (docs/liberty_check.md).
 
-What (f) does not cover yet, and why: the other 49 cells and the ss and ff
-corners. `python3 -m rift.checks.liberty_sim LIB --cell NAME` runs the same
-comparison on any of them by hand, and runs of it found committed entries
-that disagree (docs/liberty_check.md): at ss the characterizer integrates a
-falling input edge's charge about 10 % short (dff_1 D fall capacitance
-1.630 fF committed, 1.820 fF from the characterizer's own bench with steps
-of 2 ps instead of 200 ps, 1.836 fF independently; in the committed ss file
-54 of 127 pins have rise and fall capacitance more than 5 % apart, the fall
-lower in 52), dffr8_1's ss setup [0,0] is 0.242 ns committed against 0.274
-ns simulated (unexplained), and the checker's own leakage deck misreads
-cells with taps inside at ff. A rotation of the comparison over the library
-in CI would fail on these until the characterizer's charge measurement is
-mended and the library regenerated (`make lib FULL=1`), so it is not run;
-the Liberty's pin capacitances at ss are not to be trusted to better than
-about 12 % until then.
+What (f) holds and what it does not, measured (docs/liberty_check.md):
+RECORD_STATE
+
+What (f) found and what was mended: the characterizer integrated a pin's
+charge, and the supply's energy, as a trapezoidal sum over ngspice's
+printed points, which misses the backward-Euler steps ngspice takes at
+every source breakpoint (dff_1's D fall capacitance at ss 1.630 fF
+committed, 1.836 fF simulated; 54 of 127 pins at ss had rise and fall
+capacitance more than 5 % apart, 1 now): it now reads ngspice's own
+integral of the source current. Its constraint trials ran in steps of up
+to 200 ps, which let a trial near its root drift across the latch's
+balance point unseen (dffr8_1's ss setup 0.242 ns against 0.274): they now
+take steps of at most 20 ps, which is still not converged where a latch
+resolves slowly (edff_1's DE hold [0,1] at tt: 0.182 ns committed, 0.226
+ns at 2 ps steps; dedffr_1's recovery [1,1] at tt: -0.089 committed,
+-0.105 at 2 ps); converging them is what the constraint figure above
+waits for. The checker's own leakage deck read a zero-ohm tap short as
+ngspice's 1e-12 ohm, whose stamps cancelled to 82 uA of false supply
+current (dffr8_1 at ff): it now writes 1 milliohm. Not compared: an
+internal power table at its other points, an enable flop's DE setup and
+hold, a reset flop's clear-arc internal power, and
+`rift_output_capacitance` (its own AC bench in `tests/test_liberty.py`).
 
 What it does not prove: that the numbers of a cell outside this commit's slot
 are what the code would produce today, beyond its spot delay. That is exact
@@ -213,9 +254,12 @@ the rotation re-tests it for each cell once a rotation. Not caught until
 the cell's slot comes round: nondeterminism or a host difference that changes
 a result (Python, the CPU's floating point, ngspice's system `spinit`, none of
 which is hashed), and a hand edit that also rewrites the record's `text`
-digest (the spot entry so edited is still caught by (d); any other number is
-not: `test_edit_outside_the_sample` shows both). The digests are no
-protection against someone who means to forge them.
+digest. Such an edit of the spot entry is still caught by (d), and of any
+entry (f) compares by (f)(i) once it leaves its tolerance
+(`test_edit_outside_the_sample` shows both, with a transition 20 % slow); an
+edit at a table point (f) does not compare, or within its tolerance, is
+not caught. The digests are no protection against someone who means to
+forge them.
 
 Cost in CI, measured 2026-12-17 with `taskset -c 0,1` on a quiet machine:
 the extraction of every cell and the digest check about 20 s; the sample

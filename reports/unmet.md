@@ -2,9 +2,9 @@ figures not yet met:
 
 | cell | quantity | bound | measured | report |
 |---|---|---|---|---|
-| rift_lanes | flop bits in banks with CLUSTER_FLOPS=1 | >= 70 % | 10.9 % | reports/blocks.md |
-| rift_lanes | clock power, clustered over unclustered | <= 0.80 x | 0.99 x | reports/blocks.md |
-| rift_lanes | flop area, clustered over unclustered | <= 0.85 x | 0.98 x | reports/blocks.md |
+| rift_lanes | flop bits in banks with CLUSTER_FLOPS=1 | >= 70 % | 25.0 % | reports/blocks.md |
+| rift_lanes | clock power, clustered over unclustered | <= 0.80 x | 0.81 x | reports/blocks.md |
+| rift_lanes | flop area, clustered over unclustered | <= 0.85 x | 0.96 x | reports/blocks.md |
 | dff_1 | width | <= 11 sites | 14 sites | reports/area.md |
 | dff2_1 | area per bit | <= 0.90 x dfxtp_1 | 1.12 x dfxtp_1 | reports/area.md |
 | dff4_1 | area per bit | <= 0.80 x dfxtp_1 | 1.15 x dfxtp_1 | reports/area.md |
@@ -21,13 +21,14 @@ figures not yet met:
 | edff8_1 | area per bit | <= 0.75 x edfxtp_1 | 0.87 x edfxtp_1 | reports/area.md |
 | dedff_1 | CLK to Q, Q falling, tt_025C_1v80 | <= 1.10 x kit cell | 1.23 x kit cell | reports/compare.md |
 | dedff_1 | CLK to Q, Q falling, ss_100C_1v60 | <= 1.10 x kit cell | 1.20 x kit cell | reports/compare.md |
-| dedffr_1 | hold, D rising, tt_025C_1v80 | <= 30 ps | 106.8 ps | reports/compare.md |
-| dedffr_1 | hold, D rising, ss_100C_1v60 | <= 30 ps | 129.7 ps | reports/compare.md |
-| dedffr_1 | hold, D rising, ff_n40C_1v95 | <= 30 ps | 96.3 ps | reports/compare.md |
+| dedffr_1 | hold, D rising, tt_025C_1v80 | <= 30 ps | 108.0 ps | reports/compare.md |
+| dedffr_1 | hold, D rising, ss_100C_1v60 | <= 30 ps | 132.7 ps | reports/compare.md |
+| dedffr_1 | hold, D rising, ff_n40C_1v95 | <= 30 ps | 96.4 ps | reports/compare.md |
 | dff4_1 | clock energy per cycle per bit, tt_025C_1v80 | <= 0.80 x dfxtp_1 | 0.81 x dfxtp_1 | reports/compare.md |
 | dff8_1 | clock energy per cycle per bit, tt_025C_1v80 | <= 0.65 x dfxtp_1 | 0.81 x dfxtp_1 | reports/compare.md |
 | dff8_1 | clock energy per cycle per bit, ss_100C_1v60 | <= 0.65 x dfxtp_1 | 0.80 x dfxtp_1 | reports/compare.md |
 | fa_1 | area | <= 1.50 x the kit cell | 1.59 x the kit cell | reports/area.md |
 | dlygate_1 | area | <= 1.50 x the kit cell | 1.69 x the kit cell | reports/area.md |
+| rift12t | cells x corners of the Liberty recorded by the independent simulation | >= 150 cells x corners | 2 cells x corners | reports/liberty_sim.md |
 
-27 of 199 figures in `targets.toml` not yet met (`python3 -m rift.report.unmet`); no release while this list holds a row.
+28 of 201 figures in `targets.toml` not yet met (`python3 -m rift.report.unmet`); no release while this list holds a row.
