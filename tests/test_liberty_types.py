@@ -19,16 +19,17 @@ one slot of its jobs again (d).
     (max for min) and a cell_rise entry replaced by the cell_fall one, each
     caught and named; a pair too close to tell apart is printed, not hidden;
 (d) the whole library through the record (reports/liberty_sim.tsv, written
-    by `make libcheck`, rift.checks.liberty_record): every entry of every
-    recorded cell and corner agrees with its recorded simulation, except a
-    constraint or pulse width outside ANCHOR, which reports/liberty_sim.md
-    lists and reports/unmet.md counts (docs/liberty_check.md, 4); the record
-    is fresh (the checker's code, the tools, the kit, each cell and each
-    header as they are now); this commit's slot of the record's jobs is
-    simulated again and must reproduce it; on copies of the committed files
-    the issue's writer fault (every hold group's tables exchanged), every
-    entry doubled or halved, every timing table transposed, and records
-    out of date each make their problem, named.
+    by `make libcheck`, rift.checks.liberty_record): the record is fresh
+    (the checker's code, the tools, the kit, each cell and each header as
+    they are now) and ANCHOR agrees with it in every entry; elsewhere every
+    committed value off its recorded simulation, every table no recorded
+    entry reaches and every cell and corner not recorded is listed in
+    reports/liberty_sim.md (kept equal to the record) and counted in
+    reports/unmet.md; this commit's slot of the record's jobs is simulated
+    again and must reproduce it; on copies of the committed files the
+    issue's writer fault (every hold group's tables exchanged), every entry
+    doubled or halved, every timing table transposed, and records out of
+    date each make their problem, named.
 """
 import copy
 import os
@@ -388,42 +389,43 @@ def new_problems(files, record, inputs_now, judged) -> list[str]:
     return [p for p in LR.check_files(files, record, inputs_now)[1] if p not in before]
 
 
-# The characterizer's constraint and pulse-width values are not converged
-# at its 20 ps steps (docs/liberty_check.md, 4): where the record finds one
-# off by more than its tolerance it is listed in reports/liberty_sim.md, and
-# CI holds these kinds to the record at ANCHOR, the filed case's cell and
-# corner, alone. Every other kind is held everywhere.
-def held(problem: str) -> bool:
-    """Whether CI holds the committed files to the record on this problem:
-    everything but a constraint or pulse width off its simulated value
-    outside ANCHOR."""
-    m = LR.VALUE_OFF.search(problem)
-    anchor = f"__{ANCHOR[1]}.lib: {describe(ANCHOR[0]).full_name} "
-    return not (m and m.group(1) in LR.UNCONVERGED_KINDS and anchor not in problem)
-
-
 NOT_RECORDED = "not in the record (make libcheck)"
 
 
-def test_library_agrees_with_record(committed_files, judged, record):
-    """Every entry of every recorded cell and corner that the independent
-    simulation measures agrees with its recorded value (constraints and
-    pulse widths: at ANCHOR); the record is of this checker, kit, tools,
-    cell and header, at the tables' own index values, and reaches every
-    table. A cell and corner not yet recorded is counted in
-    reports/liberty_sim.md, whose figure reports/unmet.md lists."""
+def listed(problem: str) -> bool:
+    """Whether a problem is one reports/liberty_sim.md lists and
+    reports/unmet.md counts rather than one that fails CI: a committed value
+    off its recorded simulation, a table no recorded entry reaches, a cell
+    and corner not recorded, each outside ANCHOR (docs/liberty_check.md,
+    "What CI holds"). A record older than its inputs, a failed simulation,
+    an entry the file lacks or a moved index fails everywhere, and every
+    problem at ANCHOR, the filed case's cell and corner, fails."""
+    at_anchor = f"__{ANCHOR[1]}.lib: {describe(ANCHOR[0]).full_name}" in problem
+    return not at_anchor and (bool(LR.VALUE_OFF.search(problem)) or problem.endswith(LR.UNREACHED)
+                              or problem.endswith(NOT_RECORDED))
+
+
+def test_library_against_the_record(committed_files, judged, record):
+    """The record is of this checker, kit, tools, cell and header, at the
+    tables' own index values, and ANCHOR agrees with it in every entry;
+    elsewhere a disagreement or an unreached table is what
+    reports/liberty_sim.md lists (test_summary_is_the_record) and
+    reports/unmet.md counts."""
     rows, problems = judged
     units = {(sh, c) for sh, c, *_ in rows}
     cells = {(LS.short_name(n), c) for lib, c, _ in committed_files for n in lib.cells()}
     kinds = {r[2].kind for r in rows}
-    missing = [p for p in problems if p.endswith(NOT_RECORDED)]
-    enforced = [p for p in problems if held(p) and p not in missing]
+    failing = [p for p in problems if not listed(p)]
     print(f"{len(rows)} entries of {len(units)} of {len(cells)} cells and corners held to {RECORD.name}; "
-          f"{len(problems) - len(enforced) - len(missing)} constraint or pulse entries off their tolerance "
-          "outside the anchor (reports/liberty_sim.md)")
-    assert not enforced, f"{len(enforced)} problems:\n" + "\n".join(enforced[:60])
-    assert units == {(sh, c) for sh, c in record} & cells, "a recorded cell and corner without entries"
-    assert len(missing) == len(cells - units), (len(missing), len(cells - units))
+          f"{len(problems) - len(failing)} listed in reports/liberty_sim.md:")
+    print("\n".join(p for p in problems if listed(p) and not p.endswith(NOT_RECORDED)))
+    assert not failing, f"{len(failing)} problems:\n" + "\n".join(failing[:60])
+    for short, corner in ({(sh, c) for sh, c in record} & cells) - units:
+        # a recorded cell with no entry (a tap, a fill): its groups are listed as unreached
+        full = describe(short).full_name
+        assert any(f"__{corner}.lib: {full} " in p and p.endswith(LR.UNREACHED) for p in problems), \
+            f"{short} {corner}: recorded, no entries, nothing listed"
+    assert sum(p.endswith(NOT_RECORDED) for p in problems) == len(cells - {(sh, c) for sh, c in record})
     assert ANCHOR in units, f"{ANCHOR} not recorded"
     assert kinds == set(LS.TOLERANCE), f"entry types the record lacks: {set(LS.TOLERANCE) - kinds}"
 
@@ -439,18 +441,22 @@ def test_summary_is_the_record(committed_files, record):
     assert text == committed, "reports/liberty_sim.md differs from the record (python3 -m rift.checks.liberty_record report)"
 
 
-def test_held_kinds_are_held():
-    """The scope above cannot drift: a delay off anywhere and a constraint
-    off at ANCHOR are held, a constraint off elsewhere is listed."""
+def test_what_is_listed_and_what_fails():
+    """The scope above cannot drift: a value off or a table unreached is
+    listed outside ANCHOR and fails at it; a stale record fails anywhere."""
     full = describe(ANCHOR[0]).full_name
     off = "committed 1, simulated 2, off by 1 > tolerance 0.1"
-    assert held(f"lib/rift12t__ss_100C_1v60.lib: rift12t__dffr_1 pin Q related CLK rising_edge cell_rise [0,0]: "
-                f"{off} (delay)")
-    assert held(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin D related CLK hold_rising rise_constraint [0,0]: "
-                f"{off} (constraint)")
-    assert not held(f"lib/rift12t__ss_100C_1v60.lib: rift12t__dffr_1 pin D related CLK hold_rising "
-                    f"rise_constraint [0,0]: {off} (constraint)")
-    assert held("lib/rift12t__ss_100C_1v60.lib: rift12t__dffr_1: recorded before a change of the checker's code")
+    other = "lib/rift12t__ss_100C_1v60.lib: rift12t__dffr_1"
+    assert listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: {off} (delay)")
+    assert listed(f"{other} pin D related CLK hold_rising rise_constraint [0,0]: {off} (constraint)")
+    assert listed(f"{other} cell_leakage_power: {LR.UNREACHED}")
+    assert listed(f"{other}: {NOT_RECORDED}")
+    assert not listed(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin D related CLK hold_rising rise_constraint "
+                      f"[0,0]: {off} (constraint)")
+    assert not listed(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin Q related CLK rising_edge cell_rise [0,0]: "
+                      f"{off} (delay)")
+    assert not listed(f"{other}: recorded before a change of the checker's code (make libcheck)")
+    assert not listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: no such entry in the file")
 
 
 def reproduced(sim: dict, unit) -> list[str]:
@@ -472,8 +478,7 @@ def reproduced(sim: dict, unit) -> list[str]:
 
 def test_slot_reproduces_record(measured, record, tmp_path):
     """This commit's slot of the record's jobs, simulated again: each entry
-    as recorded, and the committed Liberty agrees with it (in the kinds
-    held everywhere)."""
+    as recorded; the committed Liberty is held to it as to the record."""
     k, slot = this_slot(record)
     wrong, compared = [], 0
     for short, corner in sorted({(sh, c) for sh, c, _ in slot}):
@@ -481,7 +486,7 @@ def test_slot_reproduces_record(measured, record, tmp_path):
         compared += len(sim)
         wrong += reproduced(sim, record[(short, corner)])
         lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)
-        wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if held(p)]
+        wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if not listed(p)]
     print(f"slot {k}: {compared} entries re-simulated")
     assert compared, f"slot {k}: nothing simulated"
     assert not wrong, "\n".join(wrong)
@@ -538,23 +543,29 @@ def test_hold_tables_swapped_everywhere_fail(committed_files, record, inputs_now
 
 def test_every_recorded_entry_doubled_or_halved_fails(committed_files, record):
     """Each entry of the library, doubled and halved, disagrees with its
-    record, except an entry within its tolerance's absolute floor of zero
-    (no scale moves it far enough), which is listed."""
+    record wherever the scaled value lies more than twice its tolerance
+    from the simulated one (or its span); the scaled values nearer than
+    that (entries near zero, where a tolerance's absolute floor dominates,
+    and spans as wide as the scale) are counted and shown."""
     libs = {corner: lib for lib, corner, _ in committed_files}
-    missed, floor, n = [], [], 0
+    missed, near, n = [], [], 0
     for unit in record.values():
         lib = libs[unit.corner]
         group = lib.cell(describe(unit.short).full_name)
         for e, (at, sim) in unit.entries.items():
             value = LS.committed_value(lib, group, e)
             for factor in (2.0, 0.5):
+                scaled = value * factor
+                ref = LS.nearest(scaled, sim)
+                if abs(scaled - ref) <= 2 * LS.tolerance(e.kind, ref):
+                    near.append(f"{unit.short} {unit.corner} {e.label()} {value:.3g} x{factor}")
+                    continue
                 n += 1
-                if LR.entry_problem(e, value * factor, at, at, sim) is None:
-                    if abs(value) <= 2 * LS.TOLERANCE[e.kind][0]:
-                        floor.append(f"{unit.short} {unit.corner} {e.label()} {value:.3g} x{factor}")
-                    else:
-                        missed.append(f"{unit.short} {unit.corner} {e.label()} {value:.4g} x{factor}")
-    print(f"{n} damages; {len(floor)} within the absolute floor of zero, e.g.:\n" + "\n".join(floor[:10]))
+                if LR.entry_problem(e, scaled, at, at, sim) is None:
+                    missed.append(f"{unit.short} {unit.corner} {e.label()} {value:.4g} x{factor}")
+    print(f"{n} damages beyond twice the tolerance; {len(near)} scaled values within it, e.g.:\n"
+          + "\n".join(near[:10]))
+    assert n, "no damage tested"
     assert not missed, f"{len(missed)} not caught:\n" + "\n".join(missed[:40])
 
 

@@ -72,6 +72,13 @@ NOT_COMPARED = (
     re.compile(r"^pin DE related CLK (setup|hold)_rising "),
     re.compile(r"^pin \w+ related RESET_B internal_power "),
 )
+# The kinds reports/liberty_sim.md counts apart (reports/unmet.md reads each).
+KIND_GROUPS = (("constraint and pulse-width", ("constraint", "pulse")),
+               ("delay and transition", ("delay", "transition")),
+               ("capacitance and power", ("capacitance", "power", "pin_power")),
+               ("leakage", ("leakage",)))
+VALUE_OFF = re.compile(r"> tolerance \S+ \((\w+)\)$")
+UNREACHED = "no recorded simulation reaches it (make libcheck)"
 DIGITS = 6
 FIELDS = ("cell", "corner", "pin", "related", "group", "sense", "when", "table", "index", "kind", "at", "simulated")
 
@@ -415,7 +422,7 @@ def judge_unit(lib, path: Path, short: str, unit: Unit) -> tuple[list, list]:
             ref = LS.nearest(value, sim)
             rows.append((e, value, sim, LS.tolerance(e.kind, ref)))
     for u in uncovered(lib, group, unit.entries):
-        problems.append(f"{path}: {full} {u}: no recorded simulation reaches it (make libcheck)")
+        problems.append(f"{path}: {full} {u}: {UNREACHED}")
     return rows, problems
 
 
@@ -527,8 +534,6 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
     return [u for u, _, _ in units.values()]
 
 
-UNCONVERGED_KINDS = ("constraint", "pulse")
-VALUE_OFF = re.compile(r"> tolerance \S+ \((\w+)\)$")
 
 
 def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list]:
@@ -551,8 +556,9 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
         ratio = abs(worst[1] - LS.nearest(worst[1], worst[2])) / worst[3] if worst and worst[3] else 0.0
         table.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "
                      f"{worst[0].label() if worst else '-'} | {sum(s for _, s in u.jobs.values()):.0f} |")
-    off = [p for p in problems if VALUE_OFF.search(p)]
-    unconverged = [p for p in off if VALUE_OFF.search(p).group(1) in UNCONVERGED_KINDS]
+    off = {name: [p for p in problems if VALUE_OFF.search(p) and VALUE_OFF.search(p).group(1) in kinds]
+           for name, kinds in KIND_GROUPS}
+    unreached = [p for p in problems if p.endswith(UNREACHED)]
     missing = [f"{short} {corner}" for short, corner in in_files if (short, corner) not in recorded]
     lines = ["# Every Liberty entry against an independent simulation",
              "",
@@ -569,9 +575,10 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              f"| cells and corners in the Liberty files | {len(in_files)} |",
              f"| cells and corners recorded | {len(recorded & set(in_files))} |",
              f"| entries compared | {entries} |",
-             f"| constraint and pulse-width entries off by more than their tolerance | {len(unconverged)} |",
-             f"| other entries off by more than their tolerance | {len(off) - len(unconverged)} |",
-             f"| other problems (a table no entry reaches, a failed simulation) | {len(problems) - len(off)} |",
+             *[f"| {name} entries off by more than their tolerance | {len(found)} |" for name, found in off.items()],
+             f"| tables and groups no recorded entry reaches | {len(unreached)} |",
+             f"| other problems (a failed simulation, an entry the file lacks) | "
+             f"{len(problems) - sum(map(len, off.values())) - len(unreached)} |",
              f"| job hours (the sum of each job's wall time) | {sum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
              f"| wall minutes, workers | {wall / 60:.0f}, {jobs} |",
              "",
