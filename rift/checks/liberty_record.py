@@ -515,7 +515,9 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
             unit, lib, path = units[key]
             try:
                 _, _, got, seconds = fut.result()
-            except (CheckError, LibertyError) as exc:
+            except (CheckError, LibertyError, subprocess.TimeoutExpired) as exc:
+                # recorded as the unit's error (CI fails it) rather than ending the run
+                # and losing the units still in flight (dffr8_1 ss: a deck past its timeout)
                 log(f"[libcheck] {key[0]} {key[1]} {job.label}: failed: {exc}")
                 unit.errors[job.label] = str(exc)
                 seconds, got = 0.0, {}

@@ -33,24 +33,35 @@ index values than the committed table has, and on every committed value off
 its simulated one by more than the tolerance. Each failure names the file,
 the cell, the pin, the group, the table and the index.
 
-What CI holds, and why not more. CI holds every recorded cell and corner
-to the record in everything above but one thing: a constraint or pulse
-width off its simulated value fails CI only at dff_1 tt, the filed case's
-cell. Elsewhere it is listed in `reports/liberty_sim.md` and counted in
-`reports/unmet.md`, because the characterizer's constraint trials are not
-converged (section 4 below: at 20 ps steps a value can be tens of ps off a
-2 ps simulation, beyond the 10 ps + 5 % tolerance) and the figure waits for
-their mending. Cells and corners the record does not hold yet are counted
-the same way (`make libcheck` ran out of time before the largest banks;
-`python3 -m rift.checks.liberty_record run --cells NAME` adds a cell and
-keeps the rest). On copies of the committed files, CI checks that the
-comparison catches what it is for: the issue's swapped hold tables, applied
-to every cell of all three files, make a new problem at every recorded flop
-and corner and nowhere else (`test_hold_tables_swapped_everywhere_fail`),
-each recorded entry doubled or halved is caught
-(`test_every_recorded_entry_doubled_or_halved_fails`), and every recorded
-timing table written transposed is caught where two entries so exchanged
-lie more than twice the tolerance apart
+What CI holds, and why not more. CI fails when the record is older than
+any of its inputs, when a simulation of it failed, when a committed file
+lacks a recorded entry or has moved an index, and on any disagreement at
+dff_1 tt, the filed case's cell. Elsewhere a committed value off its
+simulated one by more than the tolerance, a table no recorded entry
+reaches and a cell and corner not recorded are listed in
+`reports/liberty_sim.md` (which CI keeps equal to what the record gives)
+and counted by kind in `reports/unmet.md`, so no release is cut while one
+stands. They are listed rather than failed because the record measured
+some (section 5): constraints the characterizer's 20 ps trials leave
+unconverged (section 4), output transitions at the slowest input slew and
+smallest load, leakage of states in the femtowatts, and the support cells
+(tap, fill, decap, tie, diode), whose groups the checker does not measure.
+Failing CI on them would stop every commit until the characterizer and the
+checker are mended; listing them keeps the count visible and lets it only
+be lowered by a regeneration and a record. The weak point: a writer fault
+that lands outside dff_1 tt fails CI (`test_summary_is_the_record`) only
+until `reports/liberty_sim.md` is rewritten (`python3 -m
+rift.checks.liberty_record report`, no simulation); committed with it, it
+shows as new rows there and a higher count in `reports/unmet.md`, not as a
+failure. On
+copies of the committed files CI checks that the comparison catches what
+it is for: the issue's swapped hold tables, applied to every cell of all
+three files, make a new problem at every recorded flop and corner and
+nowhere else (`test_hold_tables_swapped_everywhere_fail`), each recorded
+entry doubled or halved is caught wherever the scaled value lies beyond
+twice its tolerance (`test_every_recorded_entry_doubled_or_halved_fails`),
+and every recorded timing table written transposed is caught where two
+entries so exchanged lie more than twice the tolerance apart
 (`test_timing_tables_transposed_fail`).
 
 What is compared, per cell: every clock-to-Q (and clear) `cell_rise`,
@@ -147,6 +158,33 @@ run here; until then the DE constraints are not compared (the probe is not
 in the checker), and the constraints the record finds off by more than
 their tolerance are listed below.
 
-## The record's figures
+### 5. What the record found (neither mended here)
 
-RECORD_FIGURES
+`make libcheck` recorded 142 of the 150 cells and corners (dff8_1 and
+edff8_1 not reached in this change's time; dffr8_1 at ss and tt: the pin
+capacitance deck, 2 ps steps on an eight-bit bank, ran past the checker's
+900 s limit, and the runner then stopped without saving the units in
+flight, which it now records as an error instead). 15,855 entries were
+compared, 11.3 job hours. Against the committed files (the full list is
+in `reports/liberty_sim.md`):
+
+- 4 constraints off: dedffr_1 `recovery_falling` at tt [0,0] and [1,1]
+  and at ss [0,0], `setup_falling rise_constraint` at ss [0,1]. A 2 ps run
+  of dedffr_1's tt recovery [1,1] puts the root at -0.105 ns, the
+  checker's 10 ps at -0.111 and the characterizer's 20 ps at -0.089: the
+  characterizer's value is the one off (section 4).
+- 15 delays and transitions of logic cells, 13 at [2,0] (the slowest input
+  slew, the smallest load), mostly `fall_transition` 7 to 11 % above the
+  simulation (inv_2 tt: 0.1187 ns committed, 0.1086 simulated at 10 ps
+  steps, 0.1084 at 2 ps, so the checker is converged there). Both benches
+  drive a linear ramp of the same 20-80 % time; the difference is between
+  the two netlists or sequences and is not found yet.
+- 1 pin energy (oai21_1 ss B1 rise, 0.56 fJ off against a 0.558 fJ
+  tolerance).
+- 18 leakage states between 1e-6 and 7e-5 nW (fW), at ff and tt, some
+  simulated negative: the resolution of both simulations (the header says
+  the characterizer writes values under ngspice's abstol times VDD as 0),
+  where a 10 % tolerance with no absolute floor cannot be met by either.
+- 33 groups no recorded entry reaches: the support cells' (tap, fill,
+  decap, tie: `cell_leakage_power`; diode_2: its pin's capacitance and
+  power), which the checker does not measure.

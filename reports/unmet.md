@@ -29,6 +29,11 @@ figures not yet met:
 | dff8_1 | clock energy per cycle per bit, ss_100C_1v60 | <= 0.65 x dfxtp_1 | 0.80 x dfxtp_1 | reports/compare.md |
 | fa_1 | area | <= 1.50 x the kit cell | 1.59 x the kit cell | reports/area.md |
 | dlygate_1 | area | <= 1.50 x the kit cell | 1.69 x the kit cell | reports/area.md |
-| rift12t | cells x corners of the Liberty recorded by the independent simulation | >= 150 cells x corners | 2 cells x corners | reports/liberty_sim.md |
+| rift12t | cells x corners of the Liberty recorded by the independent simulation | >= 150 cells x corners | 142 cells x corners | reports/liberty_sim.md |
+| rift12t | constraint and pulse-width entries off the independent simulation beyond tolerance | <= 0 entries | 4 entries | reports/liberty_sim.md |
+| rift12t | delay and transition entries off the independent simulation beyond tolerance | <= 0 entries | 15 entries | reports/liberty_sim.md |
+| rift12t | capacitance and power entries off the independent simulation beyond tolerance | <= 0 entries | 1 entries | reports/liberty_sim.md |
+| rift12t | leakage entries off the independent simulation beyond tolerance | <= 0 entries | 18 entries | reports/liberty_sim.md |
+| rift12t | Liberty tables and groups no recorded simulation reaches | <= 0 tables | 33 tables | reports/liberty_sim.md |
 
-28 of 201 figures in `targets.toml` not yet met (`python3 -m rift.report.unmet`); no release while this list holds a row.
+33 of 205 figures in `targets.toml` not yet met (`python3 -m rift.report.unmet`); no release while this list holds a row.
