@@ -493,15 +493,20 @@ def test_slot_reproduces_record(measured, record, tmp_path):
 
 
 def test_rotation_covers_every_job(record):
-    """Every recorded job is in exactly one slot; consecutive commits walk them."""
+    """Every recorded job up to SLOT_SECONDS is in exactly one slot, no slot
+    holds more than SLOT_SECONDS, and the heavier jobs are the ones
+    reports/liberty_sim.md names; consecutive commits walk the slots."""
     slots = LR.rotation_slots(record)
     jobs = [j for slot in slots for j in slot]
+    heavy = LR.heavy_jobs(record)
     every = [(u.short, u.corner, label) for u in record.values() for label in u.jobs]
-    assert sorted(jobs) == sorted(every) and len(set(jobs)) == len(jobs)
+    assert sorted(jobs + [h[:3] for h in heavy]) == sorted(every) and len(set(jobs)) == len(jobs)
     cost = [sum(record[(sh, c)].jobs[label][1] for sh, c, label in slot) for slot in slots]
-    heavy = [(c, s) for c, s in zip(cost, slots) if c > LR.SLOT_SECONDS and len(s) > 1]
-    assert not heavy, f"slots over {LR.SLOT_SECONDS} s with more than one job: {heavy[:3]}"
-    print(f"{len(slots)} slots, {min(cost):.0f} to {max(cost):.0f} recorded seconds each")
+    assert max(cost) <= LR.SLOT_SECONDS, f"a slot of {max(cost):.0f} s"
+    summary = (ROOT / "reports" / "liberty_sim.md").read_text()
+    assert all(f"- {sh} {c} {label}: " in summary for sh, c, label, _ in heavy)
+    print(f"{len(slots)} slots, {min(cost):.0f} to {max(cost):.0f} recorded seconds each; "
+          f"{len(heavy)} heavier jobs left to make libcheck")
 
 
 # Damages of the parsed committed files, judged through the record (no simulation).

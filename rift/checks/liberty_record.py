@@ -315,16 +315,28 @@ def read_record(path: Path, run_line: list | None = None) -> dict:
 
 # ---------------------------------------------------------------- CI's rotation
 
-# Recorded seconds of simulation one CI run re-simulates (a job heavier than
-# this is a slot alone): about half that in wall time on CI's two cores.
-SLOT_SECONDS = 300
+# Recorded seconds of simulation one CI run re-simulates. A job alone in a
+# slot runs on one core, in about its recorded time (dffr8_1 ff's pin
+# capacitance deck: 768 s recorded, 740 s on CI's two cores), so a job
+# heavier than a slot is left to `make libcheck` and listed (heavy_jobs):
+# CI's budget is the reason, and reports/liberty_sim.md names them.
+SLOT_SECONDS = 100
+
+
+def heavy_jobs(units: dict) -> list:
+    """[(short, corner, job label, recorded seconds)] of the jobs CI's
+    rotation leaves out: each heavier than SLOT_SECONDS."""
+    return sorted((u.short, u.corner, label, secs) for u in units.values()
+                  for label, (_, secs) in u.jobs.items() if secs > SLOT_SECONDS)
 
 
 def rotation_slots(units: dict) -> list:
     """The record's jobs in slots: [(short, corner, job label)] per slot, in
     cell, corner and label order, each up to SLOT_SECONDS of recorded
-    simulation. CI re-simulates one slot per commit (tests/test_liberty_types.py)."""
-    jobs = sorted((u.short, u.corner, label, secs) for u in units.values() for label, (_, secs) in u.jobs.items())
+    simulation, less heavy_jobs(). CI re-simulates one slot per commit
+    (tests/test_liberty_types.py)."""
+    jobs = sorted((u.short, u.corner, label, secs) for u in units.values()
+                  for label, (_, secs) in u.jobs.items() if secs <= SLOT_SECONDS)
     slots, current, total = [], [], 0.0
     for short, corner, label, secs in jobs:
         if current and total + secs > SLOT_SECONDS:
@@ -583,6 +595,8 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              f"{len(problems) - sum(map(len, off.values())) - len(unreached)} |",
              f"| job hours (the sum of each job's wall time) | {sum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
              f"| wall minutes, workers | {wall / 60:.0f}, {jobs} |",
+             f"| jobs CI's rotation leaves to make libcheck (over {SLOT_SECONDS} s) | "
+             f"{len(heavy_jobs({(u.short, u.corner): u for u in units}))} |",
              "",
              "## Per cell and corner",
              "",
@@ -590,6 +604,9 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              "|---|---|---|---|---|---|", *table,
              "", "## Disagreements", ""] + [f"- {p}" for p in problems] + (["- none"] if not problems else [])
     lines += ["", "## Not recorded", ""] + [f"- {m}" for m in missing] + (["- none"] if not missing else [])
+    heavy = heavy_jobs({(u.short, u.corner): u for u in units})
+    lines += ["", f"## Jobs CI does not re-simulate (over {SLOT_SECONDS} s recorded; `make libcheck` does)", ""]
+    lines += [f"- {short} {corner} {label}: {secs:.0f} s" for short, corner, label, secs in heavy] or ["- none"]
     return "\n".join(lines) + "\n", problems
 
 

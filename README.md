@@ -201,9 +201,12 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   "What (f) holds" below; a problem names the file, cell, pin, group,
   table and index; (ii) simulates one slot of the record's jobs again (the
   slot follows the commit count as the Liberty sample's does;
-  `RIFT_LIBSIM_SLOT=k` runs slot k; the count of slots is in "Figures")
-  and requires each entry within half its tolerance of the recorded value,
-  and the Liberty held to it as in (i); (iii) judges the filed case
+  `RIFT_LIBSIM_SLOT=k` runs slot k; the count of slots is in "Figures"; a
+  slot is at most 100 recorded seconds, and the 60 of 3,011 jobs heavier
+  than that are left to `make libcheck` and named in
+  `reports/liberty_sim.md`, since one alone runs on one core for up to
+  740 s) and requires each entry within half its tolerance of the recorded
+  value, and the Liberty held to it as in (i); (iii) judges the filed case
   `c-libtypes` against the record of its cell and corner (dff_1 at tt),
   refused if that record is not fresh: the committed group agrees in every
   entry, the one with hold_rising's tables exchanged fails naming
@@ -523,7 +526,7 @@ bounds, not today's results.
 | rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.72 | `reports/blocks/rift_lanes.json` |
 | Liberty entries in the independent simulation's record (cells x corners) | 15855 (142) | `reports/liberty_sim.tsv` |
 | make libcheck: job hours (each job's wall time, summed), wall hours, workers | 11.3, 1.6, 8 | `reports/liberty_sim.tsv` |
-| slots of CI's rotation over the record's jobs (one per commit) | 149 | `reports/liberty_sim.tsv` |
+| slots of CI's rotation over the record's jobs (one per commit) | 338 | `reports/liberty_sim.tsv` |
 | figures not yet met, of the targets in targets.toml | 33 of 205 | `reports/unmet.md` |
 <!-- figures: end -->
 

@@ -21,6 +21,7 @@ rift.checks.liberty_sim.TOLERANCE.
 | other problems (a failed simulation, an entry the file lacks) | 0 |
 | job hours (the sum of each job's wall time) | 11.3 |
 | wall minutes, workers | 98, 8 |
+| jobs CI's rotation leaves to make libcheck (over 100 s) | 60 |
 
 ## Per cell and corner
 
@@ -253,3 +254,66 @@ rift.checks.liberty_sim.TOLERANCE.
 - edff8_1 ff_n40C_1v95
 - edff8_1 ss_100C_1v60
 - edff8_1 tt_025C_1v80
+
+## Jobs CI does not re-simulate (over 100 s recorded; `make libcheck` does)
+
+- dedffr_1 ss_100C_1v60 delays [1,1]: 103 s
+- dedffr_1 ss_100C_1v60 pin capacitance: 130 s
+- dff4_1 ss_100C_1v60 delays [1,1]: 118 s
+- dff4_1 ss_100C_1v60 pin capacitance: 199 s
+- dffr2_1 ff_n40C_1v95 pin capacitance: 113 s
+- dffr2_1 ss_100C_1v60 delays [1,1]: 265 s
+- dffr2_1 ss_100C_1v60 min_pulse_width RESET_B [0]: 110 s
+- dffr2_1 ss_100C_1v60 min_pulse_width RESET_B [1]: 116 s
+- dffr2_1 ss_100C_1v60 pin capacitance: 332 s
+- dffr2_1 tt_025C_1v80 pin capacitance: 112 s
+- dffr4_1 ff_n40C_1v95 delays [1,1]: 166 s
+- dffr4_1 ff_n40C_1v95 pin capacitance: 290 s
+- dffr4_1 ss_100C_1v60 delays [1,1]: 318 s
+- dffr4_1 ss_100C_1v60 min_pulse_width RESET_B [0]: 120 s
+- dffr4_1 ss_100C_1v60 min_pulse_width RESET_B [1]: 116 s
+- dffr4_1 ss_100C_1v60 pin capacitance: 497 s
+- dffr4_1 ss_100C_1v60 setup_rising rise_constraint [0,0]: 109 s
+- dffr4_1 ss_100C_1v60 setup_rising rise_constraint [0,1]: 128 s
+- dffr4_1 ss_100C_1v60 setup_rising rise_constraint [1,1]: 113 s
+- dffr4_1 tt_025C_1v80 delays [1,1]: 164 s
+- dffr4_1 tt_025C_1v80 pin capacitance: 373 s
+- dffr8_1 ff_n40C_1v95 delays [1,1]: 389 s
+- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [0,1]: 147 s
+- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [1,0]: 104 s
+- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [1,1]: 179 s
+- dffr8_1 ff_n40C_1v95 hold_rising rise_constraint [0,1]: 112 s
+- dffr8_1 ff_n40C_1v95 hold_rising rise_constraint [1,1]: 122 s
+- dffr8_1 ff_n40C_1v95 leakage: 164 s
+- dffr8_1 ff_n40C_1v95 min_pulse_width RESET_B [0]: 168 s
+- dffr8_1 ff_n40C_1v95 min_pulse_width RESET_B [1]: 183 s
+- dffr8_1 ff_n40C_1v95 min_pulse_width low [1]: 101 s
+- dffr8_1 ff_n40C_1v95 pin capacitance: 768 s
+- dffr8_1 ff_n40C_1v95 recovery_rising [0,0]: 119 s
+- dffr8_1 ff_n40C_1v95 recovery_rising [0,1]: 155 s
+- dffr8_1 ff_n40C_1v95 recovery_rising [1,0]: 140 s
+- dffr8_1 ff_n40C_1v95 recovery_rising [1,1]: 164 s
+- dffr8_1 ff_n40C_1v95 removal_rising [0,0]: 134 s
+- dffr8_1 ff_n40C_1v95 removal_rising [0,1]: 160 s
+- dffr8_1 ff_n40C_1v95 removal_rising [1,0]: 147 s
+- dffr8_1 ff_n40C_1v95 removal_rising [1,1]: 168 s
+- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [0,0]: 154 s
+- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [0,1]: 103 s
+- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [1,1]: 125 s
+- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [0,0]: 186 s
+- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [0,1]: 201 s
+- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [1,0]: 203 s
+- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [1,1]: 196 s
+- dffr_1 ss_100C_1v60 delays [1,1]: 529 s
+- dffr_1 ss_100C_1v60 pin capacitance: 112 s
+- dffr_1 tt_025C_1v80 delays [1,1]: 534 s
+- edff2_1 ss_100C_1v60 pin capacitance: 195 s
+- edff2_1 tt_025C_1v80 pin capacitance: 104 s
+- edff4_1 ff_n40C_1v95 pin capacitance: 184 s
+- edff4_1 ss_100C_1v60 delays [1,1]: 137 s
+- edff4_1 ss_100C_1v60 pin capacitance: 428 s
+- edff4_1 tt_025C_1v80 pin capacitance: 217 s
+- edff_1 ss_100C_1v60 pin capacitance: 145 s
+- fa_1 ff_n40C_1v95 pin capacitance: 275 s
+- fa_1 ss_100C_1v60 pin capacitance: 302 s
+- fa_1 tt_025C_1v80 pin capacitance: 185 s
