@@ -30,8 +30,9 @@ export CLUSTER_FLOPS ?= 0
 # within reach (the rows would otherwise fill in runs of abutted flops).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# repair_design fixes max capacitance with 10 % to spare: the reset net's
-# input buffer ends at its limit (input33/X 0.06 pF of 0.06, one violation
-# after routing) once the reset flops stay single, since the estimate at
-# repair is below the routed figure.
-export CAP_MARGIN = 10
+# repair_design fixes max capacitance with 20 % to spare: the reset net's
+# input buffer ends at its limit once the reset flops stay single, since the
+# estimate at repair is below the routed figure (10 % left input33/X at 0.06
+# pF of 0.06 before the Liberty's pin charges were mended, and at 0.0665 of
+# 0.06 after, one violation).
+export CAP_MARGIN = 20

@@ -420,7 +420,7 @@ placement; taps by latch-up reach, `RIFT_TAPS=reach`) and signs both off:
 `gcd_clusters` (ORFS's gcd as `make gcd` runs it). Measured
 (`reports/blocks.md`; rift_lanes' share of bits in banks, the banks, and
 its clock power and flop area clustered over unclustered are in "Figures"
-below): rift_lanes keeps its 64 `dff_1` and most of its `dffr_1` single;
+below): rift_lanes keeps its 64 `dff_1` and half of its 64 `dffr_1` single;
 gcd none (its registers map onto
 `edff_1` and `dff_1`: `cluster_flops` takes no enable flop, and no
 `dff_1`). OpenROAD 26Q2 weighs a tray by its Liberty leakage per bit
@@ -522,8 +522,8 @@ bounds, not today's results.
 | gcd: total power, rift12t over sky130hd | 0.80 x | `reports/blocks/gcd.json` |
 | gcd on rift12t: route violations, Magic / KLayout DRC, LVS, rail fold | 0, 0 / 0, match, 0 unfolded | `reports/blocks/gcd.json` |
 | rift_lanes, CLUSTER_FLOPS=1: flop bits in banks (%), banks | 25.0 of 128 bits (16 x 2-bit) | `reports/blocks/rift_lanes.json` |
-| rift_lanes: clock power / flop area, clustered over unclustered | 0.812 x / 0.963 x | `reports/blocks/rift_lanes.json` |
-| rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.72 | `reports/blocks/rift_lanes.json` |
+| rift_lanes: clock power / flop area, clustered over unclustered | 0.830 x / 0.963 x | `reports/blocks/rift_lanes.json` |
+| rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.61 | `reports/blocks/rift_lanes.json` |
 | Liberty entries in the independent simulation's record (cells x corners) | 15855 (142) | `reports/liberty_sim.tsv` |
 | make libcheck: job hours (each job's wall time, summed), wall hours, workers | 11.3, 1.6, 8 | `reports/liberty_sim.tsv` |
 | slots of CI's rotation over the record's jobs (one per commit) | 338 | `reports/liberty_sim.tsv` |

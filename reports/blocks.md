@@ -107,20 +107,20 @@ Two 16-lane, 4-stage pipelines on one clock (64 D flops, 64 with asynchronous re
 | flop bits in banks (%) | 0.0 | 25.0 |
 | clock sinks | 128 | 112 |
 | CTS buffers | 17 | 9 |
-| CTS dummy loads | 15 | 7 |
-| clock power, data still (mW) | 1.7168 | 1.3935 |
-| clock tree power, OpenSTA Clock group (mW) | 0.8714 | 0.5640 |
-| total power, data activity 0.1 (mW) | 1.8460 | 1.5215 |
+| CTS dummy loads | 14 | 7 |
+| clock power, data still (mW) | 1.6095 | 1.3367 |
+| clock tree power, OpenSTA Clock group (mW) | 0.7640 | 0.5072 |
+| total power, data activity 0.1 (mW) | 1.7384 | 1.4647 |
 | flop area (um^2) | 4083.9 | 3933.8 |
-| cell area, no taps or fillers (um^2) | 5902.5 | 5493.4 |
-| tap cells | 147 | 133 |
-| worst setup slack, tt (ns) | 2.60 | 2.60 |
+| cell area, no taps or fillers (um^2) | 5840.6 | 5465.2 |
+| tap cells | 147 | 135 |
+| worst setup slack, tt (ns) | 2.60 | 2.62 |
 | worst hold slack, tt (ns) | 0.33 | 0.33 |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout deck items, merged GDS | 0 | 0 |
 | netgen LVS | match | match |
 | rail-fold proof: rails joined only by name | 0 | 0 |
-| ORFS run time, sum of stages (s) | 97 | 92 |
+| ORFS run time, sum of stages (s) | 49 | 58 |
 
-With clustering: clock power -18.8 %, flop area -3.7 %, total power -17.6 %, cell area -6.9 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.
+With clustering: clock power -17.0 %, flop area -3.7 %, total power -15.7 %, cell area -6.4 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.

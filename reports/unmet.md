@@ -3,7 +3,7 @@ figures not yet met:
 | cell | quantity | bound | measured | report |
 |---|---|---|---|---|
 | rift_lanes | flop bits in banks with CLUSTER_FLOPS=1 | >= 70 % | 25.0 % | reports/blocks.md |
-| rift_lanes | clock power, clustered over unclustered | <= 0.80 x | 0.81 x | reports/blocks.md |
+| rift_lanes | clock power, clustered over unclustered | <= 0.80 x | 0.83 x | reports/blocks.md |
 | rift_lanes | flop area, clustered over unclustered | <= 0.85 x | 0.96 x | reports/blocks.md |
 | dff_1 | width | <= 11 sites | 14 sites | reports/area.md |
 | dff2_1 | area per bit | <= 0.90 x dfxtp_1 | 1.12 x dfxtp_1 | reports/area.md |
