@@ -3,13 +3,16 @@
 
 CI time (`.ci/run` runs `make check`), measured 2026-12-17 on a fresh clone
 of the commit before this line with `CI=true` and the filed cases beside it,
-pinned to two cores (`taskset -c 0,1`) of an otherwise quiet 8-core machine:
-`make` 47 s, `make check` 39 min 38 s (1166 passed; sign-off 438 s, the
-Liberty tests 379 s with the light sample slot 16, the demo block 322 s, gcd
-296 s, rift_lanes 227 s, the flop simulations 333 s). The Liberty sample's
-slot follows the commit count: the heaviest slot, 38 (`edff8_1` tt), took
-its two sample tests 512 s more than slot 16 on the same two cores, so the
-worst commit costs about 48 minutes, inside the 60-minute budget.
+pinned to two cores (`taskset -c 0,1`; two of the other six ran another
+check meanwhile): `make` 45 s, `make check` 40 min 58 s (1183 passed;
+sign-off 570 s, the Liberty tests 410 s with sample slot 32 and record slot
+242, the demo block 213 s, gcd 185 s, rift_lanes 244 s, the flop
+simulations 463 s). Both rotations follow the commit count. Slot 32
+sampled 105 s; the heaviest sample slot, 37 (`edff8_1` ss), samples 627 s
+on the same two cores. Record slot 242 re-simulated in 30 s; a record slot
+of 8-bit-bank jobs took 175 s (slot 241, on the commit before) and up to
+218 s (one such job alone). So the worst commit costs about 53 minutes:
+inside the 60-minute budget, with little to spare.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 
@@ -287,13 +290,15 @@ edit at a table point (f) does not compare, or within its tolerance, is
 not caught. The digests are no protection against someone who means to
 forge them.
 
-Cost in CI, measured 2026-12-17 with `taskset -c 0,1` on a quiet machine:
-the extraction of every cell and the digest check about 20 s; the sample
-then adds its flop unit (the other cells run beside it on the second core):
-the two sample tests took 18 s of sampling with slot 16 (`dff_1` ss), 192 s
-with slot 13 (`dff8_1` ss), 335 s with slot 25 (`dffr8_1` ss) and 512 s with
-slot 38 (`edff8_1` tt), against 49 minutes for a regeneration on eight busy
-cores (`make lib JOBS=8`, 253 CPU-minutes, the same day).
+Cost in CI, measured 2026-12-17 with `taskset -c 0,1` (the other six
+cores busy with other runs), with the constraint trials' 20 ps steps: the
+extraction of every cell and the digest check about 20 s; the sample then
+adds its flop unit (the other cells run beside it on the second core): 133
+s of sampling with slot 30 (`edff2_1` ff), 225 s with slot 31 (`edff2_1`
+ss), 546 s with slot 25 (`dffr8_1` ss) and 627 s with slot 37 (`edff8_1`
+ss, the heaviest unit of the regeneration; its two sample tests 669 s),
+against 27.6 minutes for a regeneration on eight busy cores (`make lib
+FULL=1 JOBS=8`).
 
 ## The demo block
 `make block` runs `python3 -m rift.block.flow`: `tests/cases/block/rift_demo.v`

@@ -13,14 +13,16 @@ fail on it for the stated reason. The last column is the first line the check pr
 | an inner node cut (the master latch output) | rift12t__dff_1, met1 of master output m2 erased in (0.410, 3.405; 0.710, 3.735) um | LVS (netgen) | `Final result: Netlists do not match.` |
 | an inner node cut (the master latch output) | rift12t__dff_1, met1 of master output m2 erased in (0.410, 3.405; 0.710, 3.735) um | post-extraction simulation (tt) | `rift12t__dff_1 tt: Q at t=6.500 ns (cycle 0, 1.500 ns after the rising edge at 5.000 ns): circuit 1 (1.797 V), model 0` |
 | a LEF pin moved off its shape | rift12t__dff_1, LEF pin D moved +1.000 um in x (RECT 1.935 1.615 2.105 2.135 ;) | LEF-against-layout check | `rift12t__dff_1 pin D: LEF li1 rect (1.935, 1.615; 2.105, 2.135) is not on the layout's D net` |
-| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.3296 ns, re-simulated 0.6584808 ns` |
-| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__dff_1: "0.5528, 0.3296, 1.235", \` |
-| a Liberty delay halved | rift12t__ss_100C_1v60.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__ss_100C_1v60.lib: rift12t__dff_1: its text differs from its recorded digest (edited?)` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__edff2_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.1991 ns, re-simulated 0.3980742 ns` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__edff2_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__edff2_1: "0.3362, 0.1991, 0.7333", \` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__edff2_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__tt_025C_1v80.lib: rift12t__edff2_1: its text differs from its recorded digest (edited?)` |
 | a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 fall_transition x1.2, a cell outside the sample | recorded text digest | `rift12t__ff_n40C_1v95.lib: rift12t__inv_1: its text differs from its recorded digest (edited?)` |
-| a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 cell_fall halved, record rewritten | arc re-simulation | `table 0.01831 ns, re-simulated 0.03667853 ns` |
+| a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 fall_transition x1.2, a cell outside the sample, its record rewritten | independent simulation's record | `rift12t__ff_n40C_1v95.lib: rift12t__inv_1 pin Y related A combinational (negative_unate) fall_transition [1,1]: committed 0.06654, simulated 0.05504, off by 0.0115 > tolerance 0.00475 (transition)` |
+| a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 cell_fall halved, record rewritten | arc re-simulation | `table 0.01829 ns, re-simulated 0.03667853 ns` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: SETTINGS search_tolerance halved | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: settings changed` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: a comment line added to rift/char/measure.py | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: code changed` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: rift12t__inv_1: one capacitor of its netlist x1.5 | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__inv_1: netlist changed` |
+| every hold group's rise and fall constraint tables exchanged (issue 19) | all three Liberty files, 34 flops and corners | independent simulation's record | `/work/ci_run3/rift/lib/rift12t__ff_n40C_1v95.lib: rift12t__dedff_1 pin D related CLK hold_rising fall_constraint [0,0]: committed -0.03345, simulated -0.0945898, off by 0.0611 > tolerance 0.0147 (constraint)` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_beside_VNB | label audit | `rift12t__inv_1: label 'gnd' on pwell.label at (0.690, 0.200) is not a pin of the cell` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_beside_VNB | netgen pin matching | `gnd \|VNB **Mismatch**` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_instead_of_VNB | label audit | `rift12t__inv_1: label 'gnd' on pwell.label at (0.690, 0.200) is not a pin of the cell` |
