@@ -221,16 +221,19 @@ def expected_answer(text: str):
     return verdict[1], pin[1] if pin else None, kinds
 
 
-def decimals(number: str) -> int:
-    return len(number.split(".")[1]) if "." in number else 0
+def agrees(got: str, written: str) -> bool:
+    """Two rounded numbers agree when the intervals they stand for overlap
+    (STA prints 1.055 for 1.05504, which a case writes 1.06), not when a
+    second rounding of the printed one matches."""
+    def half_step(number: str) -> float:
+        return 0.5 * 10 ** -(len(number.split(".")[1]) if "." in number else 0)
+    return abs(float(got) - float(written)) < half_step(got) + half_step(written) - 1e-12
 
 
-def test_decimals_agree_within_both_roundings():
-    """The comparison above: 1.055 printed agrees with 1.06 written, 1.07 does not."""
+def test_rounded_numbers_agree_within_both_roundings():
     for got, written, agree in (("1.055", "1.06", True), ("1.065", "1.06", True), ("1.07", "1.06", False),
                                 ("0.040", "0.040", True), ("0.042", "0.040", False)):
-        half = 0.5 * 10 ** -decimals(written) + 0.5 * 10 ** -decimals(got)
-        assert (abs(float(got) - float(written)) < half - 1e-12) == agree, (got, written)
+        assert agrees(got, written) == agree, (got, written)
 
 
 def test_filed_slew_case_signed_off_as_the_block_is(tmp_path):
@@ -261,12 +264,7 @@ def test_filed_slew_case_signed_off_as_the_block_is(tmp_path):
                 for kind, numbers in kinds.items():
                     assert seen[kind][3] == pin, f"{where}: {seen[kind][0]} names another pin than {pin}"
                     for got, written in zip(seen[kind].group(4, 5), numbers):
-                        # both numbers are rounded (STA prints 1.055 for 1.05504, which the
-                        # case writes 1.06): they agree when the intervals they stand for
-                        # overlap, not when a second rounding of the printed one matches
-                        half = 0.5 * 10 ** -decimals(written) + 0.5 * 10 ** -decimals(got)
-                        assert abs(float(got) - float(written)) < half - 1e-12, \
-                            f"{where}: {seen[kind][0]}, expected {answer!r}"
+                        assert agrees(got, written), f"{where}: {seen[kind][0]}, expected {answer!r}"
             tried += 1
     assert tried >= 2 * len(expected)
 

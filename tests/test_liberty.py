@@ -553,8 +553,7 @@ def outside_the_sample():
     """(short, corner) of the first cell with a spot arc that this commit's
     sample leaves out and the independent simulation's record holds."""
     from rift.checks import liberty_record as LR
-    units = set(sample()[1])
-    recorded = {(short, LIB_CORNER[c]) for c in CORNER_FILES for short in ARC_CELLS} & set(LR.read_record(LR.RECORD))
+    units, recorded = set(sample()[1]), LR.read_record(LR.RECORD)
     return next((s, c) for c in sorted(CORNER_FILES) for s in ARC_CELLS
                 if (s, c) not in units and (s, LIB_CORNER[c]) in recorded)
 

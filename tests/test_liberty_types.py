@@ -50,7 +50,7 @@ from rift.checks import liberty_sim as LS
 ROOT = Path(__file__).resolve().parents[1]
 CASE = "c-libtypes"
 ANCHOR = ("dff_1", "tt_025C_1v80")        # the cell and corner damaged in (c): the filed case's
-RECORD = ROOT / "reports" / "liberty_sim.tsv"
+RECORD = LR.RECORD
 SLOT_VARIABLE = "RIFT_LIBSIM_SLOT"       # another slot on demand, e.g. to run each once
 # A re-simulated entry must lie within this share of its tolerance of the
 # recorded value: the same decks on an extraction whose last printed digit
@@ -389,9 +389,6 @@ def new_problems(files, record, inputs_now, judged) -> list[str]:
     return [p for p in LR.check_files(files, record, inputs_now)[1] if p not in before]
 
 
-NOT_RECORDED = "not in the record (make libcheck)"
-
-
 def listed(problem: str) -> bool:
     """Whether a problem is one reports/liberty_sim.md lists and
     reports/unmet.md counts rather than one that fails CI: a committed value
@@ -402,7 +399,7 @@ def listed(problem: str) -> bool:
     problem at ANCHOR, the filed case's cell and corner, fails."""
     at_anchor = f"__{ANCHOR[1]}.lib: {describe(ANCHOR[0]).full_name}" in problem
     return not at_anchor and (bool(LR.VALUE_OFF.search(problem)) or problem.endswith(LR.UNREACHED)
-                              or problem.endswith(NOT_RECORDED))
+                              or problem.endswith(LR.NOT_RECORDED))
 
 
 def test_library_against_the_record(committed_files, judged, record):
@@ -418,14 +415,14 @@ def test_library_against_the_record(committed_files, judged, record):
     failing = [p for p in problems if not listed(p)]
     print(f"{len(rows)} entries of {len(units)} of {len(cells)} cells and corners held to {RECORD.name}; "
           f"{len(problems) - len(failing)} listed in reports/liberty_sim.md:")
-    print("\n".join(p for p in problems if listed(p) and not p.endswith(NOT_RECORDED)))
+    print("\n".join(p for p in problems if listed(p) and not p.endswith(LR.NOT_RECORDED)))
     assert not failing, f"{len(failing)} problems:\n" + "\n".join(failing[:60])
     for short, corner in ({(sh, c) for sh, c in record} & cells) - units:
         # a recorded cell with no entry (a tap, a fill): its groups are listed as unreached
         full = describe(short).full_name
         assert any(f"__{corner}.lib: {full} " in p and p.endswith(LR.UNREACHED) for p in problems), \
             f"{short} {corner}: recorded, no entries, nothing listed"
-    assert sum(p.endswith(NOT_RECORDED) for p in problems) == len(cells - {(sh, c) for sh, c in record})
+    assert sum(p.endswith(LR.NOT_RECORDED) for p in problems) == len(cells - {(sh, c) for sh, c in record})
     assert ANCHOR in units, f"{ANCHOR} not recorded"
     assert kinds == set(LS.TOLERANCE), f"entry types the record lacks: {set(LS.TOLERANCE) - kinds}"
 
@@ -450,7 +447,7 @@ def test_what_is_listed_and_what_fails():
     assert listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: {off} (delay)")
     assert listed(f"{other} pin D related CLK hold_rising rise_constraint [0,0]: {off} (constraint)")
     assert listed(f"{other} cell_leakage_power: {LR.UNREACHED}")
-    assert listed(f"{other}: {NOT_RECORDED}")
+    assert listed(f"{other}: {LR.NOT_RECORDED}")
     assert not listed(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin D related CLK hold_rising rise_constraint "
                       f"[0,0]: {off} (constraint)")
     assert not listed(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin Q related CLK rising_edge cell_rise [0,0]: "

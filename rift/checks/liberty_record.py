@@ -79,6 +79,7 @@ KIND_GROUPS = (("constraint and pulse-width", ("constraint", "pulse")),
                ("leakage", ("leakage",)))
 VALUE_OFF = re.compile(r"> tolerance \S+ \((\w+)\)$")
 UNREACHED = "no recorded simulation reaches it (make libcheck)"
+NOT_RECORDED = "not in the record (make libcheck)"
 DIGITS = 6
 FIELDS = ("cell", "corner", "pin", "related", "group", "sense", "when", "table", "index", "kind", "at", "simulated")
 
@@ -459,7 +460,7 @@ def check_files(files, units: dict, inputs: Inputs) -> tuple[list, list]:
             short = LS.short_name(name)
             unit = units.get((short, corner))
             if unit is None:
-                problems.append(f"{path}: {name}: not in the record (make libcheck)")
+                problems.append(f"{path}: {name}: {NOT_RECORDED}")
                 continue
             for label, why in sorted(unit.errors.items()):
                 problems.append(f"{path}: {name}: the recorded simulation of {label} failed: {why}")
@@ -548,8 +549,6 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
     return [u for u, _, _ in units.values()]
 
 
-
-
 def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list]:
     """(text of reports/liberty_sim.md, problems): coverage, per cell and
     corner the entries compared, the largest difference and the
@@ -570,8 +569,9 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
         ratio = abs(worst[1] - LS.nearest(worst[1], worst[2])) / worst[3] if worst and worst[3] else 0.0
         table.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "
                      f"{worst[0].label() if worst else '-'} | {sum(s for _, s in u.jobs.values()):.0f} |")
-    off = {name: [p for p in problems if VALUE_OFF.search(p) and VALUE_OFF.search(p).group(1) in kinds]
-           for name, kinds in KIND_GROUPS}
+    kind_off = [(p, m.group(1)) for p in problems if (m := VALUE_OFF.search(p))]
+    off = {name: [p for p, kind in kind_off if kind in kinds] for name, kinds in KIND_GROUPS}
+    heavy = heavy_jobs({(u.short, u.corner): u for u in units})
     unreached = [p for p in problems if p.endswith(UNREACHED)]
     missing = [f"{short} {corner}" for short, corner in in_files if (short, corner) not in recorded]
     lines = ["# Every Liberty entry against an independent simulation",
@@ -595,8 +595,7 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              f"{len(problems) - sum(map(len, off.values())) - len(unreached)} |",
              f"| job hours (the sum of each job's wall time) | {sum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
              f"| wall minutes, workers | {wall / 60:.0f}, {jobs} |",
-             f"| jobs CI's rotation leaves to make libcheck (over {SLOT_SECONDS} s) | "
-             f"{len(heavy_jobs({(u.short, u.corner): u for u in units}))} |",
+             f"| jobs CI's rotation leaves to make libcheck (over {SLOT_SECONDS} s) | {len(heavy)} |",
              "",
              "## Per cell and corner",
              "",
@@ -604,7 +603,6 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              "|---|---|---|---|---|---|", *table,
              "", "## Disagreements", ""] + [f"- {p}" for p in problems] + (["- none"] if not problems else [])
     lines += ["", "## Not recorded", ""] + [f"- {m}" for m in missing] + (["- none"] if not missing else [])
-    heavy = heavy_jobs({(u.short, u.corner): u for u in units})
     lines += ["", f"## Jobs CI does not re-simulate (over {SLOT_SECONDS} s recorded; `make libcheck` does)", ""]
     lines += [f"- {short} {corner} {label}: {secs:.0f} s" for short, corner, label, secs in heavy] or ["- none"]
     return "\n".join(lines) + "\n", problems
