@@ -8,11 +8,12 @@ the tools, the kit, the cell and the header now, and each commit simulates
 one slot of its jobs again (d).
 
 (a) the filed case (shared case c-libtypes): each Liberty group there is
-    judged against the recorded simulation of its cell at its corner; the
-    committed group agrees in every entry, the one with hold_rising's rise
-    and fall tables exchanged fails naming them; the recorded values agree
-    with the case's expected.toml (an independent simulation of the
-    filer's) within the comparison's tolerances;
+    judged against the recorded simulation of its cell at its corner; a
+    committed group agrees in every entry, a damaged one (the filed one:
+    hold_rising's rise and fall tables exchanged) fails at the entries the
+    damage moved and nowhere else; the recorded values agree with the
+    case's expected.toml (an independent simulation of the filer's) within
+    the comparison's tolerances;
 (b) dff_1 at tt in the committed Liberty: every entry type compared, agrees;
 (c) damages of a copy of that group: every compared entry doubled or halved,
     each rise/fall pair of tables exchanged, setup exchanged with hold
@@ -21,11 +22,11 @@ one slot of its jobs again (d).
 (d) the whole library through the record (reports/liberty_sim.tsv, written
     by `make libcheck`, rift.checks.liberty_record): the record is fresh
     (the checker's code, the tools, the kit, each cell and each header as
-    they are now) and ANCHOR agrees with it in every entry; elsewhere every
-    committed value off its recorded simulation, every table no recorded
-    entry reaches and every cell and corner not recorded is listed in
-    reports/liberty_sim.md (kept equal to the record) and counted in
-    reports/unmet.md; this commit's slot of the record's jobs is simulated
+    they are now), every table is reached and every committed value agrees
+    with its recorded simulation, except an entry targets.toml names (a
+    figure of reports/unmet.md; none at ANCHOR) and the cells and corners
+    not recorded (one figure counts them); reports/liberty_sim.md is kept
+    equal to the record; this commit's slot of the record's jobs is simulated
     again and must reproduce it; on copies of the committed files the
     issue's writer fault (every hold group's tables exchanged), every entry
     doubled or halved, every timing table transposed, and records out of
@@ -46,6 +47,7 @@ from fault_log import caught as record_fault
 from rift.cells import describe
 from rift.checks import liberty_record as LR
 from rift.checks import liberty_sim as LS
+from rift.report.unmet import load_targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = "c-libtypes"
@@ -161,22 +163,41 @@ def judge(path: Path, recorded, tmp_path):
     return LS.compare(lib, describe(short).full_name, recorded(short, corner))
 
 
+def moved_entries(path: Path, sim: dict, tmp_path) -> set:
+    """Labels of the simulated entries whose value in a case file is not
+    the committed library's: what a damage changed."""
+    short, corner = case_unit(path)
+    full = describe(short).full_name
+    case, _ = LS.open_liberty(path, corner, tmp_path / "case")
+    ours, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path / "ours")
+    return {e.label() for e in sim
+            if LS.committed_value(case, case.cell(full), e) != LS.committed_value(ours, ours.cell(full), e)}
+
+
 @pytest.mark.parametrize("name", [p.name for p in case_files()])
 def test_filed_case(recorded, name, tmp_path):
+    """A case file's group against the independent simulation of its cell
+    and corner: a committed one agrees in every entry (but those targets.toml
+    names as off, outside ANCHOR: listed()); a damaged one fails, each
+    failure an entry the damage moved (against the committed library)."""
     path = shared_case(CASE) / name
+    short, corner = case_unit(path)
     rows, problems = judge(path, recorded, tmp_path)
     print("\n".join(summary(rows)))
+    moved = moved_entries(path, recorded(short, corner), tmp_path)
+    named = {e.label() for e, *_ in rows if any(f" {e.label()}: " in p for p in problems)}
+    assert len(named) == len(problems), "a failure that names no simulated entry:\n" + "\n".join(problems)
+    excepted = {label for label in named if (short, corner) != ANCHOR
+                and LR.key_of(short, corner, label) in targeted()}
+    failing = sorted(named - excepted)
     if "committed" in name:
-        assert not problems, "\n".join(problems)
+        assert not failing, "\n".join(p for p in problems if any(f" {f}: " in p for f in failing))
         assert len(rows) >= 40, f"{name}: only {len(rows)} entries compared"
-    else:
-        assert problems, f"{name}: damaged, yet every entry agrees"
-        text = "\n".join(problems)
-        for table in ("rise_constraint", "fall_constraint"):
-            assert re.search(rf"hold_rising {table} \[", text), f"{name}: hold_rising {table} not named:\n{text}"
-        others = [p for p in problems if "hold_rising" not in p]
-        assert not others, "a failure the damage does not explain:\n" + "\n".join(others)
-        print(text)
+        return
+    assert failing, f"{name}: damaged ({len(moved)} entries moved), yet every entry agrees"
+    print("\n".join(p for p in problems if any(f" {f}: " in p for f in failing)))
+    unexplained = [label for label in failing if label not in moved]
+    assert not unexplained, "failures at entries the damage did not move:\n" + "\n".join(unexplained)
 
 
 def expected_entries(data: dict, cell) -> dict:
@@ -389,17 +410,28 @@ def new_problems(files, record, inputs_now, judged) -> list[str]:
     return [p for p in LR.check_files(files, record, inputs_now)[1] if p not in before]
 
 
-def listed(problem: str) -> bool:
-    """Whether a problem is one reports/liberty_sim.md lists and
-    reports/unmet.md counts rather than one that fails CI: a committed value
-    off its recorded simulation, a table no recorded entry reaches, a cell
-    and corner not recorded, each outside ANCHOR (docs/liberty_check.md,
-    "What CI holds"). A record older than its inputs, a failed simulation,
-    an entry the file lacks or a moved index fails everywhere, and every
-    problem at ANCHOR, the filed case's cell and corner, fails."""
+def targeted() -> set:
+    """The entries off their simulation that targets.toml names one by one
+    ('cell corner entry'): each a figure of reports/unmet.md, read from
+    reports/liberty_sim.md's table of entries off."""
+    data = load_targets(ROOT / "targets.toml")
+    return {g["value"]["row"] for g in data.get("target", [])
+            if g.get("report") == "reports/liberty_sim.md" and g.get("value", {}).get("section") == LR.OFF_SECTION}
+
+
+def listed(problem: str, named: set) -> bool:
+    """Whether a problem is a figure reports/unmet.md lists rather than one
+    that fails CI: a committed value off its recorded simulation that
+    targets.toml names by its entry (`named`, targeted()), or a cell and
+    corner not recorded (one figure counts them), each outside ANCHOR
+    (docs/liberty_check.md, "What CI holds"). Any other value off, a table
+    no recorded entry reaches, a record older than its inputs, a failed
+    simulation, an entry the file lacks or a moved index fails, and every
+    problem at ANCHOR, the filed case's cell and corner, fails: a change of
+    the characterizer that moves an entry anywhere off its simulation fails
+    CI until the entry is mended or named in targets.toml."""
     at_anchor = f"__{ANCHOR[1]}.lib: {describe(ANCHOR[0]).full_name}" in problem
-    return not at_anchor and (bool(LR.VALUE_OFF.search(problem)) or problem.endswith(LR.UNREACHED)
-                              or problem.endswith(LR.NOT_RECORDED))
+    return not at_anchor and (problem.endswith(LR.NOT_RECORDED) or LR.entry_key(problem) in named)
 
 
 def test_library_against_the_record(committed_files, judged, record):
@@ -412,16 +444,16 @@ def test_library_against_the_record(committed_files, judged, record):
     units = {(sh, c) for sh, c, *_ in rows}
     cells = {(LS.short_name(n), c) for lib, c, _ in committed_files for n in lib.cells()}
     kinds = {r[2].kind for r in rows}
-    failing = [p for p in problems if not listed(p)]
+    named = targeted()
+    failing = [p for p in problems if not listed(p, named)]
     print(f"{len(rows)} entries of {len(units)} of {len(cells)} cells and corners held to {RECORD.name}; "
-          f"{len(problems) - len(failing)} listed in reports/liberty_sim.md:")
-    print("\n".join(p for p in problems if listed(p) and not p.endswith(LR.NOT_RECORDED)))
+          f"{len(problems) - len(failing)} figures of reports/unmet.md:")
+    print("\n".join(p for p in problems if listed(p, named) and not p.endswith(LR.NOT_RECORDED)))
     assert not failing, f"{len(failing)} problems:\n" + "\n".join(failing[:60])
-    for short, corner in ({(sh, c) for sh, c in record} & cells) - units:
-        # a recorded cell with no entry (a tap, a fill): its groups are listed as unreached
-        full = describe(short).full_name
-        assert any(f"__{corner}.lib: {full} " in p and p.endswith(LR.UNREACHED) for p in problems), \
-            f"{short} {corner}: recorded, no entries, nothing listed"
+    off = {LR.entry_key(p) for p in problems} - {None}
+    assert named <= off, "targets.toml names entries that agree now (remove their figures):\n" + \
+        "\n".join(sorted(named - off))
+    assert ({(sh, c) for sh, c in record} & cells) <= units, "recorded cells and corners with no entry"
     assert sum(p.endswith(LR.NOT_RECORDED) for p in problems) == len(cells - {(sh, c) for sh, c in record})
     assert ANCHOR in units, f"{ANCHOR} not recorded"
     assert kinds == set(LS.TOLERANCE), f"entry types the record lacks: {set(LS.TOLERANCE) - kinds}"
@@ -439,21 +471,23 @@ def test_summary_is_the_record(committed_files, record):
 
 
 def test_what_is_listed_and_what_fails():
-    """The scope above cannot drift: a value off or a table unreached is
-    listed outside ANCHOR and fails at it; a stale record fails anywhere."""
+    """The scope above cannot drift: a value off is a figure only where
+    targets.toml names that entry, outside ANCHOR; an unreached table, a
+    stale record or a missing entry fails anywhere."""
     full = describe(ANCHOR[0]).full_name
     off = "committed 1, simulated 2, off by 1 > tolerance 0.1"
     other = "lib/rift12t__ss_100C_1v60.lib: rift12t__dffr_1"
-    assert listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: {off} (delay)")
-    assert listed(f"{other} pin D related CLK hold_rising rise_constraint [0,0]: {off} (constraint)")
-    assert listed(f"{other} cell_leakage_power: {LR.UNREACHED}")
-    assert listed(f"{other}: {LR.NOT_RECORDED}")
-    assert not listed(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin D related CLK hold_rising rise_constraint "
-                      f"[0,0]: {off} (constraint)")
-    assert not listed(f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin Q related CLK rising_edge cell_rise [0,0]: "
-                      f"{off} (delay)")
-    assert not listed(f"{other}: recorded before a change of the checker's code (make libcheck)")
-    assert not listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: no such entry in the file")
+    named = {"dffr_1 ss_100C_1v60 pin D related CLK hold_rising rise_constraint [0,0]"}
+    assert listed(f"{other} pin D related CLK hold_rising rise_constraint [0,0]: {off} (constraint)", named)
+    assert not listed(f"{other} pin D related CLK hold_rising rise_constraint [1,0]: {off} (constraint)", named)
+    assert not listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: {off} (delay)", named)
+    assert not listed(f"{other} cell_leakage_power: {LR.UNREACHED}", named)
+    assert listed(f"{other}: {LR.NOT_RECORDED}", named)
+    at_anchor = f"lib/rift12t__{ANCHOR[1]}.lib: {full} pin D related CLK hold_rising rise_constraint [0,0]"
+    assert not listed(f"{at_anchor}: {off} (constraint)",
+                      {f"{ANCHOR[0]} {ANCHOR[1]} pin D related CLK hold_rising rise_constraint [0,0]"})
+    assert not listed(f"{other}: recorded before a change of the checker's code (make libcheck)", named)
+    assert not listed(f"{other} pin Q related CLK rising_edge cell_rise [0,0]: no such entry in the file", named)
 
 
 def reproduced(sim: dict, unit) -> list[str]:
@@ -483,7 +517,7 @@ def test_slot_reproduces_record(measured, record, tmp_path):
         compared += len(sim)
         wrong += reproduced(sim, record[(short, corner)])
         lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)
-        wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if not listed(p)]
+        wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if not listed(p, targeted())]
     print(f"slot {k}: {compared} entries re-simulated")
     assert compared, f"slot {k}: nothing simulated"
     assert not wrong, "\n".join(wrong)

@@ -46,6 +46,7 @@ import argparse
 import ast
 import dataclasses
 import hashlib
+import math
 import re
 import subprocess
 import sys
@@ -64,13 +65,10 @@ ROOT = Path(__file__).resolve().parents[2]
 RECORD = ROOT / "reports" / "liberty_sim.tsv"
 SUMMARY = ROOT / "reports" / "liberty_sim.md"
 # Groups of a cell the independent simulation does not measure (README, "The
-# Liberty"): the output pin capacitance (held to its own AC bench by
-# tests/test_liberty.py), an enable flop's DE setup and hold, and the
-# internal power of a reset flop's clear arc.
+# Liberty"): the output pin capacitance, held to its own AC bench by
+# tests/test_liberty.py.
 NOT_COMPARED = (
     re.compile(r"^pin \w+ capacitance rift_output_capacitance$"),
-    re.compile(r"^pin DE related CLK (setup|hold)_rising "),
-    re.compile(r"^pin \w+ related RESET_B internal_power "),
 )
 # The kinds reports/liberty_sim.md counts apart (reports/unmet.md reads each).
 KIND_GROUPS = (("constraint and pulse-width", ("constraint", "pulse")),
@@ -78,6 +76,14 @@ KIND_GROUPS = (("constraint and pulse-width", ("constraint", "pulse")),
                ("capacitance and power", ("capacitance", "power", "pin_power")),
                ("leakage", ("leakage",)))
 VALUE_OFF = re.compile(r"> tolerance \S+ \((\w+)\)$")
+# A value off: the file (its corner), the cell and the entry, as
+# judge_unit writes them; entry_key() names it as reports/liberty_sim.md's
+# table of entries off and targets.toml do.
+OFF_ENTRY = re.compile(r"__(?P<corner>(?:tt|ss|ff)_n?\d+C_\d+v\d+)\.lib: rift12t__(?P<cell>\w+) "
+                       r"(?P<label>.+?): committed (?P<value>\S+), simulated (?P<sim>\S+), "
+                       r"off by (?P<off>\S+) > tolerance (?P<tol>\S+) \(\w+\)$")
+OFF_SECTION = "Entries off their simulation"
+OFF_COLUMN = "off / tolerance"
 UNREACHED = "no recorded simulation reaches it (make libcheck)"
 NOT_RECORDED = "not in the record (make libcheck)"
 DIGITS = 6
@@ -549,6 +555,18 @@ def run(lib_dir: Path, mag_dir: Path, workdir: Path, jobs: int, cells=None, corn
     return [u for u, _, _ in units.values()]
 
 
+def key_of(short: str, corner: str, label: str) -> str:
+    """'cell corner entry': the row reports/liberty_sim.md gives an entry
+    off its simulation and a targets.toml figure reads."""
+    return " ".join(f"{short} {corner} {label}".split())
+
+
+def entry_key(problem: str) -> str | None:
+    """key_of() a value-off problem names (None for any other problem)."""
+    m = OFF_ENTRY.search(problem)
+    return key_of(m["cell"], m["corner"], m["label"]) if m else None
+
+
 def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list]:
     """(text of reports/liberty_sim.md, problems): coverage, per cell and
     corner the entries compared, the largest difference and the
@@ -558,17 +576,21 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
                  for lib, c, p in files}
     in_files = sorted(units_of(files))
     recorded = {(u.short, u.corner) for u in units}
-    table, problems, entries = [], [], 0
+    table, problems, entries, off_rows = [], [], 0, []
     for u in sorted(units, key=lambda u: (u.short, u.corner)):
         lib, lib_path = by_corner[u.corner]
         rows, found = judge_unit(lib, lib_path, u.short, u)
         entries += len(rows)
+        for e, value, sim, tol in rows:
+            off = abs(value - LS.nearest(value, sim))
+            if off > tol and any(key_of(u.short, u.corner, e.label()) == entry_key(p) for p in found):
+                off_rows.append((key_of(u.short, u.corner, e.label()), value, sim, off / tol))
         problems += found + [f"{lib_path}: {u.short}: the simulation of {label} failed: {why}"
                              for label, why in sorted(u.errors.items())]
         worst = max(rows, key=lambda r: abs(r[1] - LS.nearest(r[1], r[2])) / r[3] if r[3] else 0, default=None)
         ratio = abs(worst[1] - LS.nearest(worst[1], worst[2])) / worst[3] if worst and worst[3] else 0.0
         table.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "
-                     f"{worst[0].label() if worst else '-'} | {sum(s for _, s in u.jobs.values()):.0f} |")
+                     f"{worst[0].label() if worst else '-'} | {math.fsum(s for _, s in u.jobs.values()):.0f} |")
     kind_off = [(p, m.group(1)) for p in problems if (m := VALUE_OFF.search(p))]
     off = {name: [p for p, kind in kind_off if kind in kinds] for name, kinds in KIND_GROUPS}
     heavy = heavy_jobs({(u.short, u.corner): u for u in units})
@@ -593,7 +615,7 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              f"| tables and groups no recorded entry reaches | {len(unreached)} |",
              f"| other problems (a failed simulation, an entry the file lacks) | "
              f"{len(problems) - sum(map(len, off.values())) - len(unreached)} |",
-             f"| job hours (the sum of each job's wall time) | {sum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
+             f"| job hours (the sum of each job's wall time) | {math.fsum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
              f"| wall minutes, workers | {wall / 60:.0f}, {jobs} |",
              f"| jobs CI's rotation leaves to make libcheck (over {SLOT_SECONDS} s) | {len(heavy)} |",
              "",
@@ -602,6 +624,15 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              "| cell | corner | entries | worst difference / tolerance | at | simulation (s) |",
              "|---|---|---|---|---|---|", *table,
              "", "## Disagreements", ""] + [f"- {p}" for p in problems] + (["- none"] if not problems else [])
+    # (math.fsum above: sum() of floats rounds differently from Python 3.12
+    # on, and a sum of tenths that ends in .5 printed two ways)
+    # one row per value off, for reports/unmet.md to read each by name; the
+    # ratio rounded up: an entry off by a hair more than its tolerance must
+    # not read as within it
+    lines += ["", f"## {OFF_SECTION}", "",
+              f"| entry | committed | simulated | {OFF_COLUMN} |", "|---|---|---|---|"]
+    lines += [f"| {key} | {value:.4g} | {_fmt(sim)} | {math.ceil(ratio * 1000) / 1000:.3f} |"
+              for key, value, sim, ratio in sorted(off_rows)] or ["| none | - | - | 0 |"]
     lines += ["", "## Not recorded", ""] + [f"- {m}" for m in missing] + (["- none"] if not missing else [])
     lines += ["", f"## Jobs CI does not re-simulate (over {SLOT_SECONDS} s recorded; `make libcheck` does)", ""]
     lines += [f"- {short} {corner} {label}: {secs:.0f} s" for short, corner, label, secs in heavy] or ["- none"]

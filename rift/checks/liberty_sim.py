@@ -16,27 +16,33 @@ What is compared, per cell (tolerances in TOLERANCE below):
 - flops: every Q's cell_rise, cell_fall, rise_transition, fall_transition
   of each clock edge and of the clear arc, at every point of the table
   (every_point); setup and hold rise_constraint and fall_constraint,
-  recovery and removal, at every point, each found by
+  recovery and removal, and an enable flop's DE setup and hold (DE moving
+  with D the complement of Q: Q must take D where DE counts as 1 at the
+  edge and stay where it counts as 0; the worse of Q = 0 and 1), at every
+  point, each found by
   bisection on the push-out criterion to RESOLUTION, from a bracket of the
   table's value and its tolerance when that holds the root (seeded); min_pulse_width of the
   clock (high and low) and of RESET_B at both index points, by bisection;
   rise and fall capacitance of every input; leakage of every state and the
-  cell total; the internal power of the Q arcs and of the clock pin (middle
-  point), and every input pin's own power groups (each `when`) at the first
-  slew.
+  cell total; the internal power of the Q arcs (each clock edge's and the
+  clear arc's) and of the clock pin (middle point), and every input pin's
+  own power groups (each `when`) at the first slew.
 - logic: every timing group's four tables (the worst over the side-input
-  vectors of its sense) at every point, every input's
+  vectors of its sense, each edge after a long rest and after a toggle:
+  logic_edges) at every point, every input's
   capacitance and own power (first slew), leakage of every input vector
-  and the total, the internal power of every arc at the middle point.
+  and the total, the internal power of every arc at the middle point; a
+  cell with no arc (diode, tie, tap, fill, decap) its inputs' capacitance
+  and own power and its leakage (the total alone where it lists no state).
 - both: a pin's plain `capacitance` against the span of its simulated rise
   and fall ones.
 Where the library leaves a state open that moves a number (the value a flop
 holds while an input moves, floating stack nodes, the clock's level under
-RESET_B), a capacitance or energy is the Span of the states and a delay or
-constraint the worst of them.
-Not compared: an enable flop's DE setup and hold, rift_output_capacitance
-(tests/test_liberty.py holds it to an AC bench), and the internal power
-tables at other points than the one named above.
+RESET_B, whether the clock ran while RESET_B was low), a capacitance or
+energy is the Span of the states and a delay or constraint the worst of them.
+Not compared: rift_output_capacitance (tests/test_liberty.py holds it to
+an AC bench), and the internal power tables at other points than the one
+named above.
 
 A constraint trial follows the header: the constrained pin moves x from the
 related edge (50 % to 50 %), and it passes when Q reaches the value the edge
@@ -75,6 +81,11 @@ RESOLUTION = 0.005
 # ngspice's own step control, with steps no longer than this (ps): the dff_1
 # clock-to-Q at tt moved 0.3 % between 20 ps and a fixed 1 ps step.
 MAX_STEP_PS = 10
+# Decks that measure delays and transitions take steps no longer than this:
+# an output edge of 10 ps spans one or two 10 ps steps (and2_1 ff, A to X
+# [0,0]: fall_transition 0.01339 ns with 10 ps, 0.01105 with 5, 0.01071
+# with 2; 1.2 and 1.9 times the time of 10 ps).
+TIMING_STEP_PS = 5
 # Decks that integrate a charge (pin capacitance, internal energy) take
 # steps no longer than this: dff_1's D capacitance at tt read 1.3 % high
 # with 10 ps steps, within 0.1 % of a 0.5 ps run with 1 ps.
@@ -116,7 +127,13 @@ TOLERANCE = {
     "constraint": (0.010, 0.05),     # 5 ps resolution each side, and the criterion's own edge
     "pulse": (0.010, 0.05),
     "capacitance": (0.0, 0.05),      # pF: the pin's charge moves 4 % with the state it is measured in
-    "leakage": (0.0, 0.10),          # nW: a DC operating point against a long transient
+    # nW: a DC operating point against a long transient. Below about 1e-5 nW
+    # (10 fW: a few fA) neither resolves a state: the record's first run found
+    # nand2_2 ff !A&!B at -6.8e-6 nW here against 1.4e-5 from the
+    # characterizer, and 18 such states of 1e-6 to 7e-5 nW apart; 1e-4 nW is
+    # four times the widest, and 0.4 % of the smallest total of a cell with
+    # a transistor (dff_1 ss, 0.026 nW)
+    "leakage": (1e-4, 0.10),
     "power": (0.001, 0.10),          # pJ: a difference of two energies (dff_1 tt: within 14 %)
     "pin_power": (0.0002, 0.10),     # pJ: an input's own edge, Q unchanged (often near 0, or below)
 }
@@ -259,6 +276,8 @@ def verilog_function(cell) -> dict:
         m = re.match(r"\s*assign\s+(\w+)\s*=\s*([^;]+);", line)
         if m:
             expr = re.sub(r"^(.+?)\?(.+):(.+)$", r"((\2) if (\1) else (\3))", m.group(2))
+            # a Verilog constant (a tie cell's 1'b1) as the number it is
+            expr = re.sub(r"\b\d+'[bB]([01]+)\b", lambda c: str(int(c.group(1), 2)), expr)
             out[m.group(1)] = expr
     return out
 
@@ -706,7 +725,13 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
             edge_at(f.reset, 0, "clear", f"clear@{clk}", False)
             seq.set(f.reset, 1)
             seq.wait()
-    deck = Deck(s, "delays", max_step=CHARGE_STEP_PS if power else 0)
+            if power:
+                # RESET_B's own falling edge, Q already 0: the part of the
+                # clear's energy that is the pin's, not the arc's
+                edge_at(f.reset, 0, "reset still", f"clear@{clk}", None)
+                seq.set(f.reset, 1)
+                seq.wait()
+    deck = Deck(s, "delays", max_step=CHARGE_STEP_PS if power else TIMING_STEP_PS)
     k = deck.copy(seq.waves, load)
     names = []
     for label, t, edge, rising, start, stop in events:
@@ -716,7 +741,7 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
                 lo, hi = (c.slew_lo[rising], c.slew_hi[rising]) if rising else (c.slew_hi[rising], c.slew_lo[rising])
                 row[q] = (deck.cross(q, k, c.out_th[rising], rising, start), deck.cross(q, k, lo, rising, start),
                           deck.cross(q, k, hi, rising, start), deck.at(q, k, stop))
-        if power and label in ("q", "still"):
+        if power and label in ("q", "still", "clear", "reset still"):
             row["energy"] = deck.supply_charge(k, start, stop)
         names.append(row)
     got = deck.transient(seq.t)
@@ -737,13 +762,19 @@ def flop_delays(s: Subject, slew: float, load: float, fast: float, power: bool =
                 out[("clear", rising, q)] = (max(worse[0], d / c.time_ns), max(worse[1], tr / c.time_ns))
         if "energy" in row:
             e = -sum(need(got, n, deck, "supply charge") for n in row["energy"]) * c.vdd * 1e12 / c.energy_pj
-            out[("energy", edge, rising) if label == "q" else ("pin", edge)] = e
+            out[{"q": ("energy", edge, rising), "still": ("pin", edge),
+                 "clear": ("clear energy", edge), "reset still": ("reset pin", edge)}[label]] = e
     if power:
         bits = len(f.bits)
         for edge in f.edges:
             for rising in (True, False):
                 raised = load * c.cap_pf * c.vdd ** 2 / c.energy_pj * bits if rising else 0.0
                 out[("arc", edge, rising)] = (out[("energy", edge, rising)] - out[("pin", edge)] - raised) / bits
+        if f.reset:
+            # the clear arc, per bit, in either clock level the library leaves open
+            out[("arc", "clear", False)] = Span(*sorted(
+                (out[("clear energy", f"clear@{clk}")] - out[("reset pin", f"clear@{clk}")]) / bits
+                for clk in (1, 0)))
     return out
 
 
@@ -760,7 +791,7 @@ def references(s: Subject, slew: float, load: float, fast: float) -> dict:
 
 @dataclass
 class Probe:
-    kind: str        # setup hold recovery removal mpw_high mpw_low mpw_reset
+    kind: str        # setup hold recovery removal mpw_high mpw_low mpw_reset enable_setup enable_hold
     edge: str        # the capturing clock edge (mpw: unused)
     level: int       # setup, hold: the level D moves to (1: rise_constraint)
     rel: float       # related pin slew
@@ -771,9 +802,11 @@ class Probe:
 def trial(s: Subject, p: Probe, x: float, load: float, fast: float) -> float:
     """The margin (V) of one trial at offset (or pulse width) x ns: >= 0 passes.
     A probe whose state the library leaves open (RESET_B's pulse: the clock
-    at either level) is tried in each, and the worse margin kept."""
+    at either level; recovery and removal: the clock still or running under
+    RESET_B; DE: Q at either level) is tried in each, and the worse margin
+    kept."""
     c, f = s.cond, s.flop
-    if p.kind == "mpw_reset" and p.variant is None:
+    if p.kind in ("mpw_reset", "enable_setup", "enable_hold", "recovery", "removal") and p.variant is None:
         return min(trial(s, replace(p, variant=v), x, load, fast) for v in (1, 0))
     refs = references(s, p.rel, load, fast)
     qs = [q for _, q in f.bits]
@@ -794,13 +827,47 @@ def trial(s: Subject, p: Probe, x: float, load: float, fast: float) -> float:
             seq.waves[d].to(te - x if p.kind == "setup" else te + x, p.level, p.con)
         seq.waves[f.clock].to(te, clk_level, p.rel)
         begin = te + (1 + c.pushout) * max(refs[(p.edge, target == 1, q)] for q in qs)
-    elif p.kind in ("recovery", "removal"):
-        seq.load(0)
+    elif p.kind in ("enable_setup", "enable_hold"):
+        # Q holds p.variant and D is its complement; DE stands at the other
+        # level and moves to p.level x before (setup) or after (hold) the
+        # edge. Passing means DE counts as the level it has on the passing
+        # side at the edge: 1, Q takes D within the push-out; 0, Q stays
+        # on its side of the threshold from the edge on (`if (DE) Q <= D`)
+        q0 = p.variant
+        seq.load(q0)
         seq.pre_edge(p.edge)
-        seq.set(f.reset, 0)
+        seq.set(f.enable, 1 - p.level)
         seq.wait()
-        seq.data(1)
+        seq.data(1 - q0)
         seq.wait()
+        te = seq.t + lead
+        seq.waves[f.enable].to(te - x if p.kind == "enable_setup" else te + x, p.level, p.con)
+        seq.waves[f.clock].to(te, clk_level, p.rel)
+        enabled = p.level if p.kind == "enable_setup" else 1 - p.level
+        target = 1 - q0 if enabled else q0
+        begin = te + (1 + c.pushout) * max(refs[(p.edge, target == 1, q)] for q in qs) if enabled else te
+    elif p.kind in ("recovery", "removal"):
+        # the library leaves open whether the clock ran while RESET_B was
+        # low, and it moves the number (dedffr_1 tt, recovery_falling [1,1]:
+        # -0.110 ns with RESET_B falling after the last clock edge, -0.090
+        # with that edge under RESET_B): variant 0 the first, 1 the second
+        seq.load(0)
+        if p.variant:
+            seq.set(f.reset, 0)
+            seq.wait()
+            seq.data(1)
+            seq.wait()
+            # a whole clock cycle under RESET_B, ending at the level before the edge
+            pre = 0 if p.edge == "rise" else 1
+            for level in ((1 - pre, pre) if seq.clock() == pre else (pre, 1 - pre, pre)):
+                seq.set(f.clock, level)
+                seq.wait()
+        else:
+            seq.pre_edge(p.edge)
+            seq.set(f.reset, 0)
+            seq.wait()
+            seq.data(1)
+            seq.wait()
         te = seq.t + lead
         seq.waves[f.reset].to(te - x if p.kind == "recovery" else te + x, 1, p.con)
         seq.waves[f.clock].to(te, clk_level, p.rel)
@@ -975,6 +1042,10 @@ def flop_jobs(s: Subject, lib: Library, group) -> list[Job]:
                 for e in ("rise", "fall"):
                     out[Entry(f.clock, "", "internal_power", f"{e}_power", (i,), "power",
                               when=f.enable or "")] = got[("pin", e)]
+                if f.reset:
+                    for _, q in f.bits:
+                        out[Entry(q, f.reset, "internal_power", "fall_power", (i, j), "power")] = \
+                            got[("arc", "clear", False)]
             return out
         return run
     for i, j in every_point(len(slews), len(loads)):
@@ -1003,6 +1074,16 @@ def flop_jobs(s: Subject, lib: Library, group) -> list[Job]:
                     entries = [Entry(d, f.clock, f"{kind}_{word}", table, (i, j), "constraint") for d in d_pins]
                     jobs.append(Job(f"{kind}_{word} {table} [{i},{j}]", f"{kind}{min(i, 1)}",
                                     constraint(Probe(kind, edge, level, rel_slews[i], con_slews[j]), entries), 10))
+        if f.enable:
+            de = next(t for t in pins[f.enable].all("timing") if t.get("timing_type") == f"setup_{word}")
+            de_rel, de_con = lib.table(de.groups[0]).indices
+            for kind in ("setup", "hold"):
+                for level, table in ((1, "rise_constraint"), (0, "fall_constraint")):
+                    for i, j in every_point(len(de_rel), len(de_con)):
+                        entries = [Entry(f.enable, f.clock, f"{kind}_{word}", table, (i, j), "constraint")]
+                        jobs.append(Job(f"{kind}_{word} {f.enable} {table} [{i},{j}]", f"{kind}{min(i, 1)}",
+                                        constraint(Probe(f"enable_{kind}", edge, level, de_rel[i], de_con[j]),
+                                                   entries), 10))
         if f.reset:
             for kind in ("recovery", "removal"):
                 for i, j in corners:
@@ -1174,8 +1255,10 @@ def leakage(s: Subject, group) -> dict:
     held LEAK_HOLD_NS; the power is the mean over the last LEAK_WINDOW_NS."""
     c = s.cond
     states = [(g, parse_when(g.get("when", ""))) for g in group.all("leakage_power")]
-    if not states:
-        return {}
+    # a cell with no state to list (a tap, a fill, a decap) has its total alone
+    stateless = not states
+    if stateless:
+        states = [(None, {})]
     deck = Deck(s, "leakage")
     if s.flop:
         f = s.flop
@@ -1205,9 +1288,10 @@ def leakage(s: Subject, group) -> dict:
             want = levels.get(o, evaluate(s.functions[o], levels) if o in s.functions else None)
             if v is None or (want is not None and abs(v - want * c.vdd) > LEVEL_BAND * c.vdd):
                 raise CheckError(f"{deck.s.workdir / (deck.tag + '.log')}: {o} at {v} V in state "
-                                 f"{g.get('when')}, not {want}")
+                                 f"{g.get('when') if g else 'of rest'}, not {want}")
         nw = need(got, f"p{k}", deck, "leakage power") * 1e9 / c.leak_nw
-        out[Entry("", "", "leakage_power", "value", (), "leakage", when=g.get("when", "").strip('"'))] = nw
+        if not stateless:
+            out[Entry("", "", "leakage_power", "value", (), "leakage", when=g.get("when", "").strip('"'))] = nw
         total.append(nw)
     out[Entry("", "", "cell", "cell_leakage_power", (), "leakage")] = sum(total) / len(total)
     return out
@@ -1221,38 +1305,49 @@ def side_vectors(s: Subject, pin: str) -> list:
 
 
 def logic_edges(s: Subject, pin: str, slew: float, load: float, settle: float, power: bool = False):
-    """One copy per side vector; `pin` rises then falls. Returns [(side,
-    {rising input: {out: (delay, transition, rising out)}, energy per edge})]."""
+    """Two copies per side vector: `pin` rises then falls, from the DC
+    solution with it low; and falls then rises, from the DC solution with
+    it high. Each edge is thus seen once after a long rest and once one
+    settle after the pin's previous edge: stack nodes between two off
+    devices float, their level before an edge is history the library does
+    not state, and it moves the edge (nand3_1 ss, A rising [2,0]: cell_fall
+    0.2754 ns from rest, 0.2620 four ns after A fell; fall_transition 0.1303
+    and 0.1406), so each table takes the worse. Returns [(side, {rising
+    input: {out: (delay, transition, rising out)}, energy per edge},
+    primary)]: the energies of the first copy only (primary), the arcs'
+    internal power being for a toggling input."""
     c = s.cond
-    deck = Deck(s, f"arc_{pin.lower()}", max_step=CHARGE_STEP_PS if power else 0)
+    deck = Deck(s, f"arc_{pin.lower()}", max_step=CHARGE_STEP_PS if power else TIMING_STEP_PS)
     rows = []
     stop = 0
     for side in side_vectors(s, pin):
-        w = Wave(0, s)
-        t_r = settle + c.ramp(slew, True)
-        t_f = t_r + c.ramp(slew, True) + settle + c.ramp(slew, False)
-        w.to(t_r, 1, slew)
-        w.to(t_f, 0, slew)
-        stop = t_f + c.ramp(slew, False) + settle
-        k = deck.copy({**side, pin: w}, load)
-        edges = {}
-        for rising_in, t, end in ((True, t_r, t_f - c.ramp(slew, False)), (False, t_f, stop)):
-            before = {o: evaluate(e, {**side, pin: 0 if rising_in else 1}) for o, e in s.functions.items()}
-            after = {o: evaluate(e, {**side, pin: 1 if rising_in else 0}) for o, e in s.functions.items()}
-            outs = {}
-            for o in s.outputs:
-                if before[o] != after[o]:
-                    r = bool(after[o])
-                    lo, hi = (c.slew_lo[r], c.slew_hi[r]) if r else (c.slew_hi[r], c.slew_lo[r])
-                    start = t - c.ramp(slew, rising_in)
-                    outs[o] = (deck.cross(o, k, c.out_th[r], r, start), deck.cross(o, k, lo, r, start),
-                               deck.cross(o, k, hi, r, start), r, deck.at(o, k, end))
-            e = deck.supply_charge(k, t - c.ramp(slew, rising_in), end) if power else None
-            edges[rising_in] = (t, outs, e)
-        rows.append((side, k, edges))
+        for first in (1, 0):
+            w = Wave(1 - first, s)
+            t1 = settle + c.ramp(slew, bool(first))
+            t2 = t1 + c.ramp(slew, bool(first)) + settle + c.ramp(slew, not first)
+            w.to(t1, first, slew)
+            w.to(t2, 1 - first, slew)
+            end2 = t2 + c.ramp(slew, not first) + settle
+            stop = max(stop, end2)
+            k = deck.copy({**side, pin: w}, load)
+            edges = {}
+            for rising_in, t, end in ((bool(first), t1, t2 - c.ramp(slew, not first)), (not first, t2, end2)):
+                before = {o: evaluate(e, {**side, pin: 0 if rising_in else 1}) for o, e in s.functions.items()}
+                after = {o: evaluate(e, {**side, pin: 1 if rising_in else 0}) for o, e in s.functions.items()}
+                outs = {}
+                for o in s.outputs:
+                    if before[o] != after[o]:
+                        r = bool(after[o])
+                        lo, hi = (c.slew_lo[r], c.slew_hi[r]) if r else (c.slew_hi[r], c.slew_lo[r])
+                        start = t - c.ramp(slew, rising_in)
+                        outs[o] = (deck.cross(o, k, c.out_th[r], r, start), deck.cross(o, k, lo, r, start),
+                                   deck.cross(o, k, hi, r, start), r, deck.at(o, k, end))
+                e = deck.supply_charge(k, t - c.ramp(slew, rising_in), end) if power and first else None
+                edges[rising_in] = (t, outs, e)
+            rows.append((side, k, edges, bool(first)))
     got = deck.transient(stop)
     out = []
-    for side, k, edges in rows:
+    for side, k, edges, primary in rows:
         res = {}
         for rising_in, (t, outs, e) in edges.items():
             vals = {}
@@ -1265,7 +1360,7 @@ def logic_edges(s: Subject, pin: str, slew: float, load: float, settle: float, p
                            (need(got, hi, deck, o) - need(got, lo, deck, o)) / c.time_ns, r)
             energy = -sum(need(got, n, deck, "supply charge") for n in e) * c.vdd * 1e12 / c.energy_pj if e else None
             res[rising_in] = (vals, energy)
-        out.append((side, res))
+        out.append((side, res, primary))
     return out
 
 
@@ -1278,7 +1373,13 @@ def logic_jobs(s: Subject, lib: Library, group) -> list[Job]:
             groups.append((o, t.get("related_pin", "").strip('"'), t.get("timing_sense", ""),
                            {g.kind: lib.table(g) for g in t.groups}))
     if not groups:
-        return [Job("leakage", "logic", lambda: leakage(s, group), 1)]
+        # no arc (an antenna diode, a tie, a tap): its inputs' own capacitance
+        # and energy at their power tables' first slew, and its leakage
+        jobs = [Job("leakage", "logic", lambda: leakage(s, group), 1)]
+        power = [lib.table(g) for p in s.inputs for ip in pins[p].all("internal_power") for g in ip.groups]
+        if power:
+            jobs.append(Job("pin capacitance", "logic", lambda: logic_caps(s, power[0].indices[0][0], 0.0), 1))
+        return jobs
     slews, loads = next(iter(groups[0][3].values())).indices
     # settle: a generous first guess, checked by every deck's end levels
     s.settle = max(SETTLE_MIN_NS, 2 * c.ramp(slews[-1], True))
@@ -1295,7 +1396,7 @@ def logic_jobs(s: Subject, lib: Library, group) -> list[Job]:
                     continue
                 for rising_out in (True, False):
                     w = "rise" if rising_out else "fall"
-                    cand = [vals[o] for side, res in got for rising_in, (vals, _) in res.items()
+                    cand = [vals[o] for side, res, _ in got for rising_in, (vals, _) in res.items()
                             if o in vals and vals[o][2] == rising_out
                             and (rising_in == rising_out) == (sense == "positive_unate")]
                     if cand:
@@ -1307,9 +1408,9 @@ def logic_jobs(s: Subject, lib: Library, group) -> list[Job]:
                 for o in s.outputs:
                     for rising_out in (True, False):
                         shares = []
-                        for side, res in got:
+                        for side, res, primary in got:
                             for rising_in, (vals, energy) in res.items():
-                                if o in vals and vals[o][2] == rising_out:
+                                if primary and o in vals and vals[o][2] == rising_out:
                                     raised = sum(loads[j] * c.cap_pf * 1e-12 * c.vdd ** 2 * 1e12 / c.energy_pj
                                                  for v in vals.values() if v[2])
                                     shares.append((energy - raised) / len(vals))

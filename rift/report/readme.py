@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -113,7 +114,7 @@ def record_rows(root: Path) -> list[tuple[str, str, str]]:
         units = read_record(root / rel, run)
     except CheckError as err:
         raise ReadmeError(str(err)) from None
-    job_hours = sum(s for u in units.values() for _, s in u.jobs.values()) / 3600
+    job_hours = math.fsum(s for u in units.values() for _, s in u.jobs.values()) / 3600
     return [
         ("Liberty entries in the independent simulation's record (cells x corners)",
          f"{sum(len(u.entries) for u in units.values())} ({len(units)})", str(rel)),

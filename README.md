@@ -178,83 +178,116 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   own Magic RC extraction, VPWR and VPB on one supply, and every definition
   (thresholds, units, the 10 % push-out of a constraint) read from the
   Liberty header. Compared: clock-to-Q (and clear) delays and transitions,
-  and every logic arc's four tables, at every point of each table; setup,
-  hold, recovery and removal, rise and fall, at every point, by bisection
-  to 5 ps; the minimum pulse widths at both points; every input's rise and
-  fall capacitance, its plain `capacitance` (against the span of the two)
-  and its own internal power for each `when` (at the first slew); the
-  arcs' internal power (at the middle point); leakage per state and in
-  total. Tolerances: delay 2 ps + 4 %, transition 2 ps + 5 %, constraint
-  and pulse width 10 ps + 5 %, capacitance 5 %, leakage 10 %, arc power
-  1 fJ + 10 %, pin power 0.2 fJ + 10 %. `make libcheck` simulates all of it
-  into a record, `reports/liberty_sim.tsv`, saved cell by cell (summary
-  and coverage: `reports/liberty_sim.md`), which holds with each cell and
-  corner the digests of what the simulation read (the checker's code,
-  ngspice and Magic, the kit's models, the cell's Magic view and
-  description, the header's conditions). `tests/test_liberty_types.py`
-  then, on every run: (i) holds every committed Liberty file to the record
-  (`python3 -m rift.checks.liberty_record check` prints every problem):
-  it fails when a record is older than any of its inputs, when a recorded
-  simulation failed, when a file lacks a recorded entry or has moved an
-  index, and on any disagreement at dff_1 tt, the filed case's cell;
-  elsewhere a value off its simulated one by more than its tolerance, a
-  table no recorded entry reaches and a cell and corner not recorded are
-  listed in `reports/liberty_sim.md` and counted by kind in
-  `reports/unmet.md` (no release while one stands), for the reasons under
-  "What (f) holds" below; a problem names the file, cell, pin, group,
-  table and index; (ii) simulates one slot of the record's jobs again (the
-  slot follows the commit count as the Liberty sample's does;
-  `RIFT_LIBSIM_SLOT=k` runs slot k; the count of slots is in "Figures"; a
-  slot is at most 100 recorded seconds, and the 60 of 3,011 jobs heavier
+  and every logic arc's four tables (each edge after a long rest and one
+  settle after the pin's last edge, the worse), at every point of each
+  table; setup, hold, recovery and removal (each in both histories the
+  header leaves open: the clock still or running while RESET_B is low)
+  and an enable flop's DE setup and hold, rise and fall, at every point, by
+  bisection to 5 ps; the minimum pulse widths at both points; every input's
+  rise and fall capacitance, its plain `capacitance` (against the span of
+  the two) and its own internal power for each `when` (at the first slew);
+  the arcs' internal power, the clear arc's included (at the middle
+  point); leakage per state and in total, a support cell's too (tap, fill,
+  decap, tie, and diode_2's pin). Tolerances: delay 2 ps + 4 %, transition
+  2 ps + 5 %, constraint and pulse width 10 ps + 5 %, capacitance 5 %,
+  leakage 1e-4 nW + 10 %, arc power 1 fJ + 10 %, pin power 0.2 fJ + 10 %.
+  `make libcheck` simulates all of it into a record,
+  `reports/liberty_sim.tsv`, saved cell by cell (summary and coverage:
+  `reports/liberty_sim.md`), which holds with each cell and corner the
+  digests of what the simulation read (the checker's code, ngspice and
+  Magic, the kit's models, the cell's Magic view and description, the
+  header's conditions). `tests/test_liberty_types.py` then, on every run:
+  (i) holds every committed Liberty file to the record (`python3 -m
+  rift.checks.liberty_record check` prints every problem): it fails when a
+  record is older than any of its inputs, when a recorded simulation
+  failed, when a file lacks a recorded entry or has moved an index, when a
+  table or group no recorded entry reaches, and on every value off its
+  simulated one by more than its tolerance, except an entry `targets.toml`
+  names by cell, corner and entry, which is a row of `reports/unmet.md`
+  instead (no release while one stands; at dff_1 tt, the filed case's
+  cell, nothing is excepted); a cell and corner not recorded is counted by
+  one figure there. So a characterizer or writer fault that moves any
+  recorded entry off its simulation, in any cell at any corner, fails CI
+  until it is mended or named in `targets.toml`, and a figure there that
+  names an entry which agrees fails too; a problem names the file, cell,
+  pin, group, table and index; (ii) simulates one slot of the record's
+  jobs again (the slot follows the commit count as the Liberty sample's
+  does; `RIFT_LIBSIM_SLOT=k` runs slot k; the count of slots is in
+  "Figures"; a slot is at most 100 recorded seconds, and the jobs heavier
   than that are left to `make libcheck` and named in
-  `reports/liberty_sim.md`, since one alone runs on one core for up to
-  740 s) and requires each entry within half its tolerance of the recorded
-  value, and the Liberty held to it as in (i); (iii) judges the filed case
-  `c-libtypes` against the record of its cell and corner (dff_1 at tt),
-  refused if that record is not fresh: the committed group agrees in every
-  entry, the one with hold_rising's tables exchanged fails naming
-  `hold_rising rise_constraint` and `fall_constraint`, and the filer's own
-  figures (its `expected.toml`) agree with the recorded simulation; (iv) on
-  copies of the committed files: the issue's writer fault (every hold
-  group's rise and fall tables exchanged) makes a problem at every
-  recorded flop and corner and nowhere else, every recorded entry doubled
-  or halved is caught (those within the tolerance's absolute floor of zero
-  are listed), every timing table written transposed is caught where two
-  of its entries so exchanged differ by more than twice the tolerance,
-  each rise/fall pair of dff_1's tables exchanged, setup for hold and a
-  cell_rise entry replaced by cell_fall fail, and a record out of date (a
-  cell's view, the checker's code, a table's index, a missing cell, an
-  unreached table) fails saying what moved; (v) `reports/liberty_sim.md`
-  is what the record gives from the committed files (so a changed Liberty
-  value that disagrees fails CI until that report is rewritten, and then
-  shows there and in `reports/unmet.md`). A constraint is searched first
-  between the table's value and its tolerance either side, and where that
-  bracket holds a crossing of the criterion, that crossing is the simulated
-  value (docs/liberty_check.md).
+  `reports/liberty_sim.md`) and requires each entry within half its
+  tolerance of the recorded value, and the Liberty held to it as in (i);
+  (iii) judges every group in the filed case `c-libtypes` against the
+  record of its own cell and corner, refused if that record is not fresh:
+  a committed group agrees in every entry (but those named as in (i)); a
+  damaged one must fail, and only at entries the damage moved against the
+  committed library (the filed one, hold_rising's tables exchanged, fails
+  at its `hold_rising rise_constraint` and `fall_constraint` entries), and
+  the filer's own figures (its `expected.toml`) agree with the recorded
+  simulation; (iv) on copies of the committed files: the issue's writer
+  fault (every hold group's rise and fall tables exchanged) makes a
+  problem at every recorded flop and corner and nowhere else, every
+  recorded entry doubled or halved is caught (those within the tolerance's
+  absolute floor of zero are listed), every timing table written
+  transposed is caught where two of its entries so exchanged differ by
+  more than twice the tolerance, each rise/fall pair of dff_1's tables
+  exchanged, setup for hold and a cell_rise entry replaced by cell_fall
+  fail, and a record out of date (a cell's view, the checker's code, a
+  table's index, a missing cell, an unreached table) fails saying what
+  moved; (v) `reports/liberty_sim.md` is what the record gives from the
+  committed files. A constraint is searched first between the table's
+  value and its tolerance either side, and where that bracket holds a
+  crossing of the criterion, that crossing is the simulated value
+  (docs/liberty_check.md).
 
-What (f) holds and what it does not, measured (docs/liberty_check.md):
-`make libcheck` recorded 142 of the 150 cells and corners (15,855
-entries compared; 11.3 job hours, run cell by cell on eight cores beside
-other work). Not recorded: dff8_1 and edff8_1 at every corner, which the
-time this change had did not reach, and dffr8_1 at ss and tt, whose pin
-capacitance deck ran past the checker's 15-minute limit. In what is
-recorded, every clock-to-Q delay and transition, every arc and clock
-power and every pin capacitance agrees; 38 entries do not: 4 constraints
-(dedffr_1's recovery and one setup, 14 to 41 ps off against tolerances of
-14 to 36 ps; the characterizer's 20 ps trials, below), 15 delays and
-output transitions of logic cells, 13 of them at the slowest input slew
-with the smallest load (inv_2 tt fall transition [2,0]: 0.1187 ns
-committed, 0.1084 simulated with 10 ps steps and 0.1084 with 2 ps; the
-cause is not found), one pin energy (0.56 fJ off against 0.558), and 18
-leakage states of 1e-6 to 7e-5 nW, at ngspice's resolution, where the
-tolerance (10 %, no absolute floor) asks more than either simulation
-resolves. 33 groups of the support cells are not measured by the checker
-(tap, fill, decap, tie: cell leakage; diode_2: its pin's capacitance and
-power). All of it is listed in `reports/liberty_sim.md` and counted in
-`reports/unmet.md`. So in CI (f) proves that the record is current, that
-the filed case's cell agrees in every entry, and that the comparison
-catches the issue's fault and the others in (iv); for the rest of the
-library it lists, and a release waits until the list is empty.
+What (f) holds and what it does not, measured (docs/liberty_check.md,
+sections 5 and 6): `make libcheck` recorded 141 of the 150 cells and
+corners (15,947 entries compared; 15.9 job hours, run in parallel
+parts on eight cores). Not recorded: dff8_1 and edff8_1 at every corner
+and dffr8_1 at ss and tt, the 8-bit banks, whose record was not run in
+this change's time (dffr8_1 at ff alone took 8,566 s of simulation), and
+dffr_1 at ss, whose middle-point delay deck (1 ps steps, the clear arc's
+energy now measured in it) ran past the checker's 900 s deck limit twice,
+once on a quiet machine (529 s before that energy was added); one figure
+of `reports/unmet.md` counts them. In what is recorded every
+clock-to-Q delay and transition, every pin capacitance, every arc and
+clock power and every leakage agrees, the support cells' included; 22
+entries do not, each named in `targets.toml` and so a row of
+`reports/unmet.md`, none at dff_1 tt:
+
+- 9 DE setup and hold entries of the enable flops at [0,1] (clock slew
+  0.02 ns, DE slew 1 ns), 26 to 77 ps short: the characterizer's 20 ps
+  trial steps; with 1 ps steps its trial and the checker's find the same
+  roots (edff2_1 ff setup: 0.3656 ns both, committed 0.2955).
+- 3 recovery and setup entries of dedffr_1 at ss and dffr_1 at ff, 14 to
+  41 ps short: at dedffr_1 ss the characterizer's search stops inside its
+  8 mV margin band on a flat margin, with the deck's previous trial before
+  it (likely, not proven); dffr_1 ff not diagnosed.
+- 5 logic delays at ss, [2,0], 5 to 6 % short (nand3_1 A: 0.2596 ns
+  against 0.2754): the characterizer times each edge one settle after the
+  pin's last edge, when the floating stack nodes stand elsewhere than
+  after a rest, so its delay is not the worse of the two histories
+  (shown on nand3_1); 3 more delays of xnor2_1 ss and xor2_1 ff, not
+  diagnosed.
+- inv_2 tt `fall_transition [2,0]` (0.1187 ns against 0.1085): the
+  characterizer's delay decks take steps up to 200 ps, too long for an
+  output edge in the middle of a slow input ramp (its own deck: 0.1094 at
+  20 ps, 0.1084 at 2 ps).
+- oai21_1 ss B1's own rise energy, 0.56 fJ off against 0.558.
+
+Mending the characterizer (trials near a root in 1 to 2 ps steps, delay
+decks in 10 ps steps, both histories) is a regeneration and a new record,
+not done in this change.
+
+So in CI (f) proves that the record is current and that every recorded
+entry of the library agrees with it but the 22 named ones; a fault that
+moves any other entry fails CI, and so does a damaged group in the filed
+case at any recorded cell and corner (tried on copies: dffr2_1 ss with its
+setup tables exchanged, dedffr_1 tt with recovery and removal exchanged,
+edff_1 ss with its D and DE hold tables exchanged, inv_2 ff with its rise
+transitions doubled: each failed at the entries it moved and nowhere
+else, and the committed groups of dedffr_1 tt, dffr2_1 ss and nand2_1 tt
+passed).
 
 What (f) found and what was mended: the characterizer integrated a pin's
 charge, and the supply's energy, as a trapezoidal sum over ngspice's
@@ -263,18 +296,20 @@ every source breakpoint (dff_1's D fall capacitance at ss 1.630 fF
 committed, 1.836 fF simulated; 54 of 127 pins at ss had rise and fall
 capacitance more than 5 % apart, 1 now): it now reads ngspice's own
 integral of the source current. Its constraint trials ran in steps of up
-to 200 ps, which let a trial near its root drift across the latch's
-balance point unseen (dffr8_1's ss setup 0.242 ns against 0.274): they now
-take steps of at most 20 ps, which is still not converged where a latch
-resolves slowly (edff_1's DE hold [0,1] at tt: 0.182 ns committed, 0.226
-ns at 2 ps steps; dedffr_1's recovery [1,1] at tt: -0.089 committed,
--0.105 at 2 ps); converging them is what the constraint figure above
-waits for. The checker's own leakage deck read a zero-ohm tap short as
-ngspice's 1e-12 ohm, whose stamps cancelled to 82 uA of false supply
-current (dffr8_1 at ff): it now writes 1 milliohm. Not compared: an
-internal power table at its other points, an enable flop's DE setup and
-hold, a reset flop's clear-arc internal power, and
-`rift_output_capacitance` (its own AC bench in `tests/test_liberty.py`).
+to 200 ps (dffr8_1's ss setup 0.242 ns against 0.274): they now take steps
+of at most 20 ps, which is still not converged where a latch resolves
+slowly (the DE entries above). The checker's own faults, each found by a
+disagreement that was its own and mended: a zero-ohm tap short read as
+ngspice's 1e-12 ohm (82 uA of false supply current, dffr8_1 ff), now 1
+milliohm; output edges of 10 ps in 10 ps steps (and2_1 ff fall_transition
+[0,0] 0.01339 ns against 0.01071 at 2 ps), now 5 ps; one history where the
+library leaves two open (a logic edge after a rest or a toggle; the
+clock still or running under RESET_B: dedffr_1 tt recovery [1,1] -0.110
+ns against -0.090 in the other history), now the worse of both; leakage
+held to 10 % with no floor (18 states of 1e-6 to 7e-5 nW, neither
+simulation's resolution), now 1e-4 nW + 10 %. Not compared: an internal
+power table at its other points, and `rift_output_capacitance` (its own AC
+bench in `tests/test_liberty.py`).
 
 What it does not prove: that the numbers of a cell outside this commit's slot
 are what the code would produce today, beyond its spot delay. That is exact
@@ -529,10 +564,10 @@ bounds, not today's results.
 | rift_lanes, CLUSTER_FLOPS=1: flop bits in banks (%), banks | 25.0 of 128 bits (16 x 2-bit) | `reports/blocks/rift_lanes.json` |
 | rift_lanes: clock power / flop area, clustered over unclustered | 0.830 x / 0.963 x | `reports/blocks/rift_lanes.json` |
 | rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.61 | `reports/blocks/rift_lanes.json` |
-| Liberty entries in the independent simulation's record (cells x corners) | 15855 (142) | `reports/liberty_sim.tsv` |
-| make libcheck: job hours (each job's wall time, summed), wall hours, workers | 11.3, 1.6, 8 | `reports/liberty_sim.tsv` |
-| slots of CI's rotation over the record's jobs (one per commit) | 338 | `reports/liberty_sim.tsv` |
-| figures not yet met, of the targets in targets.toml | 33 of 205 | `reports/unmet.md` |
+| Liberty entries in the independent simulation's record (cells x corners) | 15947 (141) | `reports/liberty_sim.tsv` |
+| make libcheck: job hours (each job's wall time, summed), wall hours, workers | 15.9, 2.2, 8 | `reports/liberty_sim.tsv` |
+| slots of CI's rotation over the record's jobs (one per commit) | 441 | `reports/liberty_sim.tsv` |
+| figures not yet met, of the targets in targets.toml | 50 of 222 | `reports/unmet.md` |
 <!-- figures: end -->
 
 ## Releases and the figures not yet met

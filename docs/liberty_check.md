@@ -14,10 +14,10 @@ at every corner and records what it found.
 | one cell at one corner, every entry type | `python3 -m rift.checks.liberty_sim lib/rift12t__ss_100C_1v60.lib --cell dff_1` | by hand |
 | every cell at every corner, recorded in `reports/liberty_sim.tsv`, summary `reports/liberty_sim.md` | `make libcheck` (`python3 -m rift.checks.liberty_record run`) | after `make lib`; hours of CPU |
 | the committed Liberty files against the record, every problem printed | `python3 -m rift.checks.liberty_record check` | by hand |
-| the same, as CI holds it (below) | `tests/test_liberty_types.py::test_library_agrees_with_record` | CI, every run |
+| the same, as CI holds it (below) | `tests/test_liberty_types.py::test_library_against_the_record` | CI, every run |
 | one slot of the record's jobs simulated again, held to the record and to the Liberty | `tests/test_liberty_types.py::test_slot_reproduces_record` | CI, a slot per commit |
-| the filed case `c-libtypes` and damages of dff_1's tt group, against the record of dff_1 at tt | `tests/test_liberty_types.py` | CI, every run |
-| the record's coverage and disagreements, `reports/liberty_sim.md`, equal to what the record gives; its two figures in `reports/unmet.md` | `tests/test_liberty_types.py::test_summary_is_the_record`, `python3 -m rift.report.unmet` | CI, every run |
+| every group in the filed case `c-libtypes` against the record of its own cell and corner, and damages of dff_1's tt group | `tests/test_liberty_types.py` | CI, every run |
+| the record's coverage and disagreements, `reports/liberty_sim.md`, equal to what the record gives; each entry off its simulation a figure of its own in `reports/unmet.md` | `tests/test_liberty_types.py::test_summary_is_the_record`, `python3 -m rift.report.unmet` | CI, every run |
 
 The record holds, per cell and corner, the digests of what the simulation
 read: the checker's code (the source of `rift.checks.liberty_sim` and the
@@ -27,33 +27,30 @@ the cell's Magic view, pins and Verilog, and the conditions of the Liberty
 header. `check` fails, saying what moved, when any of these differs from
 today's; it fails on a cell of a Liberty file that has no record, on a
 table or capacitance or leakage group no recorded entry reaches (except
-`NOT_COMPARED`: the output pin capacitance, an enable flop's DE constraints
-and a reset flop's clear-arc internal power), on an entry recorded at other
+`NOT_COMPARED`: the output pin capacitance, which has its own AC bench),
+on an entry recorded at other
 index values than the committed table has, and on every committed value off
 its simulated one by more than the tolerance. Each failure names the file,
 the cell, the pin, the group, the table and the index.
 
-What CI holds, and why not more. CI fails when the record is older than
-any of its inputs, when a simulation of it failed, when a committed file
-lacks a recorded entry or has moved an index, and on any disagreement at
-dff_1 tt, the filed case's cell. Elsewhere a committed value off its
-simulated one by more than the tolerance, a table no recorded entry
-reaches and a cell and corner not recorded are listed in
-`reports/liberty_sim.md` (which CI keeps equal to what the record gives)
-and counted by kind in `reports/unmet.md`, so no release is cut while one
-stands. They are listed rather than failed because the record measured
-some (section 5): constraints the characterizer's 20 ps trials leave
-unconverged (section 4), output transitions at the slowest input slew and
-smallest load, leakage of states in the femtowatts, and the support cells
-(tap, fill, decap, tie, diode), whose groups the checker does not measure.
-Failing CI on them would stop every commit until the characterizer and the
-checker are mended; listing them keeps the count visible and lets it only
-be lowered by a regeneration and a record. The weak point: a writer fault
-that lands outside dff_1 tt fails CI (`test_summary_is_the_record`) only
-until `reports/liberty_sim.md` is rewritten (`python3 -m
-rift.checks.liberty_record report`, no simulation); committed with it, it
-shows as new rows there and a higher count in `reports/unmet.md`, not as a
-failure. On
+What CI holds. CI fails when the record is older than any of its inputs,
+when a simulation of it failed, when a committed file lacks a recorded
+entry or has moved an index, when a table or group no recorded entry
+reaches, and on every committed value off its simulated one by more than
+the tolerance, with one exception: an entry that `targets.toml` names by
+its cell, corner and entry (one figure each, bound: within its tolerance,
+read from the table "Entries off their simulation" of
+`reports/liberty_sim.md`) is a row of `reports/unmet.md` instead, so no
+release is cut while it stands. A cell and corner not in the record is
+counted by one figure (cells and corners recorded). At dff_1 tt, the filed
+case's cell, nothing is excepted. So a change of the characterizer or its
+writer that moves any recorded entry off its simulation fails CI, wherever
+it lands, until the entry is mended or a figure in `targets.toml` names it;
+rewriting `reports/liberty_sim.md` does not let it pass (it only lists),
+and a figure naming an entry that agrees fails too, so the list cannot go
+stale either way. Section 6 gives the entries named now and why each is
+off.
+On
 copies of the committed files CI checks that the comparison catches what
 it is for: the issue's swapped hold tables, applied to every cell of all
 three files, make a new problem at every recorded flop and corner and
@@ -73,11 +70,14 @@ two, and its own internal power for each `when` at the first slew; the
 arcs' internal power at the middle point; leakage per state and the cell's total. Tolerances
 (`TOLERANCE` in liberty_sim): delay 2 ps + 4 %, transition 2 ps + 5 %,
 constraint and pulse width 10 ps + 5 %, capacitance 5 %, leakage 10 %, arc
-power 1 fJ + 10 %, pin power 0.2 fJ + 10 %.
+power 1 fJ + 10 %, pin power 0.2 fJ + 10 % (leakage: 1e-4 nW + 10 % since
+section 6).
 
-Not compared: an internal power table's other points, an enable flop's DE
-setup and hold, `rift_output_capacitance` (held to its own AC bench by
-`tests/test_liberty.py`).
+Also compared since section 6: an enable flop's DE setup and hold, a
+reset flop's clear-arc internal power, and the support cells (the leakage
+of tap, fill, decap and tie; diode_2's pin capacitance and power). Not
+compared: an internal power table's other points, `rift_output_capacitance`
+(held to its own AC bench by `tests/test_liberty.py`).
 
 ## What the comparison found, and what was mended
 
@@ -152,13 +152,23 @@ at 2 ps; the root is 0.21 ns at 10 ps, 0.23 at 5 and 0.226 at 2 ps. No
 tolerance option moved the 20 ps result (`trtol=1`, `reltol=1e-4`, gear:
 +95 to +157 mV). So the committed value is about 45 ps short of a
 converged simulation there, and the checker's 10 ps steps carry up to about
-17 ps of their own error on such a point. Converging both (5 ps or less on
-the trials near a root) costs a regeneration and a record beyond what was
-run here; until then the DE constraints are not compared (the probe is not
-in the checker), and the constraints the record finds off by more than
-their tolerance are listed below.
+17 ps of their own error on such a point. The probe is in the checker
+since section 6. A later diagnosis on edff2_1 at ff (DE [0,1], clock slew
+0.02 ns, DE slew 1 ns) found the same cause and nothing else: the
+characterizer's own trial, with only its step changed, at x = 0.287 ns
+(Q = 1) has a margin of +34 mV at 20 ps, -170 at 10, -150 at 5, -159 at 2;
+with 1 ps steps the characterizer's trial and the checker's find the same
+roots (setup rise 0.3656 ns, committed 0.2955, checker at 10 ps 0.3723;
+hold fall at 2 ps 0.2010 both, committed 0.1446, checker 0.2082). Exchanging
+the history before the trial, the reference delay, the window or the netlist
+moved the margin by at most 6 mV. Near such a root Q's delay grows about
+0.1 ps per ps of DE offset, so each ps of Q error moves the root by about
+10 ps. Converging the characterizer takes trials in steps of 1 to 2 ps near
+the root (a single-trial deck: 1.07 s at 20 ps, 1.97 s at 5, 3.37 s at 2),
+a regeneration and a new record; not done in this change, so these
+entries are named in `targets.toml` (section 6).
 
-### 5. What the record found (neither mended here)
+### 5. What the first record found (history: section 6 is today's)
 
 `make libcheck` recorded 142 of the 150 cells and corners (dff8_1 and
 edff8_1 not reached in this change's time; dffr8_1 at ss and tt: the pin
@@ -188,3 +198,107 @@ in `reports/liberty_sim.md`):
 - 33 groups no recorded entry reaches: the support cells' (tap, fill,
   decap, tie: `cell_leakage_power`; diode_2: its pin's capacitance and
   power), which the checker does not measure.
+
+### 6. The checker made whole; CI holds every entry (this change)
+
+What the checker compares now that it did not, each tried on one cell
+before the record:
+
+- an enable flop's DE setup and hold (the probe of section 4: DE moves
+  with D the complement of Q; Q must take D where DE counts as 1 at the
+  edge and keep its value where DE counts as 0; the worse of Q = 0 and 1);
+- a reset flop's clear-arc internal power at the middle point: the energy
+  of RESET_B's falling edge that clears Q, less RESET_B's own falling edge
+  with Q already 0, per bit, the span of the clock's two levels (dffr_1 tt
+  [1,1]: 0.03679 pJ committed, 0.0346 to 0.03673 simulated);
+- the support cells: the total leakage of a cell that lists no state (tap,
+  fill, decap: 0 committed, 0 simulated), tie_1's outputs read from its
+  Verilog constants (`1'b1` was not read before), diode_2's pin
+  capacitance and own energy (tt: 0.6039 fF committed, 0.6025 to 0.6044
+  simulated).
+
+What the checker now does differently, each because of a measured
+disagreement that was the checker's own:
+
+- leakage tolerance 1e-4 nW + 10 % (was 10 % alone): the 18 leakage
+  states of the first record were 1e-6 to 7e-5 nW, some simulated
+  negative; 1e-4 nW is four times the widest of them and 0.4 % of the
+  smallest total of a cell with a transistor (dff_1 ss, 0.026 nW);
+- delay and transition decks take steps of at most 5 ps (constraint
+  trials keep 10 ps): with 10 ps a 10 ps output edge spans one or two
+  steps, and and2_1 ff's A to X fall_transition [0,0] read 0.01339 ns
+  against 0.01105 at 5 ps and 0.01071 at 2 ps (committed 0.01072), at 1.2
+  and 1.9 times the time of 10 ps;
+- a logic edge is simulated after a long rest (from the DC solution) and
+  one settle after the pin's previous edge, and the worse is kept: stack
+  nodes between two off devices float, the library does not state their
+  history, and it moves the edge (nand3_1 ss, A rising [2,0], 0.5 ps
+  steps: cell_fall 0.2754 ns from rest, 0.2620 four ns after A fell, 0.2665
+  after 40 ns, 0.2710 after 400 ns; fall_transition 0.1303, 0.1406, 0.1369,
+  0.1340);
+- recovery and removal are tried with the clock still under RESET_B (the
+  clock's last edge before RESET_B fell) and with a whole clock cycle run
+  under RESET_B, and the worse is kept. The characterizer runs its
+  initializing edges under RESET_B; the checker ran only the first, milder
+  history, and the root moved with it, not with the step (dedffr_1 tt
+  recovery_falling [1,1]: -0.1103 ns the first history, -0.0900 the
+  second, committed -0.0886; [0,0]: 0.0806 and 0.0951, committed 0.0963;
+  the same checker deck with only the history exchanged). With both, all
+  16 recovery and removal entries of dedffr_1 tt agree.
+
+What the record found against the committed files, and why (the entries
+`targets.toml` names, each a row of `reports/unmet.md`):
+
+- DE setup and hold at [0,1] (clock slew 0.02 ns, DE slew 1 ns) of the
+  enable flops (9 entries: edff_1 tt and ss, edff2_1 ff, ss and tt, edff4_1 ff and tt; `hold_rising fall_constraint` and at ff `setup_rising rise_constraint`): the characterizer's 20 ps trial steps
+  (section 4). On edff2_1 ff the characterizer's trial and the checker's
+  find the same roots with 1 ps steps (setup 0.3656 ns, committed 0.2955;
+  hold 0.2010 at 2 ps, committed 0.1446). The committed values are short
+  by 26 to 77 ps: optimistic for STA.
+- Recovery and a setup of the reset flops (3: dedffr_1 ss `recovery_falling [0,0]` and `setup_falling rise_constraint [0,1]`, dffr_1 ff `recovery_rising [0,1]`, 14 to 41 ps short): at dedffr_1 ss the
+  characterizer stopped its search at a trial inside its 8 mV margin band
+  (g = -4.8 mV at 0.197 ns) and interpolated to 0.1982, where the same
+  trial alone fails clearly (-39 mV at 0.20 ns) and the margin stays within
+  5 mV of zero from 0.21 to 0.23 ns, where the checker's root is; trials run
+  one after another in one deck passed 10 to 20 ps earlier than alone. A
+  likely cause (the previous trial in the deck, on a flat margin), not
+  proven; dffr_1 ff not diagnosed.
+- Logic delays after a long rest (5: aoi21_1, aoi22_1 twice, nand3_1 and nor3_1, all at ss, [2,0], 5 to 6 % short): the characterizer measures
+  each edge one settle (2 to 4 ns) after the pin's previous edge; from rest
+  the stack nodes stand higher and the edge is slower, so the library's
+  delay is not the worse of the two histories (nand3_1 ss A [2,0]: 0.2596
+  ns committed, 0.2754 from rest). Three more logic delays, of xnor2_1 ss
+  (B to Y fall, [0,0] and [2,0], 7 % and 5 % short) and xor2_1 ff (B to X
+  fall [2,0], a negative delay: -0.01179 ns committed, -0.00884
+  simulated), are not diagnosed.
+- inv_2 tt `fall_transition [2,0]` (0.1187 ns committed, 0.1085
+  simulated): the characterizer's delay decks take steps up to 200 ps, and
+  an output edge in the middle of a slow input ramp, with no source
+  breakpoint near it, spans three time points. The characterizer's own
+  deck with only its step changed: 0.1187 at 200 ps, 0.1126 at 50, 0.1094
+  at 20, 0.1087 at 10, 0.1084 at 2 and at 0.5 ps. At [2,1] and [2,2] the
+  same error is 2.8 % and 1.5 %, inside the tolerance. Steps of 10 ps
+  keep every delay and transition of inv_2 tt and nand3_1 ss within 2 % of
+  0.5 ps runs, at 5.3 times the time of the delay deck (nand3_1 ss: 8.3 s
+  against 1.55 s).
+- oai21_1 ss B1 `rise_power [0]`: -3.02 fJ committed against a span of
+  -5.34 to -3.58 fJ over the two stack histories, 0.56 fJ off against a
+  0.558 fJ tolerance.
+
+Mending these is a characterizer change (constraint trials near a root in
+steps of 1 to 2 ps, delay decks in steps of 10 ps, each logic edge in both
+histories), a regeneration and a new record: not done in this change.
+Each entry stays a figure of `reports/unmet.md` until then.
+
+The record of this change: 141 of 150 cells and corners, 15,947
+entries, 15.9 job hours, run in parallel parts on eight cores over 2.2
+hours (`make libcheck` runs it as one). Under that load two decks ran
+past the checker's 900 s limit (edff4_1 ss's pin capacitance, dffr_1 ss's
+middle-point delays) and their units were run again on a quieter machine:
+edff4_1 ss then completed; dffr_1 ss's deck, which now also measures the
+clear arc's energy in 1 ps steps, ran past the limit again (529 s in the
+first record, before that energy), so dffr_1 at ss is not in the record
+(with the 8-bit banks dff8_1, edff8_1 and dffr8_1 at ss and tt, not run in
+this change's time). dffr8_1 ff's pin capacitance took 806 s of its 900:
+the limit is near for the largest decks, and raising it, or splitting
+those decks, is the next change to the checker.

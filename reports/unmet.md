@@ -29,11 +29,28 @@ figures not yet met:
 | dff8_1 | clock energy per cycle per bit, ss_100C_1v60 | <= 0.65 x dfxtp_1 | 0.80 x dfxtp_1 | reports/compare.md |
 | fa_1 | area | <= 1.50 x the kit cell | 1.59 x the kit cell | reports/area.md |
 | dlygate_1 | area | <= 1.50 x the kit cell | 1.69 x the kit cell | reports/area.md |
-| rift12t | cells x corners of the Liberty recorded by the independent simulation | >= 150 cells x corners | 142 cells x corners | reports/liberty_sim.md |
-| rift12t | constraint and pulse-width entries off the independent simulation beyond tolerance | <= 0 entries | 4 entries | reports/liberty_sim.md |
-| rift12t | delay and transition entries off the independent simulation beyond tolerance | <= 0 entries | 15 entries | reports/liberty_sim.md |
-| rift12t | capacitance and power entries off the independent simulation beyond tolerance | <= 0 entries | 1 entries | reports/liberty_sim.md |
-| rift12t | leakage entries off the independent simulation beyond tolerance | <= 0 entries | 18 entries | reports/liberty_sim.md |
-| rift12t | Liberty tables and groups no recorded simulation reaches | <= 0 tables | 33 tables | reports/liberty_sim.md |
+| rift12t | cells x corners of the Liberty recorded by the independent simulation | >= 150 cells x corners | 141 cells x corners | reports/liberty_sim.md |
+| aoi21_1 | Liberty entry off its independent simulation: aoi21_1 ss_100C_1v60 pin Y related A1 combinational (negative_unate) cell_rise [2,0] | <= 1.00 x its tolerance | 1.117 x its tolerance | reports/liberty_sim.md |
+| aoi22_1 | Liberty entry off its independent simulation: aoi22_1 ss_100C_1v60 pin Y related A1 combinational (negative_unate) cell_rise [2,0] | <= 1.00 x its tolerance | 1.285 x its tolerance | reports/liberty_sim.md |
+| aoi22_1 | Liberty entry off its independent simulation: aoi22_1 ss_100C_1v60 pin Y related A2 combinational (negative_unate) cell_rise [2,0] | <= 1.00 x its tolerance | 1.092 x its tolerance | reports/liberty_sim.md |
+| dedffr_1 | Liberty entry off its independent simulation: dedffr_1 ss_100C_1v60 pin D related CLK setup_falling rise_constraint [0,1] | <= 1.00 x its tolerance | 1.118 x its tolerance | reports/liberty_sim.md |
+| dedffr_1 | Liberty entry off its independent simulation: dedffr_1 ss_100C_1v60 pin RESET_B related CLK recovery_falling rise_constraint [0,0] | <= 1.00 x its tolerance | 1.095 x its tolerance | reports/liberty_sim.md |
+| dffr_1 | Liberty entry off its independent simulation: dffr_1 ff_n40C_1v95 pin RESET_B related CLK recovery_rising rise_constraint [0,1] | <= 1.00 x its tolerance | 1.065 x its tolerance | reports/liberty_sim.md |
+| edff2_1 | Liberty entry off its independent simulation: edff2_1 ff_n40C_1v95 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 3.117 x its tolerance | reports/liberty_sim.md |
+| edff2_1 | Liberty entry off its independent simulation: edff2_1 ff_n40C_1v95 pin DE related CLK setup_rising rise_constraint [0,1] | <= 1.00 x its tolerance | 2.683 x its tolerance | reports/liberty_sim.md |
+| edff2_1 | Liberty entry off its independent simulation: edff2_1 ss_100C_1v60 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 1.875 x its tolerance | reports/liberty_sim.md |
+| edff2_1 | Liberty entry off its independent simulation: edff2_1 tt_025C_1v80 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 3.152 x its tolerance | reports/liberty_sim.md |
+| edff4_1 | Liberty entry off its independent simulation: edff4_1 ff_n40C_1v95 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 3.365 x its tolerance | reports/liberty_sim.md |
+| edff4_1 | Liberty entry off its independent simulation: edff4_1 ff_n40C_1v95 pin DE related CLK setup_rising rise_constraint [0,1] | <= 1.00 x its tolerance | 2.406 x its tolerance | reports/liberty_sim.md |
+| edff4_1 | Liberty entry off its independent simulation: edff4_1 tt_025C_1v80 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 1.929 x its tolerance | reports/liberty_sim.md |
+| edff_1 | Liberty entry off its independent simulation: edff_1 ss_100C_1v60 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 1.504 x its tolerance | reports/liberty_sim.md |
+| edff_1 | Liberty entry off its independent simulation: edff_1 tt_025C_1v80 pin DE related CLK hold_rising fall_constraint [0,1] | <= 1.00 x its tolerance | 1.296 x its tolerance | reports/liberty_sim.md |
+| inv_2 | Liberty entry off its independent simulation: inv_2 tt_025C_1v80 pin Y related A combinational (negative_unate) fall_transition [2,0] | <= 1.00 x its tolerance | 1.374 x its tolerance | reports/liberty_sim.md |
+| nand3_1 | Liberty entry off its independent simulation: nand3_1 ss_100C_1v60 pin Y related A combinational (negative_unate) cell_fall [2,0] | <= 1.00 x its tolerance | 1.214 x its tolerance | reports/liberty_sim.md |
+| nor3_1 | Liberty entry off its independent simulation: nor3_1 ss_100C_1v60 pin Y related A combinational (negative_unate) cell_rise [2,0] | <= 1.00 x its tolerance | 1.273 x its tolerance | reports/liberty_sim.md |
+| oai21_1 | Liberty entry off its independent simulation: oai21_1 ss_100C_1v60 pin B1 internal_power rise_power [0] | <= 1.00 x its tolerance | 1.003 x its tolerance | reports/liberty_sim.md |
+| xnor2_1 | Liberty entry off its independent simulation: xnor2_1 ss_100C_1v60 pin Y related B combinational (negative_unate) cell_fall [0,0] | <= 1.00 x its tolerance | 1.074 x its tolerance | reports/liberty_sim.md |
+| xnor2_1 | Liberty entry off its independent simulation: xnor2_1 ss_100C_1v60 pin Y related B combinational (negative_unate) cell_fall [2,0] | <= 1.00 x its tolerance | 1.010 x its tolerance | reports/liberty_sim.md |
+| xor2_1 | Liberty entry off its independent simulation: xor2_1 ff_n40C_1v95 pin X related B combinational (negative_unate) cell_fall [2,0] | <= 1.00 x its tolerance | 1.254 x its tolerance | reports/liberty_sim.md |
 
-33 of 205 figures in `targets.toml` not yet met (`python3 -m rift.report.unmet`); no release while this list holds a row.
+50 of 222 figures in `targets.toml` not yet met (`python3 -m rift.report.unmet`); no release while this list holds a row.
