@@ -3,16 +3,16 @@
 
 CI time (`.ci/run` runs `make check`), measured 2026-12-17 on a fresh clone
 of the commit before this line with `CI=true` and the filed cases beside it,
-pinned to two cores (`taskset -c 0,1`; two of the other six ran another
-check meanwhile): `make` 45 s, `make check` 40 min 58 s (1183 passed;
-sign-off 570 s, the Liberty tests 410 s with sample slot 32 and record slot
-242, the demo block 213 s, gcd 185 s, rift_lanes 244 s, the flop
-simulations 463 s). Both rotations follow the commit count. Slot 32
-sampled 105 s; the heaviest sample slot, 37 (`edff8_1` ss), samples 627 s
-on the same two cores. Record slot 242 re-simulated in 30 s; a record slot
-of 8-bit-bank jobs took 175 s (slot 241, on the commit before) and up to
-218 s (one such job alone). So the worst commit costs about 53 minutes:
-inside the 60-minute budget, with little to spare.
+pinned to two cores (`taskset -c 0,1`; the other six nearly idle): `make`
+39 s, `make check` 42 min 5 s (1183 passed; the Liberty sample 629 s with
+sample slot 35, `edff4_1` tt, sampling 314 s; sign-off 397 s, gcd 249 s,
+the Liberty record tests 236 s with record slot 245, one 189 s job; the demo
+block 225 s, rift_lanes 162 s, the flop simulations 318 s). Both rotations
+follow the commit count. The heaviest sample slot, 37 (`edff8_1` ss),
+samples 627 s on the same two cores, 313 s more than this run's; a record
+slot holds at most 100 recorded seconds (218 s on CI's cores was the most
+measured for one). So the worst commit costs about 48 minutes: inside the
+60-minute budget.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 

@@ -250,36 +250,41 @@ What the record found against the committed files, and why (the entries
 `targets.toml` names, each a row of `reports/unmet.md`):
 
 - DE setup and hold at [0,1] (clock slew 0.02 ns, DE slew 1 ns) of the
-  enable flops (9 entries: edff_1 tt and ss, edff2_1 ff, ss and tt, edff4_1 ff and tt; `hold_rising fall_constraint` and at ff `setup_rising rise_constraint`): the characterizer's 20 ps trial steps
-  (section 4). On edff2_1 ff the characterizer's trial and the checker's
-  find the same roots with 1 ps steps (setup 0.3656 ns, committed 0.2955;
-  hold 0.2010 at 2 ps, committed 0.1446). The committed values are short
-  by 26 to 77 ps: optimistic for STA.
-- Recovery and a setup of the reset flops (3: dedffr_1 ss `recovery_falling [0,0]` and `setup_falling rise_constraint [0,1]`, dffr_1 ff `recovery_rising [0,1]`, 14 to 41 ps short): at dedffr_1 ss the
-  characterizer stopped its search at a trial inside its 8 mV margin band
-  (g = -4.8 mV at 0.197 ns) and interpolated to 0.1982, where the same
-  trial alone fails clearly (-39 mV at 0.20 ns) and the margin stays within
-  5 mV of zero from 0.21 to 0.23 ns, where the checker's root is; trials run
-  one after another in one deck passed 10 to 20 ps earlier than alone. A
-  likely cause (the previous trial in the deck, on a flat margin), not
-  proven; dffr_1 ff not diagnosed.
-- Logic delays after a long rest (5: aoi21_1, aoi22_1 twice, nand3_1 and nor3_1, all at ss, [2,0], 5 to 6 % short): the characterizer measures
-  each edge one settle (2 to 4 ns) after the pin's previous edge; from rest
-  the stack nodes stand higher and the edge is slower, so the library's
-  delay is not the worse of the two histories (nand3_1 ss A [2,0]: 0.2596
-  ns committed, 0.2754 from rest). Three more logic delays, of xnor2_1 ss
-  (B to Y fall, [0,0] and [2,0], 7 % and 5 % short) and xor2_1 ff (B to X
-  fall [2,0], a negative delay: -0.01179 ns committed, -0.00884
-  simulated), are not diagnosed.
+  enable flops (9 entries: edff_1 tt and ss, edff2_1 ff, ss and tt,
+  edff4_1 ff and tt; `hold_rising fall_constraint` and at ff `setup_rising
+  rise_constraint`): the characterizer's 20 ps trial steps (section 4). On
+  edff2_1 ff the characterizer's trial and the checker's find the same
+  roots with 1 ps steps (setup 0.3656 ns, committed 0.2955; hold 0.2010 at
+  2 ps, committed 0.1446). The committed values are short by 26 to 77 ps:
+  optimistic for STA.
+- Recovery and a setup of the reset flops (3: dedffr_1 ss
+  `recovery_falling [0,0]` and `setup_falling rise_constraint [0,1]`,
+  dffr_1 ff `recovery_rising [0,1]`, 14 to 41 ps short): at dedffr_1 ss
+  the characterizer stopped its search at a trial inside its 8 mV margin
+  band (g = -4.8 mV at 0.197 ns) and interpolated to 0.1982, where the
+  same trial alone fails clearly (-39 mV at 0.20 ns) and the margin stays
+  within 5 mV of zero from 0.21 to 0.23 ns, where the checker's root is;
+  trials run one after another in one deck passed 10 to 20 ps earlier than
+  alone. A likely cause (the previous trial in the deck, on a flat
+  margin), not proven; dffr_1 ff not diagnosed.
+- Logic delays after a long rest (5: aoi21_1, aoi22_1 twice, nand3_1 and
+  nor3_1, all at ss, [2,0], 5 to 6 % short): the characterizer measures
+  each edge one settle (2 to 4 ns) after the pin's previous edge; from
+  rest the stack nodes stand elsewhere (nand3_1: 1.22 V against 0.93 V)
+  and the edge is slower, so the library's delay is not the worse of the
+  two histories (nand3_1 ss A [2,0]: 0.2596 ns committed, 0.2754 from
+  rest). Three more logic delays, of xnor2_1 ss (B to Y fall, [0,0] and
+  [2,0], 7 % and 5 % short) and xor2_1 ff (B to X fall [2,0], a negative
+  delay: -0.01179 ns committed, -0.00884 simulated), are not diagnosed.
 - inv_2 tt `fall_transition [2,0]` (0.1187 ns committed, 0.1085
   simulated): the characterizer's delay decks take steps up to 200 ps, and
   an output edge in the middle of a slow input ramp, with no source
   breakpoint near it, spans three time points. The characterizer's own
   deck with only its step changed: 0.1187 at 200 ps, 0.1126 at 50, 0.1094
   at 20, 0.1087 at 10, 0.1084 at 2 and at 0.5 ps. At [2,1] and [2,2] the
-  same error is 2.8 % and 1.5 %, inside the tolerance. Steps of 10 ps
-  keep every delay and transition of inv_2 tt and nand3_1 ss within 2 % of
-  0.5 ps runs, at 5.3 times the time of the delay deck (nand3_1 ss: 8.3 s
+  same error is 2.8 % and 1.5 %, inside the tolerance. Steps of 10 ps keep
+  every delay and transition of inv_2 tt and nand3_1 ss within 2 % of 0.5
+  ps runs, at 5.3 times the time of the delay deck (nand3_1 ss: 8.3 s
   against 1.55 s).
 - oai21_1 ss B1 `rise_power [0]`: -3.02 fJ committed against a span of
   -5.34 to -3.58 fJ over the two stack histories, 0.56 fJ off against a
