@@ -178,7 +178,7 @@ def moved_entries(path: Path, sim: dict, tmp_path) -> set:
 def test_filed_case(recorded, name, tmp_path):
     """A case file's group against the independent simulation of its cell
     and corner: a committed one agrees in every entry (but those targets.toml
-    names as off, outside ANCHOR: listed()); a damaged one fails, each
+    names as off, outside ANCHOR: excused()); a damaged one fails, each
     failure an entry the damage moved (against the committed library)."""
     path = shared_case(CASE) / name
     short, corner = case_unit(path)
@@ -187,8 +187,8 @@ def test_filed_case(recorded, name, tmp_path):
     moved = moved_entries(path, recorded(short, corner), tmp_path)
     named = {e.label() for e, *_ in rows if any(f" {e.label()}: " in p for p in problems)}
     assert len(named) == len(problems), "a failure that names no simulated entry:\n" + "\n".join(problems)
-    excepted = {label for label in named if (short, corner) != ANCHOR
-                and LR.key_of(short, corner, label) in targeted()}
+    figures = targeted()
+    excepted = {label for label in named if excused(LR.key_of(short, corner, label), figures)}
     failing = sorted(named - excepted)
     if "committed" in name:
         assert not failing, "\n".join(p for p in problems if any(f" {f}: " in p for f in failing))
@@ -430,8 +430,15 @@ def listed(problem: str, named: set) -> bool:
     problem at ANCHOR, the filed case's cell and corner, fails: a change of
     the characterizer that moves an entry anywhere off its simulation fails
     CI until the entry is mended or named in targets.toml."""
-    at_anchor = f"__{ANCHOR[1]}.lib: {describe(ANCHOR[0]).full_name}" in problem
-    return not at_anchor and (problem.endswith(LR.NOT_RECORDED) or LR.entry_key(problem) in named)
+    if problem.endswith(LR.NOT_RECORDED):
+        return f"__{ANCHOR[1]}.lib: {describe(ANCHOR[0]).full_name}:" not in problem
+    return excused(LR.entry_key(problem), named)
+
+
+def excused(key: str | None, named: set) -> bool:
+    """Whether an entry off its simulation ('cell corner entry', LR.key_of)
+    is a figure targets.toml names rather than a failure: never at ANCHOR."""
+    return key in named and not key.startswith(f"{ANCHOR[0]} {ANCHOR[1]} ")
 
 
 def test_library_against_the_record(committed_files, judged, record):
@@ -511,13 +518,13 @@ def test_slot_reproduces_record(measured, record, tmp_path):
     """This commit's slot of the record's jobs, simulated again: each entry
     as recorded; the committed Liberty is held to it as to the record."""
     k, slot = this_slot(record)
-    wrong, compared = [], 0
+    wrong, compared, figures = [], 0, targeted()
     for short, corner in sorted({(sh, c) for sh, c, _ in slot}):
         sim = results(measured, (short, corner))
         compared += len(sim)
         wrong += reproduced(sim, record[(short, corner)])
         lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)
-        wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if not listed(p, targeted())]
+        wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if not listed(p, figures)]
     print(f"slot {k}: {compared} entries re-simulated")
     assert compared, f"slot {k}: nothing simulated"
     assert not wrong, "\n".join(wrong)

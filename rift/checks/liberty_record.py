@@ -80,8 +80,7 @@ VALUE_OFF = re.compile(r"> tolerance \S+ \((\w+)\)$")
 # judge_unit writes them; entry_key() names it as reports/liberty_sim.md's
 # table of entries off and targets.toml do.
 OFF_ENTRY = re.compile(r"__(?P<corner>(?:tt|ss|ff)_n?\d+C_\d+v\d+)\.lib: rift12t__(?P<cell>\w+) "
-                       r"(?P<label>.+?): committed (?P<value>\S+), simulated (?P<sim>\S+), "
-                       r"off by (?P<off>\S+) > tolerance (?P<tol>\S+) \(\w+\)$")
+                       r"(?P<label>.+?): committed \S+, simulated \S+, off by \S+ > tolerance \S+ \(\w+\)$")
 OFF_SECTION = "Entries off their simulation"
 OFF_COLUMN = "off / tolerance"
 UNREACHED = "no recorded simulation reaches it (make libcheck)"
@@ -581,14 +580,17 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
         lib, lib_path = by_corner[u.corner]
         rows, found = judge_unit(lib, lib_path, u.short, u)
         entries += len(rows)
+        off_keys = {entry_key(p) for p in found}
         for e, value, sim, tol in rows:
-            off = abs(value - LS.nearest(value, sim))
-            if off > tol and any(key_of(u.short, u.corner, e.label()) == entry_key(p) for p in found):
-                off_rows.append((key_of(u.short, u.corner, e.label()), value, sim, off / tol))
+            key = key_of(u.short, u.corner, e.label())
+            if key in off_keys:
+                off_rows.append((key, value, sim, abs(value - LS.nearest(value, sim)) / tol))
         problems += found + [f"{lib_path}: {u.short}: the simulation of {label} failed: {why}"
                              for label, why in sorted(u.errors.items())]
         worst = max(rows, key=lambda r: abs(r[1] - LS.nearest(r[1], r[2])) / r[3] if r[3] else 0, default=None)
         ratio = abs(worst[1] - LS.nearest(worst[1], worst[2])) / worst[3] if worst and worst[3] else 0.0
+        # math.fsum: sum() of floats rounds differently from Python 3.12 on,
+        # and a sum of tenths ending in .5 printed two ways
         table.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "
                      f"{worst[0].label() if worst else '-'} | {math.fsum(s for _, s in u.jobs.values()):.0f} |")
     kind_off = [(p, m.group(1)) for p in problems if (m := VALUE_OFF.search(p))]
@@ -624,8 +626,6 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              "| cell | corner | entries | worst difference / tolerance | at | simulation (s) |",
              "|---|---|---|---|---|---|", *table,
              "", "## Disagreements", ""] + [f"- {p}" for p in problems] + (["- none"] if not problems else [])
-    # (math.fsum above: sum() of floats rounds differently from Python 3.12
-    # on, and a sum of tenths that ends in .5 printed two ways)
     # one row per value off, for reports/unmet.md to read each by name; the
     # ratio rounded up: an entry off by a hair more than its tolerance must
     # not read as within it
