@@ -22,6 +22,7 @@ DAMAGES = {
     "gnd": "a floating substrate label 'gnd'",
     "ports": "one view with a permuted port order",
     "rail": "a rail left unstrapped in the routed block",
+    "clock_mode": "the routed block's sign-off timed on ideal clocks (its set_propagated_clock removed)",
 }
 RECORDS = []
 

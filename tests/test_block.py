@@ -142,6 +142,50 @@ def test_spec_check_fails_on_io_delays_of_a_tenth(block, tmp_path):
         in problems
 
 
+def test_filed_clock_mode_case(block):
+    """c-clockmode: OpenSTA's applied constraints of two runs at one corner,
+    each put in place of that corner's own and judged by spec_problems as
+    the flow judges them: the propagated clock passes, the ideal one fails
+    naming the corner and the clock mode."""
+    case = shared_case("c-clockmode")
+    spec = flow.read_spec(flow.SPEC)
+    cases = tomllib.loads((case / "expected.toml").read_text())["case"]
+    assert {c["expect"] == "pass" for c in cases} == {True, False}, "the case needs a pass and a fail"
+    for c in cases:
+        corner, = [name for name in corners() if name in c["file"]]
+        damaged = copy.deepcopy(block["sta"])
+        damaged[corner]["applied"] = flow.read_applied_sdc((case / c["file"]).read_text(), c["file"])
+        problems = flow.spec_problems(damaged, spec, block["rc"])
+        want = [] if c["expect"] == "pass" else [f"{corner}: {c['expect'].removeprefix('fail: ')}"]
+        assert problems == want, (c["file"], problems)
+
+
+def test_spec_check_fails_on_ideal_clocks(block, tmp_path, monkeypatch):
+    """block/sta.tcl without its set_propagated_clock: the routed block timed
+    on ideal clocks fails the promise, by what OpenSTA wrote back and by the
+    clock network its path reports name."""
+    scripts = tmp_path / "scripts"
+    scripts.mkdir()
+    text = (flow.BLOCK_DIR / "sta.tcl").read_text()
+    assert text.count("set_propagated_clock [all_clocks]\n") == 1
+    (scripts / "sta.tcl").write_text(text.replace("set_propagated_clock [all_clocks]\n", ""))
+    monkeypatch.setattr(flow, "BLOCK_DIR", scripts)
+    damaged = dict(block["sta"], ss_100C_1v60=one_corner_again(block, tmp_path))
+    problems = flow.spec_problems(damaged, flow.read_spec(flow.SPEC), block["rc"])
+    print("\n".join(problems))
+    assert problems == ["ss_100C_1v60: clock clk ideal, propagated promised",
+                        "ss_100C_1v60: paths reported on a clock network timed ideal, propagated promised"]
+    record("clock_mode", "rift_demo ss_100C_1v60: block/sta.tcl without set_propagated_clock",
+           "rift.block.flow.spec_problems", problems[0])
+
+
+def test_spec_refuses_an_unknown_clock_mode(tmp_path):
+    spec = tmp_path / "spec.toml"
+    spec.write_text('clock_mode = "skewed"\n')
+    with pytest.raises(flow.FlowError, match="clock_mode 'skewed', not one of ideal, propagated"):
+        flow.read_spec(spec)
+
+
 def test_spec_check_fails_on_a_missing_corner(block):
     damaged = {c: s for c, s in block["sta"].items() if c != "ff_n40C_1v95"}
     spec = flow.read_spec(flow.SPEC)

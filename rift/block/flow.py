@@ -237,6 +237,8 @@ def read_sta(text: str, where: str) -> dict:
             "checks": read_limit_checks(text, where),
             "liberty": re.findall(r"^RIFT_STA liberty (\S+) (.+)$", text, re.M),
             "spef": None if found.get("spef") == "none" else found.get("spef"),
+            # the clock mode OpenSTA timed the reported paths with, in its own words
+            "clock_network": sorted(set(re.findall(r"clock network delay \((ideal|propagated)\)", text))),
             "ports": {d: re.findall(rf"^RIFT_STA port {d} (\S+)$", text, re.M) for d in ("input", "output")}}
 
 
@@ -313,9 +315,11 @@ def read_applied_sdc(text: str, where: str) -> dict:
 
 
 # Keys of a block's promise (block/rift_demo.spec.toml) that spec_problems compares.
-SPEC_KEYS = ("clock_port", "clock_period_ns", "input_delay_fraction_of_period", "output_delay_fraction_of_period",
+SPEC_KEYS = ("clock_port", "clock_period_ns", "clock_mode", "input_delay_fraction_of_period", "output_delay_fraction_of_period",
              "driving_cell", "driving_pin", "output_load_pf", "liberty_corners", "max_transition_ns",
              "setup_and_hold_met_at", "rc_corner_of")
+# A clock is timed ideal unless set_propagated_clock names it.
+CLOCK_MODES = ("ideal", "propagated")
 # Values are written back with 6 digits (sta.tcl: write_sdc -digits 6, the check report's -digits 6).
 WRITTEN = 1e-6
 
@@ -329,6 +333,8 @@ def read_spec(path: Path) -> dict:
     unknown = sorted(set(spec) - set(SPEC_KEYS))
     if unknown:
         raise FlowError(f"{path}: keys not compared with anything: {', '.join(unknown)}")
+    if spec.get("clock_mode", "ideal") not in CLOCK_MODES:
+        raise FlowError(f"{path}: clock_mode {spec['clock_mode']!r}, not one of {', '.join(CLOCK_MODES)}")
     return spec
 
 
@@ -372,6 +378,17 @@ def spec_problems(sta_results: dict, spec: dict, rc: dict | None = None, top: st
                 say(f"{at} clock period {period:g} ns applied, {spec['clock_period_ns']:g} ns promised")
             if clock["waveform"] is not None:
                 say(f"{at} clock waveform {{{clock['waveform']}}} applied, the promise has none")
+        if "clock_mode" in spec:
+            want = spec["clock_mode"]
+            for name in sorted(clocks):
+                got = "propagated" if name in a["propagated"] else "ideal"
+                if got != want:
+                    say(f"{at} clock {name} {got}, {want} promised")
+            for name in sorted(set(a["propagated"]) - set(clocks)):
+                say(f"{at} set_propagated_clock on {name}, which is not a clock applied")
+            for got in s["clock_network"]:
+                if got != want:
+                    say(f"{at} paths reported on a clock network timed {got}, {want} promised")
         clock_ports = [p for c in clocks.values() for p in c["ports"]]
         ios = (("input_delay", "input", "input_delay_fraction_of_period"),
                ("output_delay", "output", "output_delay_fraction_of_period"))

@@ -385,8 +385,16 @@ SDC). After each STA run, OpenSTA writes back the constraints it applied
 pin; `rift.block.flow.spec_problems` compares them with the promise, and
 `make block` and `tests/test_block.py` fail on any difference (a 40 ns
 clock, I/O delays of a tenth, a missing corner, another RC model and a tt
-Liberty read at ss are each tried on the routed block). The same test holds
-the applied constraints to the filed case `c-blockspec`. The parasitics are
+Liberty read at ss are each tried on the routed block). The promise names
+the clock mode too: the routed block is signed off on its propagated clock
+tree, so a clock the written-back constraints leave ideal, or a path report
+whose clock network delay says `(ideal)`, fails at that corner (the sign-off
+run again without `set_propagated_clock` fails both ways; measured on the
+routed block, the ideal clock moves the worst hold slack at ss from 0.401 to
+0.569 ns). The same test holds the applied constraints to the filed cases
+`c-blockspec` and `c-clockmode` (OpenSTA's applied constraints of a
+propagated and an ideal run at ss: the first passes, the second fails
+naming the corner and the clock). The parasitics are
 one OpenRCX extraction, model 0 of ORFS's sky130hd `rcx_patterns.rules`
 (the file holds one), read at all three Liberty corners: ss and ff are
 timed with the same nominal wires as tt, not with an RC corner of their own.
