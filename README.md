@@ -390,8 +390,8 @@ the clock mode too: the routed block is signed off on its propagated clock
 tree, so a clock the written-back constraints leave ideal, or a path report
 whose clock network delay says `(ideal)`, fails at that corner (the sign-off
 run again without `set_propagated_clock` fails both ways; measured on the
-routed block, the ideal clock moves the worst hold slack at ss from 0.401 to
-0.569 ns). The same test holds the applied constraints to the filed cases
+routed block at ss, worst setup / hold slack 0.719 / 0.401 ns propagated,
+0.491 / 0.569 ns ideal). The same test holds the applied constraints to the filed cases
 `c-blockspec` and `c-clockmode` (OpenSTA's applied constraints of a
 propagated and an ideal run at ss: the first passes, the second fails
 naming the corner and the clock). The parasitics are
