@@ -107,3 +107,29 @@ def move_lef_pin(src, dst, name, pin, dx):
     body = macro.group(0).replace(block.group(0), moved)
     Path(dst).write_text(text[:macro.start()] + body + text[macro.end():])
     return re.search(r"RECT .*;", moved).group(0)
+
+
+def set_device_property(text, instance, key, value):
+    """SPICE text with `key=` of the device `instance` (the first word of its
+    line) set to `value`, nothing else changed. A device that is not there,
+    is there twice, or has no such property is an error: a damage that
+    changes nothing proves nothing."""
+    lines = text.splitlines(keepends=True)
+    at = [i for i, line in enumerate(lines) if line.split()[:1] == [instance]]
+    if len(at) != 1:
+        raise ValueError(f"device {instance}: {len(at)} lines, expected one")
+    line, count = re.subn(rf"(?<=\s){re.escape(key)}=\S+", f"{key}={value}", lines[at[0]])
+    if count != 1:
+        raise ValueError(f"device {instance}: {count} '{key}=' properties, expected one")
+    lines[at[0]] = line
+    return "".join(lines)
+
+
+def swap_subckt_ports(text, cell, a, b):
+    """SPICE text with ports a and b exchanged in the .subckt line of `cell`
+    only (its body, and every other line, unchanged)."""
+    pattern = rf"^\.subckt {re.escape(cell)} .*$"
+    heads = re.findall(pattern, text, flags=re.M | re.I)
+    if len(heads) != 1 or not {a, b} <= set(heads[0].split()[2:]):
+        raise ValueError(f".subckt {cell}: {len(heads)} lines, or {a} and {b} not both its ports")
+    return re.sub(pattern, lambda m: swap_in_text(m.group(0), a, b), text, flags=re.M | re.I)

@@ -13,6 +13,8 @@ DAMAGES = {
     "contact": "the only contact of a node removed",
     "swap": "two inputs of an asymmetric cell swapped",
     "inner": "an inner node cut (the master latch output)",
+    "lvs_property": "one fet's W or L in the schematic just past netgen's tolerance (issue 33)",
+    "lvs_port_order": "two ports exchanged in the schematic's .subckt line (issue 33)",
     "lef_pin": "a LEF pin moved off its shape",
     "liberty": "a Liberty delay halved",
     "liberty_edit": "a Liberty number of a cell outside the CI sample edited",
