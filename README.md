@@ -496,8 +496,23 @@ characterization, the record's text digest and the arc re-simulation), a
 Liberty number of a cell outside the sample edited (the text digest; with the
 record rewritten, the arc re-simulation for the spot entry), a
 characterization input changed without `make lib` (the input digests), a floating 'gnd' substrate label (netgen pin
-matching, label audit), a permuted port order per view (port-order check), and
-an unstrapped rail in the routed block (rail-fold proof). Each test records
+matching, label audit), a permuted port order per view (port-order check),
+an unstrapped rail in the routed block (rail-fold proof), and two schematic
+damages that the sign-off's LVS alone must fail (`tests/test_lvs_damage.py`,
+issue 33, through `rift.checks.signoff.check_lvs` itself): one fet's W or L
+moved so that netgen's measure of the difference is 1.1 x the kit setup's
+tolerance (read from `sky130A_setup.tcl`, 0.01 for the cells' fets) must fail
+for a property error naming that property and both values, and 0.9 x must
+pass, larger and smaller, W and L, for the first nfet and pfet without a
+parallel twin of inv_1, aoi21_1, dff_1 and dffr2_1 (taps: the zero-ohm
+folding); and two ports exchanged in the `.subckt` line (an input and an
+output, two inputs, an input and VGND) must fail on the port-order line;
+with the filed case `c-lvsdamage` (nand2_1). netgen's measure, measured:
+|a - b| over the mean of the two values, failing above the tolerance, the
+same whichever circuit holds which; copies at 0.997 and 1.003 x hold that
+reading. The layout is extracted once per cell (0.6 to 0.8 s with its first
+copy), each further copy then costs about 0.05 s: 88 copies in 7.5 to 8.2 s
+on one core. Each test records
 what caught it; a full passing run rewrites `reports/faults.md`. The run ends
 with the wall time of each test file (stage) and their total, and the block's
 die, area, utilisation, clock period and worst slacks at every corner.
