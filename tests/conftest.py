@@ -84,25 +84,6 @@ def parasitics(built, tmp_path_factory):
     return get
 
 
-# ---------------------------------------------------------------- rotations
-# A check too slow for every run takes one share of its work per commit.
-
-
-def commit_number() -> int:
-    """Commits to HEAD, so successive commits walk the slots in turn. A shallow
-    clone counts the same few commits every time, so there the commit's own id
-    picks the slot instead (still a different slot per commit, though not a
-    rotation)."""
-    def git(*args):
-        proc = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-        if proc.returncode != 0:
-            pytest.fail(f"git {' '.join(args)} in {ROOT}: {proc.stderr.strip()} (the sample follows the commit)")
-        return proc.stdout.strip()
-    if git("rev-parse", "--is-shallow-repository") == "true":
-        return int(git("rev-parse", "HEAD")[:12], 16)
-    return int(git("rev-list", "--count", "HEAD"))
-
-
 # ---------------------------------------------------------------- batches
 # ngspice runs on one core; CI has two. A stage of independent simulations
 # (one per cell and corner) runs them all at once on a pool as wide as the

@@ -5,10 +5,12 @@ simulation.
 (a) (i) every cell's input digests at every corner (rift.char.inputs),
     from a fresh extraction, equal the ones recorded in its group, and its
     group text matches its recorded digest; the library frame and the set
-    of cells are what rift.char.liberty writes; (ii) this commit's slot of
-    the rotation (sample_slots: one flop unit and a share of the other
-    cells), characterized from scratch, gives the committed groups byte for
-    byte;
+    of cells are what rift.char.liberty writes; (ii) the sample
+    (rift.checks.sample: every cell that is not a flop at every corner, and
+    dff_1 at tt; the same units on every run, whatever the commit),
+    characterized from scratch, gives the committed groups byte for byte,
+    and the filed case c-rotation (an entry of a sampled cell edited with
+    its text digest rewritten) fails it at any commit count;
 (b) OpenSTA reads each file without a warning or error, and times a small
     netlist of dff_1 and dedff_1: setup and hold on the rising edge for
     dff_1, on both edges for dedff_1;
@@ -22,7 +24,7 @@ simulation.
     [spot_arc]: dff_1's entry at tt written as 1.09 and 0.91 of its
     simulation passes, as 1.11 and 0.89 fails) hold that limit where it is;
 (e) that delay halved fails (d) for every cell and corner, and (a)(ii) and
-    (a)(i) when the cell is sampled; a number of a cell outside the sample
+    (a)(i) for the sampled flop; a number of a cell outside the sample
     edited fails (a)(i); with its record rewritten to match, only the
     spot entry is caught (by (d)); a stale netlist, setting or source line
     fails (a)(i), naming the input;
@@ -50,7 +52,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import commit_number, progress, run_live, shared_case
+from conftest import progress, run_live, shared_case
 from fault_log import caught as record
 
 from rift.cells import SHORT_NAMES, describe
@@ -88,41 +90,16 @@ def committed(corner):
 # characterizer source or ngspice that moved without `make lib` fails,
 # naming the cell, the corner and the input. (ii) A sample of (cell, corner)
 # units is characterized from scratch and its groups must equal the
-# committed ones byte for byte. The sample is one slot of a fixed rotation
-# (sample_slots), picked by the number of commits to HEAD, so successive
-# commits cover every cell at every corner; each slot holds one flop unit
-# and its share of the other cells, spread by their rough cost.
-
-SLOT_VARIABLE = "RIFT_LIB_SLOT"     # another slot on demand (a slot number), e.g. to run each once
+# committed ones byte for byte. The sample is the same on every run
+# (rift.checks.sample): a sample picked by the commit's count or id gave one
+# tree two verdicts (issue 28).
 
 
-def unit_cost(unit) -> int:
-    from rift.char.kinds import classify
-    from rift.char.run import _cost
-    cell = describe(unit[0])
-    return _cost(cell, classify(cell))
-
-
-def sample_slots() -> list[list[tuple[str, str]]]:
-    """The rotation: [(short name, corner name)] per slot, every unit once."""
-    from rift.char.kinds import classify
-    units = [(short, cn) for short in sorted(SHORT_NAMES) for cn in sorted(CORNER_FILES)]
-    flop = [u for u in units if classify(describe(u[0])).kind == "flop"]
-    slots = [[u] for u in flop]
-    load = [0] * len(slots)
-    for unit in sorted((u for u in units if u not in flop), key=lambda u: (-unit_cost(u), u)):
-        i = min(range(len(slots)), key=lambda k: (load[k], k))
-        slots[i].append(unit)
-        load[i] += unit_cost(unit)
-    return slots
-
-
-def sample():
-    """(slot number, its units) of the commit being tested."""
-    slots = sample_slots()
-    chosen = os.environ.get(SLOT_VARIABLE)
-    k = int(chosen) % len(slots) if chosen else commit_number() % len(slots)
-    return k, slots[k]
+def sample_units() -> list[tuple[str, str]]:
+    """[(short name, corner name)] characterized from scratch on every run."""
+    from rift.checks.sample import liberty_units
+    short_corner = {full: short for short, full in LIB_CORNER.items()}
+    return [(short, short_corner[corner]) for short, corner in liberty_units()]
 
 
 @pytest.fixture(scope="session")
@@ -159,12 +136,12 @@ def test_inputs_as_recorded(extracted, corner):
 
 @pytest.fixture(scope="session")
 def sampled(extracted, tmp_path_factory):
-    """{(short name, corner): the group text characterized from scratch} of this commit's sample."""
+    """{(short name, corner): the group text characterized from scratch} of the sample."""
     from rift.char.cell import plain_group
     from rift.char.kinds import classify
     from rift.char.run import characterize_all, jobs_default
-    k, units = sample()
-    progress(f"[sample] slot {k} of {len(sample_slots())}: {', '.join(f'{s} {c}' for s, c in units)}")
+    units = sample_units()
+    progress(f"[sample] {len(units)} units: {', '.join(f'{s} {c}' for s, c in units)}")
     want = {s: [LIB_CORNER[c] for u, c in units if u == s] for s, _ in units}
     cells = [describe(s) for s in sorted(want)]
     start, cpu = time.monotonic(), _children_cpu()
@@ -191,31 +168,138 @@ def committed_group(corner, short, text=None):
     return without_record(groups[full])[1]
 
 
+def sample_problems(sampled, texts=None) -> list[str]:
+    """One line per sampled group that differs from its fresh
+    characterization, naming the file, the cell and the first line that
+    differs; texts ({corner: file text}) stand in for committed files."""
+    from rift.char.cell import split, without_record
+    groups = {}
+    for corner in sorted({c for _, c in sampled}):
+        path = committed(corner)
+        groups[corner] = split((texts or {}).get(corner) or path.read_text(), path)[1]
+    wrong = []
+    for (short, corner), text in sorted(sampled.items()):
+        full = describe(short).full_name
+        if full not in groups[corner]:
+            wrong.append(f"{CORNER_FILES[corner]}: no group for {full}")
+            continue
+        group = without_record(groups[corner][full])[1]
+        if text != group:
+            a, b = text.splitlines(), group.splitlines()
+            at = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+            wrong.append(f"{CORNER_FILES[corner]}: {full} differs from a fresh "
+                         f"characterization at its line {at + 1}: {a[at] if at < len(a) else None!r} "
+                         f"!= {b[at] if at < len(b) else None!r}")
+    return wrong
+
+
 def test_sample_regenerates(sampled):
     flops = [s for s, _ in sampled if "CLK" in dict(describe(s).pins)]
     assert flops and len(flops) < len(sampled), f"the sample needs a flop and another cell: {sorted(sampled)}"
-    wrong = []
-    for (short, corner), text in sorted(sampled.items()):
-        if text != committed_group(corner, short):
-            a, b = text.splitlines(), committed_group(corner, short).splitlines()
-            at = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
-            wrong.append(f"{CORNER_FILES[corner]}: {describe(short).full_name} differs from a fresh "
-                         f"characterization at its line {at + 1}: {a[at] if at < len(a) else None!r} "
-                         f"!= {b[at] if at < len(b) else None!r}")
+    wrong = sample_problems(sampled)
     assert not wrong, "\n".join(wrong)
 
 
-def test_rotation_covers_every_unit():
-    """Every cell at every corner is in exactly one slot, each slot holds a
-    flop and another cell, and consecutive commit numbers walk the slots."""
-    slots = sample_slots()
-    units = [u for slot in slots for u in slot]
-    assert sorted(units) == sorted((s, c) for s in SHORT_NAMES for c in CORNER_FILES), "a unit missing or twice"
-    for slot in slots:
-        kinds = ["CLK" in dict(describe(s).pins) for s, _ in slot]
-        assert kinds.count(True) == 1 and False in kinds, slot
-    costs = sorted(sum(unit_cost(u) for u in slot) for slot in slots)
-    print(f"{len(slots)} slots; rough cost per slot {costs[0]} to {costs[-1]}")
+def test_sample_is_every_logic_unit_and_the_flop():
+    """Every cell that is not a flop at every corner, and the named flop
+    units; nothing else, nothing twice."""
+    from rift.checks.sample import LIBERTY_FLOPS, is_flop
+    units = sample_units()
+    assert len(set(units)) == len(units)
+    logic = {(s, c) for s in SHORT_NAMES if not is_flop(s) for c in CORNER_FILES}
+    flops = {(s, c) for s, c in units if is_flop(s)}
+    assert set(units) - flops == logic
+    assert sorted((s, LIB_CORNER[c]) for s, c in flops) == sorted(LIBERTY_FLOPS) and flops
+
+
+# The filed case c-rotation: one entry of a sampled cell edited, its text
+# digest rewritten, as a writer fault followed by a regeneration leaves it.
+FILED_ENTRY = re.compile(r"pin (\S+), related (\S+), (\w+), (\w+), index \[(\d+),(\d+)\]")
+
+
+def rotation_case() -> dict:
+    return tomllib.loads((shared_case("c-rotation") / "case.toml").read_text())
+
+
+def filed_edit(edit: dict) -> tuple[str, str, str]:
+    """(short name, corner, the committed file's text with the filed entry
+    changed and its group's record rewritten to match)."""
+    corner, = [c for c, name in CORNER_FILES.items() if name == Path(edit["file"]).name]
+    short, = [s for s in SHORT_NAMES if describe(s).full_name == edit["cell"]]
+    m = FILED_ENTRY.match(edit["entry"])
+    assert m, f"c-rotation: entry not understood: {edit['entry']!r}"
+    pin, related, ttype, name, i, j = m.groups()
+
+    def change(value):
+        assert value == edit["committed"], f"c-rotation: {edit['entry']} is {value}, not {edit['committed']}"
+        return edit["edited"]
+    text = set_entry(committed(corner).read_text(), edit["cell"], (pin, related, ttype, name, None),
+                     int(i), int(j), change)
+    return short, corner, forged(text, short)
+
+
+def test_filed_rotation_case_fails(sampled, extracted, tmp_path):
+    """c-rotation: the edit passes the digests of (a)(i) (its record was
+    rewritten) and fails the sample's fresh characterization, naming the
+    cell; the unit is in the sample on every run (next test)."""
+    from rift.char.run import stale
+    edit = rotation_case()["edit"]
+    assert edit["expect"].startswith("fail")
+    short, corner, text = filed_edit(edit)
+    full = describe(short).full_name
+    path = damaged_copy(text, corner, tmp_path)
+    assert not [p for p in stale(path, LIB_CORNER[corner], current_inputs(extracted, corner)) if full in p]
+    assert (short, corner) in sampled
+    problems = sample_problems(sampled, {corner: text})
+    assert len(problems) == 1 and problems[0].startswith(f"{CORNER_FILES[corner]}: {full} differs from a fresh "
+                                                         "characterization at its line "), problems
+    assert f"{edit['committed']}" in problems[0] and f"{edit['edited']}" in problems[0], problems
+    record("liberty_edit", f"{CORNER_FILES[corner]}: {full} {edit['entry']} {edit['committed']} -> "
+           f"{edit['edited']}, its record rewritten (c-rotation)", "fresh characterization of the sample",
+           problems[0])
+
+
+def selection(tree: Path) -> str:
+    """What python3 -m rift.checks.sample prints in `tree`: the units it
+    characterizes and re-simulates."""
+    proc = subprocess.run([sys.executable, "-m", "rift.checks.sample"], cwd=tree, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(tree)})
+    assert proc.returncode == 0 and proc.stdout, f"{tree}: {proc.stderr.strip()}"
+    return proc.stdout
+
+
+def test_selection_is_the_same_at_any_commit(tmp_path):
+    """c-rotation [counts]: a clone of this repository at its own commit
+    count and after one empty commit, and a shallow clone, select the same
+    units; so do this tree and a copy of it with no repository at all. The
+    sample and the fresh characterization are then the same, so is the
+    verdict: the filed edit's unit is in every selection."""
+    def git(*args, cwd):
+        proc = subprocess.run(["git", *args], cwd=cwd, capture_output=True, text=True)
+        assert proc.returncode == 0, f"git {' '.join(args)}: {proc.stderr.strip()}"
+        return proc.stdout.strip()
+    counts = rotation_case()["counts"]
+    assert counts["commits"][1] == counts["commits"][0] + 1 and counts["expect"].startswith("the same verdict")
+    clone = tmp_path / "clone"
+    git("clone", "-q", "--no-hardlinks", str(ROOT), str(clone), cwd=tmp_path)
+    own = int(git("rev-list", "--count", "HEAD", cwd=clone))
+    at = {own: selection(clone)}
+    git("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "--allow-empty", "-m", "empty",
+        cwd=clone)
+    at[int(git("rev-list", "--count", "HEAD", cwd=clone))] = selection(clone)
+    shallow = tmp_path / "shallow"
+    git("clone", "-q", "--depth", "1", f"file://{ROOT}", str(shallow), cwd=tmp_path)
+    at["shallow"] = selection(shallow)
+    assert sorted(at, key=str) == sorted([own, own + 1, "shallow"], key=str)
+    assert len(set(at.values())) == 1, {k: v.count("\n") for k, v in at.items()}
+    bare = tmp_path / "no_repository"
+    shutil.copytree(ROOT / "rift", bare / "rift", ignore=shutil.ignore_patterns("__pycache__"))
+    here = selection(ROOT)
+    assert selection(bare) == here
+    short, corner, _ = filed_edit(rotation_case()["edit"])
+    for text in (*at.values(), here):
+        assert f"liberty {short} {LIB_CORNER[corner]}\n" in text
+    print(f"{here.count(chr(10))} units selected at {own} and {own + 1} commits, shallow and without a repository")
 
 
 # ---------------------------------------------------------------- Liberty reading (for d, e)
@@ -434,20 +518,27 @@ def spot_value(text, short) -> float:
     return arc(text, describe(short).full_name, *spot_place(short))[2]
 
 
-def scaled(text: str, short: str, factor: float, transition=False) -> str:
-    """The text with one entry of a cell's tables (the spot-checked one, or
-    the transition beside it) multiplied by `factor`."""
-    pin, related, ttype, name, sense = spot_place(short, transition)
-    a, b = timing_span(text, describe(short).full_name, pin, related, ttype, name, sense)
+def set_entry(text: str, full: str, place: tuple, i: int, j: int, change) -> str:
+    """The text with entry [i, j] of one table (place: pin, related pin,
+    timing type, table, timing sense or None) replaced by change(its text)."""
+    pin, related, ttype, name, sense = place
+    a, b = timing_span(text, full, pin, related, ttype, name, sense)
     m = re.compile(name + r'\s*\("[^"]*"\)\s*\{').search(text, a, b)
     body_end = text.index("}", m.end())
     block = text[m.end():body_end]
-    row = re.findall(r'"([^"]*)"', block.split("values", 1)[1])[SLEW_I]
+    row = re.findall(r'"([^"]*)"', block.split("values", 1)[1])[i]
     entries = [e.strip() for e in row.split(",")]
-    entries[LOAD_I] = f"{float(entries[LOAD_I]) * factor:.4g}"
+    entries[j] = change(entries[j])
     new_block = block.replace(f'"{row}"', '"' + ", ".join(entries) + '"', 1)
     assert new_block != block
     return text[:m.end()] + new_block + text[body_end:]
+
+
+def scaled(text: str, short: str, factor: float, transition=False) -> str:
+    """The text with one entry of a cell's tables (the spot-checked one, or
+    the transition beside it) multiplied by `factor`."""
+    return set_entry(text, describe(short).full_name, spot_place(short, transition), SLEW_I, LOAD_I,
+                     lambda value: f"{float(value) * factor:.4g}")
 
 
 def halved(text: str, short: str) -> str:
@@ -550,21 +641,21 @@ def test_halved_delay_in_the_sample_fails(sampled, extracted, parasitics, tmp_pa
 
 
 def outside_the_sample():
-    """(short, corner) of the first cell with a spot arc that this commit's
-    sample leaves out and the independent simulation's record holds."""
+    """(short, corner) of the first cell with a spot arc that the sample
+    leaves out and the independent simulation's record holds."""
     from rift.checks import liberty_record as LR
-    units, recorded = set(sample()[1]), LR.read_record(LR.RECORD)
+    units, recorded = set(sample_units()), LR.read_record(LR.RECORD)
     return next((s, c) for c in sorted(CORNER_FILES) for s in ARC_CELLS
                 if (s, c) not in units and (s, LIB_CORNER[c]) in recorded)
 
 
 def test_edit_outside_the_sample(built, extracted, parasitics, tmp_path):
-    """A number of a cell this commit does not characterize, edited by hand:
+    """A number of a flop the sample does not characterize, edited by hand:
     (i) names it by its text digest. With the record's digest rewritten to
     match, (i) passes; a spot entry so edited fails the spot arc (iii); a
     transition so edited (not the spot entry) fails the independent
-    simulation's record (tests/test_liberty_types.py), which this module's
-    checks alone would pass until the cell's slot comes round (README,
+    simulation's record (tests/test_liberty_types.py) once it leaves that
+    record's tolerance, which this module's checks alone never see (README,
     "Liberty")."""
     from rift.char.run import stale
     short, corner = outside_the_sample()

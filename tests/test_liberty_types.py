@@ -4,8 +4,8 @@ the characterizer (rift.checks.liberty_sim; issue 19).
 The independent simulation of every cell at every corner is recorded by
 `make libcheck` (reports/liberty_sim.tsv, rift.checks.liberty_record); a
 record is used only while its digests equal those of the checker's code,
-the tools, the kit, the cell and the header now, and each commit simulates
-one slot of its jobs again (d).
+the tools, the kit, the cell and the header now, and every run simulates
+the jobs of the same few units again (d; rift.checks.sample).
 
 (a) the filed case (shared case c-libtypes): each Liberty group there is
     judged against the recorded simulation of its cell at its corner; a
@@ -26,14 +26,14 @@ one slot of its jobs again (d).
     with its recorded simulation, except an entry targets.toml names (a
     figure of reports/unmet.md; none at ANCHOR) and the cells and corners
     not recorded (one figure counts them); reports/liberty_sim.md is kept
-    equal to the record; this commit's slot of the record's jobs is simulated
-    again and must reproduce it; on copies of the committed files the
+    equal to the record; every job of the units rift.checks.sample names
+    (the same on every run, whatever the commit) is simulated again and must
+    reproduce it; on copies of the committed files the
     issue's writer fault (every hold group's tables exchanged), every entry
     doubled or halved, every timing table transposed, and records out of
     date each make their problem, named.
 """
 import copy
-import os
 import re
 import time
 import tomllib
@@ -41,7 +41,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import commit_number, progress, shared_case
+from conftest import progress, shared_case
 from fault_log import caught as record_fault
 
 from rift.cells import describe
@@ -53,7 +53,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = "c-libtypes"
 ANCHOR = ("dff_1", "tt_025C_1v80")        # the cell and corner damaged in (c): the filed case's
 RECORD = LR.RECORD
-SLOT_VARIABLE = "RIFT_LIBSIM_SLOT"       # another slot on demand, e.g. to run each once
 # A re-simulated entry must lie within this share of its tolerance of the
 # recorded value: the same decks on an extraction whose last printed digit
 # may differ (README, "The Liberty").
@@ -79,27 +78,31 @@ def record():
     return LR.read_record(RECORD)
 
 
-def this_slot(units: dict):
-    slots = LR.rotation_slots(units)
-    chosen = os.environ.get(SLOT_VARIABLE)
-    k = int(chosen) % len(slots) if chosen else commit_number() % len(slots)
-    return k, slots[k]
+def resimulated(units: dict) -> list[tuple[str, str, str]]:
+    """[(short, corner, job label)] simulated again on every run: every
+    recorded job of rift.checks.sample's units, each of which must be recorded."""
+    from rift.checks.sample import record_units
+    missing = [f"{short} {corner}" for short, corner in record_units() if (short, corner) not in units]
+    assert not missing, f"{RECORD}: no record of {', '.join(missing)}, which every run simulates again"
+    return [(short, corner, label) for short, corner in record_units() for label in sorted(units[(short, corner)].jobs)]
 
 
 @pytest.fixture(scope="session")
 def measured(parasitics, batch, tmp_path_factory, record):
-    """{(short, corner): {Entry: simulated}} of this commit's slot of the
-    record's jobs, simulated again; errors per unit."""
+    """{(short, corner): {Entry: simulated}} of the resimulated jobs,
+    simulated again; errors per unit."""
     work = tmp_path_factory.mktemp("libtypes")
-    k, slot = this_slot(record)
-    progress(f"[libtypes] record slot {k} of {len(LR.rotation_slots(record))}: "
-             + ", ".join(f"{short} {corner} {label}" for short, corner, label in slot))
+    jobs = resimulated(record)
+    progress(f"[libtypes] simulating again every recorded job of "
+             + ", ".join(sorted({f"{short} {corner}" for short, corner, _ in jobs})) + f": {len(jobs)} jobs")
     plans = {}                 # (short, corner) -> [Job]
-    for short, corner in sorted({(sh, c) for sh, c, _ in slot}):
-        labels = {label for sh, c, label in slot if (sh, c) == (short, corner)}
+    for short, corner in sorted({(sh, c) for sh, c, _ in jobs}):
+        labels = {label for sh, c, label in jobs if (sh, c) == (short, corner)}
         lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, work / "frames")
         s = LS.Subject.of(short, LS.conditions(lib, corner), parasitics(short), work / short / corner)
         plans[(short, corner)] = [j for j in LS.plan(s, lib) if j.label in labels]
+        found = {j.label for j in plans[(short, corner)]}
+        assert found == labels, f"{short} {corner}: recorded jobs the checker no longer plans: {sorted(labels - found)}"
     keys = [(unit, n) for unit, jobs in plans.items() for n in range(len(jobs))]
     keys.sort(key=lambda k: -plans[k[0]][k[1]].weight)
     start = time.monotonic()
@@ -111,7 +114,7 @@ def measured(parasitics, batch, tmp_path_factory, record):
     for key in keys:
         try:
             out.setdefault(key[0], {}).update(batch("libtypes", keys, run, key))
-        except Exception as exc:      # judged by the slot's own test
+        except Exception as exc:      # judged by the units' own test
             errors.setdefault(key[0], []).append(f"{plans[key[0]][key[1]].label}: {exc}")
     progress(f"[libtypes] {len(keys)} jobs in {time.monotonic() - start:.0f} s")
     return out, errors
@@ -514,37 +517,39 @@ def reproduced(sim: dict, unit) -> list[str]:
     return out
 
 
-def test_slot_reproduces_record(measured, record, tmp_path):
-    """This commit's slot of the record's jobs, simulated again: each entry
-    as recorded; the committed Liberty is held to it as to the record."""
-    k, slot = this_slot(record)
+def test_resimulated_jobs_reproduce_the_record(measured, record, tmp_path):
+    """Every recorded job of rift.checks.sample's units, simulated again:
+    each entry as recorded; the committed Liberty is held to it as to the
+    record."""
     wrong, compared, figures = [], 0, targeted()
-    for short, corner in sorted({(sh, c) for sh, c, _ in slot}):
+    for short, corner in sorted({(sh, c) for sh, c, _ in resimulated(record)}):
         sim = results(measured, (short, corner))
         compared += len(sim)
         wrong += reproduced(sim, record[(short, corner)])
         lib, _ = LS.open_liberty(ROOT / "lib" / f"rift12t__{corner}.lib", corner, tmp_path)
         wrong += [p for p in LS.compare(lib, describe(short).full_name, sim)[1] if not listed(p, figures)]
-    print(f"slot {k}: {compared} entries re-simulated")
-    assert compared, f"slot {k}: nothing simulated"
+        unsimulated = set(record[(short, corner)].entries) - set(sim)
+        if unsimulated:
+            wrong.append(f"{short} {corner}: {len(unsimulated)} recorded entries not simulated again, e.g. "
+                         f"{min(e.label() for e in unsimulated)}")
+    print(f"{compared} entries re-simulated")
+    assert compared, "nothing simulated"
     assert not wrong, "\n".join(wrong)
 
 
-def test_rotation_covers_every_job(record):
-    """Every recorded job up to SLOT_SECONDS is in exactly one slot, no slot
-    holds more than SLOT_SECONDS, and the heavier jobs are the ones
-    reports/liberty_sim.md names; consecutive commits walk the slots."""
-    slots = LR.rotation_slots(record)
-    jobs = [j for slot in slots for j in slot]
-    heavy = LR.heavy_jobs(record)
-    every = [(u.short, u.corner, label) for u in record.values() for label in u.jobs]
-    assert sorted(jobs + [h[:3] for h in heavy]) == sorted(every) and len(set(jobs)) == len(jobs)
-    cost = [sum(record[(sh, c)].jobs[label][1] for sh, c, label in slot) for slot in slots]
-    assert max(cost) <= LR.SLOT_SECONDS, f"a slot of {max(cost):.0f} s"
+def test_resimulated_units_are_whole_and_fixed(record):
+    """Every job of each unit rift.checks.sample names, and nothing else;
+    the summary names the same units."""
+    from rift.checks.sample import record_units
+    jobs = resimulated(record)
+    assert sorted({(sh, c) for sh, c, _ in jobs}) == record_units()
+    for short, corner in record_units():
+        assert sorted(label for sh, c, label in jobs if (sh, c) == (short, corner)) == \
+            sorted(record[(short, corner)].jobs)
     summary = (ROOT / "reports" / "liberty_sim.md").read_text()
-    assert all(f"- {sh} {c} {label}: " in summary for sh, c, label, _ in heavy)
-    print(f"{len(slots)} slots, {min(cost):.0f} to {max(cost):.0f} recorded seconds each; "
-          f"{len(heavy)} heavier jobs left to make libcheck")
+    assert all(f"- {sh} {c}: " in summary for sh, c in record_units())
+    seconds = sum(record[(sh, c)].jobs[label][1] for sh, c, label in jobs)
+    print(f"{len(jobs)} jobs of {len(record_units())} units, {seconds:.0f} recorded seconds")
 
 
 # Damages of the parsed committed files, judged through the record (no simulation).

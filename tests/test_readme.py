@@ -1,8 +1,8 @@
 """The README's figures are made by rift.report.readme from the reports and
 the code that hold them, so they cannot drift from what the commands
 measure: the committed section must equal a fresh generation, a moved or
-missing figure is named, and the rotation figure is the rotation
-tests/test_liberty.py really walks."""
+missing figure is named, and the sample figure is the sample
+tests/test_liberty.py really characterizes."""
 import shutil
 from pathlib import Path
 
@@ -17,10 +17,11 @@ def test_readme_figures_are_current():
     assert problems == [], "\n".join(problems) + "\n(python3 -m rift.report.readme README.md, and commit)"
 
 
-def test_rotation_figure_is_the_sample_rotation():
-    from test_liberty import sample_slots
-    row = next(v for what, v, _ in readme.library_rows() if what.startswith("slots of the Liberty sample"))
-    assert int(row) == len(sample_slots())
+def test_sample_figure_is_the_sample():
+    from test_liberty import CORNER_FILES, sample_units
+    from rift.cells import SHORT_NAMES
+    row = next(v for what, v, _ in readme.library_rows() if what.startswith("cells x corners characterized"))
+    assert row == f"{len(sample_units())} of {len(SHORT_NAMES) * len(CORNER_FILES)}"
 
 
 def moved_copy(tmp_path, edit):

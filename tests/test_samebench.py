@@ -4,8 +4,9 @@ cross-check (lib/crosscheck/) and what reports/compare.md reads from them.
 Regenerating the whole same-bench library costs about 20 CPU minutes (five
 kit flops at three corners), so CI checks it as the committed Liberty of
 ours is spot-checked:
-(a) the cells without constraint searches (logic, decap, diode) are
-    characterized again and must equal the committed cell groups byte for byte;
+(a) eight of the cells without constraint searches (logic, decap, diode;
+    CHEAP_REGENERATED, the same on every run) are characterized again and
+    must equal the committed cell groups byte for byte;
 (b) one arc per kit cell (CLK or GATE to Q rising, A to the output) is
     re-simulated, the corners in turn, on the kit cell's extraction with a deck
     written here (PULSE sources, a fixed 2 ps step, .meas; nothing from
@@ -16,7 +17,6 @@ ours is spot-checked:
 (d) the findings compare.md states in words hold on the committed figures.
 """
 import itertools
-import os
 import re
 import shutil
 import subprocess
@@ -25,7 +25,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import commit_number, progress
+from conftest import progress
 from test_liberty import agrees   # (b) is judged as our spot arcs are, at their limit
 
 from rift.char import crosscheck, kit
@@ -115,28 +115,22 @@ def test_kit_cli_refuses_a_cell_it_cannot_bench(tmp_path):
 # ---------------------------------------------------------------- (a) cheap cells regenerated
 
 CHEAP = [n for n in kit.kit_names() if not kit.skipped(n) and kit.describe_kit(n).kind.kind != "flop"]
-# The cheap cells are many (the nearest kit cell of each of our gates): each
-# commit regenerates one share of them in turn, as tests/test_liberty.py's
-# sample does for ours; RIFT_KIT_SHARE=k runs share k.
-CHEAP_SHARES = 4
+# The cheap cells are many (the nearest kit cell of each of our gates; all 32
+# at three corners took 228 s on CI's two cores): every run regenerates the
+# same few, one of each kind (an inverter, a buffer, a nand, a nor, an xor,
+# an adder, a decap, a diode), whatever the commit; `make kitlib`
+# regenerates the rest.
+CHEAP_REGENERATED = ("inv_1", "buf_1", "nand2_1", "nor2_1", "xor2_1", "ha_1", "decap_4", "diode_2")
 
 
-def cheap_share() -> list[str]:
-    chosen = os.environ.get("RIFT_KIT_SHARE")
-    k = (int(chosen) if chosen else commit_number()) % CHEAP_SHARES
-    return CHEAP[k::CHEAP_SHARES]
-
-
-def test_cheap_shares_cover_every_cell():
-    shares = [CHEAP[k::CHEAP_SHARES] for k in range(CHEAP_SHARES)]
-    assert sorted(n for share in shares for n in share) == sorted(CHEAP)
-    assert all(shares)
+def test_regenerated_cheap_cells_are_cheap_kit_cells():
+    assert set(CHEAP_REGENERATED) <= set(CHEAP) and len(set(CHEAP_REGENERATED)) == len(CHEAP_REGENERATED)
 
 
 @pytest.fixture(scope="session")
 def regenerated_cheap(tmp_path_factory):
     out = tmp_path_factory.mktemp("kitlib")
-    share = cheap_share()
+    share = list(CHEAP_REGENERATED)
     progress(f"[kit] regenerating {', '.join(share)}")
     proc = subprocess.run([sys.executable, "-m", "rift.char.kit", "--out", str(out), "--work", str(out / "work"),
                            "--cells", *share], cwd=ROOT, capture_output=True, text=True)
@@ -151,7 +145,7 @@ def test_cheap_kit_cells_regenerate_byte_for_byte(regenerated_cheap):
     for corner in CORNER_NAMES:
         new = kit.lib_path(regenerated_cheap, corner).read_text()
         old = committed(corner).read_text()
-        for name in cheap_share():
+        for name in CHEAP_REGENERATED:
             full = f"{kit.KIT_LIB}__{name}"
             assert cell_block(new, full) == cell_block(old, full), f"{full} {corner}: differs from a regeneration"
 

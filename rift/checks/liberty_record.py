@@ -33,9 +33,9 @@ A failure names the file, the cell, the entry (pin, group, table, index),
 both values, or what moved. CI holds the files to the record on every
 commit, as tests/test_liberty_types.py says (constraints and pulse widths
 off their tolerance are listed there rather than failed, outside the filed
-case's cell: docs/liberty_check.md), and re-simulates one slot of the
-record's jobs per commit, held to the record, so the record cannot stand
-apart from what the checker gives.
+case's cell: docs/liberty_check.md), and simulates every job of the same
+few units again on every run (rift.checks.sample), held to the record, so
+the record of those units cannot stand apart from what the checker gives.
 
 Exit status: 0 agreed, 1 an entry disagrees or the record does not cover the
 files as they are, 2 the check could not run (one line naming the file).
@@ -319,40 +319,6 @@ def read_record(path: Path, run_line: list | None = None) -> dict:
     return units
 
 
-# ---------------------------------------------------------------- CI's rotation
-
-# Recorded seconds of simulation one CI run re-simulates. A job alone in a
-# slot runs on one core, in about its recorded time (dffr8_1 ff's pin
-# capacitance deck: 768 s recorded, 740 s on CI's two cores), so a job
-# heavier than a slot is left to `make libcheck` and listed (heavy_jobs):
-# CI's budget is the reason, and reports/liberty_sim.md names them.
-SLOT_SECONDS = 100
-
-
-def heavy_jobs(units: dict) -> list:
-    """[(short, corner, job label, recorded seconds)] of the jobs CI's
-    rotation leaves out: each heavier than SLOT_SECONDS."""
-    return sorted((u.short, u.corner, label, secs) for u in units.values()
-                  for label, (_, secs) in u.jobs.items() if secs > SLOT_SECONDS)
-
-
-def rotation_slots(units: dict) -> list:
-    """The record's jobs in slots: [(short, corner, job label)] per slot, in
-    cell, corner and label order, each up to SLOT_SECONDS of recorded
-    simulation, less heavy_jobs(). CI re-simulates one slot per commit
-    (tests/test_liberty_types.py)."""
-    jobs = sorted((u.short, u.corner, label, secs) for u in units.values()
-                  for label, (_, secs) in u.jobs.items() if secs <= SLOT_SECONDS)
-    slots, current, total = [], [], 0.0
-    for short, corner, label, secs in jobs:
-        if current and total + secs > SLOT_SECONDS:
-            slots.append(current)
-            current, total = [], 0.0
-        current.append((short, corner, label))
-        total += secs
-    return slots + ([current] if current else [])
-
-
 # ---------------------------------------------------------------- judging
 
 def liberty_files(lib_dir: Path) -> list[Path]:
@@ -595,15 +561,18 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
                      f"{worst[0].label() if worst else '-'} | {math.fsum(s for _, s in u.jobs.values()):.0f} |")
     kind_off = [(p, m.group(1)) for p in problems if (m := VALUE_OFF.search(p))]
     off = {name: [p for p, kind in kind_off if kind in kinds] for name, kinds in KIND_GROUPS}
-    heavy = heavy_jobs({(u.short, u.corner): u for u in units})
+    from rift.checks.sample import record_units
+    by_unit = {(u.short, u.corner): u for u in units}
+    again = [(short, corner, by_unit[(short, corner)]) for short, corner in record_units() if (short, corner) in by_unit]
     unreached = [p for p in problems if p.endswith(UNREACHED)]
     missing = [f"{short} {corner}" for short, corner in in_files if (short, corner) not in recorded]
     lines = ["# Every Liberty entry against an independent simulation",
              "",
              "Written by `make libcheck` (`python3 -m rift.checks.liberty_record run`; `... report` rewrites it",
              "from the record against the Liberty files as they are now); CI holds the committed",
-             "Liberty files to its record, `reports/liberty_sim.tsv`, and re-simulates one slot of its jobs",
-             "per run (tests/test_liberty_types.py, README \"The Liberty\"). Tolerances:",
+             "Liberty files to its record, `reports/liberty_sim.tsv`, and simulates every job of the same",
+             "few units again on every run (rift.checks.sample; tests/test_liberty_types.py, README",
+             "\"The Liberty\"). Tolerances:",
              "rift.checks.liberty_sim.TOLERANCE.",
              "",
              "## Coverage",
@@ -619,7 +588,7 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
              f"{len(problems) - sum(map(len, off.values())) - len(unreached)} |",
              f"| job hours (the sum of each job's wall time) | {math.fsum(s for u in units for _, s in u.jobs.values()) / 3600:.1f} |",
              f"| wall minutes, workers | {wall / 60:.0f}, {jobs} |",
-             f"| jobs CI's rotation leaves to make libcheck (over {SLOT_SECONDS} s) | {len(heavy)} |",
+             f"| cells and corners CI simulates again on every run | {len(again)} |",
              "",
              "## Per cell and corner",
              "",
@@ -634,8 +603,9 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
     lines += [f"| {key} | {value:.4g} | {_fmt(sim)} | {math.ceil(ratio * 1000) / 1000:.3f} |"
               for key, value, sim, ratio in sorted(off_rows)] or ["| none | - | - | 0 |"]
     lines += ["", "## Not recorded", ""] + [f"- {m}" for m in missing] + (["- none"] if not missing else [])
-    lines += ["", f"## Jobs CI does not re-simulate (over {SLOT_SECONDS} s recorded; `make libcheck` does)", ""]
-    lines += [f"- {short} {corner} {label}: {secs:.0f} s" for short, corner, label, secs in heavy] or ["- none"]
+    lines += ["", "## Simulated again on every CI run (every other job only by `make libcheck`)", ""]
+    lines += [f"- {short} {corner}: {len(u.jobs)} jobs, {math.fsum(s for _, s in u.jobs.values()):.0f} s recorded"
+              for short, corner, u in again] or ["- none"]
     return "\n".join(lines) + "\n", problems
 
 

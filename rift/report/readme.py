@@ -2,8 +2,8 @@
 
 The README quotes figures that a command measures (the block's area and
 slack, gcd against sky130hd, the clustering's effect) or that the code
-decides (how many cells, how many slots the Liberty sample rotates
-through). Typed into prose they go stale the day the command is rerun, so
+decides (how many cells, how many of them CI characterizes from scratch
+on every run). Typed into prose they go stale the day the command is rerun, so
 they live in one generated section instead, between two marker lines, and
 the prose names the section rather than repeating the numbers:
 
@@ -47,14 +47,14 @@ def library_rows() -> list[tuple[str, str, str]]:
     from rift.cells import SHORT_NAMES, describe
     from rift.char.kinds import classify
     from rift.char.settings import corners
+    from rift.checks.sample import liberty_units
     flops = [n for n in SHORT_NAMES if classify(describe(n)).kind == "flop"]
     return [
         ("cells in the library", f"{len(SHORT_NAMES)}", "rift.cells"),
         ("Liberty corners", ", ".join(corners()), "rift.char.settings"),
         ("flops (characterized as flops)", f"{len(flops)}", "rift.char.kinds"),
-        ("slots of the Liberty sample's rotation (one per flop and corner): commits for every cell "
-         "and corner to be characterized from scratch once", f"{len(flops) * len(corners())}",
-         "rift.char.kinds, rift.char.settings"),
+        ("cells x corners characterized from scratch on every CI run (the same on every run), of all",
+         f"{len(liberty_units())} of {len(SHORT_NAMES) * len(corners())}", "rift.checks.sample"),
     ]
 
 
@@ -106,7 +106,8 @@ def lanes_rows(root: Path) -> list[tuple[str, str, str]]:
 
 
 def record_rows(root: Path) -> list[tuple[str, str, str]]:
-    from rift.checks.liberty_record import RECORD, read_record, rotation_slots
+    from rift.checks.liberty_record import RECORD, read_record
+    from rift.checks.sample import record_units
     from rift.checks.pdk import CheckError
     rel = RECORD.relative_to(ROOT)
     run = []
@@ -120,8 +121,10 @@ def record_rows(root: Path) -> list[tuple[str, str, str]]:
          f"{sum(len(u.entries) for u in units.values())} ({len(units)})", str(rel)),
         ("make libcheck: job hours (each job's wall time, summed), wall hours, workers",
          f"{job_hours:.1f}, {run[1] / 3600:.1f}, {run[0]}" if run else "not run", str(rel)),
-        ("slots of CI's rotation over the record's jobs (one per commit)", f"{len(rotation_slots(units))}",
-         str(rel)),
+        ("recorded jobs simulated again on every CI run: jobs (recorded seconds), cells x corners",
+         f"{sum(len(units[u].jobs) for u in record_units())} "
+         f"({math.fsum(s for u in record_units() for _, s in units[u].jobs.values()):.0f}), "
+         f"{', '.join(f'{short} {corner}' for short, corner in record_units())}", str(rel)),
     ]
 
 

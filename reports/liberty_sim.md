@@ -2,8 +2,9 @@
 
 Written by `make libcheck` (`python3 -m rift.checks.liberty_record run`; `... report` rewrites it
 from the record against the Liberty files as they are now); CI holds the committed
-Liberty files to its record, `reports/liberty_sim.tsv`, and re-simulates one slot of its jobs
-per run (tests/test_liberty_types.py, README "The Liberty"). Tolerances:
+Liberty files to its record, `reports/liberty_sim.tsv`, and simulates every job of the same
+few units again on every run (rift.checks.sample; tests/test_liberty_types.py, README
+"The Liberty"). Tolerances:
 rift.checks.liberty_sim.TOLERANCE.
 
 ## Coverage
@@ -21,7 +22,7 @@ rift.checks.liberty_sim.TOLERANCE.
 | other problems (a failed simulation, an entry the file lacks) | 0 |
 | job hours (the sum of each job's wall time) | 15.9 |
 | wall minutes, workers | 134, 8 |
-| jobs CI's rotation leaves to make libcheck (over 100 s) | 105 |
+| cells and corners CI simulates again on every run | 2 |
 
 ## Per cell and corner
 
@@ -233,110 +234,7 @@ rift.checks.liberty_sim.TOLERANCE.
 - edff8_1 ss_100C_1v60
 - edff8_1 tt_025C_1v80
 
-## Jobs CI does not re-simulate (over 100 s recorded; `make libcheck` does)
+## Simulated again on every CI run (every other job only by `make libcheck`)
 
-- dedffr_1 ss_100C_1v60 pin capacitance: 110 s
-- dff2_1 ss_100C_1v60 pin capacitance: 106 s
-- dff4_1 ss_100C_1v60 delays [1,1]: 277 s
-- dff4_1 ss_100C_1v60 pin capacitance: 450 s
-- dff4_1 tt_025C_1v80 pin capacitance: 138 s
-- dffr2_1 ss_100C_1v60 delays [1,1]: 118 s
-- dffr2_1 ss_100C_1v60 pin capacitance: 178 s
-- dffr2_1 tt_025C_1v80 pin capacitance: 107 s
-- dffr4_1 ff_n40C_1v95 delays [1,1]: 207 s
-- dffr4_1 ff_n40C_1v95 min_pulse_width RESET_B [1]: 108 s
-- dffr4_1 ff_n40C_1v95 pin capacitance: 320 s
-- dffr4_1 ff_n40C_1v95 recovery_rising [1,1]: 102 s
-- dffr4_1 ff_n40C_1v95 removal_rising [0,1]: 116 s
-- dffr4_1 ff_n40C_1v95 removal_rising [1,0]: 158 s
-- dffr4_1 ff_n40C_1v95 removal_rising [1,1]: 178 s
-- dffr4_1 ff_n40C_1v95 setup_rising rise_constraint [0,0]: 105 s
-- dffr4_1 ss_100C_1v60 delays [1,1]: 330 s
-- dffr4_1 ss_100C_1v60 min_pulse_width RESET_B [1]: 104 s
-- dffr4_1 ss_100C_1v60 pin capacitance: 507 s
-- dffr4_1 ss_100C_1v60 recovery_rising [0,0]: 114 s
-- dffr4_1 ss_100C_1v60 recovery_rising [0,1]: 148 s
-- dffr4_1 ss_100C_1v60 recovery_rising [1,0]: 124 s
-- dffr4_1 ss_100C_1v60 recovery_rising [1,1]: 136 s
-- dffr4_1 ss_100C_1v60 removal_rising [0,0]: 112 s
-- dffr4_1 ss_100C_1v60 removal_rising [0,1]: 142 s
-- dffr4_1 ss_100C_1v60 removal_rising [1,0]: 143 s
-- dffr4_1 ss_100C_1v60 removal_rising [1,1]: 139 s
-- dffr4_1 ss_100C_1v60 setup_rising rise_constraint [0,0]: 163 s
-- dffr4_1 ss_100C_1v60 setup_rising rise_constraint [0,1]: 183 s
-- dffr4_1 tt_025C_1v80 delays [1,1]: 194 s
-- dffr4_1 tt_025C_1v80 pin capacitance: 272 s
-- dffr4_1 tt_025C_1v80 recovery_rising [0,1]: 119 s
-- dffr4_1 tt_025C_1v80 recovery_rising [1,1]: 100 s
-- dffr4_1 tt_025C_1v80 setup_rising rise_constraint [0,0]: 122 s
-- dffr4_1 tt_025C_1v80 setup_rising rise_constraint [0,1]: 132 s
-- dffr8_1 ff_n40C_1v95 delays [1,1]: 463 s
-- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [0,0]: 148 s
-- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [0,1]: 181 s
-- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [1,0]: 143 s
-- dffr8_1 ff_n40C_1v95 hold_rising fall_constraint [1,1]: 231 s
-- dffr8_1 ff_n40C_1v95 hold_rising rise_constraint [0,0]: 152 s
-- dffr8_1 ff_n40C_1v95 hold_rising rise_constraint [0,1]: 197 s
-- dffr8_1 ff_n40C_1v95 hold_rising rise_constraint [1,0]: 199 s
-- dffr8_1 ff_n40C_1v95 hold_rising rise_constraint [1,1]: 218 s
-- dffr8_1 ff_n40C_1v95 leakage: 165 s
-- dffr8_1 ff_n40C_1v95 min_pulse_width RESET_B [0]: 117 s
-- dffr8_1 ff_n40C_1v95 min_pulse_width RESET_B [1]: 200 s
-- dffr8_1 ff_n40C_1v95 pin capacitance: 805 s
-- dffr8_1 ff_n40C_1v95 recovery_rising [0,0]: 309 s
-- dffr8_1 ff_n40C_1v95 recovery_rising [0,1]: 330 s
-- dffr8_1 ff_n40C_1v95 recovery_rising [1,0]: 279 s
-- dffr8_1 ff_n40C_1v95 recovery_rising [1,1]: 278 s
-- dffr8_1 ff_n40C_1v95 removal_rising [0,0]: 216 s
-- dffr8_1 ff_n40C_1v95 removal_rising [0,1]: 263 s
-- dffr8_1 ff_n40C_1v95 removal_rising [1,0]: 230 s
-- dffr8_1 ff_n40C_1v95 removal_rising [1,1]: 260 s
-- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [0,0]: 127 s
-- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [0,1]: 200 s
-- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [1,0]: 158 s
-- dffr8_1 ff_n40C_1v95 setup_rising fall_constraint [1,1]: 227 s
-- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [0,0]: 508 s
-- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [0,1]: 531 s
-- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [1,0]: 341 s
-- dffr8_1 ff_n40C_1v95 setup_rising rise_constraint [1,1]: 136 s
-- dffr_1 ff_n40C_1v95 delays [1,1]: 210 s
-- dffr_1 tt_025C_1v80 delays [1,1]: 430 s
-- edff2_1 ss_100C_1v60 pin capacitance: 224 s
-- edff2_1 tt_025C_1v80 pin capacitance: 127 s
-- edff4_1 ff_n40C_1v95 hold_rising DE fall_constraint [0,1]: 102 s
-- edff4_1 ff_n40C_1v95 pin capacitance: 193 s
-- edff4_1 ff_n40C_1v95 setup_rising DE rise_constraint [0,1]: 103 s
-- edff4_1 ss_100C_1v60 delays [1,1]: 145 s
-- edff4_1 ss_100C_1v60 hold_rising DE fall_constraint [1,1]: 123 s
-- edff4_1 ss_100C_1v60 hold_rising DE rise_constraint [0,1]: 122 s
-- edff4_1 ss_100C_1v60 hold_rising DE rise_constraint [1,0]: 115 s
-- edff4_1 ss_100C_1v60 hold_rising DE rise_constraint [1,1]: 146 s
-- edff4_1 ss_100C_1v60 pin capacitance: 485 s
-- edff4_1 ss_100C_1v60 setup_rising DE fall_constraint [0,1]: 125 s
-- edff4_1 ss_100C_1v60 setup_rising DE fall_constraint [1,0]: 106 s
-- edff4_1 ss_100C_1v60 setup_rising DE fall_constraint [1,1]: 138 s
-- edff4_1 ss_100C_1v60 setup_rising DE rise_constraint [0,0]: 104 s
-- edff4_1 ss_100C_1v60 setup_rising DE rise_constraint [0,1]: 140 s
-- edff4_1 ss_100C_1v60 setup_rising DE rise_constraint [1,0]: 123 s
-- edff4_1 ss_100C_1v60 setup_rising DE rise_constraint [1,1]: 161 s
-- edff4_1 tt_025C_1v80 delays [1,1]: 148 s
-- edff4_1 tt_025C_1v80 hold_rising DE fall_constraint [0,0]: 122 s
-- edff4_1 tt_025C_1v80 hold_rising DE fall_constraint [0,1]: 293 s
-- edff4_1 tt_025C_1v80 hold_rising DE fall_constraint [1,0]: 130 s
-- edff4_1 tt_025C_1v80 hold_rising DE fall_constraint [1,1]: 173 s
-- edff4_1 tt_025C_1v80 hold_rising DE rise_constraint [0,0]: 113 s
-- edff4_1 tt_025C_1v80 hold_rising DE rise_constraint [0,1]: 156 s
-- edff4_1 tt_025C_1v80 hold_rising DE rise_constraint [1,0]: 153 s
-- edff4_1 tt_025C_1v80 hold_rising DE rise_constraint [1,1]: 195 s
-- edff4_1 tt_025C_1v80 pin capacitance: 468 s
-- edff4_1 tt_025C_1v80 setup_rising DE fall_constraint [0,1]: 145 s
-- edff4_1 tt_025C_1v80 setup_rising DE fall_constraint [1,0]: 129 s
-- edff4_1 tt_025C_1v80 setup_rising DE fall_constraint [1,1]: 176 s
-- edff4_1 tt_025C_1v80 setup_rising DE rise_constraint [0,0]: 104 s
-- edff4_1 tt_025C_1v80 setup_rising DE rise_constraint [0,1]: 158 s
-- edff4_1 tt_025C_1v80 setup_rising DE rise_constraint [1,0]: 267 s
-- edff4_1 tt_025C_1v80 setup_rising DE rise_constraint [1,1]: 172 s
-- edff_1 ss_100C_1v60 pin capacitance: 123 s
-- fa_1 ff_n40C_1v95 pin capacitance: 187 s
-- fa_1 ss_100C_1v60 pin capacitance: 158 s
-- fa_1 tt_025C_1v80 pin capacitance: 228 s
+- dff_1 tt_025C_1v80: 31 jobs, 164 s recorded
+- inv_1 tt_025C_1v80: 11 jobs, 7 s recorded
