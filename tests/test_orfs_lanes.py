@@ -229,6 +229,17 @@ def test_timing_met(run):
     assert wns and float(wns.group(1)) >= 0.0
 
 
+def covered_to(a: int, covers) -> int:
+    """How far right of `a` the reaches (c, d) of `covers` cover without a gap:
+    the left end of the first stretch at or after `a` that none covers."""
+    left = a
+    for c, d in sorted(covers):
+        if c > left:
+            break
+        left = max(left, d)
+    return left
+
+
 def unreached(def_path: Path) -> list[str]:
     """Diffusion (and free sites, which a decap may fill) farther than the
     tap reach from every tap in its row (any point of it: the union of the
@@ -255,11 +266,7 @@ def unreached(def_path: Path) -> list[str]:
         covers = sorted((t - reach, t + reach) for t in row_taps)
         for a, b, what in sorted(set(needs)):
             # the part of [a, b] that no tap's reach covers
-            left = a
-            for c, d in covers:
-                if c > left:
-                    break
-                left = max(left, d)
+            left = covered_to(a, covers)
             if left < b:
                 out.append(f"row {row.name}: diffusion at x {left / 1000:.3f}..{b / 1000:.3f} um ({what}) "
                            f"farther than {reach / 1000:g} um from every tap")

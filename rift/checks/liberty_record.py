@@ -566,6 +566,19 @@ def entry_key(problem: str) -> str | None:
     return key_of(m["cell"], m["corner"], m["label"]) if m else None
 
 
+def off_ratio(row) -> float:
+    """A row's (entry, committed, simulated, tolerance) difference over its
+    tolerance (the simulated value a Span's nearer end); 0 with no tolerance."""
+    return abs(row[1] - LS.nearest(row[1], row[2])) / row[3] if row[3] else 0.0
+
+
+def worst_row(rows) -> tuple:
+    """(the row farthest off for its tolerance, that ratio), or (None, 0.0)
+    for no rows: the summary's "worst difference / tolerance" column."""
+    worst = max(rows, key=off_ratio, default=None)
+    return worst, (off_ratio(worst) if worst else 0.0)
+
+
 def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list]:
     """(text of reports/liberty_sim.md, problems): coverage, per cell and
     corner the entries compared, the largest difference and the
@@ -587,8 +600,7 @@ def summary(units: list[Unit], files, jobs: int, wall: float) -> tuple[str, list
                 off_rows.append((key, value, sim, abs(value - LS.nearest(value, sim)) / tol))
         problems += found + [f"{lib_path}: {u.short}: the simulation of {label} failed: {why}"
                              for label, why in sorted(u.errors.items())]
-        worst = max(rows, key=lambda r: abs(r[1] - LS.nearest(r[1], r[2])) / r[3] if r[3] else 0, default=None)
-        ratio = abs(worst[1] - LS.nearest(worst[1], worst[2])) / worst[3] if worst and worst[3] else 0.0
+        worst, ratio = worst_row(rows)
         # math.fsum: sum() of floats rounds differently from Python 3.12 on,
         # and a sum of tenths ending in .5 printed two ways
         table.append(f"| {u.short} | {u.corner} | {len(rows)} | {ratio:.2f} | "

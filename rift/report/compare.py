@@ -492,6 +492,11 @@ def d_energy_range(ratios) -> str:
     return f"{lo} x" if lo == hi else f"{lo} to {hi} x"
 
 
+def spread(values) -> str:
+    """'12 to 14': the least and the greatest of values, no decimals."""
+    return f"{min(values):.0f} to {max(values):.0f}"
+
+
 def leakage_section(src: Sources) -> list[str]:
     """inv_1's leakage per state: ours, the kit's netlist on our bench, the kit's Liberty."""
     short, ref = "inv_1", NEAREST_KIT["inv_1"]
@@ -520,7 +525,6 @@ def leakage_section(src: Sources) -> list[str]:
         pstate = next(st for st in o if not st.startswith("!"))
         off_ratio.append(o[pstate] / b[pstate])
         kit_over_bench.append((c, k[pstate] / b[pstate]))
-    spread = lambda v: f"{min(v):.0f} to {max(v):.0f}"  # noqa: E731
     out += ["", "The 280 pA quoted in issue 10 is our own inverter's: with A high its off device is a standard-Vt "
             "`pfet_01v8`. The kit's inverter turns off a high-Vt `pfet_01v8_hvt` there, and on our bench, "
             f"on the same models, ours leaks {spread(off_ratio)} times as much in that state; with A low "
