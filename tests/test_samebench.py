@@ -477,3 +477,16 @@ def test_cross_check_spot_arc(tmp_path, monkeypatch, built):
         standard = test_liberty.arc(test_liberty.committed(KEY[corner]).read_text(), full, "Q", "CLK",
                                     "rising_edge", "cell_rise")[2]
         assert abs(standard - value) > 0.03 * value, (corner, standard, value)
+
+
+@pytest.mark.parametrize("delays", [(0.21, 0.26), (0.26, 0.21)])
+def test_spot_check_keeps_the_worst_side(tmp_path, monkeypatch, delays):
+    """spot_check (issue 32): a logic spot arc simulated under two side
+    vectors is held to the worse delay, 0.26 ns, in either order."""
+    sides = [{"B": 0}, {"B": 1}]
+    monkeypatch.setattr(sys.modules[__name__], "spot",
+                        lambda name: ("X", "A", "combinational", "cell_rise", sides))
+    monkeypatch.setattr(sys.modules[__name__], "table_entry", lambda *a: (0.1, 0.01, 0.25))
+    monkeypatch.setattr(sys.modules[__name__], "simulate",
+                        lambda netlist, name, corner, slew, load, workdir, holds: delays[holds["B"]])
+    assert spot_check("", "x_1", "tt", lambda name: None, tmp_path, {}) == (0.25, 0.26)
