@@ -532,6 +532,17 @@ cost about 5 s of CI. The drift tests are built from the tolerance tables
 themselves, so they hold each stated tolerance exactly; widening a
 tolerance in the table is a reviewed edit, not something a test can see.
 
+Every worst, least or greatest value the project reports, judges or writes
+to Liberty (the block's worst slew and capacitance over their limits, the
+independent simulation's worse history and worst bit, the characterizer's
+worst side vector, the reports' worst figures and ranges ...) is held to
+hand-written answers on unequal inputs in both orders, so min and max
+changing places fails CI; a scan in the same file fails, naming file and
+line, on any min, max, sort or ngspice MIN/MAX pick in `rift/`, the tests'
+helpers or `block/*.tcl` that is neither held by such a test nor listed
+with why its result is not reported, judged or written
+(`tests/test_worst_values.py`, about 2 s).
+
 ## Figures
 The figures the README quotes, made by `python3 -m rift.report.readme
 README.md` from the committed reports and the code that hold them (`make
