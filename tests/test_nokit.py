@@ -64,6 +64,7 @@ KIT_FREE = {
     "rift.block.railfold": (["tests/cases/railfold/folded.spice", "top"],
                             "takes only spice_lines from rift.checks.lvs"),
     "rift.report.readme": (["--check", "README.md"], "counts flops with rift.char.kinds, reads no kit file"),
+    "rift.checks.sample": ([], "names cells and corners with rift.cells and rift.char.kinds, reads no kit file"),
 }
 
 # What reads the kit: these names taken from rift.checks.pdk (its CheckError

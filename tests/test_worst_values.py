@@ -967,6 +967,9 @@ PICKS = {
         'read_applied_sdc': {
             "sorted((f for f in ('-rise', '-fall', '-min', '-max', '-clock_fall') if f' {f} ' in line))": ORDER,
         },
+        'read_sta': {
+            "sorted(set(re.findall('clock network delay \\\\((ideal|propagated)\\\\)', text)))": ORDER,
+        },
         'read_spec': {
             'sorted(set(spec) - set(SPEC_KEYS))': ORDER,
         },
@@ -974,6 +977,8 @@ PICKS = {
             'sorted(set(promised) - set(sta_results))': ORDER,
             'sorted(set(sta_results) - set(promised))': ORDER,
             "sorted(set(spec.get('setup_and_hold_met_at', [])) - set(sta_results))": ORDER,
+            'sorted(clocks)': ORDER,
+            "sorted(set(a['propagated']) - set(clocks))": ORDER,
         },
         'worst_ratios': {
             "max((v / lim for _, lim, v in sta_result['checks'][title] if lim > 0), default=None)":
@@ -1272,14 +1277,6 @@ PICKS = {
             'sorted(u.jobs.items())': ORDER,
             'sorted(u.errors.items())': ORDER,
             'sorted(u.entries.items(), key=lambda kv: kv[0].label())': ORDER,
-        },
-        'heavy_jobs': {
-            'sorted(((u.short, u.corner, label, secs) for u in units.values() for label, (_, secs) in u.jobs.items() if secs > SLOT_SECONDS))':
-                ORDER,
-        },
-        'rotation_slots': {
-            'sorted(((u.short, u.corner, label, secs) for u in units.values() for label, (_, secs) in u.jobs.items() if secs <= SLOT_SECONDS))':
-                SCHEDULE,
         },
         'liberty_files': {
             "sorted(Path(lib_dir).glob('*__*.lib'))": ORDER,
@@ -1665,6 +1662,14 @@ PICKS = {
             'max(t, 0.0)': INTERPOLATION,
         },
     },
+    'rift/checks/sample.py': {
+        'liberty_units': {
+            'sorted(units | set(LIBERTY_FLOPS))': ORDER,
+        },
+        'record_units': {
+            'sorted(RECORD_UNITS)': ORDER,
+        },
+    },
     'rift/report/readme.py': {
         'lanes_rows': {
             "sorted(on['banks'].items(), key=lambda kv: int(kv[0]))": ORDER,
@@ -1788,11 +1793,10 @@ PICKS = {
         },
     },
     'tests/test_liberty.py': {
-        'sample_slots': {
-            'sorted(SHORT_NAMES)': ORDER,
-            'sorted(CORNER_FILES)': ORDER,
-            'sorted((u for u in units if u not in flop), key=lambda u: (-unit_cost(u), u))': SCHEDULE,
-            'min(range(len(slots)), key=lambda k: (load[k], k))': SCHEDULE,
+        'sample_problems': {
+            'sorted({c for _, c in sampled})': ORDER,
+            'sorted(sampled.items())': ORDER,
+            'min(len(a), len(b))': BOUND,
         },
         'sampled': {
             'sorted(want)': ORDER,
@@ -1819,8 +1823,13 @@ PICKS = {
         'case_files': {
             "sorted(shared_case(CASE).glob('*.lib'))": ORDER,
         },
+        'resimulated': {
+            'sorted(units[short, corner].jobs)': ORDER,
+        },
         'measured': {
-            'sorted({(sh, c) for sh, c, _ in slot})': ORDER,
+            "sorted({f'{short} {corner}' for short, corner, _ in jobs})": ORDER,
+            'sorted({(sh, c) for sh, c, _ in jobs})': ORDER,
+            'sorted(labels - found)': ORDER,
             'keys.sort(key=lambda k: -plans[k[0]][k[1]].weight)': SCHEDULE,
         },
         'summary': {
@@ -1850,6 +1859,18 @@ PICKS = {
         'unreached': {
             'sorted(((t - reach, t + reach) for t in row_taps))': ORDER,
             'sorted(set(needs))': ORDER,
+        },
+    },
+    'tests/test_lvs_damage.py': {
+        'setup_tolerances': {
+            'sorted(by_circuit.items())': ORDER,
+        },
+        'fets': {
+            'sorted(out)': ORDER,
+        },
+        '<module>': {
+            'max(a, b)': DAMAGE,
+            'min(a, b)': DAMAGE,
         },
     },
     'tests/test_samebench.py': {

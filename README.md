@@ -582,7 +582,7 @@ bounds, not today's results.
 | cells in the library | 50 | `rift.cells` |
 | Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 | `rift.char.settings` |
 | flops (characterized as flops) | 14 | `rift.char.kinds` |
-| slots of the Liberty sample's rotation (one per flop and corner): commits for every cell and corner to be characterized from scratch once | 42 | `rift.char.kinds, rift.char.settings` |
+| cells x corners characterized from scratch on every CI run (the same on every run), of all | 109 of 150 | `rift.checks.sample` |
 | demo block: die (um) | 98.79 x 98.79 | `reports/block.json` |
 | demo block: cell area (um^2), utilisation (%) | 2629, 36 | `reports/block.json` |
 | demo block tt_025C_1v80: worst setup / hold slack (ns) at 4 ns | 1.177 / 0.302 | `reports/block.json` |
@@ -600,7 +600,7 @@ bounds, not today's results.
 | rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.61 | `reports/blocks/rift_lanes.json` |
 | Liberty entries in the independent simulation's record (cells x corners) | 15947 (141) | `reports/liberty_sim.tsv` |
 | make libcheck: job hours (each job's wall time, summed), wall hours, workers | 15.9, 2.2, 8 | `reports/liberty_sim.tsv` |
-| slots of CI's rotation over the record's jobs (one per commit) | 441 | `reports/liberty_sim.tsv` |
+| recorded jobs simulated again on every CI run: jobs (recorded seconds), cells x corners | 42 (170), dff_1 tt_025C_1v80, inv_1 tt_025C_1v80 | `reports/liberty_sim.tsv` |
 | figures not yet met, of the targets in targets.toml | 50 of 222 | `reports/unmet.md` |
 <!-- figures: end -->
 
