@@ -14,8 +14,12 @@ figures of `make clusters` (reports/blocks.md).
     the flop bits yosys synthesizes from the Verilog today, bits conserved
     by clustering, no banks without clustering, zero route violations, clean
     block DRC and LVS, hold met and setup met where the design's clock is a
-    target (gcd's 1.1 ns is not met on rift12t either way); a copy with one
-    flop miscounted, or with timing moved below zero, fails.
+    target (gcd's 1.1 ns is not met on rift12t either way), and the drivers
+    the measurement left without parasitics counted, named and each one
+    without a net or routed wire (clusters.annotation_problems); a copy with
+    one flop miscounted, with timing moved below zero, with a driver more
+    counted than named, with a routed one among them, or without the
+    record, fails.
 """
 import copy
 import json
@@ -175,6 +179,7 @@ def data_problems(data: dict) -> list[str]:
             say(f"{where}: clock power {fig['clock_power']} mW against total {fig['total_power']} mW")
         if not 0 < fig["flop_area"] < fig["cell_area"]:
             say(f"{where}: flop area {fig['flop_area']} against cell area {fig['cell_area']}")
+        out += clusters.annotation_problems(fig, where)
     if runs["0"]["banks"]:
         say(f"{name}: banks {runs['0']['banks']} without clustering")
     if runs["0"]["flops"] != runs["1"]["flops"]:
@@ -215,6 +220,19 @@ def test_block_data_check_fails_on_a_miscount():
     damaged = copy.deepcopy(data)
     damaged["runs"]["0"]["lvs"] = "netlists do not match"
     assert any("lvs is 'netlists do not match'" in p for p in data_problems(damaged))
+    # the drivers left without parasitics: counted and named alike, each without a net or routed wire
+    damaged = copy.deepcopy(data)
+    damaged["runs"]["1"]["unannotated_drivers"] += 1
+    assert any("CLUSTER_FLOPS=1: " in p and "drivers without parasitics counted" in p
+               for p in data_problems(damaged)), data_problems(damaged)
+    damaged = copy.deepcopy(data)
+    damaged["runs"]["0"]["unannotated"]["_x_/Y"] = "net _x_ routed, 2 loads"
+    damaged["runs"]["0"]["unannotated_drivers"] += 1
+    assert [p for p in data_problems(damaged) if "_x_" in p] == \
+        [f"{data['design']} CLUSTER_FLOPS=0: _x_/Y without parasitics: net _x_ routed, 2 loads"]
+    damaged = copy.deepcopy(data)
+    del damaged["runs"]["1"]["unannotated"]
+    assert any("no record of the drivers left without parasitics" in p for p in data_problems(damaged))
     # setup slack is a target on designs whose clock is met (rift_lanes), hold slack on all
     for data in clusters.cluster_data(clusters.load_data()):
         damaged = copy.deepcopy(data)

@@ -12,7 +12,11 @@
     moved either way exactly to its tolerance, passes that comparison, and
     just past it fails.
 (b) The committed data was measured on today's sources (hashes), holds both
-    platforms, and the rift12t run's sign-off is clean.
+    platforms, and the rift12t run's sign-off is clean; on both platforms
+    the drivers the measurement left without parasitics are counted and
+    named, each without a net or routed wire (on a fresh run too: the
+    measurement, block/orfs/measure.tcl, fails on a routed one, and
+    tests/test_measure_annotation.py damages its input to see it fail).
 (c) The platform's adder map (block/orfs/rift12t/cells_adders.v) maps a
     4-bit adder onto ha_1 and fa_1 and yosys proves the mapped netlist equal
     to the RTL; a copy of the map with COUT and SUM swapped fails the proof.
@@ -56,6 +60,7 @@ TOLERANCE = {
     "setup_slack": ("absolute", 0.05),     # ns
     "hold_slack": ("absolute", 0.05),      # ns
     "total_power": ("relative", 0.05),
+    "unannotated_drivers": ("absolute", 0),
 }
 SIGNOFF_CLEAN = {"route_drc": 0, "magic_drc": 0, "klayout_drc": 0, "lvs": "match", "railfold": 0}
 
@@ -118,6 +123,16 @@ def test_gcd_rails_fold_by_metal(run):
     assert run["fig"]["railfold"] == 0
 
 
+def test_gcd_parasitics_reach_every_routed_driver(run):
+    """The measurement (measure.tcl) annotated every driver whose net has
+    routed wires, or it would have failed; those left are named, each with
+    what 6_final.odb says of it, and counted in the data (their number is
+    held to the committed one by test_gcd_figures_match_the_report)."""
+    fig = run["fig"]
+    print("\n".join(f"{pin}: {why}" for pin, why in sorted(fig["unannotated"].items())))
+    assert clusters.annotation_problems(fig, "gcd on rift12t") == []
+
+
 def test_gcd_figures_match_the_report(run):
     problems = drift(run["fig"], committed()["runs"]["rift12t"])
     assert not problems, "\n".join(problems) + "\n(run make gcd GCD_PLATFORMS=rift12t and commit)"
@@ -150,6 +165,7 @@ def test_gcd_data_is_whole_and_current():
     for name, fig in data["runs"].items():
         assert 0 < fig["cell_area"] < fig["core_area"], name
         assert fig["total_power"] > 0, name
+        assert clusters.annotation_problems(fig, name) == []
 
 
 # ---------------------------------------------------------------- (c) the adder map

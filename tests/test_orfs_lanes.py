@@ -10,7 +10,9 @@ does. Then:
     TOLERANCE of the committed reports/blocks/rift_lanes.json, from which
     reports/blocks.md is rendered, so the report cannot drift from what the
     flow does today; each figure of a copy of the data, moved either way
-    exactly to its tolerance, passes, and just past it fails;
+    exactly to its tolerance, passes, and just past it fails; every driver
+    with routed wires has parasitics (block/orfs/measure.tcl fails
+    otherwise), and those left without are the CTS dummy loads' outputs;
 (b) our block sign-off on the routed result: Magic drc(full) and the kit
     KLayout deck clean on the merged GDS, netgen LVS matching, the
     rail-fold proof holding;
@@ -70,6 +72,7 @@ TOLERANCE = {
     "cell_area": ("relative", 0.02),
     "setup_slack": ("absolute", 0.05),     # ns
     "hold_slack": ("absolute", 0.05),      # ns
+    "unannotated_drivers": ("absolute", 2),  # the CTS dummy loads' outputs, as many as cts_buffers may move
 }
 SIGNOFF_CLEAN = {"route_drc": 0, "magic_drc": 0, "klayout_drc": 0, "lvs": "match", "railfold": 0}
 
@@ -120,6 +123,19 @@ def test_cluster_flops_puts_banks_in(run):
           f"target >= {banks_bound()} %")
     assert fig["banks"], "cluster_flops used no bank"
     assert fig["in_banks"] > 0, f"{fig['in_banks']:.1f} % of flop bits in banks"
+
+
+def test_parasitics_reach_every_routed_driver(run):
+    """The measurement (measure.tcl) annotated every driver whose net has
+    routed wires, or it would have failed; in rift_lanes (a flat netlist)
+    the drivers left without parasitics are the CTS dummy loads' outputs,
+    which have no net."""
+    fig = run["fig"]
+    print("\n".join(f"{pin}: {why}" for pin, why in sorted(fig["unannotated"].items())))
+    assert clusters.annotation_problems(fig, DESIGN.name) == []
+    assert fig["unannotated"] == {pin: "no net" for pin in fig["unannotated"]
+                                  if re.fullmatch(r"clkload\d+/[XY]", pin)}
+    assert fig["unannotated_drivers"] == fig["cts_loads"]
 
 
 def test_figures_match_the_report(run):

@@ -11,17 +11,20 @@ run wrote, this module measures:
   (one per ff group, N per ff_bank); single-bit flops and banks by width in
   the final netlist (6_final.v), which must hold the same number of bits;
 - clock sinks and CTS buffers (the CTS log), CTS dummy loads (clkload*);
-- power at tt (block/orfs/measure.tcl: OpenSTA in openroad on 6_final.odb
-  with its OpenRCX SPEF, propagated clock): "clock power" is internal plus
-  switching power with every data input still (the clock tree, the clock
-  nets and the flops' clock pins: what the clock costs), "total power" with
-  every data input at ACTIVITY transitions per clock period, resets held
-  inactive; leakage is in the total only;
+- power at tt (block/orfs/measure.tcl: OpenSTA in openroad on the flat
+  routed netlist 6_final.v with its OpenRCX SPEF, propagated clock; every
+  driver left without parasitics is named with what 6_final.odb says of
+  it, and the measurement fails on one whose net has routed wires):
+  "clock power" is internal plus switching power with every data input
+  still (the clock tree, the clock nets and the flops' clock pins: what the
+  clock costs), "total power" with every data input at ACTIVITY
+  transitions per clock period, resets held inactive; leakage is in the
+  total only;
 - flop area and cell area (Liberty areas of the final netlist's cells; taps
   and fillers are not in it), tap cells (6_final.def), detailed-route violations (5_2_route.log), ORFS run
   time (the sum of the stages' elapsed times in its logs; a loaded machine
   stretches it); worst setup and hold slack at tt on the OpenRCX SPEF
-  (measure.tcl);
+  (measure.tcl), and the drivers it left without parasitics (none routed);
 - our block sign-off on the routed result (rift.block.flow): Magic drc(full)
   and the kit KLayout deck on the merged GDS, netgen LVS against the routed
   netlist with power pins, the rail-fold proof.
@@ -54,7 +57,7 @@ from rift.char.run import lib_path
 from rift.char.settings import corners
 from rift.checks.klayout_drc import klayout_drc
 from rift.checks.magic_drc import magic_drc
-from rift.checks.pdk import CheckError, require_kit
+from rift.checks.pdk import CheckError, require_file, require_kit, run, tech_file
 from rift.report.liberty_read import Library, LibertyError
 from rift.rules.table import TEMPLATE
 from rift.views.files import write_atomic
@@ -231,20 +234,94 @@ def power_groups(text: str, marker: str, where: str) -> dict:
     return out
 
 
-def measure_power(design: Design, results: Path, lib: Path, work: Path) -> dict:
+def rift12t_lefs() -> tuple[Path, ...]:
+    """The LEF the rift12t platform's runs read (block/orfs/rift12t/config.mk):
+    the kit's tech LEF, then our cells'."""
+    return (tech_file(flow.TECH_LEF_REL), require_file(flow.CELL_LEF, "LEF"))
+
+
+# What measure.tcl may leave without parasitics, by what 6_final.odb says of
+# the driver: its pin has no net, or its net has no routed wire (NET LOADS).
+# A driver with routed wires, one not in the database, or one annotated in
+# part fails the measurement in measure.tcl itself.
+WIRELESS = {"no_net": "no net", "unrouted": "net {} has no routed wire, {} loads"}
+EXPLAINED = re.compile("|".join(re.escape(t).replace(re.escape("{}"), r"\S+") for t in WIRELESS.values()))
+
+
+def read_annotation(text: str, where: str) -> dict:
+    """{driver: what 6_final.odb says of it} of every driver measure.tcl names
+    unannotated (its RIFT_UNANNOTATED lines), checked against the counts of
+    OpenSTA's report that it printed (RIFT_ANNOTATION): a log without them,
+    with a line short of the count, or naming a driver annotated in part or
+    one with routed wires, fails."""
+    counts = re.search(r"^RIFT_ANNOTATION unannotated (\d+) partial (\d+)$", text, re.M)
+    if not counts:
+        raise ClusterError(f"{where}: no parasitic annotation count (measure.tcl did not read the report)")
+    out = {}
+    for section, pin, kind, rest in re.findall(r"^RIFT_UNANNOTATED (\S+) (\S+) (\S+) ?(.*)$", text, re.M):
+        template = WIRELESS.get(kind)
+        if section != "unannotated" or template is None:
+            raise ClusterError(f"{where}: {pin} ({section}, {kind} {rest}) without parasitics, "
+                               f"and the measurement went on")
+        if len(rest.split()) != template.count("{}"):
+            raise ClusterError(f"{where}: RIFT_UNANNOTATED {section} {pin} {kind} {rest}: not understood")
+        out[pin] = template.format(*rest.split())
+    if len(out) != int(counts[1]) or int(counts[2]) != 0:
+        raise ClusterError(f"{where}: OpenSTA reported {counts[1]} unannotated and {counts[2]} partially "
+                           f"annotated drivers, measure.tcl named {len(out)}")
+    return out
+
+
+def annotation_problems(fig: dict, where: str) -> list[str]:
+    """What is wrong with one run's record of the drivers its measurement
+    left without parasitics: no record (measured before measure.tcl read the
+    annotation), a count other than the drivers named, or a driver not
+    explained as one without a net or without routed wire."""
+    if "unannotated" not in fig or "unannotated_drivers" not in fig:
+        return [f"{where}: no record of the drivers left without parasitics (measured before "
+                f"measure.tcl read OpenSTA's annotation report: measure again)"]
+    out = []
+    if fig["unannotated_drivers"] != len(fig["unannotated"]):
+        out.append(f"{where}: {fig['unannotated_drivers']} drivers without parasitics counted, "
+                   f"{len(fig['unannotated'])} named")
+    for pin, why in sorted(fig["unannotated"].items()):
+        if not EXPLAINED.fullmatch(why):
+            out.append(f"{where}: {pin} without parasitics: {why}")
+    return out
+
+
+def measure_power(design: Design, results: Path, lib: Path, work: Path,
+                  lefs: tuple[Path, ...] | None = None) -> dict:
+    """measure.tcl on one finished run: the flat routed netlist timed with
+    the run's SPEF, 6_final.odb read beside it. lefs: the run's tech and cell
+    LEF (None: rift12t's)."""
+    lefs = rift12t_lefs() if lefs is None else lefs
     env = {**flow.environment(work), "ODB": str(results / "6_final.odb"), "LIBERTY": str(lib.resolve()),
+           "NETLIST": str(results / "6_final.v"), "TOP": design.top_module,
+           "LEFS": " ".join(str(Path(p).resolve()) for p in lefs),
            "SDC": str(results / "6_final.sdc"), "SPEF": str(results / "6_final.spef"),
            "CLOCK_PORT": design.clock, "RESET_PORTS": " ".join(design.resets),
            "RESET_HIGH_PORTS": " ".join(design.resets_high), "ACTIVITY": f"{ACTIVITY:g}",
            "REGISTER_ACTIVITY": "1" if design.register_activity else "0",
            "CLAIMED_SDC": str(source_path(design.claimed_sdc))}
-    for key in ("ODB", "SDC", "SPEF"):
+    for key in ("ODB", "NETLIST", "SDC", "SPEF"):
         if not Path(env[key]).is_file():
             raise ClusterError(f"{env[key]}: missing; the ORFS run did not finish")
+    for lef in env["LEFS"].split():
+        if not Path(lef).is_file():
+            raise ClusterError(f"{lef}: LEF missing")
     log = work / "measure.log"
-    proc = flow.tool(["openroad", "-exit", "-no_init", str(MEASURE_TCL)], work, log, env, what="openroad")
+    proc = run(["openroad", "-exit", "-no_init", str(MEASURE_TCL)], work, timeout=1800, log=log, env=env)
+    failed = re.search(r"^RIFT_ERROR (.*)$", proc.stdout, re.M)
+    if failed:
+        raise ClusterError(f"{log}: {failed[1]}")
+    if proc.returncode != 0:
+        first = next((ln for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)),
+                     f"exit code {proc.returncode}")
+        raise ClusterError(f"{log}: openroad failed: {first.strip()}")
     if "RIFT_MEASURE DONE" not in proc.stdout:
         raise ClusterError(f"{log}: measure.tcl stopped early")
+    unannotated = read_annotation(proc.stdout, str(log))
     still = power_groups(proc.stdout, "clock_only", str(log))
     active = power_groups(proc.stdout, "active", str(log))
     slack = {}
@@ -264,7 +341,8 @@ def measure_power(design: Design, results: Path, lib: Path, work: Path) -> dict:
     return {**slack, "clock": clock, "core_area": float(core[1]) * float(core[2]),
             "clock_power": (still["Total"][0] + still["Total"][1]) * mw,
             "clock_tree_power": active["Clock"][3] * mw,
-            "total_power": active["Total"][3] * mw}
+            "total_power": active["Total"][3] * mw,
+            "unannotated_drivers": len(unannotated), "unannotated": unannotated}
 
 
 def clock_problems(clock: dict, design: str) -> list[str]:
@@ -391,6 +469,17 @@ def run_orfs(design: Design, work: Path, value: int) -> float:
 
 # ---------------------------------------------------------------- the report
 
+ANNOTATION_ROW = "drivers without parasitics (measure.tcl fails on one with routed wires)"
+
+
+def annotation_summary(fig: dict) -> str:
+    """The drivers a run's measurement left without parasitics, by what
+    6_final.odb says of them."""
+    whys = list(fig["unannotated"].values())
+    no_net = sum(1 for w in whys if w == WIRELESS["no_net"])
+    return f"{len(whys)}: {no_net} without a net, {len(whys) - no_net} on nets without routed wire"
+
+
 def bank_rows(runs: dict) -> list[str]:
     return sorted({w for fig in runs.values() for w in fig["banks"]}, key=int)
 
@@ -415,6 +504,7 @@ def figure_rows(runs: dict) -> list[tuple[str, object]]:
         ("tap cells", lambda f: f"{f['taps']}"),
         ("worst setup slack, tt (ns)", lambda f: f"{f['setup_slack']:.2f}"),
         ("worst hold slack, tt (ns)", lambda f: f"{f['hold_slack']:.2f}"),
+        (ANNOTATION_ROW, annotation_summary),
         ("detailed-route violations", lambda f: f"{f['route_drc']}"),
         ("Magic drc(full) errors, merged GDS", lambda f: f"{f['magic_drc']}"),
         ("KLayout deck items, merged GDS", lambda f: f"{f['klayout_drc']}"),
@@ -455,11 +545,18 @@ placement (platform `RIFT_TAPS=reach`), since `dffr4_1` is wider than the
 gap of a fixed tap grid. `make gcd` runs ORFS's gcd on rift12t and on ORFS's
 sky130hd platform at the same clock.
 
-- Power: OpenSTA inside openroad on `6_final.odb` with its OpenRCX SPEF, tt
-  Liberty, propagated clock, at the design's clock period. *Clock power* is
-  internal plus switching power with every data input still
-  (`set_power_activity -activity 0`): the clock tree, the clock nets and the
-  flops' clock pins. *Total power* sets every data input to {ACTIVITY:g}
+- Power and slack: OpenSTA inside openroad (`block/orfs/measure.tcl`) on
+  the flat routed netlist `6_final.v` with its OpenRCX SPEF, tt Liberty,
+  propagated clock, at the design's clock period. `6_final.odb` (with
+  `OPENROAD_HIERARCHICAL=1` it keeps the module hierarchy, and timed
+  itself it left drivers of routed nets crossing into or lying inside a
+  module without parasitics: 64 of gcd's on rift12t) is read beside it
+  for the core box and the routed wires:
+  each driver OpenSTA reports unannotated is named with what the database
+  says of it, and the measurement fails on one whose net has routed wires.
+  *Clock power* is internal plus switching power with every data input
+  still (`set_power_activity -activity 0`): the clock tree, the clock nets
+  and the flops' clock pins. *Total power* sets every data input to {ACTIVITY:g}
   transitions per clock period (`set_power_activity -input_ports ...
   -activity {ACTIVITY:g}`), resets held inactive (activity 0, duty 1 for
   an active-low reset, duty 0 for an active-high one), and includes leakage. The *Clock group* is OpenSTA's own split (clock-tree

@@ -5,8 +5,9 @@ designs/sky130hd/gcd/constraint.sdc, both read where they lie) runs through
 ORFS twice: on our platform (block/orfs/designs/gcd/config.mk, which keeps
 sky130hd's design knobs) and on sky130hd with ORFS's own config, unchanged.
 The ORFS driver, the measurement (block/orfs/measure.tcl: OpenSTA on the
-routed design with its OpenRCX SPEF, tt) and the block sign-off are those of
-rift.block.clusters. Per platform:
+flat routed netlist with its OpenRCX SPEF, tt; it fails when a driver with
+routed wires is left without parasitics) and the block sign-off are those
+of rift.block.clusters. Per platform:
 
 - standard-cell area and instances: ORFS's final cell type report
   (6_report.log) without its fill cells (CORE SPACER: fill, and our decaps);
@@ -15,7 +16,9 @@ rift.block.clusters. Per platform:
   total power (data inputs and register outputs at ACTIVITY transitions per
   clock period, reset held inactive) at tt: OpenSTA's vectorless guess
   through the registers' feedback differs between sky130hd's enable flops
-  and our flop plus mux, so the registers' activity is fixed;
+  and our flop plus mux, so the registers' activity is fixed; the drivers
+  the measurement left without parasitics, each with what 6_final.odb
+  says of it (no net, or a net without routed wire);
 - detailed-route violations (5_2_route.log) and ORFS run time (sum of the
   stages' elapsed times);
 - rift12t only: Magic drc(full) and the kit KLayout deck on the merged GDS,
@@ -55,16 +58,23 @@ class Platform:
     platform_dir: str | None   # None: ORFS's own platform folder
     liberty: str         # tt Liberty the figures are measured with
     signoff: bool        # our block DRC/LVS/rail-fold apply (rift12t cells only)
+    lefs: tuple = ()     # the tech LEF, then the cell LEF, the run read (its platform's TECH_LEF and
+                         # SC_LEF); () for rift12t's (clusters.rift12t_lefs)
 
     def path(self, text: str) -> Path:
         return Path(text.format(flow=flow.flow_home(), root=ROOT))
+
+    def lef_paths(self) -> tuple[Path, ...]:
+        return tuple(self.path(p) for p in self.lefs) if self.lefs else clusters.rift12t_lefs()
 
 
 PLATFORMS = {
     "rift12t": Platform("rift12t", "{root}/block/orfs/designs/gcd/config.mk", "{root}/block/orfs/rift12t",
                         "{root}/lib/rift12t__tt_025C_1v80.lib", True),
     "sky130hd": Platform("sky130hd", "{flow}/designs/sky130hd/gcd/config.mk", None,
-                         "{flow}/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", False),
+                         "{flow}/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", False,
+                         ("{flow}/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef",
+                          "{flow}/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef")),
 }
 # ORFS files the figures depend on, relative to $FLOW_HOME (hashed into the data)
 FLOW_SOURCES = ("designs/src/gcd/gcd.v", "designs/sky130hd/gcd/constraint.sdc", "designs/sky130hd/gcd/config.mk")
@@ -131,8 +141,9 @@ def measure(platform: Platform, work: Path, do_signoff: bool) -> dict:
     }
     mwork = work / "measure" / platform.name
     mwork.mkdir(parents=True, exist_ok=True)
-    power = clusters.measure_power(DESIGN, results, platform.path(platform.liberty), mwork)
-    fig.update({k: power[k] for k in ("setup_slack", "hold_slack", "core_area", "total_power", "clock")})
+    power = clusters.measure_power(DESIGN, results, platform.path(platform.liberty), mwork, platform.lef_paths())
+    fig.update({k: power[k] for k in ("setup_slack", "hold_slack", "core_area", "total_power", "clock",
+                                      "unannotated_drivers", "unannotated")})
     fig["utilization"] = 100.0 * fig["cell_area"] / fig["core_area"]
     if do_signoff and platform.signoff:
         fig.update(clusters.signoff(DESIGN, results, mwork))
@@ -150,6 +161,7 @@ ROWS = (
     ("worst setup slack, tt (ns)", "setup_slack", "{:.3f}"),
     ("worst hold slack, tt (ns)", "hold_slack", "{:.3f}"),
     (f"total power, data and register outputs at {clusters.ACTIVITY:g} (mW)", "total_power", "{:.3f}"),
+    (clusters.ANNOTATION_ROW, "unannotated", None),
     ("detailed-route violations", "route_drc", "{}"),
     ("Magic drc(full) errors, merged GDS", "magic_drc", "{}"),
     ("KLayout deck items, merged GDS", "klayout_drc", "{}"),
@@ -163,8 +175,11 @@ AREA_RATIO = "standard-cell area ratio (x)"
 SLACK_DIFF = "worst setup slack, rift12t minus sky130hd (ns)"
 
 
-def show(fig: dict, key: str, fmt: str) -> str:
-    return fmt.format(fig[key]) if key in fig else "not run"
+def show(fig: dict, key: str, fmt: str | None) -> str:
+    """A figure as its row shows it; fmt None: the unannotated drivers' summary."""
+    if key not in fig:
+        return "not run"
+    return clusters.annotation_summary(fig) if fmt is None else fmt.format(fig[key])
 
 
 def section(data: dict) -> str:

@@ -83,6 +83,8 @@ def gcd_rows(root: Path) -> list[tuple[str, str, str]]:
         ("gcd: worst setup slack (ns), rift12t / sky130hd",
          f"{ours['setup_slack']:.3f} / {hd['setup_slack']:.3f}", src),
         ("gcd: total power, rift12t over sky130hd", f"{ours['total_power'] / hd['total_power']:.2f} x", src),
+        ("gcd: drivers without parasitics, none with routed wires (block/orfs/measure.tcl), rift12t / sky130hd",
+         f"{ours['unannotated_drivers']} / {hd['unannotated_drivers']}", src),
         ("gcd on rift12t: route violations, Magic / KLayout DRC, LVS, rail fold",
          f"{ours['route_drc']}, {ours['magic_drc']} / {ours['klayout_drc']}, {ours['lvs']}, "
          f"{ours['railfold']} unfolded", src),
@@ -102,6 +104,8 @@ def lanes_rows(root: Path) -> list[tuple[str, str, str]]:
          f"{on['clock_power'] / off['clock_power']:.3f} x / {on['flop_area'] / off['flop_area']:.3f} x", src),
         ("rift_lanes unclustered: flop area (um^2), clock power (mW)",
          f"{off['flop_area']:.0f}, {off['clock_power']:.2f}", src),
+        ("rift_lanes: drivers without parasitics, none with routed wires, unclustered / clustered",
+         f"{off['unannotated_drivers']} / {on['unannotated_drivers']}", src),
     ]
 
 

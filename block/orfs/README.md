@@ -24,7 +24,9 @@ route and before the fillers, putting taps where the placed cells need them with
 `rift/block/taps.py`), `pdn.tcl` (VPWR/VGND,
 VPB->VPWR, VNB->VGND; met1 followpins 0.48 wide, met4 straps 1.6 wide, pitch 27.6),
 `fastroute.tcl`, `setRC.tcl` (estimation RC from the tech LEF's own values).
-`../measure.tcl` (slack, power, core area at tt on the routed design) and
+`../measure.tcl` (slack and power at tt on the flat routed netlist with
+its SPEF, failing when a driver with routed wires is left without
+parasitics; core area and routed wires from the ODB) and
 `../pwr_netlist.tcl` (the netlist with power pins for our block LVS, from
 the flat DEF: the ODB of a hierarchical run would give submodules no power
 ports) are read by `rift.block.clusters` and `rift.block.gcd`.
