@@ -441,6 +441,26 @@ slack no worse than sky130hd's, neither platform meeting 1.1 ns). With
 pair (39.42 um^2), so the enable mapping costs gcd 6.5 % of cell area and
 10 % of power today (docs/flops.md, the enable flops).
 
+The slack and power are measured by `block/orfs/measure.tcl`: OpenSTA
+inside openroad on the flat routed netlist `6_final.v`, linked on the
+run's LEF and tt Liberty, with the run's OpenRCX `6_final.spef`
+(propagated clock). gcd's config sets `OPENROAD_HIERARCHICAL=1`, so
+`6_final.odb` keeps the module hierarchy, and that database timed itself
+with the SPEF (as the measurement did until 2026-12-17) left 69 drivers on
+rift12t and 73 on sky130hd without parasitics, 64 and 68 of them on nets
+with routed wires (every `dpath` register output among them), and said
+nothing: the figures then were -1.274 / -1.531 ns and 4.891 / 6.088 mW
+(measured before). `6_final.odb` is now read beside the netlist only for the core box
+and the routed wires. Every driver OpenSTA's `report_parasitic_annotation
+-report_unannotated` names is written to the measurement's log with what
+the database says of it, and the measurement fails, in one line naming the
+design, the SPEF and the drivers, when one's net has routed wires (a
+`dbWire`), when one is not in the database, or when a driver is annotated
+only in part. Measured 2026-12-17 on both platforms: 5 drivers left
+without parasitics, none with a net (the unused `LO` outputs of the two tie
+cells and the outputs of the three CTS dummy loads `clkload0..2`); the
+count is in "Figures" below and `reports/blocks/gcd.json` names them.
+
 CI (`tests/test_gcd.py`) runs the rift12t flow and the block sign-off into
 a temporary folder on every `make check` and requires zero route
 violations, clean DRC, LVS and rail fold, and the figures within stated
@@ -449,6 +469,15 @@ tolerances of the committed data; and it compares the clock ORFS applied
 constraint, read where it lies (gcd: ORFS's
 `designs/sky130hd/gcd/constraint.sdc`, 1.1 ns), as `tests/test_orfs_lanes.py`
 does for rift_lanes: a copy with the applied period ten times longer fails.
+It also holds the count of drivers without parasitics to the data, and
+requires each of them to be without a net or without routed wire. That the
+measurement can fail is shown by `tests/test_measure_annotation.py` (about
+6 s on 2 cores): it routes and extracts a two-module design linked
+hierarchically as ORFS links gcd (timed the old way, drivers with routed
+wires come out unannotated), and the measurement fails on copies of its
+SPEF without one routed net (inside the submodule, crossing into it, an
+input port's), without one load of a net, and on a netlist holding a
+driver the database lacks.
 Measured with `taskset -c 0,1` on a quiet machine (2026-12-17): gcd 296 s
 (ORFS 153 s), the demo block 322 s; together about 10 minutes of CI.
 
@@ -470,7 +499,16 @@ flow"); the unclustered run itself fell from 4564 um^2 of flops and 2.09 mW
 of clock power (measured before) to the figures below with the two-tier
 reset flops. The
 clustering targets are on the unmet list. All four runs route with zero
-violations and pass Magic and KLayout DRC, LVS and the rail fold.
+violations and pass Magic and KLayout DRC, LVS and the rail fold. Slack
+and power are measured by `block/orfs/measure.tcl` on the flat routed
+netlist with its SPEF, and the measurement fails when a driver with routed
+wires is left without parasitics (see "gcd on the row"). rift_lanes is a
+flat netlist: read either way, 14 (unclustered) and 7 (clustered) drivers
+are left without parasitics, all of them outputs of CTS dummy loads, which
+have no net. gcd_clusters is hierarchical like gcd: its database timed
+with the SPEF left 69 drivers without parasitics in each run (measured
+before), the flat netlist 4 (two tie `LO` outputs, two dummy loads; measured
+2026-12-17).
 
 CI (`tests/test_orfs_lanes.py`) runs rift_lanes with `CLUSTER_FLOPS=1` on
 every `make check` and requires the banks' share of the targets list, zero
@@ -478,9 +516,11 @@ route violations, clean block sign-off, the figures within stated
 tolerances of `reports/blocks/rift_lanes.json`, and the platform checks
 that a separate run of `rift_shift` used to carry (placement on the grid,
 timing, power grid, merged GDS, and taps: every diffusion within reach of
-a tap in its row). The gcd clustering runs only in `make clusters` (about
-15 minutes for the pair). Cost measured with `taskset -c 0,1` on a quiet
-machine (2026-12-17): 227 s (ORFS 122 s, with sign-off 225 s).
+a tap in its row); it requires every driver left without parasitics to be
+a CTS dummy load's output, their number within 2 of the data. The gcd
+clustering runs only in `make clusters` (about 15 minutes for the pair).
+Cost measured with `taskset -c 0,1` on a quiet machine (2026-12-17): 227 s
+(ORFS 122 s, with sign-off 225 s).
 
 ## The fault suite
 `make check` also damages copies of good views (in a temporary folder, at a
@@ -558,12 +598,14 @@ bounds, not today's results.
 | demo block ff_n40C_1v95: worst setup / hold slack (ns) at 4 ns | 1.196 / 0.196 | `reports/block.json` |
 | demo block ff_n40C_1v95: worst slew / capacitance over its limit | 0.39 / 0.81 | `reports/block.json` |
 | gcd: standard-cell area (um^2), rift12t / sky130hd | 5495 / 5211 (1.055 x) | `reports/blocks/gcd.json` |
-| gcd: worst setup slack (ns), rift12t / sky130hd | -1.274 / -1.531 | `reports/blocks/gcd.json` |
+| gcd: worst setup slack (ns), rift12t / sky130hd | -1.327 / -1.670 | `reports/blocks/gcd.json` |
 | gcd: total power, rift12t over sky130hd | 0.80 x | `reports/blocks/gcd.json` |
+| gcd: drivers without parasitics, none with routed wires (block/orfs/measure.tcl), rift12t / sky130hd | 5 / 5 | `reports/blocks/gcd.json` |
 | gcd on rift12t: route violations, Magic / KLayout DRC, LVS, rail fold | 0, 0 / 0, match, 0 unfolded | `reports/blocks/gcd.json` |
 | rift_lanes, CLUSTER_FLOPS=1: flop bits in banks (%), banks | 25.0 of 128 bits (16 x 2-bit) | `reports/blocks/rift_lanes.json` |
 | rift_lanes: clock power / flop area, clustered over unclustered | 0.830 x / 0.963 x | `reports/blocks/rift_lanes.json` |
 | rift_lanes unclustered: flop area (um^2), clock power (mW) | 4084, 1.61 | `reports/blocks/rift_lanes.json` |
+| rift_lanes: drivers without parasitics, none with routed wires, unclustered / clustered | 14 / 7 | `reports/blocks/rift_lanes.json` |
 | Liberty entries in the independent simulation's record (cells x corners) | 15947 (141) | `reports/liberty_sim.tsv` |
 | make libcheck: job hours (each job's wall time, summed), wall hours, workers | 15.9, 2.2, 8 | `reports/liberty_sim.tsv` |
 | slots of CI's rotation over the record's jobs (one per commit) | 441 | `reports/liberty_sim.tsv` |

@@ -11,11 +11,18 @@ placement (platform `RIFT_TAPS=reach`), since `dffr4_1` is wider than the
 gap of a fixed tap grid. `make gcd` runs ORFS's gcd on rift12t and on ORFS's
 sky130hd platform at the same clock.
 
-- Power: OpenSTA inside openroad on `6_final.odb` with its OpenRCX SPEF, tt
-  Liberty, propagated clock, at the design's clock period. *Clock power* is
-  internal plus switching power with every data input still
-  (`set_power_activity -activity 0`): the clock tree, the clock nets and the
-  flops' clock pins. *Total power* sets every data input to 0.1
+- Power and slack: OpenSTA inside openroad (`block/orfs/measure.tcl`) on
+  the flat routed netlist `6_final.v` with its OpenRCX SPEF, tt Liberty,
+  propagated clock, at the design's clock period. `6_final.odb` (with
+  `OPENROAD_HIERARCHICAL=1` it keeps the module hierarchy, and timed
+  itself it left drivers of routed nets crossing into or lying inside a
+  module without parasitics: 64 of gcd's on rift12t) is read beside it
+  for the core box and the routed wires:
+  each driver OpenSTA reports unannotated is named with what the database
+  says of it, and the measurement fails on one whose net has routed wires.
+  *Clock power* is internal plus switching power with every data input
+  still (`set_power_activity -activity 0`): the clock tree, the clock nets
+  and the flops' clock pins. *Total power* sets every data input to 0.1
   transitions per clock period (`set_power_activity -input_ports ...
   -activity 0.1`), resets held inactive (activity 0, duty 1 for
   an active-low reset, duty 0 for an active-high one), and includes leakage. The *Clock group* is OpenSTA's own split (clock-tree
@@ -44,23 +51,24 @@ OpenROAD-flow-scripts' gcd (`designs/src/gcd/gcd.v`: a 16-bit GCD unit) at the c
 | cell area over core area (%) | 70.1 | 94.1 |
 | instances, fill excluded | 496 | 543 |
 | flops | 35 | 35 |
-| worst setup slack, tt (ns) | -1.274 | -1.531 |
+| worst setup slack, tt (ns) | -1.327 | -1.670 |
 | worst hold slack, tt (ns) | 0.534 | 0.582 |
-| total power, data and register outputs at 0.1 (mW) | 4.891 | 6.088 |
+| total power, data and register outputs at 0.1 (mW) | 4.963 | 6.202 |
+| drivers without parasitics (measure.tcl fails on one with routed wires) | 5: 5 without a net, 0 on nets without routed wire | 5: 5 without a net, 0 on nets without routed wire |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) errors, merged GDS | 0 | not run |
 | KLayout deck items, merged GDS | 0 | not run |
 | netgen LVS | match | not run |
 | rail-fold proof: rails joined only by name | 0 | not run |
-| ORFS run time, sum of stages (s) | 168 | 378 |
+| ORFS run time, sum of stages (s) | 339 | 173 |
 
 | rift12t against sky130hd | value |
 |---|---|
 | standard-cell area ratio (x) | 1.055 |
 | core area ratio (x) | 1.416 |
 | instance ratio (x) | 0.913 |
-| total power ratio (x) | 0.803 |
-| worst setup slack, rift12t minus sky130hd (ns) | +0.257 |
+| total power ratio (x) | 0.800 |
+| worst setup slack, rift12t minus sky130hd (ns) | +0.343 |
 
 Block sign-off (DRC, LVS, rail fold) is ours and applies to rift12t cells only. Tools: OpenROAD 26Q2, Yosys 0.69+post.
 
@@ -77,20 +85,21 @@ OpenROAD-flow-scripts' gcd (a 16-bit GCD unit) as `make gcd` runs it on rift12t 
 | clock sinks | 35 | 35 |
 | CTS buffers | 5 | 5 |
 | CTS dummy loads | 2 | 2 |
-| clock power, data still (mW) | 4.0736 | 4.0736 |
+| clock power, data still (mW) | 4.1653 | 4.1653 |
 | clock tree power, OpenSTA Clock group (mW) | 1.4624 | 1.4624 |
-| total power, data activity 0.1 (mW) | 4.9634 | 4.9634 |
+| total power, data activity 0.1 (mW) | 5.0635 | 5.0635 |
 | flop area (um^2) | 1460.2 | 1460.2 |
 | cell area, no taps or fillers (um^2) | 5422.1 | 5422.1 |
 | tap cells | 89 | 89 |
-| worst setup slack, tt (ns) | -1.67 | -1.67 |
-| worst hold slack, tt (ns) | 0.55 | 0.55 |
+| worst setup slack, tt (ns) | -1.78 | -1.78 |
+| worst hold slack, tt (ns) | 0.59 | 0.59 |
+| drivers without parasitics (measure.tcl fails on one with routed wires) | 4: 4 without a net, 0 on nets without routed wire | 4: 4 without a net, 0 on nets without routed wire |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout deck items, merged GDS | 0 | 0 |
 | netgen LVS | match | match |
 | rail-fold proof: rails joined only by name | 0 | 0 |
-| ORFS run time, sum of stages (s) | 113 | 221 |
+| ORFS run time, sum of stages (s) | 93 | 76 |
 
 With clustering: clock power +0.0 %, flop area +0.0 %, total power +0.0 %, cell area +0.0 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.
 
@@ -116,11 +125,12 @@ Two 16-lane, 4-stage pipelines on one clock (64 D flops, 64 with asynchronous re
 | tap cells | 147 | 135 |
 | worst setup slack, tt (ns) | 2.60 | 2.62 |
 | worst hold slack, tt (ns) | 0.33 | 0.33 |
+| drivers without parasitics (measure.tcl fails on one with routed wires) | 14: 14 without a net, 0 on nets without routed wire | 7: 7 without a net, 0 on nets without routed wire |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout deck items, merged GDS | 0 | 0 |
 | netgen LVS | match | match |
 | rail-fold proof: rails joined only by name | 0 | 0 |
-| ORFS run time, sum of stages (s) | 49 | 58 |
+| ORFS run time, sum of stages (s) | 53 | 63 |
 
 With clustering: clock power -17.0 %, flop area -3.7 %, total power -15.7 %, cell area -6.4 %. Tools: OpenROAD 26Q2, Yosys 0.69+post.
