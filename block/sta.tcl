@@ -6,13 +6,20 @@
 # Environment: LIBERTY, NETLIST (without power pins), TOP, SDC, CORNER,
 # APPLIED_SDC (where the constraints as OpenSTA applied them are written
 # back), and SPEF: the parasitics, or empty for none (the loads are then the
-# pins' and the SDC's alone).
+# pins' and the SDC's alone, and no annotation is reported or judged).
+# With a SPEF, OpenSTA's report of the drivers it left without parasitics,
+# or with a load without, is printed whole between markers: rift.block.flow
+# fails the run on one whose net the routed DEF gives routed wires (sta has
+# no database to ask; rift/block/annotation.py says what may be left).
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
 read_sdc $::env(SDC)
 if { $::env(SPEF) ne "" } {
   read_spef $::env(SPEF)
+  puts "RIFT_STA annotation begin"
+  report_parasitic_annotation -report_unannotated
+  puts "RIFT_STA annotation end"
 }
 set_propagated_clock [all_clocks]
 report_checks -path_delay max -format full_clock_expanded -digits 3

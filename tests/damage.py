@@ -133,3 +133,36 @@ def swap_subckt_ports(text, cell, a, b):
     if len(heads) != 1 or not {a, b} <= set(heads[0].split()[2:]):
         raise ValueError(f".subckt {cell}: {len(heads)} lines, or {a} and {b} not both its ports")
     return re.sub(pattern, lambda m: swap_in_text(m.group(0), a, b), text, flags=re.M | re.I)
+
+
+def spef_nets(text):
+    """{net name: (start, end) of its *D_NET ... *END block} of a SPEF with a name map."""
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
+    out = {}
+    for m in re.finditer(r"^\*D_NET (\*\d+) .*?^\*END\n", text, re.M | re.S):
+        out[names.get(m[1], m[1])] = (m.start(), m.end())
+    return out
+
+
+def without_net(text, net):
+    """SPEF text without the *D_NET block of one net (a KeyError if it has none)."""
+    start, end = spef_nets(text)[net]
+    return text[:start] + text[end:]
+
+
+def spef_driver(text, net):
+    """The driver of one net, by the SPEF's own *CONN directions, as OpenSTA
+    names it (inst/pin, or the port): the instance pin marked O or the port
+    marked I. A net with no such connection, or two, is an error."""
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
+    start, end = spef_nets(text)[net]
+    conn = text[start:end].split("*CONN\n", 1)[1].split("*CAP", 1)[0]
+    drivers = []
+    for kind, node, direction in re.findall(r"^\*([IP]) (\S+) ([IOB])\b", conn, re.M):
+        if (kind, direction) in (("I", "O"), ("P", "I")):
+            ref, _, pin = node.partition(":")
+            name = names.get(ref, ref)
+            drivers.append(f"{name}/{pin}" if kind == "I" else name)
+    if len(drivers) != 1:
+        raise ValueError(f"net {net}: drivers {drivers} in its *CONN, expected one")
+    return drivers[0]

@@ -25,6 +25,7 @@ DAMAGES = {
     "ports": "one view with a permuted port order",
     "rail": "a rail left unstrapped in the routed block",
     "clock_mode": "the routed block's sign-off timed on ideal clocks (its set_propagated_clock removed)",
+    "spef_net": "one routed net's parasitics removed from the routed block's SPEF (issue 30)",
 }
 RECORDS = []
 

@@ -4,8 +4,12 @@ and every pin's max slew and capacitance), the constraints the tools applied
 against that promise, its figures against the committed reports/block.json,
 the rail-fold proof, and the unstrapped-rail fault it must catch by path.
 Its logic is RTL mapped by yosys onto the gates and adders; every cell of
-the library is in it. The same timing gate signs off the filed one-flop
-case (c-blockslew) without parasitics, and is tried just past each limit."""
+the library is in it. The sign-off fails when the SPEF leaves a driver
+whose net the routed DEF gives routed wires without parasitics (issue 30):
+tried on copies of the SPEF without one routed net and without one load.
+The same timing gate signs off the filed one-flop case (c-blockslew)
+without parasitics, where no annotation is judged, and is tried just past
+each limit."""
 import copy
 import json
 import re
@@ -17,8 +21,9 @@ from pathlib import Path
 import pytest
 
 from conftest import SUMMARY_LINES, shared_case
+from damage import spef_driver, spef_nets, without_net
 from fault_log import caught as record
-from rift.block import flow, railfold, taps
+from rift.block import annotation, flow, railfold, taps
 from rift.cells import SHORT_NAMES, arith, describe, gates
 from rift.char.settings import corners
 from rift.report.drift import drift
@@ -112,11 +117,168 @@ def test_applied_constraints_are_the_promise(block):
     assert flow.spec_problems(block["sta"], filed, block["rc"]) == []
 
 
-def one_corner_again(block, tmp_path, env=None, sdc=None, corner="ss_100C_1v60"):
+def one_corner_again(block, tmp_path, env=None, sdc=None, corner="ss_100C_1v60", spef=None):
     """The routed block timed again at one corner with another environment or SDC (seconds)."""
     out = Path(block["env"]["OUT"])
     return flow.sta_run(tmp_path, env or block["env"], corner, out / "rift_demo.v",
-                        sdc or Path(block["env"]["SDC"]), out / "rift_demo.spef")
+                        sdc or Path(block["env"]["SDC"]), spef or out / "rift_demo.spef", out / "rift_demo.def")
+
+
+# ---------------------------------------------------------------- parasitics reach every routed driver
+
+def test_every_routed_driver_has_parasitics(block):
+    """At every corner the sign-off judged the SPEF against the routed DEF
+    and left without parasitics only drivers with nothing to extract: the
+    supply ports (their nets are the power grid's special wiring) and the
+    CTS dummy loads' outputs (no net); each is named with its reason."""
+    out = Path(block["env"]["OUT"])
+    held = annotation.RoutedDef.read((out / "rift_demo.def").read_text(), "rift_demo.def")
+    for corner, s in block["sta"].items():
+        print(corner, s["annotation"], s["unannotated"])
+        assert s["annotation"] == f"{out / 'rift_demo.spef'} judged against {out / 'rift_demo.def'}"
+        assert annotation.record_problems(s["unannotated"], len(s["unannotated"]), corner) == []
+        for pin, why in s["unannotated"].items():
+            fact = held.facts(pin)
+            assert fact[0] in ("no_net", "supply"), (corner, pin, fact)
+            assert why == annotation.WIRELESS[fact[0]].format(*fact[1:])
+            assert (fact[0] == "no_net" and re.fullmatch(r"clkload\d+/Y", pin)) or \
+                (fact[0] == "supply" and pin in flow.GLOBAL_RAILS), (corner, pin, why)
+
+
+def routed_net(text, kind):
+    """One net of the block's SPEF to take out, by its driver (the SPEF's own
+    *CONN directions): a flop's output, an input port's, a clock net's."""
+    nets = sorted(spef_nets(text))
+    pick = {"flop output": lambda n: re.search(r"/Q\d*$", spef_driver(text, n)),
+            "input port": lambda n: "/" not in spef_driver(text, n) and n != "clk",
+            "clock net": lambda n: n.startswith("clknet_")}[kind]
+    net = next(n for n in nets if pick(n))
+    start, end = spef_nets(text)[net]
+    conns = re.findall(r"^\*[IP] ", text[start:end].split("*CAP")[0], re.M)
+    return net, spef_driver(text, net), len(conns) - 1
+
+
+@pytest.mark.parametrize("kind", ["flop output", "input port", "clock net"])
+def test_signoff_fails_on_a_spef_without_a_routed_net(block, tmp_path, kind):
+    """A copy of the block's SPEF without one routed net's parasitics: the
+    sign-off at ss fails in one line naming the corner, the SPEF, the net's
+    driver, its net and its loads (counted from the SPEF's own connections)."""
+    spef = Path(block["env"]["OUT"]) / "rift_demo.spef"
+    text = spef.read_text()
+    net, driver, loads = routed_net(text, kind)
+    damaged = tmp_path / "rift_demo.spef"
+    damaged.write_text(without_net(text, net))
+    with pytest.raises(flow.FlowError) as err:
+        one_corner_again(block, tmp_path, spef=damaged)
+    message = str(err.value)
+    print(message)
+    assert "\n" not in message
+    assert re.fullmatch(rf"ss_100C_1v60: {re.escape(str(damaged))} leaves 1 driver\(s\) with routed wires without "
+                        rf"parasitics: {re.escape(driver)} \(net {re.escape(net)}, routed to {loads} loads\) "
+                        rf"\(\S+sta_ss_100C_1v60\.log\)", message), message
+    record("spef_net", f"rift_demo ss_100C_1v60: the parasitics of net {net} ({kind}) removed from its SPEF",
+           "rift.block.flow.judge_annotation", message)
+
+
+def test_signoff_fails_on_a_net_annotated_in_part(block, tmp_path):
+    """A copy of the SPEF with one load of a flop's output net taken out of
+    that net's parasitics (its connection and every R and C at it)."""
+    spef = Path(block["env"]["OUT"]) / "rift_demo.spef"
+    text = spef.read_text()
+    net, driver, _ = routed_net(text, "flop output")
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0], re.M))
+    start, end = spef_nets(text)[net]
+    node = re.search(r"^\*I (\S+) I\b", text[start:end], re.M)[1]
+    ref, _, pin = node.partition(":")
+    kept = "".join(ln for ln in text[start:end].splitlines(keepends=True)
+                   if not re.search(rf"(^|\s){re.escape(node)}(\s|$)", ln))
+    damaged = tmp_path / "rift_demo.spef"
+    damaged.write_text(text[:start] + kept + text[end:])
+    with pytest.raises(flow.FlowError) as err:
+        one_corner_again(block, tmp_path, spef=damaged)
+    print(err.value)
+    load = f"{names[ref]}/{pin}"
+    assert re.fullmatch(rf"ss_100C_1v60: \S+ leaves 1 driver\(s\) with routed wires without parasitics: "
+                        rf"{re.escape(driver)} \(net {re.escape(net)}, routed; its load\(s\) {re.escape(load)} "
+                        rf"without parasitics\) \(\S+\)", str(err.value)), str(err.value)
+
+
+def test_signoff_refuses_a_spef_without_its_routed_def(block, tmp_path):
+    out = Path(block["env"]["OUT"])
+    with pytest.raises(flow.FlowError, match="without the routed DEF it was extracted from"):
+        flow.sta_run(tmp_path, block["env"], "ss_100C_1v60", out / "rift_demo.v", Path(block["env"]["SDC"]),
+                     out / "rift_demo.spef", None)
+
+
+TINY_DEF = r"""COMPONENTS 4 ;
+    - r1 rift12t__dff_1 + PLACED ( 0 0 ) N ;
+    - g1 rift12t__inv_1 + PLACED ( 0 0 ) N ;
+    - g2 rift12t__inv_1 + PLACED ( 0 0 ) N ;
+    - t rift12t__tie_1 + PLACED ( 0 0 ) N ;
+END COMPONENTS
+PINS 3 ;
+    - d + NET d + DIRECTION INPUT + USE SIGNAL ;
+    - q\[0\] + NET q\[0\] + DIRECTION OUTPUT + USE SIGNAL ;
+    - VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND ;
+END PINS
+SPECIALNETS 1 ;
+    - VGND ( PIN VGND ) ( * VGND ) + USE GROUND
+      + ROUTED met1 480 + SHAPE FOLLOWPIN ( 0 0 ) ( 100 0 ) ;
+END SPECIALNETS
+NETS 3 ;
+    - d ( PIN d ) ( r1 D ) + USE SIGNAL
+      + ROUTED met2 ( 10 10 ) ( 10 20 ) ;
+    - w ( r1 Q ) ( g1 A ) ( g2 A ) + USE SIGNAL
+      + ROUTED met1 ( 10 10 ) ( 20 10 ) ;
+    - q\[0\] ( g1 Y ) ( PIN q\[0\] ) + USE SIGNAL ;
+END NETS
+"""
+
+
+def test_routed_def_says_what_each_driver_has():
+    held = annotation.RoutedDef.read(TINY_DEF, "tiny.def")
+    assert {d: held.facts(d) for d in ("d", "r1/Q", "g1/Y", "q[0]", "g2/Y", "t/LO", "VGND", "g1/VGND", "x/Y", "e")} \
+        == {"d": ("routed", "d", 1), "r1/Q": ("routed", "w", 2), "g1/Y": ("unrouted", "q[0]", 1),
+            "q[0]": ("unrouted", "q[0]", 1), "g2/Y": ("no_net",), "t/LO": ("no_net",),
+            "VGND": ("supply", "VGND", "GROUND"), "g1/VGND": ("supply", "VGND", "GROUND"),
+            "x/Y": ("missing",), "e": ("missing",)}
+    report = {"unannotated": ["g1/Y", "g2/Y", "VGND"], "partial": {}}
+    assert annotation.judge(report, held.facts, "tiny.def") == (
+        {"g1/Y": "net q[0] has no routed wire, 1 loads", "g2/Y": "no net",
+         "VGND": "supply net VGND (USE GROUND), not extracted"}, [])
+    report = {"unannotated": ["g2/Y", "r1/Q", "x/Y"], "partial": {"d": ["r1/D"]}}
+    assert annotation.judge(report, held.facts, "tiny.def") == (
+        {"g2/Y": "no net"}, ["r1/Q (net w, routed to 2 loads)", "x/Y (not in tiny.def: its wires unknown)",
+                             "d (net d, routed; its load(s) r1/D without parasitics)"])
+    with pytest.raises(annotation.AnnotationError, match="tiny.def: no NETS section"):
+        annotation.RoutedDef.read(TINY_DEF.split("NETS 3 ;")[0], "tiny.def")
+
+
+REPORT = """Found 2 unannotated drivers.
+ VGND
+ clkload0/Y
+Found 1 partially unannotated drivers.
+ r1/Q
+  g1/A
+"""
+
+
+def test_annotation_report_read_strictly():
+    assert annotation.read_report(REPORT, "x") == {"unannotated": ["VGND", "clkload0/Y"], "partial": {"r1/Q": ["g1/A"]}}
+    damages = {"short": (REPORT.replace(" clkload0/Y\n", ""), "counts 2 unannotated drivers and lists 1"),
+               "no count": (REPORT.split("Found 1")[0], "no count of partial drivers"),
+               "twice": (REPORT.replace(" clkload0/Y", " VGND"), "lists VGND twice"),
+               "other line": (REPORT + "Warning: something\n", "line 7 of the annotation report not understood")}
+    for name, (text, says) in damages.items():
+        with pytest.raises(annotation.AnnotationError, match=re.escape(says)):
+            annotation.read_report(text, "x")
+    sta_log = ("RIFT_STA spef none\nRIFT_STA annotation begin\n" + REPORT + "RIFT_STA annotation end\n"
+               "RIFT_STA setup_wns 1\nRIFT_STA hold_wns 1\nRIFT_STA done\n")
+    with pytest.raises(flow.FlowError, match="an annotation report, and no SPEF read"):
+        flow.read_sta(sta_log, "x")
+    with pytest.raises(flow.FlowError, match="read a.spef and printed 0 parasitic annotation reports, not one"):
+        flow.read_sta(re.sub(r"(?s)RIFT_STA annotation begin.*annotation end\n", "",
+                             sta_log.replace("spef none", "spef a.spef")), "x")
 
 
 def test_spec_check_fails_on_a_40_ns_clock(block, tmp_path, monkeypatch):
@@ -211,6 +373,7 @@ def test_figures_match_the_report(block):
     assert flow.REPORT.read_text() == flow.render_report(data), "reports/block.md differs from its data"
     fresh = flow.figures(block["pnr"], block["sta"])
     assert sorted(fresh) == sorted(data["figures"])
+    assert flow.unannotated(block["sta"]) == data["unannotated"], "drivers without parasitics moved"
     problems = drift(fresh, data["figures"], tolerance(fresh), flow.REPORT_DATA.name)
     assert not problems, "\n".join(problems) + "\n(run make block and commit reports/block.*)"
 
@@ -296,6 +459,10 @@ def test_filed_slew_case_signed_off_as_the_block_is(tmp_path):
             corner = corner_named(key)
             work = tmp_path / f"{entry['sdc']}_{corner}"
             result = flow.sta_run(work, env, corner, case / "top.v", case / entry["sdc"], None)
+            # no SPEF is this case's input: nothing annotated, nothing judged, and said so
+            assert result["spef"] is None and result["unannotated"] is None
+            assert result["annotation"] == flow.NO_SPEF
+            assert "RIFT_STA annotation" not in (work / f"sta_{corner}.log").read_text()
             problems = flow.timing_problems({corner: result}, [corner])
             verdict, pin, kinds = expected_answer(answer)
             where = f"{entry['sdc']} at {corner}"

@@ -33,6 +33,7 @@ from pathlib import Path
 
 import pytest
 
+from damage import spef_nets, without_net
 from rift.block import clusters, flow
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -137,20 +138,6 @@ def copy_results(work: Path, name: str) -> Path:
     for f in RESULTS:
         shutil.copy(work / "results" / f, out / f)
     return out
-
-
-def spef_nets(text: str) -> dict:
-    """{net name: (start, end) of its *D_NET ... *END block} of a SPEF with a name map."""
-    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
-    out = {}
-    for m in re.finditer(r"^\*D_NET (\*\d+) .*?^\*END\n", text, re.M | re.S):
-        out[names.get(m[1], m[1])] = (m.start(), m.end())
-    return out
-
-
-def without_net(text: str, net: str) -> str:
-    start, end = spef_nets(text)[net]
-    return text[:start] + text[end:]
 
 
 # ---------------------------------------------------------------- (a) the old reading

@@ -52,7 +52,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from rift.block import flow, railfold
+from rift.block import annotation, flow, railfold
 from rift.char.run import lib_path
 from rift.char.settings import corners
 from rift.checks.klayout_drc import klayout_drc
@@ -241,11 +241,12 @@ def rift12t_lefs() -> tuple[Path, ...]:
 
 
 # What measure.tcl may leave without parasitics, by what 6_final.odb says of
-# the driver: its pin has no net, or its net has no routed wire (NET LOADS).
-# A driver with routed wires, one not in the database, or one annotated in
-# part fails the measurement in measure.tcl itself.
-WIRELESS = {"no_net": "no net", "unrouted": "net {} has no routed wire, {} loads"}
-EXPLAINED = re.compile("|".join(re.escape(t).replace(re.escape("{}"), r"\S+") for t in WIRELESS.values()))
+# the driver (rift.block.annotation.WIRELESS, which the demo block's sign-off
+# shares): its pin has no net, or its net has no routed wire (NET LOADS). A
+# driver with routed wires, one not in the database, or one annotated in
+# part fails the measurement in measure.tcl itself. (A supply net is the
+# demo block's kind: measure.tcl states none.)
+WIRELESS = {kind: annotation.WIRELESS[kind] for kind in ("no_net", "unrouted")}
 
 
 def read_annotation(text: str, where: str) -> dict:
@@ -276,18 +277,12 @@ def annotation_problems(fig: dict, where: str) -> list[str]:
     """What is wrong with one run's record of the drivers its measurement
     left without parasitics: no record (measured before measure.tcl read the
     annotation), a count other than the drivers named, or a driver not
-    explained as one without a net or without routed wire."""
+    explained as annotation.WIRELESS explains one (without a net, without
+    routed wire)."""
     if "unannotated" not in fig or "unannotated_drivers" not in fig:
         return [f"{where}: no record of the drivers left without parasitics (measured before "
                 f"measure.tcl read OpenSTA's annotation report: measure again)"]
-    out = []
-    if fig["unannotated_drivers"] != len(fig["unannotated"]):
-        out.append(f"{where}: {fig['unannotated_drivers']} drivers without parasitics counted, "
-                   f"{len(fig['unannotated'])} named")
-    for pin, why in sorted(fig["unannotated"].items()):
-        if not EXPLAINED.fullmatch(why):
-            out.append(f"{where}: {pin} without parasitics: {why}")
-    return out
+    return annotation.record_problems(fig["unannotated"], fig["unannotated_drivers"], where)
 
 
 def measure_power(design: Design, results: Path, lib: Path, work: Path,
@@ -475,9 +470,9 @@ ANNOTATION_ROW = "drivers without parasitics (measure.tcl fails on one with rout
 def annotation_summary(fig: dict) -> str:
     """The drivers a run's measurement left without parasitics, by what
     6_final.odb says of them."""
-    whys = list(fig["unannotated"].values())
-    no_net = sum(1 for w in whys if w == WIRELESS["no_net"])
-    return f"{len(whys)}: {no_net} without a net, {len(whys) - no_net} on nets without routed wire"
+    kinds = [annotation.kind_of(w) for w in fig["unannotated"].values()]
+    text = f"{len(kinds)}: {kinds.count('no_net')} without a net, {kinds.count('unrouted')} on nets without routed wire"
+    return text + (f", {kinds.count('supply')} on supply nets" if "supply" in kinds else "")
 
 
 def bank_rows(runs: dict) -> list[str]:

@@ -9,7 +9,9 @@ results:
   pnr       openroad -exit -no_init block/pnr.tcl      -> BUILD/pnr/ (DEF, SPEF, netlists)
   sta       sta -no_init -exit block/sta.tcl, at every Liberty corner: setup, hold and every
             pin's max slew and capacitance (timing_problems), and the constraints as OpenSTA
-            applied them against the block's promise, block/rift_demo.spec.toml (spec_problems)
+            applied them against the block's promise, block/rift_demo.spec.toml (spec_problems);
+            a driver the SPEF left without parasitics whose net the routed DEF gives routed
+            wires fails the run (judge_annotation)
   signoff   magic block/magic_block.tcl (merged GDS, LVS and rail-proof extractions),
             Magic drc(full) and the kit KLayout deck on the merged GDS, netgen LVS
             against the P&R netlist with power pins, the rail-fold proof
@@ -34,7 +36,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from rift.block import railfold
+from rift.block import annotation, railfold
 from rift.char.run import lib_path
 from rift.char.settings import corners
 from rift.checks.klayout_drc import klayout_drc
@@ -224,7 +226,10 @@ def read_limit_checks(text: str, where: str) -> dict:
 
 
 def read_sta(text: str, where: str) -> dict:
-    """One sta.tcl run: slack, every pin's limit checks, what it read."""
+    """One sta.tcl run: slack, every pin's limit checks, what it read, and
+    with a SPEF OpenSTA's report of the drivers it left without parasitics
+    (annotation.read_report; None without a SPEF, where sta.tcl reports
+    none)."""
     if "RIFT_STA done" not in text:
         raise FlowError(f"{where}: sta.tcl stopped early")
     warnings = [ln for ln in text.splitlines() if re.match(r"(Warning|Error)", ln)]
@@ -233,19 +238,66 @@ def read_sta(text: str, where: str) -> dict:
     found = dict(re.findall(r"^RIFT_STA (setup_wns|hold_wns|spef|corner) (.+)$", text, re.M))
     if "setup_wns" not in found or "hold_wns" not in found:
         raise FlowError(f"{where}: no slack reported")
+    if "spef" not in found:
+        raise FlowError(f"{where}: sta.tcl did not say which SPEF it read")
+    spef = None if found["spef"] == "none" else found["spef"]
+    reports = re.findall(r"^RIFT_STA annotation begin\n(.*?)^RIFT_STA annotation end$", text, re.M | re.S)
+    if spef is None and reports:
+        raise FlowError(f"{where}: an annotation report, and no SPEF read")
+    if spef is not None and len(reports) != 1:
+        raise FlowError(f"{where}: read {spef} and printed {len(reports)} parasitic annotation reports, not one")
+    try:
+        report = annotation.read_report(reports[0], where) if spef else None
+    except annotation.AnnotationError as err:
+        raise FlowError(str(err)) from None
     return {"setup_wns": float(found["setup_wns"]), "hold_wns": float(found["hold_wns"]),
             "checks": read_limit_checks(text, where),
             "liberty": re.findall(r"^RIFT_STA liberty (\S+) (.+)$", text, re.M),
-            "spef": None if found.get("spef") == "none" else found.get("spef"),
+            "spef": spef, "annotation_report": report,
             # the clock mode OpenSTA timed the reported paths with, in its own words
             "clock_network": sorted(set(re.findall(r"clock network delay \((ideal|propagated)\)", text))),
             "ports": {d: re.findall(rf"^RIFT_STA port {d} (\S+)$", text, re.M) for d in ("input", "output")}}
 
 
-def sta_run(work: Path, env: dict, corner: str, netlist: Path, sdc: Path, spef: Path | None) -> dict:
-    """block/sta.tcl on one netlist at one Liberty corner (no SPEF: the loads
-    are the pins' and the SDC's alone), read by read_sta; also the
-    constraints as OpenSTA applied them (read_applied_sdc)."""
+# What a run without a SPEF records in place of its drivers left without parasitics.
+NO_SPEF = "not judged: no SPEF read, every load is the pins' and the SDC's"
+
+
+def judge_annotation(report: dict, corner: str, spef: str, routed: Path, where: str) -> dict:
+    """{driver: why} of the drivers a corner's run left without parasitics
+    (report: read_sta's), each explained by what the routed DEF the SPEF
+    was extracted from holds of it (annotation.judge). One whose net has
+    routed wires, one the DEF lacks, or one annotated in part fails, in one
+    line naming the corner, the SPEF and each such driver."""
+    try:
+        held = annotation.RoutedDef.read(routed.read_text(), str(routed))
+    except OSError as err:
+        raise FlowError(f"{corner}: {routed}: cannot read the routed DEF ({err.strerror})") from None
+    except annotation.AnnotationError as err:
+        raise FlowError(f"{corner}: {err}") from None
+    allowed, bad = annotation.judge(report, held.facts, str(routed))
+    if bad:
+        raise FlowError(f"{corner}: {spef} leaves {len(bad)} driver(s) with routed wires without parasitics: "
+                        f"{', '.join(bad)} ({where})")
+    return allowed
+
+
+def sta_run(work: Path, env: dict, corner: str, netlist: Path, sdc: Path, spef: Path | None,
+            routed: Path | None = None) -> dict:
+    """block/sta.tcl on one netlist at one Liberty corner, read by read_sta;
+    also the constraints as OpenSTA applied them (read_applied_sdc). With a
+    SPEF, routed is the routed DEF it was extracted from, and the drivers
+    left without parasitics are judged against it ("unannotated": {driver:
+    why}; judge_annotation fails the run on one with routed wires). No
+    SPEF (the loads are the pins' and the SDC's alone: a netlist before
+    routing, the filed case c-blockslew) is an input of its own: nothing is
+    annotated, so nothing is judged ("unannotated" None, "annotation"
+    NO_SPEF)."""
+    if spef is not None and routed is None:
+        raise FlowError(f"{corner}: SPEF {spef} without the routed DEF it was extracted from: "
+                        f"which drivers may be left without parasitics cannot be judged")
+    if spef is None and routed is not None:
+        raise FlowError(f"{corner}: routed DEF {routed} without its SPEF")
     applied = work / f"applied_{corner}.sdc"
     applied.unlink(missing_ok=True)
     cenv = {**env, "LIBERTY": str(require_file(lib_path(LIB_DIR, corner), "Liberty")), "NETLIST": str(netlist),
@@ -256,13 +308,21 @@ def sta_run(work: Path, env: dict, corner: str, netlist: Path, sdc: Path, spef: 
     if not applied.is_file():
         raise FlowError(f"{log}: sta.tcl wrote no {applied.name}")
     result["applied"] = read_applied_sdc(applied.read_text(), str(applied))
+    report = result.pop("annotation_report")
+    if spef is None:
+        result["unannotated"], result["annotation"] = None, NO_SPEF
+    else:
+        result["unannotated"] = judge_annotation(report, corner, str(spef), routed, str(log))
+        result["annotation"] = f"{spef} judged against {routed}"
     return result
 
 
 def sta(build: Path, env: dict, corner_names=None) -> dict:
-    """The routed block timed on its SPEF at every Liberty corner."""
+    """The routed block timed on its SPEF at every Liberty corner, its
+    annotation judged against the routed DEF pnr.tcl wrote with it."""
     out = Path(env["OUT"])
-    return {corner: sta_run(build, env, corner, out / f"{TOP}.v", Path(env["SDC"]), out / f"{TOP}.spef")
+    return {corner: sta_run(build, env, corner, out / f"{TOP}.v", Path(env["SDC"]), out / f"{TOP}.spef",
+                            out / f"{TOP}.def")
             for corner in (corner_names or corners())}
 
 
@@ -649,6 +709,7 @@ def fault(build: Path, env: dict) -> dict:
 
 REPORT_DATA = ROOT / "reports" / "block.json"
 REPORT = ROOT / "reports" / "block.md"
+ANNOTATION_LABEL = "drivers without parasitics, none with routed wires"
 CORNER_FIGURES = (("setup_wns_ns", "worst setup slack (ns)", "{:.3f}"),
                   ("hold_wns_ns", "worst hold slack (ns)", "{:.3f}"),
                   ("max_slew_ratio", "worst slew over its limit", "{:.3f}"),
@@ -672,6 +733,11 @@ def figures(pnr_result: dict, sta_results: dict) -> dict:
     return out
 
 
+def unannotated(sta_results: dict) -> dict:
+    """{corner: {driver: why}} of the drivers each corner's run left without parasitics."""
+    return {corner: s["unannotated"] for corner, s in sta_results.items()}
+
+
 def render_report(data: dict) -> str:
     fig = data["figures"]
     lines = ["# The demo block", "",
@@ -685,6 +751,16 @@ def render_report(data: dict) -> str:
     lines += ["", "| figure | " + " | ".join(data["corners"]) + " |", "|---" * (len(data["corners"]) + 1) + "|"]
     lines += [f"| {label} | " + " | ".join(fmt.format(fig[f"{c} {key}"]) for c in data["corners"]) + " |"
               for key, label, fmt in CORNER_FIGURES]
+    lines.append(f"| {ANNOTATION_LABEL} | " + " | ".join(f"{len(data['unannotated'][c])}" for c in data["corners"])
+                 + " |")
+    lines += ["", "Drivers OpenSTA left without parasitics (`block/sta.tcl`), with what the routed DEF holds "
+              "of each; the sign-off fails on one whose net has routed wires:", ""]
+    by_set = {}
+    for c in data["corners"]:
+        by_set.setdefault(json.dumps(data["unannotated"][c], sort_keys=True), []).append(c)
+    for key, at in by_set.items():
+        named = ", ".join(f"`{p}` ({w})" for p, w in sorted(json.loads(key).items())) or "none"
+        lines.append(f"- {', '.join(at)}: {named}")
     return "\n".join(lines) + "\n"
 
 
@@ -692,7 +768,7 @@ def write_report(pnr_result: dict, sta_results: dict, env: dict) -> None:
     from rift.block.clusters import tool_versions    # clusters imports this module
     data = {"design": TOP, "clock_period_ns": float(env["CLOCK_PERIOD"]), "corners": list(sta_results),
             "tools": f"{tool_versions()}, OpenSTA {subprocess.run(['sta', '-version'], capture_output=True, text=True).stdout.strip()}",
-            "figures": figures(pnr_result, sta_results)}
+            "figures": figures(pnr_result, sta_results), "unannotated": unannotated(sta_results)}
     write_atomic(json.dumps(data, indent=1, sort_keys=True) + "\n", REPORT_DATA)
     write_atomic(render_report(data), REPORT)
 
@@ -747,6 +823,8 @@ def main(argv=None) -> int:
                           f"{s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns, "
                           f"worst slew {ratios['max slew']:.3f} and capacitance {ratios['max capacitance']:.3f} "
                           f"of their limits")
+                    print(f"[block] sta {corner}: {len(s['unannotated'])} drivers without parasitics, none with "
+                          f"routed wires: " + ", ".join(f"{p} ({w})" for p, w in sorted(s["unannotated"].items())))
                 problems = timing_problems(results, spec["setup_and_hold_met_at"])
                 for line in problems:
                     print(f"[block]   VIOLATED {line}")

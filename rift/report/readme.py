@@ -69,6 +69,9 @@ def block_rows(root: Path) -> list[tuple[str, str, str]]:
                      f"{fig[corner + ' setup_wns_ns']:.3f} / {fig[corner + ' hold_wns_ns']:.3f}", src))
         rows.append((f"demo block {corner}: worst slew / capacitance over its limit",
                      f"{fig[corner + ' max_slew_ratio']:.2f} / {fig[corner + ' max_capacitance_ratio']:.2f}", src))
+    rows.append(("demo block: drivers without parasitics, none with routed wires (block/sta.tcl), "
+                 + " / ".join(data["corners"]), " / ".join(f"{len(data['unannotated'][c])}" for c in data["corners"]),
+                 src))
     return rows
 
 

@@ -620,6 +620,7 @@ bounds, not today's results.
 | demo block ss_100C_1v60: worst slew / capacitance over its limit | 0.92 / 0.81 | `reports/block.json` |
 | demo block ff_n40C_1v95: worst setup / hold slack (ns) at 4 ns | 1.196 / 0.196 | `reports/block.json` |
 | demo block ff_n40C_1v95: worst slew / capacitance over its limit | 0.39 / 0.81 | `reports/block.json` |
+| demo block: drivers without parasitics, none with routed wires (block/sta.tcl), tt_025C_1v80 / ss_100C_1v60 / ff_n40C_1v95 | 5 / 5 / 5 | `reports/block.json` |
 | gcd: standard-cell area (um^2), rift12t / sky130hd | 5495 / 5211 (1.055 x) | `reports/blocks/gcd.json` |
 | gcd: worst setup slack (ns), rift12t / sky130hd | -1.327 / -1.670 | `reports/blocks/gcd.json` |
 | gcd: total power, rift12t over sky130hd | 0.80 x | `reports/blocks/gcd.json` |

@@ -15,3 +15,8 @@ Written by `make block` (`python3 -m rift.block.flow`) from the figures in `repo
 | worst hold slack (ns) | 0.302 | 0.401 | 0.196 |
 | worst slew over its limit | 0.531 | 0.915 | 0.390 |
 | worst capacitance over its limit | 0.811 | 0.808 | 0.810 |
+| drivers without parasitics, none with routed wires | 5 | 5 | 5 |
+
+Drivers OpenSTA left without parasitics (`block/sta.tcl`), with what the routed DEF holds of each; the sign-off fails on one whose net has routed wires:
+
+- tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: `VGND` (supply net VGND (USE GROUND), not extracted), `VPWR` (supply net VPWR (USE POWER), not extracted), `clkload0/Y` (no net), `clkload1/Y` (no net), `clkload2/Y` (no net)
