@@ -419,6 +419,17 @@ receiving them would, and the adder's carry chain ends in a register. A
 flop may drive up to five gate inputs (two do); every such net is within
 its slew and capacitance limits at every corner.
 
+After reading the SPEF, `block/sta.tcl` prints OpenSTA's
+`report_parasitic_annotation -report_unannotated`, and `rift.block.flow`
+fails the corner, in one line naming the corner, the SPEF and each driver,
+when a driver left without parasitics (or with a load without) has routed
+wires in the routed DEF `block/pnr.tcl` wrote, or is not in it; in CI,
+copies of the SPEF without one routed net or one load fail so. Measured
+2026-12-17: 5 drivers at each corner, none with routed wires (the supply
+ports `VGND`/`VPWR` and the outputs of the CTS dummy loads `clkload0..2`,
+which have no net; `reports/block.json` names them), so no slack moved;
+`c-blockslew`, timed without a SPEF, records that nothing was judged.
+
 The library's flops reach the 1 ns maximum transition before their own
 maximum capacitance at ss: 45 of 78 output pins, in 12 cells (`dff_1`,
 `dff2/4/8_1`, `dffr_1`, `dffr2/4/8_1`, `edff_1`, `edff2/4/8_1`), give 1.12
