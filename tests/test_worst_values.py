@@ -993,6 +993,20 @@ PICKS = {
         'unstrap': {
             "sorted({int(y) for y in re.findall('SHAPE FOLLOWPIN \\\\( -?\\\\d+ (-?\\\\d+) \\\\)', chunk)})": DAMAGE,
         },
+        'render_report': {
+            'sorted(json.loads(key).items())': ORDER,
+        },
+        'main': {
+            "sorted(s['unannotated'].items())": ORDER,
+        },
+    },
+    'rift/block/annotation.py': {
+        'record_problems': {
+            'sorted(unannotated.items())': ORDER,
+        },
+        'read_report': {
+            'sorted({d for d in named[section] if named[section].count(d) > 1})': ORDER,
+        },
     },
     'rift/block/gcd.py': {
         'main': {
@@ -1747,6 +1761,9 @@ PICKS = {
         },
     },
     'tests/test_block.py': {
+        'routed_net': {
+            'sorted(spef_nets(text))': DAMAGE,
+        },
         'expected_answer': {
             'sorted(((text.find(k), k) for k in KINDS if k in text))': ORDER,
         },
