@@ -427,18 +427,22 @@ def simulate(netlist: Path, short: str, corner: str, slew: float, load: float, w
     for pin in cell.pin_order():
         conn[pin] = "vdd" if pin in HIGH else "0" if pin in LOW else f"n{pin}"
     if related == "CLK":
-        # rising edges at 2 and 6 ns, D 0 until 5 ns, 1 after: the second
-        # rising edge takes Q from 0 to 1 (any reset or enable pin held high)
-        sources.append(f"VCLK nCLK 0 PULSE(0 {vdd} {2 - ramp / 2}n {ramp}n {ramp}n {2 - ramp}n 4n)")
+        # rising edges at 1 and 4 ns (falling at 2.5 ns), D 0 until 3 ns, 1
+        # after: the second rising edge takes Q from 0 to 1 (any reset or
+        # enable pin held high). Every flop's CLK to Q is under 1 ns and its
+        # setup and hold (on either edge) inside the 1 ns D keeps from each;
+        # the deck stops 2 ns after the edge it measures, since its fixed
+        # step makes every simulated nanosecond cost alike.
+        sources.append(f"VCLK nCLK 0 PULSE(0 {vdd} {1 - ramp / 2}n {ramp}n {ramp}n {1.5 - ramp}n 3n)")
         for pin, d in cell.pins:
             if d == "input" and pin != "CLK":
                 if re.fullmatch(r"D\d*", pin):
-                    sources.append(f"V{pin} n{pin} 0 PWL(0 0 5n 0 5.05n {vdd})")
+                    sources.append(f"V{pin} n{pin} 0 PWL(0 0 3n 0 3.05n {vdd})")
                 else:
                     sources.append(f"V{pin} n{pin} 0 {vdd}")
         meas = (f".meas tran dly TRIG v(nCLK) VAL={vdd / 2} RISE=2 "
-                f"TARG v(n{out}) VAL={vdd / 2} RISE=1 TD=5n")
-        stop = 10 + ramp
+                f"TARG v(n{out}) VAL={vdd / 2} RISE=1 TD=3n")
+        stop = 6 + ramp
     else:
         sources.append(f"V{related} n{related} 0 PULSE(0 {vdd} {2 - ramp / 2}n {ramp}n {ramp}n 4n 10n)")
         sources += [f"V{pin} n{pin} 0 {level * vdd}" for pin, level in (side or {}).items()]
