@@ -155,13 +155,26 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   A view, description, setting, model file, characterizer source line or
   ngspice version changed without `make lib`, or a number edited by hand,
   fails, naming the file, the cell and the input.
-- (a)(ii) the recorded text is what the code produces: one slot of a fixed
-  rotation is characterized from scratch and must equal the committed groups
-  byte for byte. There are as many slots as flop (cell, corner) units (the
-  count is in "Figures" below, made from the code), each holding one flop
-  unit and a share of the other cells; the slot is the number of commits to
-  HEAD modulo that count (`RIFT_LIB_SLOT=k` runs slot k), so that many
-  successive commits characterize every cell at every corner once.
+- (a)(ii) the recorded text is what the code produces: the same units on
+  every run, whatever the commit (`rift.checks.sample`, read by the tests
+  and by "Figures" below: every cell that is not a flop at every corner, and
+  `dff_1` at tt), are characterized from scratch and must equal the
+  committed groups byte for byte. Nothing CI judges is chosen by the
+  commit's count or id: a rotation by commit count did, so one tree passed
+  or failed by how many commits preceded it (issue 28). The filed case
+  `c-rotation` (nand3_1 tt `cell_rise [1,1]` 0.1502 -> 0.154706 ns, its text
+  digest rewritten, inside every tolerance but this one) fails the sample,
+  and a test finds the same selection in a clone at its own commit count,
+  after one empty commit, in a shallow clone and in a copy with no
+  repository. The 41 other flop units (the banks, the reset, enable and
+  dual-edge flops, dff_1 at ss and ff) are not characterized in CI: they
+  cost 31 to 1240 s each on one core (about 12,200 s of the 12,540 s the
+  units of the last full regeneration took, below), so a
+  number of theirs edited with its text digest rewritten is caught only if
+  it is the spot entry (d) or leaves the independent record's tolerance
+  (f); within it, only a full regeneration sees it (`python3 -m
+  rift.char.run --mag build/mag --out DIR --full`, then compare DIR with
+  `lib/`).
   (a)(i) and (a)(ii) prove that the files are what the characterizer
   writes, not that what it writes is right: a fault of the characterizer
   or its writer is reproduced by both. (f) is what holds every entry to a
@@ -211,12 +224,11 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   until it is mended or named in `targets.toml`, and a figure there that
   names an entry which agrees fails too; a problem names the file, cell,
   pin, group, table and index; (ii) simulates one slot of the record's
-  jobs again (the slot follows the commit count as the Liberty sample's
-  does; `RIFT_LIBSIM_SLOT=k` runs slot k; the count of slots is in
-  "Figures"; a slot is at most 100 recorded seconds, and the jobs heavier
-  than that are left to `make libcheck` and named in
-  `reports/liberty_sim.md`) and requires each entry within half its
-  tolerance of the recorded value, and the Liberty held to it as in (i);
+  every recorded job of the same two units on every run (`dff_1` tt and
+  `inv_1` tt, `rift.checks.sample`; their jobs and recorded seconds are in
+  "Figures"; every other job is simulated only by `make libcheck`) and
+  requires each entry within half its tolerance of the recorded value, and
+  the Liberty held to it as in (i);
   (iii) judges every group in the filed case `c-libtypes` against the
   record of its own cell and corner, refused if that record is not fresh:
   a committed group agrees in every entry (but those named as in (i)); a
@@ -311,29 +323,26 @@ simulation's resolution), now 1e-4 nW + 10 %. Not compared: an internal
 power table at its other points, and `rift_output_capacitance` (its own AC
 bench in `tests/test_liberty.py`).
 
-What it does not prove: that the numbers of a cell outside this commit's slot
-are what the code would produce today, beyond its spot delay. That is exact
-only under the assumption the digests encode -- same inputs, same bytes -- and
-the rotation re-tests it for each cell once a rotation. Not caught until
-the cell's slot comes round: nondeterminism or a host difference that changes
-a result (Python, the CPU's floating point, ngspice's system `spinit`, none of
-which is hashed), and a hand edit that also rewrites the record's `text`
-digest. Such an edit of the spot entry is still caught by (d), and of any
-entry (f) compares by (f)(i) once it leaves its tolerance
-(`test_edit_outside_the_sample` shows both, with a transition 20 % slow); an
-edit at a table point (f) does not compare, or within its tolerance, is
-not caught. The digests are no protection against someone who means to
-forge them.
+What it does not prove: that the numbers of a flop unit outside the sample
+are what the code would produce today, beyond its spot delay and the
+independent record's tolerance. That is exact only under the assumption the
+digests encode -- same inputs, same bytes -- and CI re-tests it on the
+sample alone. Not caught outside the sample: nondeterminism or a host
+difference that changes a result (Python, the CPU's floating point,
+ngspice's system `spinit`, none of which is hashed), and a hand edit that
+also rewrites the record's `text` digest. Such an edit of the spot entry is
+still caught by (d), and of any entry (f) compares by (f)(i) once it leaves
+its tolerance (`test_edit_outside_the_sample` shows both, with a transition
+20 % slow); an edit at a table point (f) does not compare, or within its
+tolerance, is not caught in CI. The digests are no protection against
+someone who means to forge them.
 
-Cost in CI, measured 2026-12-17 with `taskset -c 0,1` (the other six
-cores busy with other runs), with the constraint trials' 20 ps steps: the
-extraction of every cell and the digest check about 20 s; the sample then
-adds its flop unit (the other cells run beside it on the second core): 133
-s of sampling with slot 30 (`edff2_1` ff), 225 s with slot 31 (`edff2_1`
-ss), 546 s with slot 25 (`dffr8_1` ss) and 627 s with slot 37 (`edff8_1`
-ss, the heaviest unit of the regeneration; its two sample tests 669 s),
-against 27.6 minutes for a regeneration on eight busy cores (`make lib
-FULL=1 JOBS=8`).
+Cost in CI, measured 2026-12-17 with `taskset -c 6,7` (the other six cores
+busy with other runs): the extraction of every cell and the digest check
+about 33 s; the sample, 109 units, 95 s (188 s of ngspice CPU), the same on
+every run; against 27.6 minutes for a regeneration on eight busy cores
+(`make lib FULL=1 JOBS=8`). The rotation it replaces cost 133 to 889 s by
+the commit's slot (889 s for `edff8_1` ss, measured on the commit before).
 
 ## The demo block
 `make block` runs `python3 -m rift.block.flow`: `tests/cases/block/rift_demo.v`

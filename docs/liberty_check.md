@@ -15,7 +15,7 @@ at every corner and records what it found.
 | every cell at every corner, recorded in `reports/liberty_sim.tsv`, summary `reports/liberty_sim.md` | `make libcheck` (`python3 -m rift.checks.liberty_record run`) | after `make lib`; hours of CPU |
 | the committed Liberty files against the record, every problem printed | `python3 -m rift.checks.liberty_record check` | by hand |
 | the same, as CI holds it (below) | `tests/test_liberty_types.py::test_library_against_the_record` | CI, every run |
-| one slot of the record's jobs simulated again, held to the record and to the Liberty | `tests/test_liberty_types.py::test_slot_reproduces_record` | CI, a slot per commit |
+| every recorded job of dff_1 tt and inv_1 tt simulated again, held to the record and to the Liberty | `tests/test_liberty_types.py::test_resimulated_jobs_reproduce_the_record` | CI, the same units every run (`rift.checks.sample`) |
 | every group in the filed case `c-libtypes` against the record of its own cell and corner, and damages of dff_1's tt group | `tests/test_liberty_types.py` | CI, every run |
 | the record's coverage and disagreements, `reports/liberty_sim.md`, equal to what the record gives; each entry off its simulation a figure of its own in `reports/unmet.md` | `tests/test_liberty_types.py::test_summary_is_the_record`, `python3 -m rift.report.unmet` | CI, every run |
 
