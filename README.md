@@ -562,10 +562,14 @@ the post-extraction simulation), a LEF pin moved off its metal
 (`rift/checks/lef_layout.py`), a Liberty delay halved (the sample's fresh
 characterization, the record's text digest and the arc re-simulation), a
 Liberty number of a cell outside the sample edited (the text digest; with the
-record rewritten, the arc re-simulation for the spot entry), a
-characterization input changed without `make lib` (the input digests), a floating 'gnd' substrate label (netgen pin
+record rewritten, the arc re-simulation for the spot entry), the filed
+`c-rotation` edit of a sampled cell with its record rewritten (the sample's
+fresh characterization), a characterization input changed without `make
+lib` (the input digests), a floating 'gnd' substrate label (netgen pin
 matching, label audit), a permuted port order per view (port-order check),
-an unstrapped rail in the routed block (rail-fold proof), and two schematic
+an unstrapped rail in the routed block (rail-fold proof), the routed block's
+sign-off on ideal clocks (the promise's clock mode), a routed net removed
+from the block's SPEF (the annotation check names the driver), and two schematic
 damages that the sign-off's LVS alone must fail (`tests/test_lvs_damage.py`,
 issue 33, through `rift.checks.signoff.check_lvs` itself): one fet's W or L
 moved so that netgen's measure of the difference is 1.1 x the kit setup's
