@@ -1269,6 +1269,9 @@ PICKS = {
             'max(xs)': 'test_klayout_marker_box_is_the_points_extent',
             'max(ys)': 'test_klayout_marker_box_is_the_points_extent',
         },
+        'deck_reach': {
+            'max(found)': 'tests/test_signoff_split.py::test_deck_reach_is_the_farthest_distance_in_either_order',
+        },
     },
     'rift/checks/lef_layout.py': {
         'check': {
@@ -1897,6 +1900,12 @@ PICKS = {
         'spot_check': {
             "max((simulate(parasitics(name), name, corner, slew, load, workdir / f'side{i}', holds) for i, holds in enumerate(sides)))":
                 'tests/test_samebench.py::test_spot_check_keeps_the_worst_side',
+        },
+    },
+    'tests/test_signoff_split.py': {
+        'abutments': {
+            'sorted(row, key=lambda i: i[1])': ORDER,
+            'sorted(rows.get(r + 1, []), key=lambda i: i[1])': ORDER,
         },
     },
     'tests/test_sim_support.py': {

@@ -34,9 +34,10 @@ class ArrayBuilder:
             geo = build(describe(name))
             self.cells[name] = (self.layout.cell(add_cell(self.layout, geo).cell_index()), geo.width)
 
-    def place_rows(self, top, rows):
-        """rows: list of [(name, orient), ...]; row r is flipped when r is odd."""
-        for r, row in enumerate(rows):
+    def place_rows(self, top, rows, first_row=0):
+        """rows: list of [(name, orient), ...], the first at row `first_row`
+        (row r at y = r * H; a row's orientations come with its entries)."""
+        for r, row in enumerate(rows, first_row):
             x = 0
             for name, orient in row:
                 cell, width = self.cells[name]
@@ -51,14 +52,14 @@ class ArrayBuilder:
         rows = [[(TAP, o), (name, o), (TAP, o)] for o in ("N", "FS")]
         return self.place_rows(top, rows)
 
-    def abutment(self, names):
-        """Segments 'tap X Y' for every ordered pair (X, Y), once with both in
-        their row's own orientation and once with Y mirrored: (FN, FN) and
-        (N, FN) are mirror images of (N, N) and (FN, N) of the swapped pair,
-        so every in-row orientation pair is drawn. Segments alternate between
-        N and FS rows (an FS row is the N row mirrored in y), so every cell
-        also meets cells of the rows above and below, as rows do in a block."""
-        top = self.layout.create_cell("abutment_array")
+    def abutment_rows(self, names):
+        """The rows of the abutment array: segments 'tap X Y' for every
+        ordered pair (X, Y), once with both in their row's own orientation
+        and once with Y mirrored: (FN, FN) and (N, FN) are mirror images of
+        (N, N) and (FN, N) of the swapped pair, so every in-row orientation
+        pair is drawn. Segments alternate between N and FS rows (an FS row
+        is the N row mirrored in y), so every cell also meets cells of the
+        rows above and below, as rows do in a block."""
         segments = [(a, b, mirrored) for a, b in itertools.product(names, repeat=2) for mirrored in (False, True)]
         rows, row, width = [], [], 0
         for i, (a, b, mirrored) in enumerate(segments):
@@ -70,5 +71,54 @@ class ArrayBuilder:
             if width >= ARRAY_ROW_WIDTH or i == len(segments) - 1:
                 rows.append(row + [(TAP, own)])
                 row, width = [], 0
-        ordered = rows
-        return self.place_rows(top, ordered)
+        return rows
+
+    def abutment(self, names):
+        """The whole abutment array in one top cell."""
+        top = self.layout.create_cell("abutment_array")
+        return self.place_rows(top, self.abutment_rows(names))
+
+    def abutment_parts(self, names, parts):
+        """The abutment array cut into `parts` top cells of whole rows (fewer
+        when it has too few rows), each drawn where its rows lie in the whole
+        array, so a marker's place reads the same as in the whole. Each part
+        starts on an N row, so every row keeps its orientation, and holds the
+        last row of the part below it: every cell pair that abuts in a row,
+        and every pair of rows that abut, is drawn whole in at least one part.
+        Returns [(cell, first row, last row)]."""
+        rows = self.abutment_rows(names)
+        found = []
+        for first, last in split_rows(len(rows), parts):
+            top = self.layout.create_cell(f"abutment_array_rows_{first}_{last}")
+            self.place_rows(top, rows[first:last + 1], first_row=first)
+            found.append((top, first, last))
+        return found
+
+
+def side_by_side(layout, tops, gap, name="signoff_placements"):
+    """A new top cell of `layout` holding each cell of `tops` once, only
+    moved, left to right with `gap` nm between their bounding boxes, so a
+    check whose reach is below `gap` sees each of them alone. Returns it."""
+    top = layout.create_cell(name)
+    x = 0
+    for cell in tops:
+        box = cell.bbox()
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x - box.left, -box.bottom)))
+        x += box.width() + gap
+    return top
+
+
+def split_rows(count, parts):
+    """[(first, last)] row ranges of at most `parts` parts of `count` rows:
+    every part starts on an even (N) row and ends on the row the next part
+    starts on, the last ends on the last row; parts get about as many rows
+    each, and a part of one row is only made when the array has one row."""
+    if parts < 1:
+        raise ValueError(f"{parts} parts: need at least 1")
+    starts = []
+    for i in range(parts):
+        start = 2 * round(i * (count - 1) / parts / 2)
+        if start < count - 1 and start not in starts:
+            starts.append(start)
+    starts = starts or [0]
+    return list(zip(starts, starts[1:] + [count - 1]))

@@ -14,8 +14,8 @@ from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from rift.cells import SHORT_NAMES, UnknownCell, describe
-from rift.checks.arrays import ArrayBuilder
-from rift.checks.klayout_drc import klayout_drc
+from rift.checks.arrays import ArrayBuilder, side_by_side
+from rift.checks.klayout_drc import deck_reach, klayout_drc, klayout_drc_placements, placement_gap
 from rift.checks.lvs import extract_lvs, netgen_lvs, subckt_ports
 from rift.checks.magic_drc import magic_drc
 from rift.checks.pdk import CheckError, require_file, require_kit
@@ -82,15 +82,23 @@ def check_lvs(mag_dir, cell, work):
         "netgen strict" + (" (short resistor)" if short else "")
 
 
-def sign_off_cell(short, gds, build, mag_dir):
+def placement_file(build, short):
+    """The GDS holding only `short`'s placement between taps (and the cells
+    it places), for its Magic DRC."""
+    return Path(build) / "signoff" / describe(short).full_name / f"between_taps__{short}.gds"
+
+
+def sign_off_cell(short, gds, build, mag_dir, klayout):
+    """Every check of one cell; `klayout` is the future of the one KLayout
+    run over every placement ({placement: Violations}), submitted to the
+    pool before this job, so it is done or running when this job asks."""
     cell = describe(short)
     name = cell.full_name
     work = Path(build) / "signoff" / name
     work.mkdir(parents=True, exist_ok=True)
     res = CellResult(name)
     top = f"between_taps__{short}"
-    res.magic_drc = [f"{v.cell}: Magic {v.rule} at {v.box}" for v in magic_drc(gds, top, work)]
-    res.klayout_drc = [f"{v.cell}: KLayout {v.rule} at {v.box}" for v in klayout_drc(gds, top, work)]
+    res.magic_drc = [f"{v.cell}: Magic {v.rule} at {v.box}" for v in magic_drc(placement_file(build, short), top, work)]
     extracted, res.lvs, res.lvs_mode = check_lvs(mag_dir, cell, work)
     views = view_orders(name, ROOT / "schematics" / f"{name}.spice", ROOT / "lef" / "rift12t.lef",
                         ROOT / "verilog" / f"{name}.v", Path(mag_dir) / f"{name}.mag", extracted)
@@ -99,9 +107,24 @@ def sign_off_cell(short, gds, build, mag_dir):
     outputs = magic_to_gds(mag_dir, [name], work)
     res.xor = [f"{c}: XOR {layer} differs at {box}" for c, layer, box in xor_cells(gds, outputs, [name])]
     res.lef_pins = [str(p) for p in lef_check(ROOT / "lef" / "rift12t.lef", gds, [name])]
+    res.klayout_drc = [f"{v.cell}: KLayout {v.rule} at {v.box}" for v in klayout.result()[top]]
     status = "PASS" if not res.failures() else f"FAIL ({len(res.failures())})"
     print(f"[signoff] {name}: {status}", flush=True)
     return res
+
+
+def array_messages(magic, klayout, parts):
+    """One line per marker of the array's parts (lists of Violations per
+    part, for each deck). Parts keep the whole array's coordinates, so a
+    marker both parts report on their shared row is written once."""
+    lines, seen = [], set()
+    for tool, found in (("Magic", magic), ("KLayout", klayout)):
+        for v in (v for part in found for v in part):
+            key = (tool, v.rule, v.box, "" if v.cell in parts else v.cell)
+            if key not in seen:
+                seen.add(key)
+                lines.append(f"{tool} {v.rule} at {v.box} in {v.cell}")
+    return lines
 
 
 def write_report(res, reports):
@@ -151,30 +174,48 @@ def main(argv=None):
     with concerning("--cells", UnknownCell):
         mag_dir = inputs(build, args.cells)
     gds = build / "signoff" / "placements.gds"
-    # The abutment array has a file of its own: Magic's `drc catchup` checks
+    # The abutment array has files of its own: Magic's `drc catchup` checks
     # every cell read in, so a per-cell run on a file holding the array paid
     # for the whole array each time (measured: 69 s instead of 5 s per cell
     # with 32 cells, growing with the square of the cell count).
-    array_gds = build / "signoff" / "abutment_array.gds"
     placements = ArrayBuilder(args.cells)
-    for short in args.cells:
-        placements.between_taps(short)
+    tops = [placements.between_taps(short) for short in args.cells]
     write_atomic(placements.layout, str(gds))
+    # Magic checks each placement from a file of its own for the same
+    # reason: on the file of all placements every run checked all of them
+    # (measured: 3.0 s instead of 0.7 to 1.3 s per cell with 50 cells).
+    for short, top in zip(args.cells, tops):
+        write_atomic(placements.layout, str(placement_file(build, short)), top)
+    # KLayout checks every placement in one run of the kit deck (its start-up,
+    # most of a small cell's run, paid once), set apart farther than any of
+    # its rules reaches; each marker goes back to its placement.
+    side_gds = build / "signoff" / "placements_side_by_side.gds"
+    side = side_by_side(placements.layout, tops, placement_gap(deck_reach()))
+    write_atomic(placements.layout, str(side_gds))
+    # The array in parts of whole rows, one per job, each overlapping the
+    # next by a row, so both decks check the parts at once.
     arrays = ArrayBuilder(args.cells)
-    arrays.abutment(args.cells)
-    write_atomic(arrays.layout, str(array_gds))
+    parts = arrays.abutment_parts(args.cells, args.jobs)
+    array_work = build / "signoff" / "abutment_array"
+    array_work.mkdir(parents=True, exist_ok=True)
+    for old in array_work.parent.glob("abutment_array*.gds"):
+        old.unlink()
+    part_files = []
+    for top, first, last in parts:
+        part_files.append((array_work.parent / f"{top.name}.gds", top.name))
+        write_atomic(arrays.layout, str(part_files[-1][0]), top)
     with ThreadPoolExecutor(args.jobs) as pool:
-        array_work = build / "signoff" / "abutment_array"
-        array_work.mkdir(parents=True, exist_ok=True)
-        # the array is the longest job: start it first
-        array_magic = pool.submit(magic_drc, array_gds, "abutment_array", array_work)
-        array_klayout = pool.submit(klayout_drc, array_gds, "abutment_array", array_work)
-        jobs = [pool.submit(sign_off_cell, s, gds, build, mag_dir) for s in args.cells]
+        # the array parts are the longest jobs: start them first
+        array_magic = [pool.submit(magic_drc, f, top, array_work) for f, top in part_files]
+        side_klayout = pool.submit(klayout_drc_placements, side_gds, side.name, build / "signoff" / side.name)
+        array_klayout = [pool.submit(klayout_drc, f, top, array_work) for f, top in part_files]
+        jobs = [pool.submit(sign_off_cell, s, gds, build, mag_dir, side_klayout) for s in args.cells]
         results = [j.result() for j in jobs]
-        array = [f"Magic {v.rule} at {v.box} in {v.cell}" for v in array_magic.result()] + \
-                [f"KLayout {v.rule} at {v.box} in {v.cell}" for v in array_klayout.result()]
-    print(f"[signoff] abutment_array ({len(args.cells)} cells, N/FN/FS/S): "
-          f"{'PASS' if not array else f'FAIL ({len(array)})'}", flush=True)
+        array = array_messages([j.result() for j in array_magic], [j.result() for j in array_klayout],
+                               {top for _, top in part_files})
+    print(f"[signoff] abutment_array ({len(args.cells)} cells, N/FN/FS/S, {len(parts)} parts of rows "
+          f"{', '.join(f'{a}-{b}' for _, a, b in parts)}): {'PASS' if not array else f'FAIL ({len(array)})'}",
+          flush=True)
     summary = {"cells": [asdict(r) for r in results], "abutment_array": array}
     write_text_atomic(json.dumps(summary, indent=1), build / "signoff" / "results.json")
     if args.reports:

@@ -42,7 +42,13 @@ def new_layout():
     return layout
 
 
-def write_atomic(layout, path):
-    """Write to a temporary file first so a failed run leaves no half GDS behind."""
+def write_atomic(layout, path, top=None):
+    """Write to a temporary file first so a failed run leaves no half GDS behind;
+    with `top` (a cell), only that cell and the cells below it."""
     with atomic_path(path, suffix=".gds") as tmp:
-        layout.write(tmp)
+        if top is None:
+            layout.write(tmp)
+        else:
+            options = kdb.SaveLayoutOptions()
+            options.select_cell(top.cell_index())
+            layout.write(tmp, options)

@@ -104,6 +104,20 @@ and ss), `kitxor` (no cell equals a sky130_fd_sc_hd cell), `report` (per-cell
 reports, `reports/area.md`, `reports/compare.md`, `reports/extraction.md`: the extraction mode, RC, RC-signals or C, each cell reaches per corner), `block` (the demo block below), `orfs` (ORFS on `block/orfs/rift12t` with one design of `block/orfs/designs`: `make orfs ORFS_DESIGN=gcd`, `rift_shift` by default), `clusters` (ORFS with and without OpenROAD's flop clustering on a register-heavy design and on gcd, with block sign-off: `reports/blocks.md`), `gcd` (ORFS's gcd on rift12t and on sky130hd, below), `check` (builds only `gds` and `mag` into `build/`, never runs `all`, so it reads the committed views as users receive them; of the committed files it writes only `reports/faults.md` after a full passing run and `reports/unmet.md`), `clean`. `lib` characterizes the Liberty views (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), only the cells whose inputs moved (`make lib FULL=1`: all of them; see "The Liberty and what CI proves about it"). `libcheck` simulates every entry of the committed Liberty files with a checker that shares no code with the characterizer and records it (`reports/liberty_sim.tsv`, `reports/liberty_sim.md`; hours of CPU), which CI then holds the files to. `kitlib` characterizes the kit's own comparison cells on the same benches and models (`lib/kit/`), and `crosscheck` our flops' clock-to-Q on the kit's combined model set (`lib/crosscheck/`); `reports/compare.md` reads both.
 GDS, Magic views and every extraction stay in `build/`, never in git.
 
+How the sign-off spends its time (issue 29). The kit KLayout deck checks
+every cell's between-taps placement in one run: the placements are set side
+by side 18.9 um apart (three times the deck's farthest rule, dnwell.2's
+6.3 um, read from the deck), and each marker goes back to the placement a
+run on that placement alone would name it for; Magic checks each placement
+from a file of its own. The abutment array is checked in as many parts of
+whole rows as there are jobs, each part starting on an N row and holding
+the first row of the next, so every in-row and every row-to-row abutment
+of the whole array is drawn in some part. `tests/test_signoff_split.py`
+holds both: damages in a cell, in the tap and in a placement give the same
+markers in the one run as in runs of their own, and the parts hold every
+abutment pair of the whole array. Measured on two cores: the sign-off of
+50 cells 197 s wall, 376 s CPU (was 330 s, 614 s).
+
 Committed views. `python3 -m rift.views.committed [--root DIR]` (`make
 views-check`) generates the LEF, the Verilog models (each cell's and
 `rift12t.v`), `docs/template.md` and every `docs/cells/*.md` afresh into a
