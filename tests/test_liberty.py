@@ -261,7 +261,12 @@ def test_filed_rotation_case_fails(sampled, extracted, tmp_path):
 
 def selection(tree: Path) -> str:
     """What python3 -m rift.checks.sample prints in `tree`: the units it
-    characterizes and re-simulates."""
+    characterizes and re-simulates. This tree's cell routes are copied in
+    first (16 s per tree to route afresh; a cached route is used only while
+    it still routes its slice, and none depends on git)."""
+    routes = ROOT / "build" / "routes"
+    if tree != ROOT and routes.is_dir():
+        shutil.copytree(routes, tree / "build" / "routes", dirs_exist_ok=True)
     proc = subprocess.run([sys.executable, "-m", "rift.checks.sample"], cwd=tree, capture_output=True, text=True,
                           env={**os.environ, "PYTHONPATH": str(tree)})
     assert proc.returncode == 0 and proc.stdout, f"{tree}: {proc.stderr.strip()}"
