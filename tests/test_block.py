@@ -562,6 +562,36 @@ def test_unstrapped_rail_named_by_path(block):
            f"{f['rail_y'] / 1000:g} um removed", "rail-fold proof", cell_paths[0])
 
 
+def test_rail_proof_refuses_a_view_it_cannot_edit(block, tmp_path):
+    """The proof erases the taps of views Magic has open for editing; one
+    opened read-only (Magic does so when another process holds its lock,
+    as the LVS stage running beside the proof does unless locking is off)
+    would keep its taps and prove nothing. With locking left on and inv_1's
+    view held by a second Magic, the proof stage stops naming the cell."""
+    mag_dir = ROOT / "build" / "mag"
+    held = f"{flow.TEMPLATE['library']}__inv_1"
+    rc = flow.tech_file(flow.MAGICRC)
+    holder = tmp_path / "hold.tcl"
+    holder.write_text(f"addpath {mag_dir}\nload {held}\nputs HELD\nflush stdout\nafter 60000\nquit -noprompt\n")
+    # the stage as written, with `locking disable` made to do nothing
+    wrapper = tmp_path / "locked.tcl"
+    wrapper.write_text(f"rename locking _locking\nproc locking args {{}}\nsource {flow.BLOCK_DIR / 'magic_block.tcl'}\n")
+    env = {**block["env"], "TOP": flow.TOP, "MAG_DIR": str(mag_dir), "STAGE": "proof",
+           "DEF": str(Path(block["env"]["OUT"]) / f"{flow.TOP}.def"),
+           "PROOF_DIR": str(tmp_path), "PROOF_SPICE": str(tmp_path / "proof.spice")}
+    hold = subprocess.Popen(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(holder)],
+                            cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        assert any("HELD" in line for line in iter(hold.stdout.readline, "")), "the holding Magic did not start"
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(wrapper)], cwd=tmp_path,
+                              env=env, capture_output=True, text=True, timeout=600)
+    finally:
+        hold.kill()
+        hold.wait()
+    assert f"RIFT_BLOCK ERROR: {held} is read-only: its taps cannot be erased" in proc.stdout, proc.stdout[-2000:]
+    assert "RIFT_BLOCK proof DONE" not in proc.stdout and not (tmp_path / "proof.spice").exists()
+
+
 def test_railfold_suffixes_fold_through_hierarchy():
     unfolded, checked = railfold.prove(CASES / "folded.spice", "top")
     assert unfolded == [] and checked > 0

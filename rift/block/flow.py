@@ -33,6 +33,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -554,10 +555,22 @@ def magic_block(work: Path, def_path: Path, env: dict, top: str = TOP) -> dict:
             "PROOF_DIR": str(work / "proof"), "PROOF_SPICE": str(paths["proof"])}
     require_file(Path(menv["MAG_DIR"]) / f"{TEMPLATE['library']}__inv_1.mag", "Magic view (run make mag)")
     rc = tech_file(MAGICRC)
-    proc = tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(BLOCK_DIR / "magic_block.tcl")],
-                work, work / "magic.log", menv, what="magic")
-    if "RIFT_BLOCK DONE" not in proc.stdout or not all(p.is_file() for p in paths.values()):
-        raise FlowError(f"{work / 'magic.log'}: Magic stopped before writing the block's GDS and netlists")
+    stages = {"lvs": ("gds", "spice"), "proof": ("proof",)}
+
+    def stage(name):
+        log = work / f"magic.{name}.log"
+        proc = tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(BLOCK_DIR / "magic_block.tcl")],
+                    work, log, {**menv, "STAGE": name}, what=f"magic ({name})")
+        if f"RIFT_BLOCK {name} DONE" not in proc.stdout or not all(paths[k].is_file() for k in stages[name]):
+            why = next((ln for ln in proc.stdout.splitlines() if ln.startswith("RIFT_BLOCK ERROR")), "")
+            raise FlowError(f"{log}: Magic stopped before writing the block's "
+                            f"{' and '.join(paths[k].name for k in stages[name])}" + (f" ({why})" if why else ""))
+
+    # the two extractions take about as long each (33 and 35 s for gcd):
+    # one process each, at once
+    with ThreadPoolExecutor(len(stages)) as pool:
+        for job in [pool.submit(stage, name) for name in stages]:
+            job.result()
     return paths
 
 

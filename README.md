@@ -380,7 +380,13 @@ knows our fill and tap cells is written at run time), and the rail-fold proof
 node at any depth must land on the top-level rail through li1, metal and
 contacts, with taps erased so a rail fed only through the well does not
 count. A copy of the block with one VGND rail's vias removed must fail that
-proof, naming each cell by its path. Taps are placed by latch-up reach
+proof, naming each cell by its path. The LVS extraction and the proof's run
+as two Magic processes at once (`block/magic_block.tcl`, `STAGE=lvs` and
+`STAGE=proof`; 33 and 35 s each for gcd, one after the other before) with
+Magic's file locking off, since Magic opens a view another process holds
+read-only and the proof's erase then does nothing; the proof stops, naming
+the view, on one it cannot edit (`tests/test_block.py`, seen failing with
+locking left on and `inv_1` held by a second Magic). Taps are placed by latch-up reach
 (`rift/block/taps.py`) rather than OpenROAD's fixed tapcell grid, because
 `dffr4_1` and `dffr8_1` are wider than the tap pitch; placement keeps a free site right of
 every cell so a tap always fits within reach.
