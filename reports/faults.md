@@ -12,17 +12,64 @@ fail on it for the stated reason. The last column is the first line the check pr
 | two inputs of an asymmetric cell swapped | rift12t__dffr_1, li1 labels D at (1.200, 1.720) and RESET_B at (8.400, 3.050) um exchanged | LVS (netgen) | `Final result: Top level cell failed pin matching.` |
 | an inner node cut (the master latch output) | rift12t__dff_1, met1 of master output m2 erased in (0.410, 3.405; 0.710, 3.735) um | LVS (netgen) | `Final result: Netlists do not match.` |
 | an inner node cut (the master latch output) | rift12t__dff_1, met1 of master output m2 erased in (0.410, 3.405; 0.710, 3.735) um | post-extraction simulation (tt) | `rift12t__dff_1 tt: Q at t=6.500 ns (cycle 0, 1.500 ns after the rising edge at 5.000 ns): circuit 1 (1.797 V), model 0` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | c-lvsdamage: rift12t__nand2_1: XN0 l 0.15 -> 0.1516 (1.07 %, just past the tolerance) | LVS (netgen property check) | `rift12t__nand2_1: l circuit1: 0.15 circuit2: 0.1516 (delta=1.06%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | c-lvsdamage: rift12t__nand2_1: XN0 w 1.0 -> 1.011 (1.1 %, just past the tolerance) | LVS (netgen property check) | `rift12t__nand2_1: w circuit1: 1 circuit2: 1.011 (delta=1.09%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XN0 (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XN0 (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XN0 (sky130_fd_pr__nfet_01v8) w 0.55 -> 0.543983093, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: w circuit1: 0.55 circuit2: 0.543983 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XN0 (sky130_fd_pr__nfet_01v8) w 0.55 -> 0.556083459, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: w circuit1: 0.55 circuit2: 0.556083 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XP0 (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XP0 (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XP0 (sky130_fd_pr__pfet_01v8) w 1.57 -> 1.55282447, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: w circuit1: 1.57 circuit2: 1.55282 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__aoi21_1: XP0 (sky130_fd_pr__pfet_01v8) w 1.57 -> 1.58736551, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__aoi21_1: w circuit1: 1.57 circuit2: 1.58737 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0N (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0N (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0N (sky130_fd_pr__nfet_01v8) w 0.42 -> 0.415405271, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: w circuit1: 0.42 circuit2: 0.415405 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0N (sky130_fd_pr__nfet_01v8) w 0.42 -> 0.424645551, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: w circuit1: 0.42 circuit2: 0.424646 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0P (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0P (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0P (sky130_fd_pr__pfet_01v8) w 0.42 -> 0.415405271, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: w circuit1: 0.42 circuit2: 0.415405 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dff_1: XCK0P (sky130_fd_pr__pfet_01v8) w 0.42 -> 0.424645551, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dff_1: w circuit1: 0.42 circuit2: 0.424646 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0N (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0N (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0N (sky130_fd_pr__nfet_01v8) w 0.42 -> 0.415405271, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: w circuit1: 0.42 circuit2: 0.415405 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0N (sky130_fd_pr__nfet_01v8) w 0.42 -> 0.424645551, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: w circuit1: 0.42 circuit2: 0.424646 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0P (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0P (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0P (sky130_fd_pr__pfet_01v8) w 0.42 -> 0.415405271, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: w circuit1: 0.42 circuit2: 0.415405 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__dffr2_1: XRS0P (sky130_fd_pr__pfet_01v8) w 0.42 -> 0.424645551, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__dffr2_1: w circuit1: 0.42 circuit2: 0.424646 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XN0 (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XN0 (sky130_fd_pr__nfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XN0 (sky130_fd_pr__nfet_01v8) w 0.65 -> 0.64288911, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: w circuit1: 0.65 circuit2: 0.642889 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XN0 (sky130_fd_pr__nfet_01v8) w 0.65 -> 0.657189542, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: w circuit1: 0.65 circuit2: 0.65719 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XP0 (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.148359025, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: l circuit1: 0.15 circuit2: 0.148359 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XP0 (sky130_fd_pr__pfet_01v8) l 0.15 -> 0.151659125, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: l circuit1: 0.15 circuit2: 0.151659 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XP0 (sky130_fd_pr__pfet_01v8) w 1 -> 0.989060169, smaller: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: w circuit1: 1 circuit2: 0.98906 (delta=1.1%, cutoff=1%)` |
+| one fet's W or L in the schematic just past netgen's tolerance (issue 33) | rift12t__inv_1: XP0 (sky130_fd_pr__pfet_01v8) w 1 -> 1.01106083, larger: 1.1 x the tolerance 0.01 | LVS (netgen property check) | `rift12t__inv_1: w circuit1: 1 circuit2: 1.01106 (delta=1.1%, cutoff=1%)` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | c-lvsdamage: rift12t__nand2_1: ports A and B exchanged in the .subckt line (the body unchanged) | LVS (port order of the netlists) | `rift12t__nand2_1: port order differs: layout A B VGND VNB VPB VPWR Y / schematic B A VGND VNB VPB VPWR Y` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__aoi21_1: A1 and A2 exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__aoi21_1: port order differs: layout A1 A2 B1 VGND VNB VPB VPWR Y / schematic A2 A1 B1 VGND VNB VPB VPWR Y` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__aoi21_1: A1 and VGND exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__aoi21_1: port order differs: layout A1 A2 B1 VGND VNB VPB VPWR Y / schematic VGND A2 B1 A1 VNB VPB VPWR Y` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__aoi21_1: A1 and Y exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__aoi21_1: port order differs: layout A1 A2 B1 VGND VNB VPB VPWR Y / schematic Y A2 B1 VGND VNB VPB VPWR A1` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__dff_1: CLK and D exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__dff_1: port order differs: layout CLK D Q VGND VNB VPB VPWR / schematic D CLK Q VGND VNB VPB VPWR` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__dff_1: CLK and Q exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__dff_1: port order differs: layout CLK D Q VGND VNB VPB VPWR / schematic Q D CLK VGND VNB VPB VPWR` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__dff_1: CLK and VGND exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__dff_1: port order differs: layout CLK D Q VGND VNB VPB VPWR / schematic VGND D Q CLK VNB VPB VPWR` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__dffr2_1: CLK and D0 exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__dffr2_1: port order differs: layout CLK D0 D1 Q0 Q1 RESET_B VGND VNB VPB VPWR / schematic D0 CLK D1 Q0 Q1 RESET_B VGND VNB VPB VPWR` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__dffr2_1: CLK and Q0 exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__dffr2_1: port order differs: layout CLK D0 D1 Q0 Q1 RESET_B VGND VNB VPB VPWR / schematic Q0 D0 D1 CLK Q1 RESET_B VGND VNB VPB VPWR` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__dffr2_1: CLK and VGND exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__dffr2_1: port order differs: layout CLK D0 D1 Q0 Q1 RESET_B VGND VNB VPB VPWR / schematic VGND D0 D1 Q0 Q1 RESET_B CLK VNB VPB VPWR` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__inv_1: A and VGND exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__inv_1: port order differs: layout A VGND VNB VPB VPWR Y / schematic VGND A VNB VPB VPWR Y` |
+| two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__inv_1: A and Y exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__inv_1: port order differs: layout A VGND VNB VPB VPWR Y / schematic Y VGND VNB VPB VPWR A` |
 | a LEF pin moved off its shape | rift12t__dff_1, LEF pin D moved +1.000 um in x (RECT 1.935 1.615 2.105 2.135 ;) | LEF-against-layout check | `rift12t__dff_1 pin D: LEF li1 rect (1.935, 1.615; 2.105, 2.135) is not on the layout's D net` |
-| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__edff2_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.1991 ns, re-simulated 0.3980742 ns` |
-| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__edff2_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__edff2_1: "0.3362, 0.1991, 0.7333", \` |
-| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__edff2_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__tt_025C_1v80.lib: rift12t__edff2_1: its text differs from its recorded digest (edited?)` |
-| a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 fall_transition x1.2, a cell outside the sample | recorded text digest | `rift12t__ff_n40C_1v95.lib: rift12t__inv_1: its text differs from its recorded digest (edited?)` |
-| a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 fall_transition x1.2, a cell outside the sample, its record rewritten | independent simulation's record | `rift12t__ff_n40C_1v95.lib: rift12t__inv_1 pin Y related A combinational (negative_unate) fall_transition [1,1]: committed 0.06654, simulated 0.05504, off by 0.0115 > tolerance 0.00475 (transition)` |
-| a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__inv_1 cell_fall halved, record rewritten | arc re-simulation | `table 0.01829 ns, re-simulated 0.03667853 ns` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.1852 ns, re-simulated 0.3704845 ns` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__dff_1: "0.3085, 0.1852, 0.7054", \` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__tt_025C_1v80.lib: rift12t__dff_1: its text differs from its recorded digest (edited?)` |
+| a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 rise_transition x1.2, a cell outside the sample | recorded text digest | `rift12t__ff_n40C_1v95.lib: rift12t__dff_1: its text differs from its recorded digest (edited?)` |
+| a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 rise_transition x1.2, a cell outside the sample, its record rewritten | independent simulation's record | `rift12t__ff_n40C_1v95.lib: rift12t__dff_1 pin Q related CLK rising_edge rise_transition [1,1]: committed 0.149, simulated 0.12339, off by 0.0256 > tolerance 0.00817 (transition)` |
+| a Liberty number of a cell outside the CI sample edited | rift12t__tt_025C_1v80.lib: rift12t__nand3_1 pin Y, related A, combinational, cell_rise, index [1,1] (second row, middle value) 0.1502 -> 0.154706, its record rewritten (c-rotation) | fresh characterization of the sample | `rift12t__tt_025C_1v80.lib: rift12t__nand3_1 differs from a fresh characterization at its line 182: ' "0.1167, 0.1502, 0.2915", \\' != ' "0.1167, 0.154706, 0.2915", \\'` |
+| a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 cell_rise halved, record rewritten | arc re-simulation | `table 0.1244 ns, re-simulated 0.2488551 ns` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: SETTINGS search_tolerance halved | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: settings changed` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: a comment line added to rift/char/measure.py | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: code changed` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: rift12t__inv_1: one capacitor of its netlist x1.5 | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__inv_1: netlist changed` |
-| every hold group's rise and fall constraint tables exchanged (issue 19) | all three Liberty files, 34 flops and corners | independent simulation's record | `/work/ci_run3/rift/lib/rift12t__ff_n40C_1v95.lib: rift12t__dedff_1 pin D related CLK hold_rising fall_constraint [0,0]: committed -0.03345, simulated -0.0945898, off by 0.0611 > tolerance 0.0147 (constraint)` |
+| every hold group's rise and fall constraint tables exchanged (issue 19) | all three Liberty files, 33 flops and corners | independent simulation's record | `/tmp/ci/main/lib/rift12t__ff_n40C_1v95.lib: rift12t__dedff_1 pin D related CLK hold_rising fall_constraint [0,0]: committed -0.03345, simulated -0.0945898, off by 0.0611 > tolerance 0.0147 (constraint)` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_beside_VNB | label audit | `rift12t__inv_1: label 'gnd' on pwell.label at (0.690, 0.200) is not a pin of the cell` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_beside_VNB | netgen pin matching | `gnd \|VNB **Mismatch**` |
 | a floating substrate label 'gnd' | rift12t__inv_1: gnd_instead_of_VNB | label audit | `rift12t__inv_1: label 'gnd' on pwell.label at (0.690, 0.200) is not a pin of the cell` |
@@ -33,3 +80,7 @@ fail on it for the stated reason. The last column is the first line the check pr
 | one view with a permuted port order | rift12t__inv_1: A and Y exchanged in the Verilog view's port order | port-order check | `rift12t__inv_1: port order of the Verilog view is Y VGND VNB VPB VPWR A, expected A VGND VNB VPB VPWR Y` |
 | one view with a permuted port order | rift12t__inv_1: A and Y exchanged in the schematic view's port order | port-order check | `rift12t__inv_1: port order of the schematic view is Y VGND VNB VPB VPWR A, expected A VGND VNB VPB VPWR Y` |
 | a rail left unstrapped in the routed block | rift_demo: the 15 via/patch shapes onto the VGND rail at y 24.48 um removed | rail-fold proof | `FILLER_3_0/VGND: lands on top-level node 'FILLER_4_8/VGND', not on VGND (folds only by name)` |
+| the routed block's sign-off timed on ideal clocks (its set_propagated_clock removed) | rift_demo ss_100C_1v60: block/sta.tcl without set_propagated_clock | rift.block.flow.spec_problems | `ss_100C_1v60: clock clk ideal, propagated promised` |
+| one routed net's parasitics removed from the routed block's SPEF (issue 30) | rift_demo ss_100C_1v60: the parasitics of net a[0] (flop output) removed from its SPEF | rift.block.flow.judge_annotation | `ss_100C_1v60: rift_demo.spef leaves 1 driver(s) with routed wires without parasitics: _38_/Q (net a[0], routed to 5 loads) (sta_ss_100C_1v60.log)` |
+| one routed net's parasitics removed from the routed block's SPEF (issue 30) | rift_demo ss_100C_1v60: the parasitics of net clknet_0_clk (clock net) removed from its SPEF | rift.block.flow.judge_annotation | `ss_100C_1v60: rift_demo.spef leaves 1 driver(s) with routed wires without parasitics: clkbuf_0_clk/X (net clknet_0_clk, routed to 4 loads) (sta_ss_100C_1v60.log)` |
+| one routed net's parasitics removed from the routed block's SPEF (issue 30) | rift_demo ss_100C_1v60: the parasitics of net din[0] (input port) removed from its SPEF | rift.block.flow.judge_annotation | `ss_100C_1v60: rift_demo.spef leaves 1 driver(s) with routed wires without parasitics: din[0] (net din[0], routed to 1 loads) (sta_ss_100C_1v60.log)` |
