@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -127,6 +128,86 @@ def batch(tmp_path_factory):
         return None if error is not None else result
     get.cached = cached
     return get
+
+
+# ---------------------------------------------------------------- head start
+# The routed flows (ORFS on gcd and on rift_lanes, the demo block) keep one
+# core busy for minutes while CI's other core waits (measured: 397 s of a
+# 24-minute run in those three stages, 1.6 cores busy on average over the
+# run). Their flows begin in one background thread when the session starts,
+# beside the tests that use both cores, and their own tests run after the
+# others, when the flows are done. Each such module names its flow in
+# HEAD_START and its fixture takes the result through flow_result(); a
+# flow's failure is its tests' failure, as when it ran in the fixture.
+# Those modules' stage times are then what their tests waited and ran; the
+# results section gives each flow's own time.
+#
+# A test that monkeypatches changes the process for every thread (os.environ,
+# a module's globals such as rift.block.flow.BLOCK_DIR): the modules holding
+# one run after the flows, and each such test first waits until no flow runs.
+HEAD_START_MODULES = ("test_gcd.py", "test_orfs_lanes.py", "test_block.py")
+_HEAD = {}
+_FLOWS = []
+
+
+def _order(modules_patching):
+    def key(item):
+        name = item.path.name
+        if name in HEAD_START_MODULES:
+            return 1, HEAD_START_MODULES.index(name)
+        return (2, 0) if name in modules_patching else (0, 0)
+    return key
+
+
+def pytest_collection_modifyitems(session, config, items):
+    # a stable sort: the tests of a module stay together and in their order
+    patching = {item.path.name for item in items if "monkeypatch" in getattr(item, "fixturenames", ())}
+    items.sort(key=_order(patching))
+
+
+def _timed(name, flow, tmp_path_factory):
+    start = time.monotonic()
+    try:
+        return flow(tmp_path_factory)
+    finally:
+        SUMMARY_LINES.append(f"head start: {name} flow {time.monotonic() - start:.0f} s in the background")
+
+
+@pytest.fixture(scope="session", autouse=True)
+def head_start(request, tmp_path_factory):
+    modules = []
+    for item in request.session.items:
+        if item.path.name in HEAD_START_MODULES and item.module not in modules:
+            modules.append(item.module)
+    if modules:
+        request.getfixturevalue("built")
+    pool = ThreadPoolExecutor(1, thread_name_prefix="head-start")
+    for module in modules:
+        _HEAD[module.__name__] = pool.submit(_timed, module.__name__, module.HEAD_START, tmp_path_factory)
+        _FLOWS.append(_HEAD[module.__name__])
+    yield
+    pool.shutdown(wait=False, cancel_futures=True)
+
+
+@pytest.fixture(autouse=True)
+def no_patch_beside_a_flow(request):
+    if "monkeypatch" in request.fixturenames:
+        for future in _FLOWS:
+            future.exception()      # waits; the flow's own tests report how it ended
+    yield
+
+
+def flow_result(module_name, flow, tmp_path_factory):
+    """The result of a module's flow: begun at the session's start when its
+    tests are in the run, else run here."""
+    future = _HEAD.pop(module_name, None)
+    if future is None:
+        return flow(tmp_path_factory)
+    waited = time.monotonic()
+    try:
+        return future.result()
+    finally:
+        SUMMARY_LINES.append(f"head start: {module_name} waited {time.monotonic() - waited:.0f} s for its flow")
 
 
 # ---------------------------------------------------------------- progress

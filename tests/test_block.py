@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import SUMMARY_LINES, shared_case
+from conftest import SUMMARY_LINES, flow_result, shared_case
 from damage import spef_driver, spef_nets, without_net
 from fault_log import caught as record
 from rift.block import annotation, flow, railfold, taps
@@ -32,8 +32,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "railfold"
 
 
-@pytest.fixture(scope="module")
-def block(tmp_path_factory, built):
+def block_flow(tmp_path_factory):
+    """The demo block's whole flow and its fault run (conftest's head start)."""
     build = tmp_path_factory.mktemp("block")
     env = flow.environment(build)
     flow.synth(build, env)
@@ -53,6 +53,14 @@ def block(tmp_path_factory, built):
                              f"slack {s['setup_wns']:.3f} ns, worst hold slack {s['hold_wns']:.3f} ns, worst slew "
                              f"{ratios['max slew']:.2f} and capacitance {ratios['max capacitance']:.2f} of limit")
     return result
+
+
+HEAD_START = block_flow
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory, built):
+    return flow_result(__name__, block_flow, tmp_path_factory)
 
 
 def components(def_path):

@@ -36,7 +36,7 @@ import klayout.db as kdb
 import pytest
 
 from clock_claims import assert_clock_is_claimed_and_check_bites
-from conftest import SUMMARY_LINES
+from conftest import SUMMARY_LINES, flow_result
 from drift_edges import drift_edges
 from rift.report.drift import drift as figure_drift
 from rift.block import clusters, gcd
@@ -77,8 +77,8 @@ def drift(measured: dict, stored: dict) -> list[str]:
 
 # ---------------------------------------------------------------- (a) the flow
 
-@pytest.fixture(scope="module")
-def run(built, tmp_path_factory):
+def gcd_flow(tmp_path_factory):
+    """The flow these tests read (conftest's head start)."""
     if not (clusters.flow.flow_home() / "Makefile").is_file():
         pytest.fail(f"FLOW_HOME={clusters.flow.flow_home()}: no OpenROAD-flow-scripts Makefile there")
     work = tmp_path_factory.mktemp("gcd")
@@ -90,6 +90,14 @@ def run(built, tmp_path_factory):
                          f"LVS {fig['lvs']}")
     results = work / "results" / "rift12t" / gcd.NAME / gcd.VARIANT
     return {"fig": fig, "results": results}
+
+
+HEAD_START = gcd_flow
+
+
+@pytest.fixture(scope="module")
+def run(built, tmp_path_factory):
+    return flow_result(__name__, gcd_flow, tmp_path_factory)
 
 
 def test_gcd_routes_without_violations(run):

@@ -67,7 +67,11 @@ LIB_DIR = ROOT / "lib"
 CORNER_FILES = {c.name: lib_path(Path(""), name).name for name, c in corners().items()}
 LIB_CORNER = {c.name: name for name, c in corners().items()}   # tt -> tt_025C_1v80
 AGREE = 0.10                 # (d): relative difference allowed
-STEP_PS = 2                  # (d): fixed transient step of the independent deck
+# (d): the independent deck's transient step and its largest: measured on
+# every cell with an arc at every corner, 10 ps puts each spot delay within
+# 0.82 % of a 2 ps run (or2_1 ff the most), against the check's 10 %, for a
+# third of the CPU (92 s against 262 s; the 8-bit banks' decks 17 s each at 2 ps)
+STEP_PS = 10
 SLEW_I, LOAD_I = 1, 1        # (d): the table entry checked (middle slew and load)
 HIGH = {"VPWR", "VPB"}
 LOW = {"VGND", "VNB"}
@@ -436,8 +440,8 @@ def simulate(netlist: Path, short: str, corner: str, slew: float, load: float, w
         # after: the second rising edge takes Q from 0 to 1 (any reset or
         # enable pin held high). Every flop's CLK to Q is under 1 ns and its
         # setup and hold (on either edge) inside the 1 ns D keeps from each;
-        # the deck stops 2 ns after the edge it measures, since its fixed
-        # step makes every simulated nanosecond cost alike.
+        # the deck stops 2 ns after the edge it measures, since its capped
+        # step makes every simulated nanosecond cost about alike.
         sources.append(f"VCLK nCLK 0 PULSE(0 {vdd} {1 - ramp / 2}n {ramp}n {ramp}n {1.5 - ramp}n 3n)")
         for pin, d in cell.pins:
             if d == "input" and pin != "CLK":

@@ -38,7 +38,7 @@ from pathlib import Path
 import pytest
 
 from clock_claims import assert_clock_is_claimed_and_check_bites
-from conftest import SUMMARY_LINES
+from conftest import SUMMARY_LINES, flow_result
 from drift_edges import drift_edges
 from rift.report.drift import drift as figure_drift
 from rift.block import clusters, taps
@@ -96,8 +96,8 @@ def drift(measured: dict, stored: dict) -> list[str]:
 
 # ---------------------------------------------------------------- the run
 
-@pytest.fixture(scope="module")
-def run(built, tmp_path_factory):
+def lanes_flow(tmp_path_factory):
+    """The flow these tests read (conftest's head start)."""
     if not (clusters.flow.flow_home() / "Makefile").is_file():
         pytest.fail(f"FLOW_HOME={clusters.flow.flow_home()}: no OpenROAD-flow-scripts Makefile there",
                     pytrace=False)
@@ -111,6 +111,14 @@ def run(built, tmp_path_factory):
         f"{fig['clock_power']:.3f} mW, route violations {fig['route_drc']}, DRC "
         f"{fig['magic_drc']}/{fig['klayout_drc']}, LVS {fig['lvs']}")
     return {"fig": fig, **{k: work / k / SUB for k in ("results", "logs", "reports")}}
+
+
+HEAD_START = lanes_flow
+
+
+@pytest.fixture(scope="module")
+def run(built, tmp_path_factory):
+    return flow_result(__name__, lanes_flow, tmp_path_factory)
 
 
 # ---------------------------------------------------------------- (a) the clustering

@@ -159,8 +159,9 @@ A full regeneration is too slow for CI: `make lib FULL=1 JOBS=8`, measured
 are 98 %: `edff8_1` 900 to 1240 s per corner, `dffr8_1` 640 to 880,
 `dffr4_1` 290 to 410, `dff_1` 30 to 39, a logic cell 0.2 to 22 s. On CI's
 two cores that is well over an hour, against a 60-minute budget of which
-sign-off, simulations and the blocks already take
-about 30. `tests/test_liberty.py` therefore proves instead:
+sign-off, simulations and the blocks take about 14 (846 s on two quiet
+cores: sign-off 188 s, gcd 147, the demo block 143, the flop simulations
+119 + 110, rift_lanes 107, the logic simulations 32). `tests/test_liberty.py` therefore proves instead:
 
 - (a)(i) the committed files are what `make lib` would leave now: every cell
   is extracted afresh and its digests at every corner must equal the recorded
@@ -194,7 +195,8 @@ about 30. `tests/test_liberty.py` therefore proves instead:
   or its writer is reproduced by both. (f) is what holds every entry to a
   simulation the characterizer has no part in.
 - (d) every cell with a timing arc at every corner: one delay re-simulated by
-  an independent deck agrees within 10 %, and at dff_1 tt the entry written
+  an independent deck (steps of at most 10 ps: within 0.82 % of a 2 ps run
+  on every cell and corner, measured) agrees within 10 %, and at dff_1 tt the entry written
   as 1.09 or 0.91 of that simulation passes, as 1.11 or 0.89 fails (the
   filed case `c-gates`); (e) the same entry halved fails it, for every cell
   and corner.
@@ -354,7 +356,7 @@ someone who means to forge them.
 Cost in CI, measured 2026-12-17 with `taskset -c 6,7` (the other six cores
 busy with other runs): the extraction of every cell and the digest check
 about 33 s; the sample, 109 units, 95 s (188 s of ngspice CPU), the same on
-every run; against 27.6 minutes for a regeneration on eight busy cores
+every run (90 s, 178 s of CPU, in CI's run on two quiet cores); against 27.6 minutes for a regeneration on eight busy cores
 (`make lib FULL=1 JOBS=8`). The rotation it replaces cost 133 to 889 s by
 the commit's slot (889 s for `edff8_1` ss, measured on the commit before).
 
@@ -526,8 +528,10 @@ wires come out unannotated), and the measurement fails on copies of its
 SPEF without one routed net (inside the submodule, crossing into it, an
 input port's), without one load of a net, and on a netlist holding a
 driver the database lacks.
-Measured with `taskset -c 0,1` on a quiet machine (2026-12-17): gcd 296 s
-(ORFS 153 s), the demo block 322 s; together about 10 minutes of CI.
+Measured in CI's run with `taskset -c 0,1` on a quiet machine (2026-12-18):
+gcd 147 s (ORFS 94 s), the demo block 143 s; together about 5 minutes of
+CI (296 and 322 s on a busier host before the block sign-off's two Magic
+extractions ran at once).
 
 ## Flop clustering, measured and in CI
 `make clusters` runs each design of `rift.block.clusters` through ORFS
