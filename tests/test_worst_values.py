@@ -1749,6 +1749,9 @@ PICKS = {
         },
     },
     'tests/conftest.py': {
+        'pytest_collection_modifyitems': {
+            'items.sort(key=_order(patching))': SCHEDULE,
+        },
         'pytest_terminal_summary': {
             'sorted(_STAGE_SECONDS.items())': ORDER,
         },
