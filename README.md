@@ -1,18 +1,24 @@
     make          # build the library: makes .venv from /usr/bin/python3 (which has klayout.db) and installs pytest
     make check    # run every check (pytest: DRC, LVS, port order, XOR, views, faults, simulations)
 
-CI time (`.ci/run` runs `make check`), measured 2026-12-17 on a fresh clone
-of the commit before this line with `CI=true` and the filed cases beside it,
-pinned to two cores (`taskset -c 0,1`; the other six nearly idle): `make`
-39 s, `make check` 42 min 5 s (1183 passed; the Liberty sample 629 s with
-sample slot 35, `edff4_1` tt, sampling 314 s; sign-off 397 s, gcd 249 s,
-the Liberty record tests 236 s with record slot 245, one 189 s job; the demo
-block 225 s, rift_lanes 162 s, the flop simulations 318 s). Both rotations
-follow the commit count. The heaviest sample slot, 37 (`edff8_1` ss),
-samples 627 s on the same two cores, 313 s more than this run's; a record
-slot holds at most 100 recorded seconds (218 s on CI's cores was the most
-measured for one). So the worst commit costs about 48 minutes: inside the
-60-minute budget.
+CI time (`.ci/run` runs `make check`), measured 2026-12-18 on a fresh clone
+of 40ed3d4 (what follows it changes only the README) with `CI=true` and the
+filed cases beside it, pinned to two cores (`taskset -c 0,1`; the other six
+idle): `make` 31 s, `.ci/run` 21 min 12 s (1439 passed, exit 0; 37.8 min of
+CPU). Stages: sign-off 356 s, the Liberty tests 221 (the sample 109 units),
+the record's re-simulation 141, the flop simulations 133 + 120, the logic
+simulations 62, the kit's same bench 51; gcd, rift_lanes and the demo block
+ran beside them in the background (207, 239 and 229 s) and their tests
+waited 0 s. Every commit costs the same: nothing CI runs is chosen by the
+commit (`rift.checks.sample`).
+
+That figure is this host's. The commit issue 29 measured (9865e29, 247
+commits, sample slot 37) took 95.1 min on two idle cores of another machine
+of this kind (76.5 min there once with its other cores loaded) and 39 min
+9 s here, the same way: that host was 2.43 times slower. At that ratio this
+commit takes about 52 minutes there, inside the 60-minute budget with 8 to
+spare; the budget holds on a host up to 2.8 times slower than this one
+(60 / 21.2), not beyond.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 
@@ -239,8 +245,8 @@ cores: sign-off 188 s, gcd 147, the demo block 143, the flop simulations
   recorded entry off its simulation, in any cell at any corner, fails CI
   until it is mended or named in `targets.toml`, and a figure there that
   names an entry which agrees fails too; a problem names the file, cell,
-  pin, group, table and index; (ii) simulates one slot of the record's
-  every recorded job of the same two units on every run (`dff_1` tt and
+  pin, group, table and index; (ii) simulates again every recorded job of
+  the same two units on every run (`dff_1` tt and
   `inv_1` tt, `rift.checks.sample`; their jobs and recorded seconds are in
   "Figures"; every other job is simulated only by `make libcheck`) and
   requires each entry within half its tolerance of the recorded value, and
@@ -528,10 +534,9 @@ wires come out unannotated), and the measurement fails on copies of its
 SPEF without one routed net (inside the submodule, crossing into it, an
 input port's), without one load of a net, and on a netlist holding a
 driver the database lacks.
-Measured in CI's run with `taskset -c 0,1` on a quiet machine (2026-12-18):
-gcd 147 s (ORFS 94 s), the demo block 143 s; together about 5 minutes of
-CI (296 and 322 s on a busier host before the block sign-off's two Magic
-extractions ran at once).
+Measured with `taskset -c 0,1` on a quiet machine (2026-12-18): gcd 147 s
+(ORFS 94 s), the demo block 143 s when they run alone; in CI they run in the
+background beside the other tests (207 and 229 s there, README top).
 
 ## Flop clustering, measured and in CI
 `make clusters` runs each design of `rift.block.clusters` through ORFS
@@ -612,6 +617,12 @@ on one core. Each test records
 what caught it; a full passing run rewrites `reports/faults.md`. The run ends
 with the wall time of each test file (stage) and their total, and the block's
 die, area, utilisation, clock period and worst slacks at every corner.
+The routed flows (gcd, rift_lanes, the demo block) begin in a background
+thread when the run starts and their tests run after the others
+(`tests/conftest.py`, head start), so their stages show only what their
+tests waited and ran; the results list each flow's own time. A test that
+monkeypatches (the environment or a module's globals, which every thread
+sees) runs after them and waits until no flow runs.
 
 **Limits.** Every limit a check applies is also held to known answers just
 inside and just past it, on each side it has, through the function the check
