@@ -1,24 +1,25 @@
     make          # build the library: makes .venv from /usr/bin/python3 (which has klayout.db) and installs pytest
     make check    # run every check (pytest: DRC, LVS, port order, XOR, views, faults, simulations)
 
-CI time (`.ci/run` runs `make check`), measured 2026-12-18 on a fresh clone
-of 40ed3d4 (what follows it changes only the README) with `CI=true` and the
-filed cases beside it, pinned to two cores (`taskset -c 0,1`; the other six
-idle): `make` 31 s, `.ci/run` 21 min 12 s (1439 passed, exit 0; 37.8 min of
-CPU). Stages: sign-off 356 s, the Liberty tests 221 (the sample 109 units),
-the record's re-simulation 141, the flop simulations 133 + 120, the logic
-simulations 62, the kit's same bench 51; gcd, rift_lanes and the demo block
-ran beside them in the background (207, 239 and 229 s) and their tests
-waited 0 s. Every commit costs the same: nothing CI runs is chosen by the
-commit (`rift.checks.sample`).
+CI time (`.ci/run` runs `make check`), measured 2026-12-18 on fresh clones
+with `CI=true` and the filed cases beside them, pinned to two cores
+(`taskset -c 0,1`; the other six idle): 40ed3d4, `make` 31 s, `.ci/run`
+21 min 12 s (1439 passed, exit 0; 37.8 min of CPU); aac2664 (only the
+README changed), `make` 32 s, `.ci/run` 22 min 5 s (1439 passed; 39.1 min
+of CPU). Stages of the first: sign-off 356 s, the Liberty tests 221 (the
+sample 109 units), the record's re-simulation 141, the flop simulations
+133 + 120, the logic simulations 62, the kit's same bench 51; gcd,
+rift_lanes and the demo block ran beside them in the background (207, 239
+and 229 s) and their tests waited 0 s. Every commit costs the same: nothing
+CI runs is chosen by the commit (`rift.checks.sample`).
 
 That figure is this host's. The commit issue 29 measured (9865e29, 247
 commits, sample slot 37) took 95.1 min on two idle cores of another machine
 of this kind (76.5 min there once with its other cores loaded) and 39 min
 9 s here, the same way: that host was 2.43 times slower. At that ratio this
-commit takes about 52 minutes there, inside the 60-minute budget with 8 to
-spare; the budget holds on a host up to 2.8 times slower than this one
-(60 / 21.2), not beyond.
+commit takes 52 to 54 minutes there, inside the 60-minute budget with 6 to
+8 to spare; the budget holds on a host up to 2.7 times slower than this one
+(60 / 22.1), not beyond.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 

@@ -59,13 +59,13 @@ fail on it for the stated reason. The last column is the first line the check pr
 | two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__inv_1: A and VGND exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__inv_1: port order differs: layout A VGND VNB VPB VPWR Y / schematic VGND A VNB VPB VPWR Y` |
 | two ports exchanged in the schematic's .subckt line (issue 33) | rift12t__inv_1: A and Y exchanged in the schematic's .subckt line | LVS (port order of the netlists) | `rift12t__inv_1: port order differs: layout A VGND VNB VPB VPWR Y / schematic Y VGND VNB VPB VPWR A` |
 | a LEF pin moved off its shape | rift12t__dff_1, LEF pin D moved +1.000 um in x (RECT 1.935 1.615 2.105 2.135 ;) | LEF-against-layout check | `rift12t__dff_1 pin D: LEF li1 rect (1.935, 1.615; 2.105, 2.135) is not on the layout's D net` |
-| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.1852 ns, re-simulated 0.3704845 ns` |
+| a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | arc re-simulation | `table 0.1852 ns, re-simulated 0.3707721 ns` |
 | a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | fresh characterization of the sample | `rift12t__dff_1: "0.3085, 0.1852, 0.7054", \` |
 | a Liberty delay halved | rift12t__tt_025C_1v80.lib: rift12t__dff_1 cell_rise, the spot-checked entry halved (sampled) | recorded text digest | `rift12t__tt_025C_1v80.lib: rift12t__dff_1: its text differs from its recorded digest (edited?)` |
 | a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 rise_transition x1.2, a cell outside the sample | recorded text digest | `rift12t__ff_n40C_1v95.lib: rift12t__dff_1: its text differs from its recorded digest (edited?)` |
 | a Liberty number of a cell outside the CI sample edited | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 rise_transition x1.2, a cell outside the sample, its record rewritten | independent simulation's record | `rift12t__ff_n40C_1v95.lib: rift12t__dff_1 pin Q related CLK rising_edge rise_transition [1,1]: committed 0.149, simulated 0.12339, off by 0.0256 > tolerance 0.00817 (transition)` |
 | a Liberty number of a cell outside the CI sample edited | rift12t__tt_025C_1v80.lib: rift12t__nand3_1 pin Y, related A, combinational, cell_rise, index [1,1] (second row, middle value) 0.1502 -> 0.154706, its record rewritten (c-rotation) | fresh characterization of the sample | `rift12t__tt_025C_1v80.lib: rift12t__nand3_1 differs from a fresh characterization at its line 182: ' "0.1167, 0.1502, 0.2915", \\' != ' "0.1167, 0.154706, 0.2915", \\'` |
-| a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 cell_rise halved, record rewritten | arc re-simulation | `table 0.1244 ns, re-simulated 0.2488551 ns` |
+| a Liberty delay halved outside the CI sample, its record rewritten to match | rift12t__ff_n40C_1v95.lib: rift12t__dff_1 cell_rise halved, record rewritten | arc re-simulation | `table 0.1244 ns, re-simulated 0.24917240000000002 ns` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: SETTINGS search_tolerance halved | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: settings changed` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: a comment line added to rift/char/measure.py | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__and2_1: code changed` |
 | a characterization input changed without make lib | rift12t__tt_025C_1v80.lib: rift12t__inv_1: one capacitor of its netlist x1.5 | recorded input digests | `rift12t__tt_025C_1v80.lib: rift12t__inv_1: netlist changed` |
