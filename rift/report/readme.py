@@ -44,11 +44,10 @@ def _json(root: Path, rel: Path) -> dict:
 
 
 def library_rows() -> list[tuple[str, str, str]]:
-    from rift.cells import SHORT_NAMES, describe
-    from rift.char.kinds import classify
+    from rift.cells import SHORT_NAMES
     from rift.char.settings import corners
-    from rift.checks.sample import liberty_units
-    flops = [n for n in SHORT_NAMES if classify(describe(n)).kind == "flop"]
+    from rift.checks.sample import is_flop, liberty_units
+    flops = [n for n in SHORT_NAMES if is_flop(n)]
     return [
         ("cells in the library", f"{len(SHORT_NAMES)}", "rift.cells"),
         ("Liberty corners", ", ".join(corners()), "rift.char.settings"),
