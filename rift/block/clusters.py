@@ -311,9 +311,7 @@ def measure_power(design: Design, results: Path, lib: Path, work: Path,
     if failed:
         raise ClusterError(f"{log}: {failed[1]}")
     if proc.returncode != 0:
-        first = next((ln for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)),
-                     f"exit code {proc.returncode}")
-        raise ClusterError(f"{log}: openroad failed: {first.strip()}")
+        raise ClusterError(f"{log}: openroad failed: {flow.first_error(proc)}")
     if "RIFT_MEASURE DONE" not in proc.stdout:
         raise ClusterError(f"{log}: measure.tcl stopped early")
     unannotated = read_annotation(proc.stdout, str(log))

@@ -145,13 +145,17 @@ def environment(build: Path) -> dict:
     return env
 
 
+def first_error(proc) -> str:
+    """The first line of a failed step's output that names an error, else its exit code."""
+    return next((ln for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)),
+                f"exit code {proc.returncode}").strip()
+
+
 def tool(cmd, cwd: Path, log: Path, env: dict, timeout=1800, what=None):
     """Run one step; a non-zero exit fails with the log's first error line."""
     proc = run(cmd, cwd=cwd, timeout=timeout, log=log, env=env)
     if proc.returncode != 0:
-        first = next((ln for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)),
-                     f"exit code {proc.returncode}")
-        raise FlowError(f"{log}: {what or cmd[0]} failed: {first.strip()}")
+        raise FlowError(f"{log}: {what or cmd[0]} failed: {first_error(proc)}")
     return proc
 
 
