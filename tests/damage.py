@@ -135,9 +135,14 @@ def swap_subckt_ports(text, cell, a, b):
     return re.sub(pattern, lambda m: swap_in_text(m.group(0), a, b), text, flags=re.M | re.I)
 
 
+def spef_names(text):
+    """{*index: name} of a SPEF's name map (the lines before its ports and nets)."""
+    return dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
+
+
 def spef_nets(text):
     """{net name: (start, end) of its *D_NET ... *END block} of a SPEF with a name map."""
-    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
+    names = spef_names(text)
     out = {}
     for m in re.finditer(r"^\*D_NET (\*\d+) .*?^\*END\n", text, re.M | re.S):
         out[names.get(m[1], m[1])] = (m.start(), m.end())
@@ -154,7 +159,7 @@ def spef_driver(text, net):
     """The driver of one net, by the SPEF's own *CONN directions, as OpenSTA
     names it (inst/pin, or the port): the instance pin marked O or the port
     marked I. A net with no such connection, or two, is an error."""
-    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
+    names = spef_names(text)
     start, end = spef_nets(text)[net]
     conn = text[start:end].split("*CONN\n", 1)[1].split("*CAP", 1)[0]
     drivers = []

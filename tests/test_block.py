@@ -21,7 +21,7 @@ from pathlib import Path
 import pytest
 
 from conftest import SUMMARY_LINES, flow_result, shared_case
-from damage import spef_driver, spef_nets, without_net
+from damage import spef_driver, spef_names, spef_nets, without_net
 from fault_log import caught as record
 from rift.block import annotation, flow, railfold, taps
 from rift.cells import SHORT_NAMES, arith, describe, gates
@@ -194,7 +194,7 @@ def test_signoff_fails_on_a_net_annotated_in_part(block, tmp_path):
     spef = Path(block["env"]["OUT"]) / "rift_demo.spef"
     text = spef.read_text()
     net, driver, _ = routed_net(text, "flop output")
-    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0], re.M))
+    names = spef_names(text)
     start, end = spef_nets(text)[net]
     node = re.search(r"^\*I (\S+) I\b", text[start:end], re.M)[1]
     ref, _, pin = node.partition(":")
