@@ -6,7 +6,8 @@ with `CI=true` and the filed cases beside them, pinned to two cores
 (`taskset -c 0,1`; the other six idle): 40ed3d4, `make` 31 s, `.ci/run`
 21 min 12 s (1439 passed, exit 0; 37.8 min of CPU); aac2664 (only the
 README changed), `make` 32 s, `.ci/run` 22 min 5 s (1439 passed; 39.1 min
-of CPU). Stages of the first: sign-off 356 s, the Liberty tests 221 (the
+of CPU); f42e1b6 (three review changes of no behaviour), `make` 29 s,
+`.ci/run` 22 min 48 s (1439 passed; 40.4 min of CPU). Stages of the first: sign-off 356 s, the Liberty tests 221 (the
 sample 109 units), the record's re-simulation 141, the flop simulations
 133 + 120, the logic simulations 62, the kit's same bench 51; gcd,
 rift_lanes and the demo block ran beside them in the background (207, 239
@@ -17,9 +18,9 @@ That figure is this host's. The commit issue 29 measured (9865e29, 247
 commits, sample slot 37) took 95.1 min on two idle cores of another machine
 of this kind (76.5 min there once with its other cores loaded) and 39 min
 9 s here, the same way: that host was 2.43 times slower. At that ratio this
-commit takes 52 to 54 minutes there, inside the 60-minute budget with 6 to
-8 to spare; the budget holds on a host up to 2.7 times slower than this one
-(60 / 22.1), not beyond.
+commit takes 52 to 56 minutes there, inside the 60-minute budget with 4 to
+8 to spare; the budget holds on a host up to 2.6 times slower than this one
+(60 / 22.8), not beyond.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 
