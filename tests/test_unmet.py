@@ -233,10 +233,42 @@ def test_ci_runs_the_readme_check_command():
     command = re.search(r"(?m)^    (make check)\s+#", readme).group(1)
     script = [line for line in (ROOT / ".ci" / "run").read_text().splitlines()
               if line.strip() and not line.startswith("#")]
-    assert script[-1] == command
+    makes = [line for line in script if re.match(r"\s*make\b", line)]
+    assert makes == [f'{command} 2>&1 | tee "$log"'], makes
     recipe = re.search(r"(?ms)^check:.*?(?=^\S|\Z)", (ROOT / "Makefile").read_text()).group(0)
     assert "-m pytest" in recipe and "-m rift.report.unmet" in recipe
     assert recipe.index("-m pytest") < recipe.index("-m rift.report.unmet")
+
+
+FAKE_CHECK = {
+    "failed": ("FAILED tests/test_a.py::test_b - AssertionError: b is off\n"
+               "1 failed, 2 passed in 3.00s\n", 1),
+    "passed": ("3 passed in 3.00s\n", 0),
+}
+
+
+@pytest.mark.parametrize("outcome", sorted(FAKE_CHECK))
+def test_ci_output_ends_with_the_outcome(tmp_path, outcome):
+    """CI keeps only the tail of a run, and the unmet list alone is longer:
+    .ci/run prints the failed tests and pytest's closing line again after
+    it, and exits with make check's status. A stand-in check target prints
+    a pytest outcome, then many list rows."""
+    pytest_lines, status = FAKE_CHECK[outcome]
+    clone = tmp_path / "clone"
+    (clone / ".ci").mkdir(parents=True)
+    (tmp_path / "shared" / "cases").mkdir(parents=True)
+    shutil.copy2(ROOT / ".ci" / "run", clone / ".ci" / "run")
+    (clone / "out.txt").write_text(pytest_lines + "".join(f"| row {i} |\n" for i in range(200)))
+    (clone / "Makefile").write_text(f"check:\n\t@cat out.txt; exit {status}\n")
+    proc = subprocess.run(["bash", ".ci/run"], cwd=clone, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "CI": "true"})
+    assert proc.returncode == (2 if status else 0), proc.stdout + proc.stderr
+    lines = proc.stdout.splitlines()
+    after_the_list = lines[lines.index("| row 199 |") + 1:]
+    assert after_the_list[-1] == pytest_lines.splitlines()[-1], after_the_list
+    if status:
+        assert pytest_lines.splitlines()[0] in after_the_list, after_the_list
+        assert "make: *** [Makefile:2: check] Error 1" in after_the_list, after_the_list
 
 
 @pytest.mark.parametrize("old, new, met", [
