@@ -181,6 +181,11 @@ def head_start(request, tmp_path_factory):
             modules.append(item.module)
     if modules:
         request.getfixturevalue("built")
+        # pytest makes its base folder on first use, unguarded: asked first
+        # by the flows' thread and a test at once, it made two (seen here:
+        # pytest-0 and pytest-1 from one run), so it is made here, before
+        # any thread starts
+        tmp_path_factory.getbasetemp()
     pool = ThreadPoolExecutor(1, thread_name_prefix="head-start")
     for module in modules:
         _HEAD[module.__name__] = pool.submit(_timed, module.__name__, module.HEAD_START, tmp_path_factory)
