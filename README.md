@@ -31,7 +31,9 @@ flip-flop banks. Every number lives in one rule table, `rift/rules/table.py`;
 
 Needs: magic, netgen, klayout, ngspice on PATH and `PDK_ROOT` with `sky130A`
 (`PDK=sky130A`). Python: the system `/usr/bin/python3`, whose `klayout.db`
-(0.30.x) the venv reuses; `requirements.txt` adds pytest only.
+(0.30.x) the venv reuses; `requirements.txt` adds pytest only, pinned to the
+version every run in this README was measured with (9.2.0), so a CI machine
+building its venv later gets the same runner.
 
 A wrong `PDK` or `PDK_ROOT` (a kit name not under `PDK_ROOT`, or a folder
 there that is not an open_pdks sky130 kit) ends every command that reads
