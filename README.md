@@ -1,26 +1,39 @@
     make          # build the library: makes .venv from /usr/bin/python3 (which has klayout.db) and installs pytest
     make check    # run every check (pytest: DRC, LVS, port order, XOR, views, faults, simulations)
 
-CI time (`.ci/run` runs `make check`), measured 2026-12-18 on fresh clones
-with `CI=true` and the filed cases beside them, pinned to two cores
-(`taskset -c 0,1`; the other six idle): 40ed3d4, `make` 31 s, `.ci/run`
-21 min 12 s (1439 passed, exit 0; 37.8 min of CPU); aac2664 (only the
-README changed), `make` 32 s, `.ci/run` 22 min 5 s (1439 passed; 39.1 min
-of CPU); f42e1b6 (three review changes of no behaviour), `make` 29 s,
-`.ci/run` 22 min 48 s (1439 passed; 40.4 min of CPU). Stages of the first: sign-off 356 s, the Liberty tests 221 (the
-sample 109 units), the record's re-simulation 141, the flop simulations
-133 + 120, the logic simulations 62, the kit's same bench 51; gcd,
-rift_lanes and the demo block ran beside them in the background (207, 239
-and 229 s) and their tests waited 0 s. Every commit costs the same: nothing
-CI runs is chosen by the commit (`rift.checks.sample`).
+CI time (`.ci/run` runs `make check`; CI keeps only the tail of its output,
+so `.ci/run` prints the failed tests and pytest's closing line again after the
+list of figures not yet met), measured 2026-12-18 on fresh clones with
+`CI=true` and the filed cases beside them, pinned to two cores (`taskset -c
+0,1`; the other six idle), on two hosts of this kind:
 
-That figure is this host's. The commit issue 29 measured (9865e29, 247
-commits, sample slot 37) took 95.1 min on two idle cores of another machine
-of this kind (76.5 min there once with its other cores loaded) and 39 min
-9 s here, the same way: that host was 2.43 times slower. At that ratio this
-commit takes 52 to 56 minutes there, inside the 60-minute budget with 4 to
-8 to spare; the budget holds on a host up to 2.6 times slower than this one
-(60 / 22.8), not beyond.
+- host A: 40ed3d4, `make` 31 s, `.ci/run` 21 min 12 s (1439 passed, exit 0;
+  37.8 min of CPU); aac2664 (only the README changed), 22 min 5 s (39.1 min
+  of CPU); f42e1b6 (three review changes of no behaviour), `make` 29 s,
+  22 min 48 s (40.4 min of CPU). Stages of the first: sign-off 356 s, the
+  Liberty tests 221 (the sample 109 units), the record's re-simulation 141,
+  the flop simulations 133 + 120, the logic simulations 62, the kit's same
+  bench 51; gcd, rift_lanes and the demo block ran beside them in the
+  background (207, 239 and 229 s) and their tests waited 0 s.
+- host B, slower and not steady: 28b1554 (only the README changed since
+  f42e1b6), `make` 62 s, `.ci/run` 44 min 55 s (1439 passed; 81.2 min of user
+  CPU); b75c0f3 (the outcome printed again, one pytest base folder), `make`
+  72 s, `.ci/run` 55 min 16 s (1441 passed; 99.1 min of user CPU): sign-off 720 s,
+  the extracted flop simulations 663, the Liberty tests 540, the schematic
+  flop simulations 324, the record's re-simulation 304; the flows 785, 551
+  and 743 s in the background, their tests waited 0 s. Unpinned on its eight
+  cores, 28b1554 took 23 min 27 s.
+
+Every commit costs the same: nothing CI runs is chosen by the commit
+(`rift.checks.sample`). What a run costs is the host's: host B took 1.97 to
+2.42 times host A's time for the same code. The commit issue 29 measured
+(9865e29, 247 commits, sample slot 37) took 95.1 min on two idle cores of a
+third host and 39 min 9 s on host A, so that host was 2.43 times slower than
+A, as slow as host B at its slowest. On such a host the code of today takes about
+55 minutes: inside the 60-minute budget with about 5 to spare, not well
+inside it. The budget holds on a host up to 2.6 times slower than host A
+(60 / 22.8), not beyond. CI's own machine ran the landing of 9865e29 in 44 min 9 s (2649
+s), 1.13 times host A's 39 min 9 s.
 
 # rift-banks: the rift12t library for SkyWater SKY130
 
@@ -366,7 +379,8 @@ someone who means to forge them.
 Cost in CI, measured 2026-12-17 with `taskset -c 6,7` (the other six cores
 busy with other runs): the extraction of every cell and the digest check
 about 33 s; the sample, 109 units, 95 s (188 s of ngspice CPU), the same on
-every run (90 s, 178 s of CPU, in CI's run on two quiet cores); against 27.6 minutes for a regeneration on eight busy cores
+every run (90 s, 178 s of CPU, in `.ci/run` on two quiet cores of host A,
+top of this README; 245 s, 479 s of CPU, on host B at its slowest); against 27.6 minutes for a regeneration on eight busy cores
 (`make lib FULL=1 JOBS=8`). The rotation it replaces cost 133 to 889 s by
 the commit's slot (889 s for `edff8_1` ss, measured on the commit before).
 
