@@ -21,8 +21,9 @@ list of figures not yet met), measured 2026-12-18 on fresh clones with
   72 s, `.ci/run` 55 min 16 s (1441 passed; 99.1 min of user CPU): sign-off 720 s,
   the extracted flop simulations 663, the Liberty tests 540, the schematic
   flop simulations 324, the record's re-simulation 304; the flows 785, 551
-  and 743 s in the background, their tests waited 0 s. Unpinned on its eight
-  cores, 28b1554 took 23 min 27 s.
+  and 743 s in the background, their tests waited 0 s; 4e8464b (pytest
+  pinned, the README), `make` 76 s, `.ci/run` 53 min 55 s (1441 passed; 97.2
+  min of user CPU). Unpinned on its eight cores, 28b1554 took 23 min 27 s.
 
 Every commit costs the same: nothing CI runs is chosen by the commit
 (`rift.checks.sample`). What a run costs is the host's: host B took 1.97 to
